@@ -1,0 +1,42 @@
+* compression.sp  stepped-power compression at 2.45 GHz
+
+.include design/core.spice
+.include design/ribtankdriver.spice
+
+.param f0     = 2.45e9
+.param tstep  = {40 / f0}
+.param pstart = -30
+.param nsteps = 37
+
+* supply, enable and reference
+Vvcc   vcc    0  {vdd}
+Ven    en_src 0  {vdd}
+Ren    en_src en 1k
+* 200 uA reference with 1 Mohm beside it and 2.0 V of compliance
+Biref  0 iref_src i = 200u * 0.5 * (1 - tanh((v(iref_src) - 2.025) / 5m))
+Riref  iref_src 0 1meg
+Viref  iref_src iref 0
+
+* available power staircase in dBm, 1 dB a step, and the 50 ohm source it sets
+Bpav   pav 0 v = {pstart} + min(floor(time / {tstep}), {nsteps - 1})
+Bsrc   src 0 v = sqrt(8 * 50 * 1m * pow(10, v(pav) / 10)) * sin(2 * pi * {f0} * time)
+Rsrc   src rf_s 50
+Vsense rf_s rfin 0
+Rload  rfout 0 50
+
+Xdut rfin rfout vcc 0 en iref ribtankdriver
+
+.control
+save time v(pav) v(rfin) v(rfout) i(vsense) v(vcc) i(vvcc) v(iref) i(viref)
++ v(xdut.in) v(xdut.xcore.int) v(xdut.xcore.xdriver.e)
++ v(xdut.xcore.vb_out) v(xdut.xcore.vcas) v(xdut.coll)
++ v(xdut.xcore.xoutput.m1) v(xdut.xcore.xoutput.m2) v(xdut.xcore.xoutput.m3) v(xdut.xcore.xoutput.m4)
++ v(xdut.xcore.xoutput.e1) v(xdut.xcore.xoutput.e2) v(xdut.xcore.xoutput.e3) v(xdut.xcore.xoutput.e4)
++ @q.xdut.xcore.xoutput.xq5.qnpn13g2[ib] @q.xdut.xcore.xoutput.xq6.qnpn13g2[ib]
++ @q.xdut.xcore.xoutput.xq7.qnpn13g2[ib] @q.xdut.xcore.xoutput.xq8.qnpn13g2[ib]
+* 37 steps of 40 cycles
+tran 8p 604.0817n
+let ib_top = @q.xdut.xcore.xoutput.xq5.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq6.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq7.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq8.qnpn13g2[ib]
+write compression.raw
+.endc
+.end

@@ -1,0 +1,51 @@
+* iq.sp  quiescent current, IREF pin and bias Vce, enabled from t = 0
+
+.include design/core.spice
+.include design/ribtankdriver.spice
+
+* supply, enable and reference, all on from t = 0
+Vvcc  vcc    0  pwl(0 0 1n {vdd})
+Ven   en_src 0  pwl(0 0 1n {vdd})
+Ren   en_src en 1k
+* 200 uA reference with 1 Mohm beside it and 2.0 V of compliance
+Biref 0 iref i = 200u * min(time / 1n, 1) * 0.5 * (1 - tanh((v(iref) - 2.025) / 5m))
+Riref iref 0 1meg
+
+* RF ports, no signal
+Rin   rfin  0 50
+Rload rfout 0 50
+
+* 1 mA, 100 ps kick into the output once the bias has settled
+Ikick 0 rfout pulse(0 1m 150n 50p 50p 100p 1)
+
+Xdut rfin rfout vcc 0 en iref ribtankdriver
+
+.control
+save time v(rfout) i(vvcc) v(iref)
++ v(xdut.xcore.xbias.refc) v(xdut.xcore.xbias.eref) v(xdut.xcore.xbias.hc) v(xdut.xcore.xbias.bint)
++ v(xdut.xcore.xbias.csc) v(xdut.xcore.xbias.ecs)
+tran 10p 200n uic
+
+* settled bias, before the kick
+let supply = -i(vvcc)
+let vce_reference = v(xdut.xcore.xbias.refc) - v(xdut.xcore.xbias.eref)
+let vce_helper = v(xdut.xcore.xbias.hc) - v(xdut.xcore.xbias.bint)
+let vce_sink = v(xdut.xcore.xbias.csc) - v(xdut.xcore.xbias.ecs)
+meas tran iq_a avg supply from=130n to=140n
+meas tran iref_pin_v avg v(iref) from=130n to=140n
+meas tran vce_reference_v avg vce_reference from=130n to=140n
+meas tran vce_helper_v avg vce_helper from=130n to=140n
+meas tran vce_sink_v avg vce_sink from=130n to=140n
+let iq_ma = iq_a * 1000
+let bias_vce_max_v = vce_reference_v
+if vce_helper_v > bias_vce_max_v
+  let bias_vce_max_v = vce_helper_v
+end
+if vce_sink_v > bias_vce_max_v
+  let bias_vce_max_v = vce_sink_v
+end
+echo "iq_ma = $&iq_ma"
+echo "bias_vce_max_v = $&bias_vce_max_v"
+write iq.raw time v(rfout)
+.endc
+.end

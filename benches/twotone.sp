@@ -1,0 +1,30 @@
+* twotone.sp  two tones 1 MHz apart, 10 dB below input P1dB
+
+.include design/core.spice
+.include design/ribtankdriver.spice
+
+.param f1    = 2.4495e9
+.param f2    = 2.4505e9
+* -12.0 dBm input P1dB at tt, so -22 dBm a tone
+.param ptone = -22
+
+Vvcc  vcc    0  {vdd}
+Ven   en_src 0  {vdd}
+Ren   en_src en 1k
+* 200 uA reference with 1 Mohm beside it and 2.0 V of compliance
+Biref 0 iref i = 200u * 0.5 * (1 - tanh((v(iref) - 2.025) / 5m))
+Riref iref 0 1meg
+
+Vsrc1 src  mid sin(0 {sqrt(8 * 50 * 1m * pow(10, ptone / 10))} {f1})
+Vsrc2 mid  0   sin(0 {sqrt(8 * 50 * 1m * pow(10, ptone / 10))} {f2})
+Rsrc  src  rfin 50
+Rload rfout 0 50
+
+Xdut rfin rfout vcc 0 en iref ribtankdriver
+
+.control
+save time v(rfout)
+tran 10p 2.5u
+write twotone.raw
+.endc
+.end

@@ -1,0 +1,208 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+L 4 -300 -270 1700 -270 {}
+T {bias.sch  reference, enable switch and cascode bias sink} -300 -260 0 0 0.5 0.5 {}
+L 4 -300 -220 1700 -220 {}
+C {devices/iopin.sym} -280 -160 0 0 {name=p1 lab=iref}
+C {devices/iopin.sym} -280 -130 0 0 {name=p2 lab=en_int}
+C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=vb_drv}
+C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vb_out}
+C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=vcas}
+C {devices/iopin.sym} -280 -10 0 0 {name=p6 lab=vcc}
+C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=gnd}
+T {vcas sink, 2 mA through the 270 ohm divider top gives VCC - 0.6 V with slope one} -40 450 0 0 0.3 0.3 {layer=8}
+T {wire loads} -40 770 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 20 -130 20 -150 {lab=iref}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l1 sig_type=std_logic lab=iref}
+N -20 -100 -40 -100 {lab=iref}
+C {devices/lab_pin.sym} -40 -100 0 0 {name=l2 sig_type=std_logic lab=iref}
+N 20 -70 20 -50 {lab=refc}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=refc}
+N 20 -100 60 -100 {lab=gnd}
+C {devices/lab_pin.sym} 60 -100 0 1 {name=l4 sig_type=std_logic lab=gnd}
+T {diode drops the reference's Vce below
+1.6 V} -40 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 340 -100 0 0 {name=Q2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 360 -130 360 -150 {lab=refc}
+C {devices/lab_pin.sym} 360 -150 0 1 {name=l5 sig_type=std_logic lab=refc}
+N 320 -100 300 -100 {lab=bint}
+C {devices/lab_pin.sym} 300 -100 0 0 {name=l6 sig_type=std_logic lab=bint}
+N 360 -70 360 -50 {lab=eref}
+C {devices/lab_pin.sym} 360 -50 0 1 {name=l7 sig_type=std_logic lab=eref}
+N 360 -100 400 -100 {lab=gnd}
+C {devices/lab_pin.sym} 400 -100 0 1 {name=l8 sig_type=std_logic lab=gnd}
+T {reference device} 300 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 680 -100 0 0 {name=R1
+w=1u
+l=125u
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 680 -130 680 -150 {lab=eref}
+C {devices/lab_pin.sym} 680 -150 0 0 {name=l9 sig_type=std_logic lab=eref}
+N 680 -70 680 -50 {lab=gnd}
+C {devices/lab_pin.sym} 680 -50 0 0 {name=l10 sig_type=std_logic lab=gnd}
+T {884 ohm rsil, scaled to the ballast
+plus the density-ratio Vbe} 640 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 1020 -100 0 0 {name=Q3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 1040 -130 1040 -150 {lab=hc}
+C {devices/lab_pin.sym} 1040 -150 0 1 {name=l11 sig_type=std_logic lab=hc}
+N 1000 -100 980 -100 {lab=iref}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l12 sig_type=std_logic lab=iref}
+N 1040 -70 1040 -50 {lab=bint}
+C {devices/lab_pin.sym} 1040 -50 0 1 {name=l13 sig_type=std_logic lab=bint}
+N 1040 -100 1080 -100 {lab=gnd}
+C {devices/lab_pin.sym} 1080 -100 0 1 {name=l14 sig_type=std_logic lab=gnd}
+T {beta helper} 980 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1360 -100 0 0 {name=R2
+w=1u
+l=11.4u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 1360 -130 1360 -150 {lab=vcc}
+C {devices/lab_pin.sym} 1360 -150 0 0 {name=l15 sig_type=std_logic lab=vcc}
+N 1360 -70 1360 -50 {lab=hc}
+C {devices/lab_pin.sym} 1360 -50 0 0 {name=l16 sig_type=std_logic lab=hc}
+T {3 kohm keeps the helper's Vce below
+1.6 V at 2.7 V} 1320 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M1
+l=0.45u
+w=200u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 20 190 20 170 {lab=bint}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=bint}
+N -20 220 -40 220 {lab=en_int}
+C {devices/lab_pin.sym} -40 220 0 0 {name=l18 sig_type=std_logic lab=en_int}
+N 20 250 20 270 {lab=bline}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=bline}
+N 20 220 100 220 {lab=gnd}
+C {devices/lab_pin.sym} 100 220 0 1 {name=l20 sig_type=std_logic lab=gnd}
+T {enable switch, 200 um for a small drop
+at 1.3 V of gate drive} -40 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 340 220 0 0 {name=R3
+w=0.5u
+l=19u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 340 190 340 170 {lab=bline}
+C {devices/lab_pin.sym} 340 170 0 0 {name=l21 sig_type=std_logic lab=bline}
+N 340 250 340 270 {lab=gnd}
+C {devices/lab_pin.sym} 340 270 0 0 {name=l22 sig_type=std_logic lab=gnd}
+T {10 kohm pull-down holds every bias
+line low when EN is low} 300 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 680 220 0 0 {name=R4
+w=1u
+l=2u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 680 190 680 170 {lab=bline}
+C {devices/lab_pin.sym} 680 170 0 0 {name=l23 sig_type=std_logic lab=bline}
+N 680 250 680 270 {lab=vb_out}
+C {devices/lab_pin.sym} 680 270 0 0 {name=l24 sig_type=std_logic lab=vb_out}
+T {base feeds} 640 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1020 220 0 0 {name=R5
+w=1u
+l=4u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 1020 190 1020 170 {lab=bline}
+C {devices/lab_pin.sym} 1020 170 0 0 {name=l25 sig_type=std_logic lab=bline}
+N 1020 250 1020 270 {lab=vb_drv}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l26 sig_type=std_logic lab=vb_drv}
+C {sg13g2_pr/npn13G2.sym} 0 540 0 0 {name=Q4
+model=npn13G2
+spiceprefix=X
+Nx=4}
+N 20 510 20 490 {lab=csc}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l27 sig_type=std_logic lab=csc}
+N -20 540 -40 540 {lab=bline}
+C {devices/lab_pin.sym} -40 540 0 0 {name=l28 sig_type=std_logic lab=bline}
+N 20 570 20 590 {lab=ecs}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l29 sig_type=std_logic lab=ecs}
+N 20 540 60 540 {lab=gnd}
+C {devices/lab_pin.sym} 60 540 0 1 {name=l30 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 340 540 0 0 {name=R6
+w=2u
+l=17u
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 340 510 340 490 {lab=ecs}
+C {devices/lab_pin.sym} 340 490 0 0 {name=l31 sig_type=std_logic lab=ecs}
+N 340 570 340 590 {lab=gnd}
+C {devices/lab_pin.sym} 340 590 0 0 {name=l32 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 680 540 0 0 {name=R7
+w=2u
+l=1.95u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 680 510 680 490 {lab=vcc}
+C {devices/lab_pin.sym} 680 490 0 0 {name=l33 sig_type=std_logic lab=vcc}
+N 680 570 680 590 {lab=vcas}
+C {devices/lab_pin.sym} 680 590 0 0 {name=l34 sig_type=std_logic lab=vcas}
+C {sg13g2_pr/rppd.sym} 1020 540 0 0 {name=R8
+w=2u
+l=2.0u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 1020 510 1020 490 {lab=vcas}
+C {devices/lab_pin.sym} 1020 490 0 0 {name=l35 sig_type=std_logic lab=vcas}
+N 1020 570 1020 590 {lab=csc}
+C {devices/lab_pin.sym} 1020 590 0 0 {name=l36 sig_type=std_logic lab=csc}
+T {280 ohm keeps the sink's Vce below 1.6
+V at 2.7 V} 980 610 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 860 0 0 {name=CP1
+model=cparasitic
+C=10f
+spiceprefix=X}
+N 0 830 0 810 {lab=bline}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l37 sig_type=std_logic lab=bline}
+N 0 890 0 910 {lab=gnd}
+C {devices/lab_pin.sym} 0 910 0 0 {name=l38 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 340 860 0 0 {name=CP2
+model=cparasitic
+C=10f
+spiceprefix=X}
+N 340 830 340 810 {lab=vcas}
+C {devices/lab_pin.sym} 340 810 0 0 {name=l39 sig_type=std_logic lab=vcas}
+N 340 890 340 910 {lab=gnd}
+C {devices/lab_pin.sym} 340 910 0 0 {name=l40 sig_type=std_logic lab=gnd}

@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------
+* ribtankdriver.spice  input tank, core and output choke
+* ------------------------------------------------------------------------
+
+.subckt ribtankdriver rfin rfout vcc gnd en iref
+
+* L-C input tank, outside the core
+Xtank  rfin in gnd                      tank
+
+Xcore  vcc gnd en iref in coll rfout    core
+
+* 4 nH choke tuned by the output stage's collector capacitance
+Xchoke vcc coll                         coil l=4n
+
+.ends ribtankdriver

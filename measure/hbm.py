@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# hbm.py  driver base excursion and HBM waveform check
+# ------------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from measure.common import MeasureError, Parser, check_time, first_crossing, run, worst
+from measure.raw import read_raw
+
+# waveform limits of the standard into a short
+IPEAK_A  = (0.60, 0.74)
+RISE_NS  = (2.0, 10.0)
+DECAY_NS = (130.0, 170.0)
+
+
+def waveform(time, current):
+    """Peak, 10-90 % rise and peak-to-36.8 % decay of a discharge current."""
+    time = check_time(time)
+    current = np.abs(np.asarray(current, dtype=float))
+    peak, t_peak = worst(time, current, largest=True)
+    if peak <= 0:
+        raise MeasureError("discharge current never leaves zero")
+    rising = time <= t_peak
+    t10 = first_crossing(time[rising], current[rising], 0.1 * peak, falling=False).x
+    t90 = first_crossing(time[rising], current[rising], 0.9 * peak, falling=False).x
+    falling = time >= t_peak
+    t37 = first_crossing(time[falling], current[falling], np.exp(-1.0) * peak, falling=True).x
+    return peak, (t90 - t10) * 1e9, (t37 - t_peak) * 1e9
+
+
+def measure(argv):
+    parser = Parser(prog="measure.hbm", description="HBM driver-base excursion and network waveform")
+    parser.add_argument("raw", help="transient raw file of the hbm bench")
+    parser.add_argument("--base", action="append", default=[], metavar="VEC",
+                        help="driver base voltage vector, one per zapped copy")
+    parser.add_argument("--short", required=True, metavar="VEC", help="current of the network into a short")
+    args = parser.parse_args(argv)
+    if not args.base:
+        raise MeasureError("at least one --base vector is needed")
+
+    vectors = read_raw(args.raw)
+    time = vectors["time"]
+    highs = [float(np.max(vectors[name])) for name in args.base]
+    lows = [float(np.min(vectors[name])) for name in args.base]
+    peak, rise, decay = waveform(time, vectors[args.short])
+
+    # network out of the standard's window voids the run
+    for name, value, (low, high) in (("ipeak_a", peak, IPEAK_A), ("rise_ns", rise, RISE_NS),
+                                     ("decay_ns", decay, DECAY_NS)):
+        if not low <= value <= high:
+            raise MeasureError(f"HBM network {name} = {value:.4g} lies outside {low} to {high}")
+
+    return {"vbase_max_v": max(highs), "vbase_min_v": min(lows),
+            "ipeak_a": peak, "rise_ns": rise, "decay_ns": decay}
+
+
+def main(argv=None):
+    return run(measure, argv, "measure.hbm")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
