@@ -206,3 +206,15 @@ N 340 830 340 810 {lab=vcas}
 C {devices/lab_pin.sym} 340 810 0 0 {name=l39 sig_type=std_logic lab=vcas}
 N 340 890 340 910 {lab=gnd}
 C {devices/lab_pin.sym} 340 910 0 0 {name=l40 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 680 860 0 0 {name=C1
+model=cap_cmim
+w=40u
+l=40u
+m=1
+spiceprefix=X}
+N 680 830 680 810 {lab=bline}
+C {devices/lab_pin.sym} 680 810 0 0 {name=l41 sig_type=std_logic lab=bline}
+N 680 890 680 910 {lab=gnd}
+C {devices/lab_pin.sym} 680 910 0 0 {name=l42 sig_type=std_logic lab=gnd}
+T {2.4 pF keeps RF from the base feeds
+off the bias line and the IREF pin} 640 930 0 0 0.25 0.25 {}
