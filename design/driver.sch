@@ -73,17 +73,18 @@ T {base shunt of ~20 ohm sets the input
 near 20 ohm} 980 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=C1
 model=cap_cmim
-w=60u
-l=60u
+w=64u
+l=64u
 m=1
 spiceprefix=X}
 N 0 190 0 170 {lab=vb}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l11 sig_type=std_logic lab=vb}
 N 0 250 0 270 {lab=gnd}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {5.4 pF shunt cap, twice Cin, is the
-HBM charge sink and the bias feed's RF
-ground} -40 290 0 0 0.25 0.25 {}
+T {12.3 pF shunt (C1, C2), four times Cin,
+is the HBM charge sink and the bias
+feed's RF ground; two parts because
+cap_cmim stops at 75 um} -40 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 340 220 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
@@ -122,3 +123,13 @@ N 680 510 680 490 {lab=e}
 C {devices/lab_pin.sym} 680 490 0 0 {name=l21 sig_type=std_logic lab=e}
 N 680 570 680 590 {lab=gnd}
 C {devices/lab_pin.sym} 680 590 0 0 {name=l22 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 140 220 0 0 {name=C2
+model=cap_cmim
+w=64u
+l=64u
+m=1
+spiceprefix=X}
+N 140 190 140 170 {lab=vb}
+C {devices/lab_pin.sym} 140 170 0 0 {name=l31 sig_type=std_logic lab=vb}
+N 140 250 140 270 {lab=gnd}
+C {devices/lab_pin.sym} 140 270 0 0 {name=l32 sig_type=std_logic lab=gnd}

@@ -22,17 +22,16 @@ to gnd, with Cin matches ~20 ohm to 50
 ohm} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 340 -100 0 0 {name=C1
 model=cap_cmim
-w=40u
-l=40u
+w=46u
+l=46u
 m=1
 spiceprefix=X}
 N 340 -130 340 -150 {lab=rfin}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l3 sig_type=std_logic lab=rfin}
 N 340 -70 340 -50 {lab=in}
 C {devices/lab_pin.sym} 340 -50 0 0 {name=l4 sig_type=std_logic lab=in}
-T {series Cin 2.4 pF, kept small so that
-the zap couples little charge into the
-base} 300 -30 0 0 0.25 0.25 {}
+T {series Cin 3.2 pF, with the coil centres
+the match at 2.45 GHz} 300 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 220 0 0 {name=CP1
 model=cparasitic
 C=10f
