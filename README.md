@@ -114,7 +114,9 @@ specification's. iq_off holds the supply current with EN low to 10 uA, so that
 an amplifier that never turns off cannot pass. bias_vce holds every bias HBT
 to its 1.6 V rating, and iref_pin holds the IREF pin to the 2.0 V of section 2.
 
-The curves below come from the same run.
+doc/corner_runs.rst records the figures of every testbench at each of the five
+corners, from `make corners` on the same netlists. The curves below come from
+the same signoff run as the table.
 
 ![Compression at the five corners](doc/img/compression.png)
 
@@ -131,6 +133,7 @@ figure, and only a run whose last line is SIGNOFF PASS is signed off.
 |-------------|---------------------------------------------------------------------------------|
 | `make`      | netlists the schematics, runs the main testbenches at tt and prints their table |
 | `make test` | the test command: pytest on measure/, then `signoff run` on each configuration  |
+| `make corners` | every testbench at every corner, outside CI, written to doc/corner_runs.rst |
 
 CI runs `.ci/run`, which installs the Python packages in .venv and calls
 `make test`.

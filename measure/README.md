@@ -13,6 +13,7 @@ The commands are run from the repository root as Python modules.
 | `python3 -m measure.twotone twotone.raw --f1 2.4495e9 --f2 2.4505e9` | `pout_tone_dbm`, `im3_dbm`, `oip3_dbm` |
 | `python3 -m measure.envelope enable.raw --t-en T --pav-dbm P [--before]` | `gain_db`, `settle_ns`, then `gain_off_db` |
 | `python3 -m measure.residual iq.raw` | `kick_residual_mv` |
+| `python3 -m measure.hbm hbm.raw --base VEC [--base VEC] --short VEC` | `vbase_max_v`, `vbase_min_v`, `ipeak_a`, `rise_ns`, `decay_ns` |
 
 ## 2. S-parameters
 
