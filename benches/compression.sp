@@ -2,6 +2,7 @@
 
 .include design/core.spice
 .include design/ribtankdriver.spice
+.include benches/reference.inc
 
 .param f0     = 2.45e9
 .param tstep  = {40 / f0}
@@ -12,9 +13,7 @@
 Vvcc   vcc    0  {vdd}
 Ven    en_src 0  {vdd}
 Ren    en_src en 1k
-* 200 uA reference with 1 Mohm beside it and 2.0 V of compliance
-Biref  0 iref_src i = 200u * 0.5 * (1 - tanh((v(iref_src) - 2.025) / 5m))
-Riref  iref_src 0 1meg
+Xiref  iref_src 0 iref_source
 Viref  iref_src iref 0
 
 * available power staircase in dBm, 1 dB a step, and the 50 ohm source it sets

@@ -2,14 +2,13 @@
 
 .include design/core.spice
 .include design/ribtankdriver.spice
+.include benches/reference.inc
 
 * supply, enable and reference, all on from t = 0
 Vvcc  vcc    0  pwl(0 0 1n {vdd})
 Ven   en_src 0  pwl(0 0 1n {vdd})
 Ren   en_src en 1k
-* 200 uA reference with 1 Mohm beside it and 2.0 V of compliance
-Biref 0 iref i = 200u * min(time / 1n, 1) * 0.5 * (1 - tanh((v(iref) - 2.025) / 5m))
-Riref iref 0 1meg
+Xiref iref 0 iref_source ramp=1n
 
 * RF ports, no signal
 Rin   rfin  0 50

@@ -2,13 +2,12 @@
 
 .include design/core.spice
 .include design/ribtankdriver.spice
+.include benches/reference.inc
 
 Vvcc  vcc    0  {vdd}
 Ven   en_src 0  0
 Ren   en_src en 1k
-* 200 uA reference with 1 Mohm beside it and 2.0 V of compliance
-Biref 0 iref i = 200u * 0.5 * (1 - tanh((v(iref) - 2.025) / 5m))
-Riref iref 0 1meg
+Xiref iref 0 iref_source
 
 Rin   rfin  0 50
 Rload rfout 0 50

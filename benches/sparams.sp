@@ -2,14 +2,13 @@
 
 .include design/core.spice
 .include design/ribtankdriver.spice
+.include benches/reference.inc
 
 * supply, enable and reference
 Vvcc  vcc    0  {vdd}
 Ven   en_src 0  {vdd}
 Ren   en_src en 1k
-* 200 uA reference with 1 Mohm beside it and 2.0 V of compliance
-Biref 0 iref i = 200u * 0.5 * (1 - tanh((v(iref) - 2.025) / 5m))
-Riref iref 0 1meg
+Xiref iref 0 iref_source
 
 * 50 ohm ports
 V1 rfin  0 dc 0 ac 1 portnum 1 z0 50

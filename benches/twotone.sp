@@ -2,6 +2,7 @@
 
 .include design/core.spice
 .include design/ribtankdriver.spice
+.include benches/reference.inc
 
 .param f1    = 2.4495e9
 .param f2    = 2.4505e9
@@ -11,9 +12,7 @@
 Vvcc  vcc    0  {vdd}
 Ven   en_src 0  {vdd}
 Ren   en_src en 1k
-* 200 uA reference with 1 Mohm beside it and 2.0 V of compliance
-Biref 0 iref i = 200u * 0.5 * (1 - tanh((v(iref) - 2.025) / 5m))
-Riref iref 0 1meg
+Xiref iref 0 iref_source
 
 Vsrc1 src  mid sin(0 {sqrt(8 * 50 * 1m * pow(10, ptone / 10))} {f1})
 Vsrc2 mid  0   sin(0 {sqrt(8 * 50 * 1m * pow(10, ptone / 10))} {f2})
