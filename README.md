@@ -99,8 +99,8 @@ the row's corners, samples and conditions.
 | hbm_low | hbm.vbase_min_v | ≥ -0.8 V | – | -0.4297 | tt temp=-40 | schematic |
 | iq | iq.iq_ma | ≤ 60 mA | 32.58 | 32.58 | tt | schematic |
 | iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 33.91 | tt sample 7 | schematic |
-| function_tt | function.gain_db | ≥ 16 dB | 24.96 | 24.96 | tt | schematic |
-| function | function.gain_db | ≥ 16 dB | 24.96 | 19.77 | slow_hot | schematic |
+| function_tt | function.gain_db | ≥ 16 dB | 25 | 25 | tt | schematic |
+| function | function.gain_db | ≥ 16 dB | 25 | 19.86 | slow_hot | schematic |
 | model | model.p1db_error_db | ≤ 0.5 dB | – | not measured | – | – |
 | p1db_model | model.p1db_dbm | ≥ 10 dBm | – | not measured | – | – |
 | en_leak | enleak.leak_ua | ≤ 1 uA (stretch) | – | 2.207e-05 | fast_cold temp=105 vdd=2.7 | schematic |
