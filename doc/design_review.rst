@@ -5,9 +5,10 @@ ribtankdriver: design review
 1. Findings on the plan
 =======================
 
-The plan was reviewed before design work started. Each finding is listed in
-the following table with its failing case, its severity, the fix or the
-reason for none, and the test or run that covers it now. "Open" means that the
+The design review of the plan, held before design work started, gave the
+findings in the following table. Each is listed with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it
+now. "Open" means that the
 covering part is not built yet and stands in signoff/pending.
 
 .. list-table::
