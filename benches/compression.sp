@@ -25,6 +25,8 @@ Rload  rfout 0 50
 
 Xdut rfin rfout vcc 0 en iref ribtankdriver
 
+.tran 8p {nsteps * tstep}
+
 .control
 save time v(pav) v(rfin) v(rfout) i(vsense) v(vcc) i(vvcc) v(iref) i(viref)
 + v(xdut.in) v(xdut.xcore.int) v(xdut.xcore.xdriver.e)
@@ -33,8 +35,7 @@ save time v(pav) v(rfin) v(rfout) i(vsense) v(vcc) i(vvcc) v(iref) i(viref)
 + v(xdut.xcore.xoutput.e1) v(xdut.xcore.xoutput.e2) v(xdut.xcore.xoutput.e3) v(xdut.xcore.xoutput.e4)
 + @q.xdut.xcore.xoutput.xq5.qnpn13g2[ib] @q.xdut.xcore.xoutput.xq6.qnpn13g2[ib]
 + @q.xdut.xcore.xoutput.xq7.qnpn13g2[ib] @q.xdut.xcore.xoutput.xq8.qnpn13g2[ib]
-* 37 steps of 40 cycles
-tran 8p 604.0817n
+run
 let ib_top = @q.xdut.xcore.xoutput.xq5.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq6.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq7.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq8.qnpn13g2[ib]
 write compression.raw
 .endc
