@@ -33,10 +33,10 @@ save time v(pav) v(rfin) v(rfout) i(vsense) v(vcc) i(vvcc) v(iref) i(viref)
 + v(xdut.xcore.vb_out) v(xdut.xcore.vcas) v(xdut.coll)
 + v(xdut.xcore.xoutput.m1) v(xdut.xcore.xoutput.m2) v(xdut.xcore.xoutput.m3) v(xdut.xcore.xoutput.m4)
 + v(xdut.xcore.xoutput.e1) v(xdut.xcore.xoutput.e2) v(xdut.xcore.xoutput.e3) v(xdut.xcore.xoutput.e4)
++ v(xdut.xcore.xoutput.bt1) v(xdut.xcore.xoutput.bt2) v(xdut.xcore.xoutput.bt3) v(xdut.xcore.xoutput.bt4)
 + @q.xdut.xcore.xoutput.xq5.qnpn13g2[ib] @q.xdut.xcore.xoutput.xq6.qnpn13g2[ib]
 + @q.xdut.xcore.xoutput.xq7.qnpn13g2[ib] @q.xdut.xcore.xoutput.xq8.qnpn13g2[ib]
 run
-let ib_top = @q.xdut.xcore.xoutput.xq5.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq6.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq7.qnpn13g2[ib] + @q.xdut.xcore.xoutput.xq8.qnpn13g2[ib]
 write compression.raw
 .endc
 .end

@@ -23,6 +23,8 @@ Xdut rfin rfout vcc 0 en iref ribtankdriver
 save time v(rfout) i(vvcc) v(iref)
 + v(xdut.xcore.xbias.refc) v(xdut.xcore.xbias.eref) v(xdut.xcore.xbias.hc) v(xdut.xcore.xbias.bint)
 + v(xdut.xcore.xbias.csc) v(xdut.xcore.xbias.ecs)
++ @q.xdut.xcore.xoutput.xq1.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq2.qnpn13g2[ic]
++ @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic]
 tran 10p 200n uic
 
 * settled bias, before the kick
@@ -35,7 +37,25 @@ meas tran iref_pin_v avg v(iref) from=130n to=140n
 meas tran vce_reference_v avg vce_reference from=130n to=140n
 meas tran vce_helper_v avg vce_helper from=130n to=140n
 meas tran vce_sink_v avg vce_sink from=130n to=140n
+meas tran ic1 avg @q.xdut.xcore.xoutput.xq1.qnpn13g2[ic] from=130n to=140n
+meas tran ic2 avg @q.xdut.xcore.xoutput.xq2.qnpn13g2[ic] from=130n to=140n
+meas tran ic3 avg @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] from=130n to=140n
+meas tran ic4 avg @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic] from=130n to=140n
 let iq_ma = iq_a * 1000
+
+* output cells' sharing
+let cell_mean = (ic1 + ic2 + ic3 + ic4) / 4
+let cell_high = ic1
+if ic2 > cell_high
+  let cell_high = ic2
+end
+if ic3 > cell_high
+  let cell_high = ic3
+end
+if ic4 > cell_high
+  let cell_high = ic4
+end
+let cell_share_max = cell_high / cell_mean
 let bias_vce_max_v = vce_reference_v
 if vce_helper_v > bias_vce_max_v
   let bias_vce_max_v = vce_helper_v
@@ -45,6 +65,7 @@ if vce_sink_v > bias_vce_max_v
 end
 echo "iq_ma = $&iq_ma"
 echo "bias_vce_max_v = $&bias_vce_max_v"
+echo "cell_share_max = $&cell_share_max"
 write iq.raw time v(rfout)
 .endc
 .end

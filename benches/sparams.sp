@@ -19,7 +19,7 @@ Xdut rfin rfout vcc 0 en iref ribtankdriver
 .control
 sp lin 81 2.40e9 2.48e9
 write sp_band.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-sp dec 40 0.1e9 10e9
+sp dec 40 0.1e9 40e9
 write sp_wide.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end

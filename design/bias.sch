@@ -13,9 +13,8 @@ C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=vb_drv}
 C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vb_out}
 C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} -280 -10 0 0 {name=p6 lab=vcc}
-C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=gnd}
+C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=vss}
 T {vcas sink, 2 mA through the 270 ohm divider top gives VCC - 0.6 V with slope one} -40 450 0 0 0.3 0.3 {layer=8}
-T {wire loads} -40 770 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -26,8 +25,8 @@ N -20 -100 -40 -100 {lab=iref}
 C {devices/lab_pin.sym} -40 -100 0 0 {name=l2 sig_type=std_logic lab=iref}
 N 20 -70 20 -50 {lab=refc}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=refc}
-N 20 -100 60 -100 {lab=gnd}
-C {devices/lab_pin.sym} 60 -100 0 1 {name=l4 sig_type=std_logic lab=gnd}
+N 20 -100 60 -100 {lab=vss}
+C {devices/lab_pin.sym} 60 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {diode drops the reference's Vce below
 1.6 V} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 340 -100 0 0 {name=Q2
@@ -40,21 +39,21 @@ N 320 -100 300 -100 {lab=bint}
 C {devices/lab_pin.sym} 300 -100 0 0 {name=l6 sig_type=std_logic lab=bint}
 N 360 -70 360 -50 {lab=eref}
 C {devices/lab_pin.sym} 360 -50 0 1 {name=l7 sig_type=std_logic lab=eref}
-N 360 -100 400 -100 {lab=gnd}
-C {devices/lab_pin.sym} 400 -100 0 1 {name=l8 sig_type=std_logic lab=gnd}
+N 360 -100 400 -100 {lab=vss}
+C {devices/lab_pin.sym} 400 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {reference device} 300 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 680 -100 0 0 {name=R1
 w=1u
 l=125u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
 N 680 -130 680 -150 {lab=eref}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l9 sig_type=std_logic lab=eref}
-N 680 -70 680 -50 {lab=gnd}
-C {devices/lab_pin.sym} 680 -50 0 0 {name=l10 sig_type=std_logic lab=gnd}
+N 680 -70 680 -50 {lab=vss}
+C {devices/lab_pin.sym} 680 -50 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {884 ohm rsil, scaled to the ballast
 plus the density-ratio Vbe} 640 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1020 -100 0 0 {name=Q3
@@ -67,14 +66,14 @@ N 1000 -100 980 -100 {lab=iref}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l12 sig_type=std_logic lab=iref}
 N 1040 -70 1040 -50 {lab=bint}
 C {devices/lab_pin.sym} 1040 -50 0 1 {name=l13 sig_type=std_logic lab=bint}
-N 1040 -100 1080 -100 {lab=gnd}
-C {devices/lab_pin.sym} 1080 -100 0 1 {name=l14 sig_type=std_logic lab=gnd}
+N 1040 -100 1080 -100 {lab=vss}
+C {devices/lab_pin.sym} 1080 -100 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {beta helper} 980 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1360 -100 0 0 {name=R2
 w=1u
 l=11.4u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
@@ -89,37 +88,44 @@ l=0.45u
 w=200u
 ng=20
 m=1
+as=41.0p
+ad=38.0p
+ps=228.2u
+pd=207.6u
 model=sg13_hv_nmos
-spiceprefix=X}
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 190 20 170 {lab=bint}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=bint}
 N -20 220 -40 220 {lab=en_int}
 C {devices/lab_pin.sym} -40 220 0 0 {name=l18 sig_type=std_logic lab=en_int}
 N 20 250 20 270 {lab=bline}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=bline}
-N 20 220 100 220 {lab=gnd}
-C {devices/lab_pin.sym} 100 220 0 1 {name=l20 sig_type=std_logic lab=gnd}
+N 20 220 100 220 {lab=vss}
+C {devices/lab_pin.sym} 100 220 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {enable switch, 200 um for a small drop
-at 1.3 V of gate drive} -40 290 0 0 0.25 0.25 {}
+at 1.3 V of gate drive; junction areas of
+20 fingers of 10 um, 11 source and 10 drain
+strips (0.34 um outer, 0.38 um inner)} -40 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 340 220 0 0 {name=R3
 w=0.5u
 l=19u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
 N 340 190 340 170 {lab=bline}
 C {devices/lab_pin.sym} 340 170 0 0 {name=l21 sig_type=std_logic lab=bline}
-N 340 250 340 270 {lab=gnd}
-C {devices/lab_pin.sym} 340 270 0 0 {name=l22 sig_type=std_logic lab=gnd}
+N 340 250 340 270 {lab=vss}
+C {devices/lab_pin.sym} 340 270 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {10 kohm pull-down holds every bias
 line low when EN is low} 300 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 680 220 0 0 {name=R4
 w=1u
 l=2u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
@@ -132,7 +138,7 @@ C {sg13g2_pr/rppd.sym} 1020 220 0 0 {name=R5
 w=1u
 l=4u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
@@ -150,25 +156,25 @@ N -20 540 -40 540 {lab=bline}
 C {devices/lab_pin.sym} -40 540 0 0 {name=l28 sig_type=std_logic lab=bline}
 N 20 570 20 590 {lab=ecs}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l29 sig_type=std_logic lab=ecs}
-N 20 540 60 540 {lab=gnd}
-C {devices/lab_pin.sym} 60 540 0 1 {name=l30 sig_type=std_logic lab=gnd}
+N 20 540 60 540 {lab=vss}
+C {devices/lab_pin.sym} 60 540 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 340 540 0 0 {name=R6
 w=2u
 l=17u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
 N 340 510 340 490 {lab=ecs}
 C {devices/lab_pin.sym} 340 490 0 0 {name=l31 sig_type=std_logic lab=ecs}
-N 340 570 340 590 {lab=gnd}
-C {devices/lab_pin.sym} 340 590 0 0 {name=l32 sig_type=std_logic lab=gnd}
+N 340 570 340 590 {lab=vss}
+C {devices/lab_pin.sym} 340 590 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 680 540 0 0 {name=R7
 w=2u
-l=1.95u
+l=1.75u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
@@ -178,9 +184,9 @@ N 680 570 680 590 {lab=vcas}
 C {devices/lab_pin.sym} 680 590 0 0 {name=l34 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/rppd.sym} 1020 540 0 0 {name=R8
 w=2u
-l=2.0u
+l=2.25u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
@@ -190,22 +196,6 @@ N 1020 570 1020 590 {lab=csc}
 C {devices/lab_pin.sym} 1020 590 0 0 {name=l36 sig_type=std_logic lab=csc}
 T {280 ohm keeps the sink's Vce below 1.6
 V at 2.7 V} 980 610 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 860 0 0 {name=CP1
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 0 830 0 810 {lab=bline}
-C {devices/lab_pin.sym} 0 810 0 0 {name=l37 sig_type=std_logic lab=bline}
-N 0 890 0 910 {lab=gnd}
-C {devices/lab_pin.sym} 0 910 0 0 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 340 860 0 0 {name=CP2
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 340 830 340 810 {lab=vcas}
-C {devices/lab_pin.sym} 340 810 0 0 {name=l39 sig_type=std_logic lab=vcas}
-N 340 890 340 910 {lab=gnd}
-C {devices/lab_pin.sym} 340 910 0 0 {name=l40 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 680 860 0 0 {name=C1
 model=cap_cmim
 w=40u
@@ -214,7 +204,7 @@ m=1
 spiceprefix=X}
 N 680 830 680 810 {lab=bline}
 C {devices/lab_pin.sym} 680 810 0 0 {name=l41 sig_type=std_logic lab=bline}
-N 680 890 680 910 {lab=gnd}
-C {devices/lab_pin.sym} 680 910 0 0 {name=l42 sig_type=std_logic lab=gnd}
+N 680 890 680 910 {lab=vss}
+C {devices/lab_pin.sym} 680 910 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {2.4 pF keeps RF from the base feeds
 off the bias line and the IREF pin} 640 930 0 0 0.25 0.25 {}

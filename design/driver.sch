@@ -11,8 +11,7 @@ C {devices/iopin.sym} -280 -160 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -280 -130 0 0 {name=p2 lab=int}
 C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=vb}
 C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vcc}
-C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=gnd}
-T {wire loads} -40 450 0 0 0.3 0.3 {layer=8}
+C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -23,8 +22,8 @@ N -20 -100 -40 -100 {lab=in}
 C {devices/lab_pin.sym} -40 -100 0 0 {name=l2 sig_type=std_logic lab=in}
 N 20 -70 20 -50 {lab=e}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=e}
-N 20 -100 60 -100 {lab=gnd}
-C {devices/lab_pin.sym} 60 -100 0 1 {name=l4 sig_type=std_logic lab=gnd}
+N 20 -100 60 -100 {lab=vss}
+C {devices/lab_pin.sym} 60 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {driver, Nx=8: 0.6 mA per emitter at 5
 mA, and Nx >= 4 holds the positive zap
 through B-E} -40 -30 0 0 0.25 0.25 {}
@@ -32,14 +31,14 @@ C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=R1
 w=2u
 l=5.7u
 model=rsil
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
 N 340 -130 340 -150 {lab=e}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l5 sig_type=std_logic lab=e}
-N 340 -70 340 -50 {lab=gnd}
-C {devices/lab_pin.sym} 340 -50 0 0 {name=l6 sig_type=std_logic lab=gnd}
+N 340 -70 340 -50 {lab=vss}
+C {devices/lab_pin.sym} 340 -50 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {24 ohm degeneration sets the gain;
 rsil so that Ic tracks the reference
 resistor} 300 -30 0 0 0.25 0.25 {}
@@ -47,7 +46,7 @@ C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=R2
 w=2u
 l=1.8u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
@@ -61,7 +60,7 @@ C {sg13g2_pr/rppd.sym} 1020 -100 0 0 {name=R3
 w=10u
 l=0.5u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1}
@@ -79,8 +78,8 @@ m=1
 spiceprefix=X}
 N 0 190 0 170 {lab=vb}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l11 sig_type=std_logic lab=vb}
-N 0 250 0 270 {lab=gnd}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l12 sig_type=std_logic lab=gnd}
+N 0 250 0 270 {lab=vss}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {12.3 pF shunt (C1, C2), four times Cin,
 is the HBM charge sink and the bias
 feed's RF ground; two parts because
@@ -91,38 +90,14 @@ spiceprefix=X
 Nx=10}
 N 360 190 360 170 {lab=in}
 C {devices/lab_pin.sym} 360 170 0 1 {name=l13 sig_type=std_logic lab=in}
-N 320 220 300 220 {lab=gnd}
-C {devices/lab_pin.sym} 300 220 0 0 {name=l14 sig_type=std_logic lab=gnd}
-N 360 250 360 270 {lab=gnd}
-C {devices/lab_pin.sym} 360 270 0 1 {name=l15 sig_type=std_logic lab=gnd}
-N 360 220 400 220 {lab=gnd}
-C {devices/lab_pin.sym} 400 220 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {CB diode from gnd to the base takes
+N 320 220 300 220 {lab=vss}
+C {devices/lab_pin.sym} 300 220 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 360 250 360 270 {lab=vss}
+C {devices/lab_pin.sym} 360 270 0 1 {name=l15 sig_type=std_logic lab=vss}
+N 360 220 400 220 {lab=vss}
+C {devices/lab_pin.sym} 400 220 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {CB diode from vss to the base takes
 what remains of a negative zap} 300 290 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 540 0 0 {name=CP1
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 0 510 0 490 {lab=in}
-C {devices/lab_pin.sym} 0 490 0 0 {name=l17 sig_type=std_logic lab=in}
-N 0 570 0 590 {lab=gnd}
-C {devices/lab_pin.sym} 0 590 0 0 {name=l18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 340 540 0 0 {name=CP2
-model=cparasitic
-C=15f
-spiceprefix=X}
-N 340 510 340 490 {lab=int}
-C {devices/lab_pin.sym} 340 490 0 0 {name=l19 sig_type=std_logic lab=int}
-N 340 570 340 590 {lab=gnd}
-C {devices/lab_pin.sym} 340 590 0 0 {name=l20 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 680 540 0 0 {name=CP3
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 680 510 680 490 {lab=e}
-C {devices/lab_pin.sym} 680 490 0 0 {name=l21 sig_type=std_logic lab=e}
-N 680 570 680 590 {lab=gnd}
-C {devices/lab_pin.sym} 680 590 0 0 {name=l22 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 140 220 0 0 {name=C2
 model=cap_cmim
 w=64u
@@ -131,5 +106,5 @@ m=1
 spiceprefix=X}
 N 140 190 140 170 {lab=vb}
 C {devices/lab_pin.sym} 140 170 0 0 {name=l31 sig_type=std_logic lab=vb}
-N 140 250 140 270 {lab=gnd}
-C {devices/lab_pin.sym} 140 270 0 0 {name=l32 sig_type=std_logic lab=gnd}
+N 140 250 140 270 {lab=vss}
+C {devices/lab_pin.sym} 140 270 0 0 {name=l32 sig_type=std_logic lab=vss}

@@ -2,12 +2,12 @@
 * ribtankdriver.spice  input tank, core and output choke
 * ------------------------------------------------------------------------
 
-.subckt ribtankdriver rfin rfout vcc gnd en iref
+.subckt ribtankdriver rfin rfout vcc vss en iref
 
 * L-C input tank, outside the core
-Xtank  rfin in gnd                      tank
+Xtank  rfin in vss                      tank
 
-Xcore  vcc gnd en iref in coll rfout    core
+Xcore  vcc vss en iref in coll rfout    core
 
 * 4 nH choke tuned by the output stage's collector capacitance
 Xchoke vcc coll                         coil l=4n

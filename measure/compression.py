@@ -163,6 +163,14 @@ def hbt_stress(vectors, collector, base, emitter, t_start, t_stop, points):
             float(np.max(window_samples(time, vcb, t_start, t_stop))))
 
 
+def parse_group(text):
+    name, value = parse_pair(text, "--group")
+    members = [member.strip() for member in value.split(",")]
+    if not all(members):
+        raise MeasureError(f"--group expects NAME=hbt,hbt,..., got '{text}'")
+    return name, members
+
+
 def parse_hbt(text):
     name, value = parse_pair(text, "--hbt")
     nodes = [node.strip().lower() for node in value.split(",")]
@@ -175,7 +183,7 @@ def parse_hbt(text):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(vectors, options=Options(), hbts=(), currents=()):
+def figures(vectors, options=Options(), hbts=(), currents=(), ripples=(), groups=()):
     table, windows = step_table(vectors, options)
     if not np.all(table["pdc"] > 0):
         raise MeasureError("DC power is not positive in every step, check the supply current signs")
@@ -200,6 +208,14 @@ def figures(vectors, options=Options(), hbts=(), currents=()):
         result[f"{name}_vcb_pk_v"] = vcb_peak
     for name, vector in currents:
         result[f"{name}_ua"] = window_mean(vectors["time"], vectors[vector], t_start, t_stop, points) * 1e6
+        result[f"{name}_min_ma"] = float(np.min(window_samples(vectors["time"], vectors[vector], t_start, t_stop))) * 1e3
+    for name, vector in ripples:
+        result[f"{name}_pp_v"] = float(np.ptp(window_samples(vectors["time"], vectors[vector], t_start, t_stop)))
+    for name, members in groups:
+        missing = [member for member in members if f"{member}_vcb_pk_v" not in result]
+        if missing:
+            raise MeasureError(f"--group {name} names devices without --hbt: {', '.join(missing)}")
+        result[f"{name}_vcb_pk_v"] = max(result[f"{member}_vcb_pk_v"] for member in members)
     return result, table
 
 
@@ -241,6 +257,10 @@ def measure(argv):
                         help="report Vce and Vcb of a device at the step nearest P1dB")
     parser.add_argument("--current", action="append", default=[], metavar="NAME=VEC",
                         help="report the mean of a current vector at the step nearest P1dB in uA")
+    parser.add_argument("--ripple", action="append", default=[], metavar="NAME=VEC",
+                        help="report the peak-to-peak value of a node at the step nearest P1dB in V")
+    parser.add_argument("--group", action="append", default=[], metavar="NAME=HBT,HBT",
+                        help="report the highest peak Vcb over the named --hbt devices")
     parser.add_argument("--table", help="write the per-step figures to this CSV file")
     args = parser.parse_args(argv)
 
@@ -250,7 +270,11 @@ def measure(argv):
     currents = [(name, vector.lower()) for name, vector in
                 (parse_pair(text, "--current") for text in args.current)]
 
-    result, table = figures(read_raw(args.raw), options, hbts, currents)
+    ripples = [(name, vector.lower()) for name, vector in
+               (parse_pair(text, "--ripple") for text in args.ripple)]
+    groups = [parse_group(text) for text in args.group]
+
+    result, table = figures(read_raw(args.raw), options, hbts, currents, ripples, groups)
     format_figures(result)
     if args.table:
         write_table(args.table, table)

@@ -14,6 +14,7 @@ BAND_LOW  = 2.40e9
 BAND_HIGH = 2.48e9
 WIDE_LOW  = 0.1e9
 WIDE_HIGH = 10e9
+STABILITY_HIGH = 30e9
 Z0        = 50.0
 
 # Sweep points that land on an edge of a range can carry rounding from the
@@ -92,6 +93,12 @@ def merged(networks, low=WIDE_LOW, high=WIDE_HIGH):
     return frequency[inside][order], k[inside][order], magnitude[inside][order]
 
 
+def covered(networks, high):
+    top = max(ntwk.f[-1] for ntwk in networks)
+    if top < high * (1 - EDGE_TOLERANCE):
+        raise MeasureError(f"sweeps end at {top / 1e9:.6g} GHz, short of {high / 1e9:.6g} GHz")
+
+
 def k_min(networks, low=WIDE_LOW, high=WIDE_HIGH):
     frequency, k, _ = merged(networks, low, high)
     return worst(frequency, k, largest=False)
@@ -102,11 +109,12 @@ def delta_max(networks, low=WIDE_LOW, high=WIDE_HIGH):
     return worst(frequency, magnitude, largest=True)
 
 
-def figures(wide, band):
+def figures(wide, band, stability_high=None):
+    covered([wide, band], WIDE_HIGH)
     s11_db, s11_hz = s11_max(band)
     k_value, k_hz = k_min([wide, band])
     delta_value, delta_hz = delta_max([wide, band])
-    return {
+    result = {
         "s21_db":        s21_db_at(band),
         "s11_max_db":    s11_db,
         "s11_max_ghz":   s11_hz / 1e9,
@@ -115,6 +123,13 @@ def figures(wide, band):
         "delta_max":     delta_value,
         "delta_max_ghz": delta_hz / 1e9,
     }
+    if stability_high is not None:
+        covered([wide, band], stability_high)
+        k_wide, k_wide_hz = k_min([wide, band], WIDE_LOW, stability_high)
+        result["k_wide_min"] = k_wide
+        result["k_wide_min_ghz"] = k_wide_hz / 1e9
+        result["s22_max"] = float(np.max(np.abs(wide.s[in_range(wide.f, WIDE_LOW, stability_high), 1, 1])))
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -127,11 +142,14 @@ def measure(argv):
     parser.add_argument("--wide", required=True, help="raw file of the 0.1 to 10 GHz sweep")
     parser.add_argument("--band", required=True, help="raw file of the 2.40 to 2.48 GHz sweep")
     parser.add_argument("--z0", type=float, default=Z0, help="port impedance in ohm")
+    parser.add_argument("--stability-ghz", type=float,
+                        help=f"also report K and |S22| from {WIDE_LOW / 1e9:g} GHz up to this frequency")
     args = parser.parse_args(argv)
 
     wide = network_from_raw(read_raw(args.wide), args.z0)
     band = network_from_raw(read_raw(args.band), args.z0)
-    return figures(wide, band)
+    high = None if args.stability_ghz is None else args.stability_ghz * 1e9
+    return figures(wide, band, high)
 
 
 def main(argv=None):

@@ -47,6 +47,10 @@ def staircase(a1=A1, a3=A3, vcc_sign=-1.0):
         "v(xdut.q1.b)":           0.85 + 0.05 * np.sin(phase),
         "v(xdut.q1.e)":           np.full_like(time, 0.05),
         "i(xdut.vib)":            -3e-6 + 1e-6 * np.cos(phase),
+        "v(xdut.q2.c)":           VCC + 0.5 * np.sin(phase),
+        "v(xdut.q2.b)":           0.85 + 0.05 * np.sin(phase),
+        "v(xdut.q2.e)":           np.full_like(time, 0.05),
+        "v(xdut.vcas)":           1.9 + 0.04 * np.sin(2 * phase),
     }
 
 
@@ -100,6 +104,7 @@ def test_cubic_figures(cubic_raw, tmp_path):
     assert figures["q1_vce_pk_v"] == pytest.approx(VCC - 0.05 + 0.3, abs=2e-3)
     assert figures["q1_vcb_pk_v"] == pytest.approx(VCC - 0.85 + 0.25, abs=2e-3)
     assert figures["q1_ib_ua"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["q1_ib_min_ma"] == pytest.approx(-4e-3, abs=1e-5)
 
     with open(table_path) as handle:
         rows = list(csv.DictReader(handle))
@@ -108,6 +113,28 @@ def test_cubic_figures(cubic_raw, tmp_path):
     assert float(rows[0]["gain_db"]) == pytest.approx(20 * np.log10(A1), abs=0.02)
     assert float(rows[0]["pdc_mw"]) == pytest.approx(P_DC * 1e3, rel=1e-3)
     assert float(rows[0]["pin_mw"]) == pytest.approx(1e-3, rel=1e-2)
+
+
+@pytest.mark.parametrize("order", [("q1", "q2"), ("q2", "q1")])
+def test_group_takes_the_highest_vcb(cubic_raw, order):
+    devices = {"q1": "q1=v(xdut.q1.c),v(xdut.q1.b),v(xdut.q1.e)",
+               "q2": "q2=v(xdut.q2.c),v(xdut.q2.b),v(xdut.q2.e)"}
+    result = run_module("measure.compression", cubic_raw,
+                        "--hbt", devices[order[0]], "--hbt", devices[order[1]],
+                        "--group", f"top={order[0]},{order[1]}", "--ripple", "vcas=v(xdut.vcas)")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["q2_vcb_pk_v"] == pytest.approx(VCC - 0.85 + 0.45, abs=2e-3)
+    assert figures["top_vcb_pk_v"] == pytest.approx(figures["q2_vcb_pk_v"])
+    assert figures["top_vcb_pk_v"] > figures["q1_vcb_pk_v"] + 0.15
+    assert figures["vcas_pp_v"] == pytest.approx(0.08, abs=1e-3)
+
+
+def test_group_of_unknown_device_is_an_error(cubic_raw):
+    result = run_module("measure.compression", cubic_raw,
+                        "--hbt", "q1=v(xdut.q1.c),v(xdut.q1.b),v(xdut.q1.e)", "--group", "top=q1,q9")
+    assert result.returncode != 0
+    assert "q9" in result.stderr
 
 
 def test_step_table_signs():

@@ -155,3 +155,37 @@ def test_no_band_points():
         sparams.s11_max(flat(WIDE, 0.1, 0.1, 0.1, 0.1))
     with pytest.raises(MeasureError):
         sparams.s21_db_at(flat(np.array([1e9, 2e9]), 0.1, 0.1, 0.1, 0.1))
+
+
+# ------------------------------------------------------------------------------
+# Wide stability range
+# ------------------------------------------------------------------------------
+
+def matched_k(ratio, s22):
+    # S11 = 0 and S12 = S21 = ratio, so |delta| = ratio^2
+    return (1 - s22 ** 2 + ratio ** 4) / (2 * ratio ** 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_k_wide_reaches_past_the_main_range(order):
+    # the least stable point lies above 10 GHz, at 20 or 30 GHz by order
+    frequency = np.array([0.1e9, 5e9, 10e9, 20e9, 30e9])
+    above = [0.9, 0.5][::order]
+    ratios = np.array([0.3, 0.2, 0.25] + above)
+    wide = sparams.network(frequency, 0 * ratios, ratios, ratios, 0.1 + 0 * ratios)
+    band = flat(BAND, 0.0, 0.1, 0.1, 0.1)
+    figures = sparams.figures(wide, band, 30e9)
+    assert figures["k_min"] == pytest.approx(matched_k(0.3, 0.1), rel=1e-6)
+    assert figures["k_min_ghz"] == pytest.approx(0.1)
+    assert figures["k_wide_min"] == pytest.approx(matched_k(0.9, 0.1), rel=1e-6)
+    assert figures["k_wide_min_ghz"] == pytest.approx(20.0 if order == 1 else 30.0)
+    assert figures["s22_max"] == pytest.approx(0.1)
+
+
+def test_k_wide_needs_the_sweep_to_reach_it(tmp_path):
+    run_deck("attenuator_10db.cir", tmp_path)
+    result = run_module("measure.sparams", "--wide", tmp_path / "sp_wide.raw", "--band", tmp_path / "sp_band.raw",
+                        "--stability-ghz", "30")
+    assert result.returncode != 0
+    assert "short of 30 GHz" in result.stderr
+    assert result.stdout == ""
