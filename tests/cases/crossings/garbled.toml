@@ -1,0 +1,4 @@
+include = "tests/cases/crossings/base.toml"
+
+[[corner]
+name = "hot_low"
