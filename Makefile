@@ -3,18 +3,27 @@
 # ------------------------------------------------------------------------
 
 CONFIG   := signoff/ribtankdriver.toml
-CELLS    := coil tank driver output bias enclamp
+CELLS    := coil tank driver output bias enclamp supply
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAIN     := sparams compression function iq
 BENCHES  := sparams compression function hbm iq offstate enleak twotone
 CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
-PYTHON   := $(if $(wildcard .venv/bin/python3),.venv/bin/python3,python3)
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python3
 
-export PATH := $(CURDIR)/.venv/bin:$(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists typical corners test pytest signoff pending clean
+.PHONY: all venv netlists typical corners test pytest signoff pending clean
 
 all: typical
+
+# ---------------------------------------------------------------- python
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -28,7 +37,7 @@ build/xschem:
 	mkdir -p $@
 
 # ---------------------------------------------------------------- typical
-typical: netlists
+typical: venv netlists
 	@for bench in $(MAIN); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical.$$bench.log || \
 	  { cat build/typical.$$bench.log; exit 1; }; done
@@ -37,7 +46,7 @@ typical: netlists
 
 # ---------------------------------------------------------------- corners
 # every bench at every corner, outside CI; doc/corner_runs.rst records it
-corners: netlists
+corners: venv netlists
 	@mkdir -p build/corners
 	@for bench in $(BENCHES); do \
 	  for corner in $(CORNERS); do \
@@ -46,13 +55,76 @@ corners: netlists
 	  done; wait; done
 	$(PYTHON) tools/corner_table.py build/corners > doc/corner_runs.rst
 
+# ---------------------------------------------------------------- crossings
+# the short benches once at each crossing corner, outside CI; doc/crossings.rst
+# records them. hbm runs at the corner's own temperature instead of its rows'.
+CROSS_CONFIG  := crossings/crossings.toml
+CROSS_BENCHES := sparams hbm iq offstate enleak compression
+CROSS_JOBS    := 6
+CROSS_DIR     := build/crossings
+
+.PHONY: crossings
+
+crossings: venv netlists
+	@rm -rf $(CROSS_DIR); mkdir -p $(CROSS_DIR)
+	@$(PYTHON) tools/corner_table.py --config $(CROSS_CONFIG) --list > $(CROSS_DIR)/corners.txt
+	@while read corner temp; do for bench in $(CROSS_BENCHES); do \
+	  at=; [ $$bench = hbm ] && at="--at temp=$$temp"; \
+	  echo "echo $$bench.$$corner; signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 $$at" \
+	    "--out $(CROSS_DIR)/$$bench.$$corner > $(CROSS_DIR)/$$bench.$$corner.log 2>&1"; \
+	done; done < $(CROSS_DIR)/corners.txt > $(CROSS_DIR)/runs.txt
+	@xargs -d '\n' -P $(CROSS_JOBS) -I RUN sh -c 'RUN || true' < $(CROSS_DIR)/runs.txt
+	$(PYTHON) tools/corner_table.py --config $(CROSS_CONFIG) --benches "$(CROSS_BENCHES)" \
+	  $(CROSS_DIR) > $(CROSS_DIR)/crossings.rst
+	cp $(CROSS_DIR)/crossings.rst doc/crossings.rst
+
+# ---------------------------------------------------------------- inductance
+# bypass loop and ground return inductance, outside CI; doc/inductance.rst
+# records them. The drawn loops are estimated once layout/loops.csv exists.
+INDUCTANCE_GEOMETRY := layout/loops.csv
+
+.PHONY: inductance
+
+inductance: venv netlists
+	$(PYTHON) tools/inductance_run.py --geometry $(INDUCTANCE_GEOMETRY) --doc doc/inductance.rst
+
+# ---------------------------------------------------------------- rated input
+# compression at 2.7 V at every corner, outside CI; doc/rated_input.rst
+VCB_BOUNDS := -40=2.50 27=2.34 105=2.12
+
+.PHONY: rated-input
+
+rated-input: venv netlists
+	@rm -rf build/rated; mkdir -p build/rated
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) compression --corner $$corner --at vdd=2.7 --samples 0 -j 1 \
+	    --out build/rated/$$corner > build/rated/compression.$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/rated_input.py build/rated $(VCB_BOUNDS:%=--bound=%) > doc/rated_input.rst
+
+# ---------------------------------------------------------------- avalanche
+# M - 1 = 0.1 bound of npn13G2, from the model card and from ngspice
+HBT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+.PHONY: avalanche
+
+avalanche: venv
+	@mkdir -p build/avalanche
+	$(PYTHON) tools/avalanche_bound.py $(HBT_LIB)/sg13g2_hbt_mod.lib
+	@for temp in -40 27 105; do \
+	  { echo "* avalanche at $$temp C"; echo ".lib $(HBT_LIB)/cornerHBT.lib hbt_typ"; \
+	    echo ".temp $$temp"; tail -n +2 benches/avalanche.sp; } > build/avalanche/avalanche.$$temp.sp; \
+	  printf 'temp = %s C  ' $$temp; \
+	  ngspice -b build/avalanche/avalanche.$$temp.sp 2>&1 | grep -i '^vcb_bound_v' || exit 1; \
+	done
+
 # ---------------------------------------------------------------- test
 test: pytest pending signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: venv netlists
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
 
@@ -61,3 +133,33 @@ pending:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------
+# core layout  devices, Magic script and the core's netlist for LVS
+# ------------------------------------------------------------------------
+
+CORE_LEAVES  := driver output bias enclamp supply
+CORE_NETLIST := build/core/core.spice
+KLAYOUT_ENV  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout core-netlist layout-image
+
+layout: $(CORE_NETLIST)
+	$(KLAYOUT_ENV) klayout -zz -r layout/devices.py
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || \
+	  { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep -q '^core.tcl: wrote' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# the wire loads (cparasitic) are replaced by the extracted layout
+core-netlist: $(CORE_NETLIST)
+
+$(CORE_NETLIST): $(CORE_LEAVES:%=build/xschem/%.spice) design/core.spice
+	@mkdir -p $(@D)
+	cat $^ | grep -vi 'cparasitic' > $@
+
+layout-image: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/image.py
+
+# the core's sign-off reads the drawn layout
+signoff: layout

@@ -6,7 +6,8 @@
 
 .param f1    = 2.4495e9
 .param f2    = 2.4505e9
-* -12.0 dBm input P1dB at tt, so -22 dBm a tone
+* input P1dB at tt is -11.8 dBm (compression testbench, schematic), so each
+* tone at -22 dBm sits 10.2 dB below it
 .param ptone = -22
 
 Vvcc  vcc    0  {vdd}

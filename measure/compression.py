@@ -183,7 +183,28 @@ def parse_hbt(text):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(vectors, options=Options(), hbts=(), currents=(), ripples=(), groups=()):
+def rated_input(table_pav, peaks, limit):
+    """Highest available power up to which every step's peak stays at or below limit."""
+    peaks = np.asarray(peaks, dtype=float)
+    if peaks[0] > limit:
+        raise MeasureError(f"peak Vcb {peaks[0]:.4g} V exceeds {limit:.4g} V already at "
+                           f"{table_pav[0]:.4g} dBm")
+    over = np.nonzero(peaks > limit)[0]
+    last = len(peaks) - 1 if len(over) == 0 else over[0] - 1
+    return float(table_pav[last])
+
+
+def step_peak_vcb(vectors, members, windows):
+    """Highest peak Vcb over a group's devices in every step."""
+    time = vectors["time"]
+    peaks = []
+    for t_start, t_stop in windows:
+        peaks.append(max(float(np.max(window_samples(time, vectors[collector] - vectors[base], t_start, t_stop)))
+                         for collector, base, _ in members))
+    return peaks
+
+
+def figures(vectors, options=Options(), hbts=(), currents=(), ripples=(), groups=(), vcb_limit=None):
     table, windows = step_table(vectors, options)
     if not np.all(table["pdc"] > 0):
         raise MeasureError("DC power is not positive in every step, check the supply current signs")
@@ -216,6 +237,10 @@ def figures(vectors, options=Options(), hbts=(), currents=(), ripples=(), groups
         if missing:
             raise MeasureError(f"--group {name} names devices without --hbt: {', '.join(missing)}")
         result[f"{name}_vcb_pk_v"] = max(result[f"{member}_vcb_pk_v"] for member in members)
+        if vcb_limit is not None:
+            nodes = dict(hbts)
+            peaks = step_peak_vcb(vectors, [nodes[member] for member in members], windows)
+            result[f"{name}_rated_input_dbm"] = rated_input(table["pav"], peaks, vcb_limit)
     return result, table
 
 
@@ -261,6 +286,8 @@ def measure(argv):
                         help="report the peak-to-peak value of a node at the step nearest P1dB in V")
     parser.add_argument("--group", action="append", default=[], metavar="NAME=HBT,HBT",
                         help="report the highest peak Vcb over the named --hbt devices")
+    parser.add_argument("--vcb-limit", type=float,
+                        help="report, for each --group, the highest step whose peak Vcb stays at or below this in V")
     parser.add_argument("--table", help="write the per-step figures to this CSV file")
     args = parser.parse_args(argv)
 
@@ -274,7 +301,9 @@ def measure(argv):
                (parse_pair(text, "--ripple") for text in args.ripple)]
     groups = [parse_group(text) for text in args.group]
 
-    result, table = figures(read_raw(args.raw), options, hbts, currents, ripples, groups)
+    if args.vcb_limit is not None and not groups:
+        raise MeasureError("--vcb-limit needs a --group")
+    result, table = figures(read_raw(args.raw), options, hbts, currents, ripples, groups, args.vcb_limit)
     format_figures(result)
     if args.table:
         write_table(args.table, table)

@@ -130,6 +130,32 @@ def test_group_takes_the_highest_vcb(cubic_raw, order):
     assert figures["vcas_pp_v"] == pytest.approx(0.08, abs=1e-3)
 
 
+def test_rated_input_is_the_last_step_below_the_limit():
+    vectors = staircase()
+    swing = np.sqrt(2 * R_SOURCE * 10 ** ((vectors["v(pav)"] - 30) / 10))
+    vectors["v(xdut.q2.c)"] = VCC + 20 * swing * np.sin(2 * np.pi * F0 * vectors["time"])
+    hbts = [("q2", ("v(xdut.q2.c)", "v(xdut.q2.b)", "v(xdut.q2.e)"))]
+    # the base swings 0.05 V in phase, so peak Vcb = VCC - 0.9 + 20 A and
+    # 1.5 V is crossed where A = 0.045 V, at -16.9 dBm
+    crossing_dbm = 10 * np.log10(0.045 ** 2 / (2 * R_SOURCE)) + 30
+    result, _ = compression.figures(vectors, hbts=hbts, groups=[("top", ["q2"])], vcb_limit=1.5)
+    assert result["top_rated_input_dbm"] == np.floor(crossing_dbm) == -17
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rated_input_stops_at_the_first_excess(order):
+    pav = np.arange(-5, 0)
+    peaks = np.array([1.0, 1.1, 2.5, 1.2, 1.3])
+    if order == -1:
+        peaks = np.array([1.0, 1.1, 1.2, 1.3, 2.5])
+    assert compression.rated_input(pav, peaks, 2.0) == (-4 if order == 1 else -2)
+
+
+def test_rated_input_over_the_limit_at_once():
+    with pytest.raises(MeasureError, match="already"):
+        compression.rated_input(np.arange(-5, 0), np.full(5, 3.0), 2.0)
+
+
 def test_group_of_unknown_device_is_an_error(cubic_raw):
     result = run_module("measure.compression", cubic_raw,
                         "--hbt", "q1=v(xdut.q1.c),v(xdut.q1.b),v(xdut.q1.e)", "--group", "top=q1,q9")
