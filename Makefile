@@ -6,7 +6,7 @@ CONFIG   := signoff/ribtankdriver.toml
 CELLS    := coil tank driver output bias enclamp supply
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAIN     := sparams compression function iq
-BENCHES  := sparams compression function hbm iq offstate enleak twotone
+BENCHES  := sparams sparams_package compression function hbm iq offstate enleak twotone
 CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
@@ -102,6 +102,20 @@ rated-input: venv netlists
 	done; wait
 	$(PYTHON) tools/rated_input.py build/rated $(VCB_BOUNDS:%=--bound=%) > doc/rated_input.rst
 
+# ---------------------------------------------------------------- core compression
+# compression at tt on the schematic and on the extracted core, outside CI
+.PHONY: core-compression
+
+core-compression: venv netlists layout
+	@rm -rf build/core-compression; mkdir -p build/core-compression
+	signoff sim $(CONFIG) compression --corner tt --samples 0 --schematic \
+	  --out build/core-compression/schematic > build/core-compression/schematic.log 2>&1 & \
+	signoff sim $(CONFIG) compression --corner tt --samples 0 \
+	  --out build/core-compression/extracted > build/core-compression/extracted.log 2>&1 & \
+	wait
+	$(PYTHON) tools/core_compression.py build/core-compression/schematic build/core-compression/extracted \
+	  > doc/core_compression.rst
+
 # ---------------------------------------------------------------- avalanche
 # M - 1 = 0.1 bound of npn13G2, from the model card and from ngspice
 HBT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
@@ -151,15 +165,16 @@ layout: $(CORE_NETLIST)
 	  { tail -n 20 build/layout/magic.log; exit 1; }
 	@grep -q '^core.tcl: wrote' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
 
-# the wire loads (cparasitic) are replaced by the extracted layout
 core-netlist: $(CORE_NETLIST)
 
-$(CORE_NETLIST): $(CORE_LEAVES:%=build/xschem/%.spice) design/core.spice
+# flat, with the extractor's names, so that probes read the same nets on the
+# schematic and on the extracted core
+$(CORE_NETLIST): design/core.spice $(CORE_LEAVES:%=build/xschem/%.spice) tools/flatten_core.py | venv
 	@mkdir -p $(@D)
-	cat $^ | grep -vi 'cparasitic' > $@
+	$(PYTHON) tools/flatten_core.py design/core.spice $(CORE_LEAVES:%=build/xschem/%.spice) > $@
 
 layout-image: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/image.py
 
-# the core's sign-off reads the drawn layout
-signoff: layout
+# the core is simulated from its drawn layout
+signoff typical: layout

@@ -29,13 +29,13 @@ Xdut rfin rfout vcc 0 en iref ribtankdriver
 
 .control
 save time v(pav) v(rfin) v(rfout) i(vsense) v(vcc) i(vvcc) v(iref) i(viref)
-+ v(xdut.in) v(xdut.xcore.int) v(xdut.xcore.xdriver.e)
++ v(xdut.in) v(xdut.xcore.int) v(xdut.xcore.xdriver_e)
 + v(xdut.xcore.vb_out) v(xdut.xcore.vcas) v(xdut.coll)
-+ v(xdut.xcore.xoutput.m1) v(xdut.xcore.xoutput.m2) v(xdut.xcore.xoutput.m3) v(xdut.xcore.xoutput.m4)
-+ v(xdut.xcore.xoutput.e1) v(xdut.xcore.xoutput.e2) v(xdut.xcore.xoutput.e3) v(xdut.xcore.xoutput.e4)
-+ v(xdut.xcore.xoutput.bt1) v(xdut.xcore.xoutput.bt2) v(xdut.xcore.xoutput.bt3) v(xdut.xcore.xoutput.bt4)
-+ @q.xdut.xcore.xoutput.xq5.qnpn13g2[ib] @q.xdut.xcore.xoutput.xq6.qnpn13g2[ib]
-+ @q.xdut.xcore.xoutput.xq7.qnpn13g2[ib] @q.xdut.xcore.xoutput.xq8.qnpn13g2[ib]
++ v(xdut.xcore.xoutput_m1) v(xdut.xcore.xoutput_m2) v(xdut.xcore.xoutput_m3) v(xdut.xcore.xoutput_m4)
++ v(xdut.xcore.xoutput_e1) v(xdut.xcore.xoutput_e2) v(xdut.xcore.xoutput_e3) v(xdut.xcore.xoutput_e4)
++ v(xdut.xcore.xoutput_bt1) v(xdut.xcore.xoutput_bt2) v(xdut.xcore.xoutput_bt3) v(xdut.xcore.xoutput_bt4)
++ @q.xdut.xcore.xoutput_xq5.qnpn13g2[ib] @q.xdut.xcore.xoutput_xq6.qnpn13g2[ib]
++ @q.xdut.xcore.xoutput_xq7.qnpn13g2[ib] @q.xdut.xcore.xoutput_xq8.qnpn13g2[ib]
 run
 write compression.raw
 .endc

@@ -21,26 +21,26 @@ Xdut rfin rfout vcc 0 en iref ribtankdriver
 
 .control
 save time v(rfout) i(vvcc) v(iref)
-+ v(xdut.xcore.xbias.refc) v(xdut.xcore.xbias.eref) v(xdut.xcore.xbias.hc) v(xdut.xcore.xbias.bint)
-+ v(xdut.xcore.xbias.csc) v(xdut.xcore.xbias.ecs)
-+ @q.xdut.xcore.xoutput.xq1.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq2.qnpn13g2[ic]
-+ @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic]
++ v(xdut.xcore.xbias_refc) v(xdut.xcore.xbias_eref) v(xdut.xcore.xbias_hc) v(xdut.xcore.xbias_bint)
++ v(xdut.xcore.xbias_csc) v(xdut.xcore.xbias_ecs)
++ @q.xdut.xcore.xoutput_xq1.qnpn13g2[ic] @q.xdut.xcore.xoutput_xq2.qnpn13g2[ic]
++ @q.xdut.xcore.xoutput_xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput_xq4.qnpn13g2[ic]
 tran 10p 200n uic
 
 * settled bias, before the kick
 let supply = -i(vvcc)
-let vce_reference = v(xdut.xcore.xbias.refc) - v(xdut.xcore.xbias.eref)
-let vce_helper = v(xdut.xcore.xbias.hc) - v(xdut.xcore.xbias.bint)
-let vce_sink = v(xdut.xcore.xbias.csc) - v(xdut.xcore.xbias.ecs)
+let vce_reference = v(xdut.xcore.xbias_refc) - v(xdut.xcore.xbias_eref)
+let vce_helper = v(xdut.xcore.xbias_hc) - v(xdut.xcore.xbias_bint)
+let vce_sink = v(xdut.xcore.xbias_csc) - v(xdut.xcore.xbias_ecs)
 meas tran iq_a avg supply from=130n to=140n
 meas tran iref_pin_v avg v(iref) from=130n to=140n
 meas tran vce_reference_v avg vce_reference from=130n to=140n
 meas tran vce_helper_v avg vce_helper from=130n to=140n
 meas tran vce_sink_v avg vce_sink from=130n to=140n
-meas tran ic1 avg @q.xdut.xcore.xoutput.xq1.qnpn13g2[ic] from=130n to=140n
-meas tran ic2 avg @q.xdut.xcore.xoutput.xq2.qnpn13g2[ic] from=130n to=140n
-meas tran ic3 avg @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] from=130n to=140n
-meas tran ic4 avg @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic] from=130n to=140n
+meas tran ic1 avg @q.xdut.xcore.xoutput_xq1.qnpn13g2[ic] from=130n to=140n
+meas tran ic2 avg @q.xdut.xcore.xoutput_xq2.qnpn13g2[ic] from=130n to=140n
+meas tran ic3 avg @q.xdut.xcore.xoutput_xq3.qnpn13g2[ic] from=130n to=140n
+meas tran ic4 avg @q.xdut.xcore.xoutput_xq4.qnpn13g2[ic] from=130n to=140n
 let iq_ma = iq_a * 1000
 
 * output cells' sharing

@@ -14,7 +14,7 @@ C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vb_out}
 C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} -280 -10 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=vss}
-T {vcas sink, 2 mA through the 270 ohm divider top gives VCC - 0.6 V with slope one} -40 450 0 0 0.3 0.3 {layer=8}
+T {vcas sink, 2 mA through the 261 ohm divider top sets vcas 0.52 V below the filtered feed, slope one} -40 450 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -194,7 +194,7 @@ N 1020 510 1020 490 {lab=vcas}
 C {devices/lab_pin.sym} 1020 490 0 0 {name=l35 sig_type=std_logic lab=vcas}
 N 1020 570 1020 590 {lab=csc}
 C {devices/lab_pin.sym} 1020 590 0 0 {name=l36 sig_type=std_logic lab=csc}
-T {280 ohm keeps the sink's Vce below 1.6
+T {326 ohm keeps the sink's Vce below 1.6
 V at 2.7 V} 980 610 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 680 860 0 0 {name=C1
 model=cap_cmim

@@ -382,7 +382,7 @@ N 1160 930 1160 910 {lab=sn4}
 C {devices/lab_pin.sym} 1160 910 0 0 {name=l79 sig_type=std_logic lab=sn4}
 N 1160 990 1160 1010 {lab=vss}
 C {devices/lab_pin.sym} 1160 1010 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {bottom Nx=10: 0.78 mA per emitter at 31 mA in all; rsil ballast of 16.7 ohm drops 0.13 V} -40 320 0 0 0.3 0.3 {layer=8}
+T {bottom Nx=10: 0.78 mA per emitter at 31 mA in all; rsil ballast of 16.6 ohm drops 0.11 V} -40 320 0 0 0.3 0.3 {layer=8}
 T {base feed and bypass, one a cell: 17 ohm from vcas and 3 pF to the cell's own emitter return.
 The bypass loop's inductance makes the top device a negative resistance near 30 GHz, so the
 loop is drawn short and the snubber below takes the rest} -40 660 0 0 0.3 0.3 {layer=8}

@@ -122,10 +122,12 @@ covering part is not built yet and stands in signoff/pending.
    * - 16
      - Shared ground inductance can break K, and K cannot see internal loops.
      - serious
-     - Separate returns meeting at the pin are a rule for the layout. The run
-       with inductance in the common return is not made yet.
-     - Open: ground-return and core in signoff/pending. The iq bench prints the
-       output's residual after a 1 mA, 100 ps kick.
+     - The driver, the output cells, the bias and the supply cell each have
+       their own vss trunk in the drawn core, meeting only at the port. The
+       ground-return run gives the largest return shared with the RF ports
+       that keeps K above 1: 15 pH at tt and 5 pH at fast_cold (finding 24).
+     - Ground-return run (``make inductance``), doc/inductance.rst. The iq
+       bench prints the output's residual after a 1 mA, 100 ps kick.
    * - 17
      - The bench grid had no point in the band, and the tank's loss was defined
        between 50 ohm ports.
@@ -157,9 +159,10 @@ as follows.
    * - 1
      - S11, K and delta were to be judged on the extracted core, but only S21
        was planned for the configuration that extracts.
-     - Held. The core is not drawn yet.
-     - Open: core-sparams in signoff/pending, rows s11, k and delta in the
-       core's configuration at every corner.
+     - Held. The core is now drawn, and signoff/ribtankdriver.toml lists it
+       with its layout, so every row there, s11, k and delta included, runs
+       on the extracted core. signoff/core.toml judges s21 on the core alone.
+     - s11, k and delta rows at every corner on the extracted core.
    * - 2
      - The reference and helper HBTs would sit near 1.85 V of DC Vce.
      - Held. A diode-connected npn13G2 now sits between the IREF node and the
@@ -204,3 +207,95 @@ following table gives their results on the circuit as it stands, from
      - P1dB 11.32 dBm, PAE 18.8 %
 
 Both gates were met at the first attempt, so doc/attempts holds no record.
+
+4. Findings on the first circuit
+================================
+
+The first circuit was reviewed from its netlists, testbenches and CI run. The
+findings in the following table were repaired on the schematic before the core
+was drawn. The results quoted are from ``signoff run
+signoff/ribtankdriver.toml`` on the schematic netlists after the repairs, and
+from the runs named. README section 4 gives every row on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The ground net ``gnd`` is ngspice's global node, so no inductance
+       between the ground pin and the testbench ground had any effect.
+     - serious
+     - The net is ``vss`` in every cell and level. The README's pin keeps the
+       name GND.
+     - Ground-return run (``make inductance``): 0.3 nH between the ground pin
+       and the testbench ground raises S21 by 3.6 dB at tt and drops K to 0.04.
+   * - 20
+     - 1 nH in VCC gives K = -6.6, because the core has no supply decoupling.
+     - serious
+     - 100 pF of cap_cmim behind a 1.7 ohm rsil on VCC (supply cell), and the
+       driver's load and the bias fed through 8.4 ohm with 24.6 pF.
+     - k_package and s21_package (project rows, VCC through 1 nH, ground pin
+       through 0.3 nH, RF ports on the ground pin) at every corner: K at least
+       154 and S21 at least 20.3 dB on the schematic.
+   * - 21
+     - 0.2 nH in the shared vcas bypass makes the output port active to
+       10 GHz, and 0.05 nH per loop is the most a per-cell bypass tolerates.
+     - serious
+     - A 3 pF bypass and a 17 ohm feed at each top base, drawn with the
+       shortest loop to the cell's emitter return, and a 78 ohm, 75 fF snubber
+       at each top collector.
+     - k_wide (project row, 0.1 to 30 GHz) at every corner, K at least 354 on
+       the schematic. ``make inductance``: each loop tolerates 0.59 nH at
+       fast_cold and 1.5 nH at tt, and the drawn loops' estimate, doubled, is
+       run with 0.3 nH of ground return.
+   * - 22
+     - The top devices avalanche at P1dB, and +6 dBm drives them past the
+       model.
+     - serious
+     - Per-cell bypass of 3 pF and vcas bypass of 3 pF, vcas raised 50 mV, and
+       the snubbers, which cut the collector's third harmonic. RFIN is rated at
+       -12 dBm, the highest input at which every top device stays under the
+       avalanche bound at 2.7 V at every corner.
+     - top_vcb (project row, peak Vcb at P1dB at most 2.12 V, the bound at
+       105 C) and vcas_ripple (at most 0.1 V) at every corner. doc/avalanche.rst
+       derives the bound, ``make rated-input`` gives the rating.
+   * - 23
+     - Smaller points: ``make`` needs a venv that only CI built, the two-tone
+       comment gives the wrong input P1dB, the enable switch has no junction
+       areas, the slow corners bias the driver and bottom devices slightly
+       forward at DC.
+     - minor
+     - The Makefile builds the venv for every target that needs it. The
+       comment gives -11.8 dBm. The switch carries the junction areas of its 20
+       fingers. The forward Vcb is kept, see below.
+     - ``make`` and ``make test`` on a fresh clone, in CI.
+   * - 24
+     - Inductance that the RF ports' ground shares with the ground pin feeds
+       the output current back into the input. K falls below 1 above 15 pH at
+       tt and above 5 pH at fast_cold.
+     - serious for integration
+     - No change of the core can remove it, because the path lies outside
+       the core. The RF ports must return to the amplifier's own ground pin,
+       which is an integration condition of the datasheet.
+     - Ground-return run (``make inductance``), doc/inductance.rst.
+
+At slow_cold the bottom devices' collector-base junction sits 0.27 V forward
+at DC (Vce 0.636 V) and the driver's 0.18 V, from the compression testbench's
+first step on the schematic. At -40 C a forward Vbc of 0.3 V conducts a
+negligible current, and raising the collectors further would take headroom
+from the top devices, whose Vcb binds at the fast corners. The bias is
+therefore kept.
+
+The enable switch's junction areas are those of 20 fingers of 10 um with 11
+source and 10 drain strips, 0.34 um at the ends and 0.38 um inside (41.0 and
+38.0 pm2). The kit's subcircuit estimates similar values when none are given.
+The drawn switch carries its own from extraction.
+
+Two read points of the review were not changed. The HBM testbench still zaps
+RFIN against the ground pin only, and the iq testbench's kick into RFOUT still
+excites neither the bias line nor vcas.

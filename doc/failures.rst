@@ -83,3 +83,63 @@ so the amplifier settles within 0.5 dB about 75 ns after EN rises (slow_cold),
 against 34 ns before. The function testbench measured its gain 100 ns after
 the edge and read 0.17 dB low at slow_cold. The testbench now runs 200 ns past
 the edge. EN is a static level, so the settling time is not a requirement.
+
+10. Ground net joined to the simulator's ground
+-----------------------------------------------
+
+Every cell and level named its ground port ``gnd``, which ngspice joins to its
+global node 0 inside every subcircuit. Nothing placed between the amplifier's
+ground pin and the testbench ground could act, so a ground inductance, a
+floating ground in the HBM testbench and the return of an extracted netlist
+were all invisible. The net is ``vss`` in every cell and level. With the ground
+pin 0.3 nH from the testbench ground and the RF ports on the testbench ground,
+S21 now rises by 3.6 dB at tt and K falls to 0.04 (doc/inductance.rst).
+
+11. Oscillation through the bond wires at fast_cold
+---------------------------------------------------
+
+With VCC through 1 nH and the ground pin through 0.3 nH, and the RF ports on
+the ground pin, a first decoupling of 67 pF behind 2.5 ohm held tt (K = 67)
+but not fast_cold, where K fell to -21 at 1.65 GHz. The driver and the bias
+were already fed through an 8.4 ohm rsil with 12.3 pF. Less series resistance
+(1.2 and 0.6 ohm with the same 67 pF) made it worse (K = -14 and -90). The
+supply resonance is now damped by 100 pF behind 1.7 ohm, and the filtered feed
+carries 24.6 pF. K under the same condition is 154 or more at every corner.
+The feed drops 59 mV, which put the bottom devices' DC Vce at 0.584 V at
+slow_cold, under the 0.6 V budget. The vcas divider's top resistor was
+shortened from 1.95 to 1.75 um (and the sink's from 2.0 to 2.25 um to keep
+its Vce), which restored 0.636 V.
+
+12. Bypass-loop inductance makes the output active near 30 GHz
+--------------------------------------------------------------
+
+With a bypass capacitor at each top base, 0.05 nH in each bypass loop gave
+K = -3.8 near 29 GHz at fast_cold, and 0.1 nH gave K = -31 with |S22| above 1.
+A series resistor of 5 to 20 ohm between each base and its capacitor moved the
+threshold only to about 0.05 nH. A snubber at each top collector (78 ohm rsil
+with a 75 fF cap_cmim to vss) loads the collector above 10 GHz and leaves
+2.45 GHz alone. Each loop now tolerates 0.59 nH at fast_cold and 1.5 nH at tt
+before K falls below 1 up to 30 GHz.
+
+13. +6 dBm at RFIN drives the top devices past the avalanche model
+------------------------------------------------------------------
+
+The top devices' peak Vcb keeps rising after compression, because the
+collector still swings towards twice the supply while the base is held. At
+2.7 V it reaches 3.1 to 3.7 V at +6 dBm, against the model's bound of 2.12 to
+2.50 V (doc/avalanche.rst). The input that keeps every corner inside the bound
+is -12 dBm, set by fast_cold, and the README rates RFIN at that level instead
+of +6 dBm.
+
+14. Ground shared with the RF ports tolerates 5 pH
+--------------------------------------------------
+
+With the RF ports returned to the testbench ground and an inductance between
+it and the amplifier's ground pin, K stays above 1 up to 15 pH at tt and 5 pH
+at fast_cold. The output current flows through that inductance, and the
+voltage it develops is in series with the input at 25 to 31 dB of gain. No
+change of the core removes this, because the path lies outside it. The
+amplifier must therefore see its RF ports returned to its own ground pin (the
+ground pads beside RFIN and RFOUT joined to vss on chip), and the inductance
+that the ports' ground shares with the pin is an integration condition of the
+datasheet.

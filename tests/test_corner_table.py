@@ -132,3 +132,14 @@ def test_missing_folder_fails(capsys):
     status, _, err = run(capsys, "--config", CONFIG, CROSSINGS / "no_such_folder")
     assert status == 2 and "no such folder" in err
 
+
+
+def test_netlist_reads_the_bench_cells(tmp_path):
+    log = tmp_path / "iq.tt.log"
+    log.write_text("iq tt: iq_ma=32.5\nNot a sign-off. Schematic of tank, coil; runs in x\n")
+    cells = tmp_path / "iq.tt" / "spec" / "iq" / "tt" / "cells.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* The cells of bench iq\n* tank\n* core, extracted by Magic\n")
+    assert corner_table.netlist(log) == "extracted core"
+    cells.write_text("* The cells of bench iq\n* tank\n* core\n* coil\n")
+    assert corner_table.netlist(log) == "schematic"

@@ -147,10 +147,12 @@ def test_config_swaps_only_the_output_cell(tmp_path):
     assert written["include"] == project["include"]
     assert written["spice"] == project["spice"]
     cells = {cell["name"]: cell for cell in written["cell"]}
+    assert "core" not in cells
+    assert cells["output"] == {"name": "output", "schematic": "build/inductance/loop/0nH/output.spice"}
+    for leaf in ("driver", "bias", "enclamp", "supply"):
+        assert cells[leaf] == {"name": leaf, "schematic": f"build/xschem/{leaf}.spice"}
     for cell in project["cell"]:
-        if cell["name"] == "output":
-            assert cells["output"]["schematic"] == "build/inductance/loop/0nH/output.spice"
-        else:
+        if cell["name"] not in ("core", "output"):
             assert cells[cell["name"]] == cell
     benches = {bench["name"]: bench for bench in written["bench"]}
     assert benches["sparams"] == next(b for b in project["bench"] if b["name"] == "sparams")

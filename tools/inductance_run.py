@@ -191,11 +191,19 @@ def toml_table(header, table):
     return [header] + [f"{key:<{width}} = {toml_value(value)}" for key, value in table.items()] + [""]
 
 
+CORE_LEAVES = ("driver", "output", "bias", "enclamp", "supply")
+
+
 def write_config(path, output_netlist, source=CONFIG):
     """Configuration with the project's cells, options and sparams bench, output swapped."""
     with open(ROOT / source, "rb") as handle:
         project = tomllib.load(handle)
-    cells = [dict(cell) for cell in project.get("cell", [])]
+    # A drawn core is replaced by its schematic leaves, because the loops and
+    # the ground return are inductances that extraction cannot carry.
+    cells = [dict(cell) for cell in project.get("cell", []) if cell["name"] != "core"]
+    listed = {cell["name"] for cell in cells}
+    cells += [{"name": leaf, "schematic": f"build/xschem/{leaf}.spice"}
+              for leaf in CORE_LEAVES if leaf not in listed]
     output = [cell for cell in cells if cell["name"] == "output"]
     if len(output) != 1 or "layout" in output[0]:
         raise SimulationError(f"{source} lists no schematic-only output cell to patch")

@@ -13,7 +13,7 @@ from measure.compression import rated_input, step_peak_vcb, step_table  # noqa: 
 from measure.raw import RawError, read_raw  # noqa: E402
 
 CORNERS = {"tt": 27.0, "slow_cold": -40.0, "slow_hot": 105.0, "fast_cold": -40.0, "fast_hot": 105.0}
-TOPS    = [("v(xdut.coll)", f"v(xdut.xcore.xoutput.bt{cell})", f"v(xdut.xcore.xoutput.m{cell})")
+TOPS    = [("v(xdut.coll)", f"v(xdut.xcore.xoutput_bt{cell})", f"v(xdut.xcore.xoutput_m{cell})")
            for cell in range(1, 5)]
 
 

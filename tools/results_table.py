@@ -12,13 +12,14 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 
 def load_rows(config):
-    """Rows of a configuration and of every file it includes."""
+    """Rows of a configuration and of every file it includes, with the file's kind."""
     data = tomllib.loads(Path(config).read_text())
     rows = []
     include = data.get("include")
     for path in [include] if isinstance(include, str) else include or []:
         rows += load_rows(path)
-    return rows + data.get("spec", [])
+    locked = str(config).endswith(".limits.toml")
+    return rows + [dict(row, own=not locked) for row in data.get("spec", [])]
 
 
 def limit_text(row):
@@ -39,29 +40,58 @@ def worst(row, values):
     return pick(values, key=lambda item: item[1])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="markdown results table from values.csv")
-    parser.add_argument("config")
-    parser.add_argument("values")
-    args = parser.parse_args(argv)
+def core_view(run):
+    """How a run simulated the core, from signoff's list of the bench's cells."""
+    cells = run / "cells.spice"
+    if not cells.exists():
+        raise SystemExit(f"results_table: no {cells}")
+    lines = cells.read_text(errors="replace").splitlines()
+    if any(line.startswith("* core, extracted") for line in lines):
+        return "extracted core"
+    if any(line.strip() == "* core" for line in lines):
+        return "schematic"
+    raise SystemExit(f"results_table: {cells} names no core")
 
+
+def read_values(path, rows):
+    """Values of each row with where they were taken; the netlist comes from the run itself."""
+    figures = {row["name"]: row["figure"] for row in rows}
+    spec = Path(path).parent
     measured = {}
-    with open(args.values, newline="") as handle:
+    with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
+            bench = figures[record["row"]].split(".")[0]
+            folder = record["where"].replace(" ", "_").replace("=", "_")
             measured.setdefault(record["row"], []).append(
-                (record["where"], float(record["value"]), record["netlist"]))
+                (record["where"], float(record["value"]), core_view(spec / bench / folder)))
+    return measured
 
-    print("| Row | Figure | Limit | tt | Worst | Where | Netlist |")
-    print("|---|---|---|---|---|---|---|")
-    for row in load_rows(args.config):
+
+def table_rows(config, measured, run):
+    for row in load_rows(config):
         values = [(where, value) for where, value, _ in measured.get(row["name"], [])]
         netlists = sorted({netlist for _, _, netlist in measured.get(row["name"], [])})
         typical = [value for where, value in values if where == "tt"]
         bad = worst(row, values)
-        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | "
-              f"{f'{typical[0]:.4g}' if typical else '–'} | "
-              f"{f'{bad[1]:.4g}' if bad else 'not measured'} | {bad[0] if bad else '–'} | "
-              f"{', '.join(netlists) or '–'} |")
+        name = f"{row['name']} (project)" if row["own"] else row["name"]
+        yield (f"| {name} | {row['figure']} | {limit_text(row)} | "
+               f"{f'{typical[0]:.4g}' if typical else '–'} | "
+               f"{f'{bad[1]:.4g}' if bad else 'not measured'} | {bad[0] if bad else '–'} | "
+               f"{', '.join(netlists) or '–'} | {run} |")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="markdown results table from signoff values.csv files")
+    parser.add_argument("--run", nargs=2, action="append", required=True, metavar=("CONFIG", "VALUES"),
+                        help="a configuration and the values.csv of its signoff run")
+    args = parser.parse_args(argv)
+
+    print("| Row | Figure | Limit | tt | Worst | Where | Netlist | Run |")
+    print("|---|---|---|---|---|---|---|---|")
+    for config, values in args.run:
+        measured = read_values(values, load_rows(config))
+        for line in table_rows(config, measured, f"signoff run {config}"):
+            print(line)
     return 0
 
 

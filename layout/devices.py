@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------
+# devices.py  one GDS per device size, from SG13_dev PCells
+# ------------------------------------------------------------------------
+#
+# klayout -zz -r layout/devices.py [-rd out=build/layout]
+#
+# Every device size of the core is set in SIZES below and nowhere else.
+# layout/core.tcl places the devices by role and reads their sizes from
+# the devices.tcl written next to the GDS files.
+
+import os
+import pya
+
+# ---------------------------------------------------------------- sizes
+# role            PCell      parameters (um, as the schematic gives them)
+SIZES = {
+    # driver
+    "drv_q":       ("npn13G2", {"Nx": 8}),
+    "drv_clamp":   ("npn13G2", {"Nx": 10}),
+    "drv_re":      ("rsil",    {"w": 2,    "l": 5.7}),
+    "drv_rc":      ("rppd",    {"w": 2,    "l": 1.8}),
+    "drv_rb":      ("rppd",    {"w": 10,   "l": 0.5}),
+    "drv_cb":      ("cmim",    {"w": 64,   "l": 64}),
+    # output stage, one of each per cell
+    "out_q":       ("npn13G2", {"Nx": 10}),
+    "out_re":      ("rsil",    {"w": 2,    "l": 3.5}),
+    "out_rb":      ("rsil",    {"w": 2,    "l": 3.5}),
+    "out_cb":      ("cmim",    {"w": 45,   "l": 45}),
+    "out_rs":      ("rsil",    {"w": 1,    "l": 10}),
+    "out_cs":      ("cmim",    {"w": 7,    "l": 7}),
+    # output stage, shared
+    "out_cin":     ("cmim",    {"w": 30,   "l": 30}),
+    "out_ccas":    ("cmim",    {"w": 45,   "l": 45}),
+    "out_cvcc":    ("cmim",    {"w": 15,   "l": 15}),
+    "out_cout":    ("cmim",    {"w": 75,   "l": 75}),
+    # bias
+    "bias_q":      ("npn13G2", {"Nx": 1}),
+    "bias_qsink":  ("npn13G2", {"Nx": 4}),
+    "bias_rref":   ("rsil",    {"w": 1,    "l": 125}),
+    "bias_rhelp":  ("rppd",    {"w": 1,    "l": 11.4}),
+    "bias_rline":  ("rppd",    {"w": 0.5,  "l": 19}),
+    "bias_rout":   ("rppd",    {"w": 1,    "l": 2}),
+    "bias_rdrv":   ("rppd",    {"w": 1,    "l": 4}),
+    "bias_rsink":  ("rsil",    {"w": 2,    "l": 17}),
+    "bias_rcas":   ("rppd",    {"w": 2,    "l": 1.75}),
+    "bias_rcsc":   ("rppd",    {"w": 2,    "l": 2.25}),
+    "bias_cline":  ("cmim",    {"w": 40,   "l": 40}),
+    "bias_switch": ("nmosHV",  {"w": 200,  "l": 0.45, "ng": 20}),
+    # enable clamp
+    "en_r":        ("rsil",    {"w": 1,    "l": 28}),
+    "en_q":        ("npn13G2", {"Nx": 1}),
+    # supply decoupling and filter
+    "sup_rd":      ("rsil",    {"w": 20,   "l": 3.5}),
+    "sup_cd":      ("cmim",    {"w": 75,   "l": 75}),
+    "sup_rf":      ("rsil",    {"w": 4,    "l": 3.5}),
+    "sup_cf":      ("cmim",    {"w": 64,   "l": 64}),
+    # substrate tie
+    "tap":         ("ptap1",   {"w": 1,    "l": 1}),
+}
+
+
+# ---------------------------------------------------------------- naming
+def number(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def cell_name(pcell, params):
+    if pcell == "npn13G2":
+        return f"npn13G2_nx{params['Nx']}"
+    words = [pcell.lower()] + [f"{key}{number(params[key])}" for key in ("w", "l", "ng") if key in params]
+    return "_".join(words)
+
+
+def pcell_params(params):
+    """Lengths go to the PCells as strings in um, counts as they are."""
+    return {key: value if key == "Nx" else str(value) if key == "ng" else f"{value:g}u" for key, value in params.items()}
+
+
+# ---------------------------------------------------------------- write
+out = globals().get("out", "build/layout")
+os.makedirs(out, exist_ok=True)
+written, lines = {}, []
+
+for role, (pcell, params) in SIZES.items():
+    name = cell_name(pcell, params)
+    if name not in written:
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        top = layout.create_cell(name)
+        device = layout.create_cell(pcell, "SG13_dev", pcell_params(params))
+        if device is None:
+            raise RuntimeError(f"SG13_dev has no PCell {pcell}")
+        top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+        top.flatten(True)
+        layout.write(os.path.join(out, f"{name}.gds"))
+        written[name] = top.dbbox()
+    box = written[name]
+    sizes = " ".join(f"{key} {value:g}" for key, value in params.items())
+    lines.append(f"set device({role}) [dict create cell {name} {sizes} "
+                 f"left {box.left:g} bottom {box.bottom:g} right {box.right:g} top {box.top:g}]")
+
+with open(os.path.join(out, "devices.tcl"), "w") as file:
+    file.write("\n".join(lines) + "\n")
+print(f"devices.py: {len(written)} GDS files in {out}")
