@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-L 4 -300 -270 1360 -270 {}
+L 4 -300 -270 2100 -270 {}
 T {supply.sch  damped decoupling and filtered feed on VCC} -300 -260 0 0 0.5 0.5 {}
-L 4 -300 -220 1360 -220 {}
+L 4 -300 -220 2100 -220 {}
 C {devices/iopin.sym} -280 -160 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -280 -130 0 0 {name=p2 lab=vccf}
 C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=vss}
@@ -34,56 +34,56 @@ N 340 -130 340 -150 {lab=dec}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l3 sig_type=std_logic lab=dec}
 N 340 -70 340 -50 {lab=vss}
 C {devices/lab_pin.sym} 340 -50 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 680 -100 0 0 {name=C2
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 480 -130 480 -150 {lab=dec}
-C {devices/lab_pin.sym} 480 -150 0 0 {name=l5 sig_type=std_logic lab=dec}
-N 480 -70 480 -50 {lab=vss}
-C {devices/lab_pin.sym} 480 -50 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 -100 0 0 {name=C3
+N 680 -130 680 -150 {lab=dec}
+C {devices/lab_pin.sym} 680 -150 0 0 {name=l5 sig_type=std_logic lab=dec}
+N 680 -70 680 -50 {lab=vss}
+C {devices/lab_pin.sym} 680 -50 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1020 -100 0 0 {name=C3
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 620 -130 620 -150 {lab=dec}
-C {devices/lab_pin.sym} 620 -150 0 0 {name=l7 sig_type=std_logic lab=dec}
-N 620 -70 620 -50 {lab=vss}
-C {devices/lab_pin.sym} 620 -50 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 760 -100 0 0 {name=C4
+N 1020 -130 1020 -150 {lab=dec}
+C {devices/lab_pin.sym} 1020 -150 0 0 {name=l7 sig_type=std_logic lab=dec}
+N 1020 -70 1020 -50 {lab=vss}
+C {devices/lab_pin.sym} 1020 -50 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1360 -100 0 0 {name=C4
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 760 -130 760 -150 {lab=dec}
-C {devices/lab_pin.sym} 760 -150 0 0 {name=l9 sig_type=std_logic lab=dec}
-N 760 -70 760 -50 {lab=vss}
-C {devices/lab_pin.sym} 760 -50 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C5
+N 1360 -130 1360 -150 {lab=dec}
+C {devices/lab_pin.sym} 1360 -150 0 0 {name=l9 sig_type=std_logic lab=dec}
+N 1360 -70 1360 -50 {lab=vss}
+C {devices/lab_pin.sym} 1360 -50 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1700 -100 0 0 {name=C5
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 900 -130 900 -150 {lab=dec}
-C {devices/lab_pin.sym} 900 -150 0 0 {name=l11 sig_type=std_logic lab=dec}
-N 900 -70 900 -50 {lab=vss}
-C {devices/lab_pin.sym} 900 -50 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 -100 0 0 {name=C6
+N 1700 -130 1700 -150 {lab=dec}
+C {devices/lab_pin.sym} 1700 -150 0 0 {name=l11 sig_type=std_logic lab=dec}
+N 1700 -70 1700 -50 {lab=vss}
+C {devices/lab_pin.sym} 1700 -50 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2040 -100 0 0 {name=C6
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 1040 -130 1040 -150 {lab=dec}
-C {devices/lab_pin.sym} 1040 -150 0 0 {name=l13 sig_type=std_logic lab=dec}
-N 1040 -70 1040 -50 {lab=vss}
-C {devices/lab_pin.sym} 1040 -50 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 2040 -130 2040 -150 {lab=dec}
+C {devices/lab_pin.sym} 2040 -150 0 0 {name=l13 sig_type=std_logic lab=dec}
+N 2040 -70 2040 -50 {lab=vss}
+C {devices/lab_pin.sym} 2040 -50 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 340 100 0 0 {name=C7
 model=cap_cmim
 w=75u
@@ -94,56 +94,56 @@ N 340 70 340 50 {lab=dec}
 C {devices/lab_pin.sym} 340 50 0 0 {name=l15 sig_type=std_logic lab=dec}
 N 340 130 340 150 {lab=vss}
 C {devices/lab_pin.sym} 340 150 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=C8
+C {sg13g2_pr/cap_cmim.sym} 680 100 0 0 {name=C8
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 480 70 480 50 {lab=dec}
-C {devices/lab_pin.sym} 480 50 0 0 {name=l17 sig_type=std_logic lab=dec}
-N 480 130 480 150 {lab=vss}
-C {devices/lab_pin.sym} 480 150 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 100 0 0 {name=C9
+N 680 70 680 50 {lab=dec}
+C {devices/lab_pin.sym} 680 50 0 0 {name=l17 sig_type=std_logic lab=dec}
+N 680 130 680 150 {lab=vss}
+C {devices/lab_pin.sym} 680 150 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1020 100 0 0 {name=C9
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 620 70 620 50 {lab=dec}
-C {devices/lab_pin.sym} 620 50 0 0 {name=l19 sig_type=std_logic lab=dec}
-N 620 130 620 150 {lab=vss}
-C {devices/lab_pin.sym} 620 150 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 760 100 0 0 {name=C10
+N 1020 70 1020 50 {lab=dec}
+C {devices/lab_pin.sym} 1020 50 0 0 {name=l19 sig_type=std_logic lab=dec}
+N 1020 130 1020 150 {lab=vss}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1360 100 0 0 {name=C10
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 760 70 760 50 {lab=dec}
-C {devices/lab_pin.sym} 760 50 0 0 {name=l21 sig_type=std_logic lab=dec}
-N 760 130 760 150 {lab=vss}
-C {devices/lab_pin.sym} 760 150 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=C11
+N 1360 70 1360 50 {lab=dec}
+C {devices/lab_pin.sym} 1360 50 0 0 {name=l21 sig_type=std_logic lab=dec}
+N 1360 130 1360 150 {lab=vss}
+C {devices/lab_pin.sym} 1360 150 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1700 100 0 0 {name=C11
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 900 70 900 50 {lab=dec}
-C {devices/lab_pin.sym} 900 50 0 0 {name=l23 sig_type=std_logic lab=dec}
-N 900 130 900 150 {lab=vss}
-C {devices/lab_pin.sym} 900 150 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 100 0 0 {name=C12
+N 1700 70 1700 50 {lab=dec}
+C {devices/lab_pin.sym} 1700 50 0 0 {name=l23 sig_type=std_logic lab=dec}
+N 1700 130 1700 150 {lab=vss}
+C {devices/lab_pin.sym} 1700 150 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2040 100 0 0 {name=C12
 model=cap_cmim
 w=75u
 l=75u
 m=1
 spiceprefix=X}
-N 1040 70 1040 50 {lab=dec}
-C {devices/lab_pin.sym} 1040 50 0 0 {name=l25 sig_type=std_logic lab=dec}
-N 1040 130 1040 150 {lab=vss}
-C {devices/lab_pin.sym} 1040 150 0 0 {name=l26 sig_type=std_logic lab=vss}
+N 2040 70 2040 50 {lab=dec}
+C {devices/lab_pin.sym} 2040 50 0 0 {name=l25 sig_type=std_logic lab=dec}
+N 2040 130 2040 150 {lab=vss}
+C {devices/lab_pin.sym} 2040 150 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {decoupling, twelve 8.4 pF cap_cmim} 300 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2
 w=4u
@@ -170,34 +170,34 @@ N 340 370 340 350 {lab=vccf}
 C {devices/lab_pin.sym} 340 350 0 0 {name=l29 sig_type=std_logic lab=vccf}
 N 340 430 340 450 {lab=vss}
 C {devices/lab_pin.sym} 340 450 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 400 0 0 {name=C14
+C {sg13g2_pr/cap_cmim.sym} 680 400 0 0 {name=C14
 model=cap_cmim
 w=64u
 l=64u
 m=1
 spiceprefix=X}
-N 480 370 480 350 {lab=vccf}
-C {devices/lab_pin.sym} 480 350 0 0 {name=l31 sig_type=std_logic lab=vccf}
-N 480 430 480 450 {lab=vss}
-C {devices/lab_pin.sym} 480 450 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 400 0 0 {name=C15
+N 680 370 680 350 {lab=vccf}
+C {devices/lab_pin.sym} 680 350 0 0 {name=l31 sig_type=std_logic lab=vccf}
+N 680 430 680 450 {lab=vss}
+C {devices/lab_pin.sym} 680 450 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1020 400 0 0 {name=C15
 model=cap_cmim
 w=64u
 l=64u
 m=1
 spiceprefix=X}
-N 620 370 620 350 {lab=vccf}
-C {devices/lab_pin.sym} 620 350 0 0 {name=l33 sig_type=std_logic lab=vccf}
-N 620 430 620 450 {lab=vss}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 760 400 0 0 {name=C16
+N 1020 370 1020 350 {lab=vccf}
+C {devices/lab_pin.sym} 1020 350 0 0 {name=l33 sig_type=std_logic lab=vccf}
+N 1020 430 1020 450 {lab=vss}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1360 400 0 0 {name=C16
 model=cap_cmim
 w=64u
 l=64u
 m=1
 spiceprefix=X}
-N 760 370 760 350 {lab=vccf}
-C {devices/lab_pin.sym} 760 350 0 0 {name=l35 sig_type=std_logic lab=vccf}
-N 760 430 760 450 {lab=vss}
-C {devices/lab_pin.sym} 760 450 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 1360 370 1360 350 {lab=vccf}
+C {devices/lab_pin.sym} 1360 350 0 0 {name=l35 sig_type=std_logic lab=vccf}
+N 1360 430 1360 450 {lab=vss}
+C {devices/lab_pin.sym} 1360 450 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {filter, four 6.1 pF cap_cmim, 24.6 pF} 300 470 0 0 0.3 0.3 {layer=8}

@@ -259,8 +259,8 @@ from the runs named. README section 4 gives every row on the extracted core.
      - serious
      - Per-cell bypass of 3 pF and vcas bypass of 3 pF, vcas raised 50 mV, and
        the snubbers, which cut the collector's third harmonic. RFIN is rated at
-       -12 dBm, the highest input at which every top device stays under the
-       avalanche bound at 2.7 V at every corner.
+       -10 dBm, the highest input at which every top device of the extracted
+       core stays under the avalanche bound at 2.7 V at every corner.
      - top_vcb (project row, peak Vcb at P1dB at most 2.12 V, the bound at
        105 C) and vcas_ripple (at most 0.1 V) at every corner. doc/avalanche.rst
        derives the bound, ``make rated-input`` gives the rating.

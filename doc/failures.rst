@@ -128,8 +128,8 @@ The top devices' peak Vcb keeps rising after compression, because the
 collector still swings towards twice the supply while the base is held. At
 2.7 V it reaches 3.1 to 3.7 V at +6 dBm, against the model's bound of 2.12 to
 2.50 V (doc/avalanche.rst). The input that keeps every corner inside the bound
-is -12 dBm, set by fast_cold, and the README rates RFIN at that level instead
-of +6 dBm.
+is -12 dBm on the schematic and -10 dBm on the extracted core, set by
+fast_cold in both, and the README rates RFIN at -10 dBm instead of +6 dBm.
 
 14. Ground shared with the RF ports tolerates 5 pH
 --------------------------------------------------

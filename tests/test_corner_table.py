@@ -143,3 +143,22 @@ def test_netlist_reads_the_bench_cells(tmp_path):
     assert corner_table.netlist(log) == "extracted core"
     cells.write_text("* The cells of bench iq\n* tank\n* core\n* coil\n")
     assert corner_table.netlist(log) == "schematic"
+
+
+def test_cut_line_is_completed_from_the_run_folder(tmp_path):
+    log = tmp_path / "compression.tt.log"
+    log.write_text("compression tt: gain_db=25.5, p1db_dbm=12.7 and 2 more\n")
+    run = tmp_path / "compression.tt" / "spec" / "compression" / "tt"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("gain_db = 25.5\np1db_dbm = 12.7\ntop_vcb_pk_v = 1.78\nvcas_pp_v = 0.03\n")
+    [(condition, values)] = corner_table.figures(log)
+    assert condition == ""
+    assert values == {"gain_db": "25.5", "p1db_dbm": "12.7", "top_vcb_pk_v": "1.78", "vcas_pp_v": "0.03"}
+
+
+def test_cut_line_without_its_folder_keeps_what_was_printed(tmp_path):
+    log = tmp_path / "compression.tt.log"
+    log.write_text("compression tt vdd=2.7: gain_db=25.5, p1db_dbm=12.7 and 2 more\n")
+    [(condition, values)] = corner_table.figures(log)
+    assert condition == "vdd=2.7"
+    assert values == {"gain_db": "25.5", "p1db_dbm": "12.7"}

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corner_table import TableError  # noqa: E402
+from corner_table import TableError, cells_view  # noqa: E402
 
 FIGURES = [
     ("gain_db",      "Small-signal gain",             "dB",  2),
@@ -31,12 +31,10 @@ def run_file(folder, name):
 
 def core_view(folder):
     """How the run simulated the core, from signoff's list of the bench's cells."""
-    for line in run_file(folder, "cells.spice").read_text(errors="replace").splitlines():
-        if line.startswith("* core, extracted"):
-            return "extracted"
-        if line.strip() == "* core":
-            return "schematic"
-    raise TableError(f"{folder}: the bench's cells name no core")
+    view = cells_view(run_file(folder, "cells.spice"))
+    if view is None:
+        raise TableError(f"{folder}: the bench's cells name no core")
+    return view
 
 
 def post_figures(folder):
@@ -94,7 +92,7 @@ def main(argv=None):
     runs = {}
     try:
         for name, folder, expected in (("Schematic", args.schematic, "schematic"),
-                                       ("Extracted core", args.extracted, "extracted")):
+                                       ("Extracted core", args.extracted, "extracted core")):
             kind = core_view(folder)
             if kind != expected:
                 raise TableError(f"{folder}: the run simulated the {kind} core, not the {expected} one")

@@ -47,16 +47,39 @@ def split_values(text):
     return values
 
 
+def printed(folder):
+    """NAME = NUMBER lines that a run's deck and post printed."""
+    values = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+                if match and NUMBER.match(match.group(2)):
+                    values.setdefault(match.group(1), match.group(2))
+    return values
+
+
 def figures(log):
-    """First-line figures that signoff sim prints for one run, per condition."""
+    """Figures that signoff sim prints for one run, per condition.
+
+    signoff cuts a long line short ("... and 14 more"); the rest is then read
+    from the run's own folder beside the log."""
     runs = []
     for line in log.read_text(errors="replace").splitlines():
         match = re.match(r"^(\w+) ([^\s:]+)(.*?): (.*)$", line)
         if not match or line.startswith("row "):
             continue
-        values = split_values(match.group(4))
+        text = match.group(4)
+        cut = re.search(r" and \d+ more$", text)
+        values = split_values(text[:cut.start()] if cut else text)
         if values:
-            runs.append((match.group(3).strip(), values))
+            condition = match.group(3).strip()
+            if cut:
+                folder = (Path(str(log)[:-len(".log")]) / "spec" / match.group(1)
+                          / f"{match.group(2)} {condition}".strip().replace(" ", "_").replace("=", "_"))
+                values = {**printed(folder), **values}
+            runs.append((condition, values))
     return runs
 
 
@@ -71,15 +94,23 @@ def failure(log):
     return "no figure printed"
 
 
+def cells_view(cells):
+    """How a run simulated the core, from signoff's list of the bench's cells, or None."""
+    lines = Path(cells).read_text(errors="replace").splitlines()
+    if any(line.startswith("* core, extracted") for line in lines):
+        return "extracted core"
+    if any(line.strip() == "* core" for line in lines):
+        return "schematic"
+    return None
+
+
 def netlist(log):
     """Which netlists the run simulated: signoff's list of the bench's cells, else its closing line."""
     run = Path(str(log)[:-len(".log")]) if str(log).endswith(".log") else None
     for cells in sorted(run.glob("spec/*/*/cells.spice")) if run and run.is_dir() else []:
-        lines = cells.read_text(errors="replace").splitlines()
-        if any(line.startswith("* core, extracted") for line in lines):
-            return "extracted core"
-        if any(line.strip() == "* core" for line in lines):
-            return "schematic"
+        view = cells_view(cells)
+        if view:
+            return view
     text = log.read_text(errors="replace") if log.exists() else ""
     if re.search(r"^Not a sign-off\. Schematic of", text, re.MULTILINE):
         return "schematic"

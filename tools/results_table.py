@@ -8,6 +8,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from corner_table import cells_view  # noqa: E402
+
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 
@@ -43,14 +46,10 @@ def worst(row, values):
 def core_view(run):
     """How a run simulated the core, from signoff's list of the bench's cells."""
     cells = run / "cells.spice"
-    if not cells.exists():
-        raise SystemExit(f"results_table: no {cells}")
-    lines = cells.read_text(errors="replace").splitlines()
-    if any(line.startswith("* core, extracted") for line in lines):
-        return "extracted core"
-    if any(line.strip() == "* core" for line in lines):
-        return "schematic"
-    raise SystemExit(f"results_table: {cells} names no core")
+    view = cells_view(cells) if cells.exists() else None
+    if view is None:
+        raise SystemExit(f"results_table: {cells} is missing or names no core")
+    return view
 
 
 def read_values(path, rows):

@@ -7,17 +7,20 @@ RF input is protected against a +/-1 kV human-body-model discharge by an L-C
 tank whose shunt coil carries the discharge to ground.
 
 A common-emitter npn13G2 driver feeds a cascode output stage of four npn13G2
-cells with rsil emitter ballast. The output stage drives the 50 ohm load
-through a choke and a cap_cmim DC block. A current mirror with a beta helper
-sets both stages from a 200 uA reference current, and an sg13_hv_nmos switch
-in the mirror turns the amplifier off when EN is low. The EN pin has a clamp of
-an rsil resistor and npn13G2 collector-base diodes.
+cells with rsil emitter ballast. Each cell's top device has its base bypassed
+by its own cap_cmim and its collector loaded by a small snubber. The output
+stage drives the 50 ohm load through a choke and a cap_cmim DC block. A current
+mirror with a beta helper sets both stages from a 200 uA reference current, and
+an sg13_hv_nmos switch in the mirror turns the amplifier off when EN is low.
+The EN pin has a clamp of an rsil resistor and npn13G2 collector-base diodes.
+The core carries 100 pF of damped decoupling on VCC and feeds the driver and
+the bias through their own RC filter.
 
 ## 1. Block diagram
 
-The core holds the driver, the output stage, the bias and the enable clamp.
-The tank and the choke stay outside it as lumped coils with a Q of 10 at
-2.45 GHz.
+The core holds the driver, the output stage, the bias, the enable clamp and
+the supply network, and it is the part that is drawn and extracted. The tank
+and the choke stay outside it as lumped coils with a Q of 10 at 2.45 GHz.
 
 ```
   RFIN o---+-----||-----+ in                                      VCC o----+
@@ -35,6 +38,9 @@ The tank and the choke stay outside it as lumped coils with a Q of 10 at
                      +-------------------+---+
   EN o-------------->| enclamp: rsil, CB diodes|
                      +-----------------------+
+                     +-----------------------------------------+
+  VCC o------------->| supply: 100 pF decoupling, vccf filter   |--> vccf (driver, bias)
+                     +-----------------------------------------+
 ```
 
 ## 2. Pins
@@ -44,16 +50,37 @@ level from logic on the same supply.
 
 | Pin   | Kind      | Level                           | Function                           |
 |-------|-----------|---------------------------------|------------------------------------|
-| RFIN  | RF input  | 50 ohm, up to +6 dBm            | signal input and HBM zap pin       |
+| RFIN  | RF input  | 50 ohm, up to -10 dBm           | signal input and HBM zap pin       |
 | RFOUT | RF output | 50 ohm load                     | amplified signal, DC blocked       |
 | VCC   | supply    | 2.3 to 2.7 V                    | both stages, bias and clamp        |
-| GND   | supply    | 0 V                             | common ground and ESD return       |
+| GND   | supply    | 0 V, netlist name vss           | common ground and ESD return       |
 | EN    | input     | 0 or VCC, static                | high enables the amplifier         |
 | IREF  | input     | 200 uA into the pin, at ≤ 2.0 V | reference current                  |
 
 The reference that drives IREF must deliver its 200 uA up to 2.0 V on the pin.
 Every testbench feeds IREF from a source with exactly that compliance and
-1 Mohm beside it.
+1 Mohm beside it. The ground net is named vss in every netlist, because ngspice
+joins every node named gnd to its global ground.
+
+The maximum at RFIN is -10 dBm of available power. Above it the cascode top
+devices' peak Vcb leaves the range in which the kit's avalanche model holds
+(M - 1 at most 0.1) at 2.7 V and fast_cold. doc/avalanche.rst derives the
+bound and doc/rated_input.rst gives the runs.
+
+The amplifier is specified under the following integration condition. The
+project's rows k_package and s21_package are judged under it.
+
+| Connection               | Condition                                         |
+|--------------------------|---------------------------------------------------|
+| VCC                      | from the supply through 1 nH                      |
+| GND                      | to the supply's ground through 0.3 nH             |
+| RF ports' ground         | returned to GND, sharing at most 5 pH with it     |
+
+The RF source and load must return to the amplifier's own ground pin, for
+example through ground pads beside RFIN and RFOUT that are joined to vss on
+chip. Inductance that their ground shares with GND feeds the output current
+back into the input, and K falls below 1 above 5 pH at fast_cold (15 pH at tt,
+on the schematic, doc/inductance.rst).
 
 ## 3. Circuit
 
@@ -66,82 +93,153 @@ written beside the device in the schematic.
 |---------|------------------------------------------------------------------------------------------------|
 | tank    | 2.6 nH shunt coil, 3.2 pF series cap_cmim                                                      |
 | driver  | npn13G2 Nx = 8 at 4.7 mA, 24 ohm rsil degeneration, 250 ohm rppd load, 20 ohm rppd base shunt with 12.3 pF, CB diode at the base |
-| output  | four cascode cells of npn13G2 Nx = 10, 14.5 ohm rsil ballast each, 5.4 pF vcas bypass, 0.34 pF choke tuning, 8.4 pF DC block |
-| bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 2.4 pF bias-line bypass, 2 mA vcas sink with 270 ohm rppd |
+| output  | four cascode cells of npn13G2 Nx = 10, each with a 16.6 ohm rsil ballast, a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 3 pF vcas bypass, 0.34 pF choke tuning, 8.4 pF DC block |
+| bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 2.4 pF bias-line bypass, 2 mA vcas sink with 261 ohm rppd |
+| supply  | 100 pF of cap_cmim behind 1.7 ohm rsil on VCC, 8.4 ohm rsil and 24.6 pF feeding vccf to the driver and bias |
 | enclamp | 200 ohm rsil, CB diodes EN to VCC and GND to EN                                                |
 | choke   | 4 nH coil between VCC and the collectors                                                       |
 
 The driver's emitter resistor is rsil, like the reference's, so that the
-driver's current tracks the mirror over the resistor corners. The output
+driver's current tracks the mirror over the resistor corners. Each top base
+has its own bypass with the shortest loop to its cell's emitter return, and
+the collector snubbers keep K above 1 up to 30 GHz with up to 0.59 nH in each
+loop (doc/inductance.rst). The supply cell damps the bond wire's resonance
+against the decoupling, and the filtered feed keeps the choke's RF return
+current away from the driver's load and the vcas divider. The output
 stage's interstage capacitor sits in the output cell, where the base feed from
 the bias meets it. The driver's bias enters at the bottom of its base-shunt
 capacitor, which is the RF ground of the feed.
 
-## 4. Results
+## 4. Layout
 
-The following table was generated by tools/results_table.py from
-build/signoff/ribtankdriver/spec/values.csv of `signoff run
-signoff/ribtankdriver.toml`. Every figure comes from the schematic netlists
-(xschem leaf cells and the SPICE levels above them) simulated in ngspice.
-None comes from an extracted layout, because the core is not drawn yet, and
-none from the model, which is not built yet. "Worst" is the worst value over
-the row's corners, samples and conditions.
+The core is drawn by one Magic Tcl script, layout/core.tcl, from KLayout's
+SG13_dev PCells written by layout/devices.py, which holds every device size.
+`make layout` builds build/layout/core.gds. The core measures 406.7 by
+489.9 um (199,200 um2), most of it the supply cell's decoupling array. It is
+DRC-clean in the kit's KLayout deck and matches its schematic in LVS, both in
+`signoff run signoff/core.toml`. Density and antenna rules were not run.
 
-| Row | Figure | Limit | tt | Worst | Where | Netlist |
-|---|---|---|---|---|---|---|
-| s21 | sparams.s21_db | ≥ 16 dB | 25.11 | 19.92 | slow_hot | schematic |
-| s11 | sparams.s11_max_db | ≤ -8 dB | -32.95 | -22.45 | slow_cold | schematic |
-| k | sparams.k_min | ≥ 1 | 106.2 | 71.73 | fast_cold | schematic |
-| delta | sparams.delta_max | ≤ 1 | 0.8371 | 0.8397 | fast_cold | schematic |
-| p1db | compression.p1db_dbm | ≥ 10 dBm | 12.65 | 11.32 | slow_hot | schematic |
-| pae | compression.pae_pct | ≥ 10 % | 21.15 | 18.5 | fast_hot | schematic |
-| hbm_high | hbm.vbase_max_v | ≤ 1.2 V | – | 0.4301 | tt temp=105 | schematic |
-| hbm_low | hbm.vbase_min_v | ≥ -0.8 V | – | -0.4297 | tt temp=-40 | schematic |
-| iq | iq.iq_ma | ≤ 60 mA | 32.58 | 32.58 | tt | schematic |
-| iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 33.91 | tt sample 7 | schematic |
-| function_tt | function.gain_db | ≥ 16 dB | 25 | 25 | tt | schematic |
-| function | function.gain_db | ≥ 16 dB | 25 | 19.86 | slow_hot | schematic |
-| model | model.p1db_error_db | ≤ 0.5 dB | – | not measured | – | – |
-| p1db_model | model.p1db_dbm | ≥ 10 dBm | – | not measured | – | – |
-| en_leak | enleak.leak_ua | ≤ 1 uA (stretch) | – | 2.207e-05 | fast_cold temp=105 vdd=2.7 | schematic |
-| oip3 | twotone.oip3_dbm | ≥ 19 dBm (stretch) | 23.97 | 23.97 | tt | schematic |
-| iq_off | offstate.iq_off_ua | ≤ 10 uA | 0.2506 | 0.6956 | slow_hot | schematic |
-| bias_vce | iq.bias_vce_max_v | ≤ 1.6 V | 1.119 | 1.479 | fast_cold | schematic |
-| iref_pin | iq.iref_pin_v | ≤ 2 V | 1.785 | 1.903 | slow_cold | schematic |
+![Core layout](doc/img/layout.png)
 
-The rows iq_off, bias_vce and iref_pin are the project's own limits, not the
-specification's. iq_off holds the supply current with EN low to 10 uA, so that
-an amplifier that never turns off cannot pass. bias_vce holds every bias HBT
-to its 1.6 V rating, and iref_pin holds the IREF pin to the 2.0 V of section 2.
+The four output cells stand in a row at a 50 um pitch in one orientation, and
+the bias reference device stands beside the first cell at the same height.
+Each cell's 3 pF bypass capacitor lies over its own two transistors, so that
+the loop from the top base through the capacitor to the cell's emitter return
+is about 31 um long. Its inductance, estimated from the drawn geometry and
+doubled, is 0.035 nH against the 0.59 nH that keeps K above 1 up to 30 GHz at
+fast_cold (doc/inductance.rst). The driver, the output cells, the bias with
+the enable clamp, and the supply cell each have their own vss trunk, and the
+trunks meet only at the vss port. The substrate is one net, vss, tied by
+ptap1 cells, with a tap beside the enable switch. Every port and every inner
+net that a testbench probes is labelled in the top cell.
 
-doc/corner_runs.rst records the figures of every testbench at each of the five
-corners, from `make corners` on the same netlists. The curves below come from
-the same signoff run as the table.
+The core's schematic for LVS and simulation, build/core/core.spice, is made
+flat by tools/flatten_core.py with the names that Magic gives an extracted
+net (xoutput_m1) and device (Xoutput_XQ5). A probe therefore reads the same
+node on the schematic and on the extracted core.
+
+## 5. Results
+
+The following table was generated by tools/results_table.py from the
+spec/values.csv files of `signoff run signoff/ribtankdriver.toml` and `signoff
+run signoff/core.toml`, both from one `make test`. Every row simulates the
+core from its extracted layout (capacitance only) with the tank and the choke
+as schematics. The Netlist column is read from each run's list of cells,
+because signoff's values.csv labels every value of a models configuration
+"schematic", the extracted ones too. No figure comes from the model, which is
+not built yet. "Worst" is the worst value over the row's corners, samples and
+conditions, and rows marked (project) are the project's own, not the
+specification's.
+
+| Row | Figure | Limit | tt | Worst | Where | Netlist | Run |
+|---|---|---|---|---|---|---|---|
+| s21 | sparams.s21_db | ≥ 16 dB | 24.64 | 19.28 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11 | sparams.s11_max_db | ≤ -8 dB | -32.59 | -22.34 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k | sparams.k_min | ≥ 1 | 817.7 | 415.8 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| delta | sparams.delta_max | ≤ 1 | 0.8371 | 0.8397 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| p1db | compression.p1db_dbm | ≥ 10 dBm | 12.53 | 11.2 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| pae | compression.pae_pct | ≥ 10 % | 20.62 | 17.92 | fast_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| hbm_high | hbm.vbase_max_v | ≤ 1.2 V | – | 0.4261 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| hbm_low | hbm.vbase_min_v | ≥ -0.8 V | – | -0.4257 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq | iq.iq_ma | ≤ 60 mA | 32.56 | 32.56 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 34.24 | tt sample 20 | extracted core | signoff run signoff/ribtankdriver.toml |
+| function_tt | function.gain_db | ≥ 16 dB | 24.53 | 24.53 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| function | function.gain_db | ≥ 16 dB | 24.53 | 19.2 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| model | model.p1db_error_db | ≤ 0.5 dB | – | not measured | – | – | signoff run signoff/ribtankdriver.toml |
+| p1db_model | model.p1db_dbm | ≥ 10 dBm | – | not measured | – | – | signoff run signoff/ribtankdriver.toml |
+| en_leak | enleak.leak_ua | ≤ 1 uA (stretch) | – | 2.207e-05 | fast_cold temp=105 vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
+| oip3 | twotone.oip3_dbm | ≥ 19 dBm (stretch) | 24.13 | 24.13 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq_off (project) | offstate.iq_off_ua | ≤ 10 uA | 0.2506 | 0.6956 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| bias_vce (project) | iq.bias_vce_max_v | ≤ 1.6 V | 1.048 | 1.427 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| iref_pin (project) | iq.iref_pin_v | ≤ 2 V | 1.785 | 1.903 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_wide (project) | sparams.k_wide_min | ≥ 1 | 817.7 | 415.8 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_package (project) | sparams_package.k_min | ≥ 1 | 420.4 | 175.3 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s21_package (project) | sparams_package.s21_db | ≥ 16 dB | 24.71 | 19.27 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| cell_sharing (project) | iq.cell_share_max | ≤ 1.1 | – | 1.048 | tt sample 2 | extracted core | signoff run signoff/ribtankdriver.toml |
+| top_vcb (project) | compression.top_vcb_pk_v | ≤ 2.12 V | 1.782 | 1.782 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| vcas_ripple (project) | compression.vcas_pp_v | ≤ 0.1 V | 0.02992 | 0.04074 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s21 | sparams.s21_db | ≥ 16 dB | 24.64 | 19.28 | slow_hot | extracted core | signoff run signoff/core.toml |
+
+The project's own rows hold what the specification leaves open. iq_off holds
+the supply current with EN low to 10 uA, so that an amplifier that never turns
+off cannot pass. bias_vce holds every bias HBT to its 1.6 V rating, and
+iref_pin holds the IREF pin to the 2.0 V of section 2. k_wide carries K to
+30 GHz, where the bypass loops would make the output active. k_package and
+s21_package are judged under the integration condition of section 2.
+cell_sharing holds the highest output cell's current to 1.1 times the mean
+over 20 fixed mismatch seeds. top_vcb holds the top devices' peak Vcb at P1dB
+under 2.12 V, the avalanche bound at 105 C, and vcas_ripple holds the cascode
+bias still at P1dB.
+
+The compression of the extracted core at tt is compared with the schematic's
+in doc/core_compression.rst (`make core-compression`). The extracted core
+loses 1.0 dB of gain and 0.14 dB of output P1dB. The runs outside CI are
+recorded as follows: every testbench at every corner in doc/corner_runs.rst,
+the crossing corners in doc/crossings.rst, where no row is missed and P1dB is
+lowest (10.55 dBm) with fast resistors and slow HBTs at 105 C and 2.3 V, the
+bypass-loop and ground-return inductance in doc/inductance.rst, and the rated
+input in doc/rated_input.rst.
 
 ![Compression at the five corners](doc/img/compression.png)
 
 ![S-parameters at the five corners](doc/img/sparams.png)
 
-## 5. Use
+## 6. Use
 
 The project needs the following tools on the machine: `signoff` (the sign-off
-command), ngspice 45, xschem 3.4, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU
-make and Python 3 with the packages of requirements.txt. signoff judges every
-figure, and only a run whose last line is SIGNOFF PASS is signed off.
+command), ngspice 45, xschem 3.4, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK
+under `$PDK_ROOT`, GNU make and Python 3. The Makefile installs the packages
+of requirements.txt into .venv. signoff judges every figure, and only a run
+whose last line is SIGNOFF PASS is signed off.
 
-| Command     | Action                                                                          |
-|-------------|---------------------------------------------------------------------------------|
-| `make`      | netlists the schematics, runs the main testbenches at tt and prints their table |
-| `make test` | the test command: pytest on measure/, then `signoff run` on each configuration  |
-| `make corners` | every testbench at every corner, outside CI, written to doc/corner_runs.rst |
+The make targets are given in the following table. Those below `make test`
+run outside CI, and each writes its record into doc/.
 
-CI runs `.ci/run`, which installs the Python packages in .venv and calls
-`make test`.
+| Command                 | Action                                                                             |
+|-------------------------|------------------------------------------------------------------------------------|
+| `make`                  | netlists the schematics, draws the core, runs the main testbenches at tt            |
+| `make test`             | the test command: pytest, then `signoff run` on each configuration in signoff/      |
+| `make layout`           | draws the core into build/layout/core.gds                                           |
+| `make corners`          | every testbench at every corner, doc/corner_runs.rst                                |
+| `make crossings`        | the short testbenches at the crossing corners, doc/crossings.rst                    |
+| `make inductance`       | bypass-loop and ground-return inductance, doc/inductance.rst                        |
+| `make rated-input`      | compression at 2.7 V at every corner against the avalanche bound, doc/rated_input.rst |
+| `make avalanche`        | the avalanche bound from the model card and from ngspice (doc/avalanche.rst)        |
+| `make core-compression` | compression at tt on the schematic and on the extracted core, doc/core_compression.rst |
 
-## 6. Status
+CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
+missing and calls `make test`.
 
-`signoff run signoff/ribtankdriver.toml` ends in SIGNOFF OPEN. Everything that
-is not met or not built yet stands in signoff/pending with its reason. The
-open parts are the Verilog-A model and its two rows, the drawn and extracted
-core (on which s21, s11, k and delta are to be judged), the three planted
-faults, the crossing and ground-return runs, and the datasheet.
+## 7. Status
+
+`signoff run signoff/core.toml` ends in SIGNOFF PASS: the drawn core is
+DRC-clean, matches its schematic, meets S21 at every corner on its extracted
+netlist, and its planted layout fault (a dropped emitter-to-ballast via) is
+caught by LVS. `signoff run signoff/ribtankdriver.toml` ends in SIGNOFF OPEN.
+Every row is met on the extracted core except the two rows of the model,
+which is not built yet. signoff/pending lists those rows and the parts not
+built yet: the Verilog-A model, the two planted circuit faults and the
+datasheet with its port note.
+
+The IP has no logic. EN is a static level, so there is no logic testbench,
+flow or logic fault.
