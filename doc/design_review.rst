@@ -8,8 +8,8 @@ ribtankdriver: design review
 The design review of the plan, held before design work started, gave the
 findings in the following table. Each is listed with its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it
-now. "Open" means that the
-covering part is not built yet and stands in signoff/pending.
+now. "Open" means that the covering part is not built yet and stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -34,16 +34,16 @@ covering part is not built yet and stands in signoff/pending.
      - The base shunt (20 ohm rppd and 12.3 pF of cap_cmim) is the charge
        sink. Cin is 3.2 pF, so the base moves by a fraction of the pad
        voltage. One Nx = 10 CB diode takes the rest.
-     - hbm_low at tt, -40 and 105 C: -0.430 V at -40 C.
+     - hbm_low at tt, -40 and 105 C: -0.426 V at -40 C (extracted core).
    * - 3
      - The injected current is several times the estimate and a positive zap
        reaches 1.28 V with Nx = 2.
      - serious
      - Driver Nx = 8, small Cin, bench from an explicit zero state. No forward
        clamp was needed.
-     - hbm_high at tt, -40 and 105 C: 0.430 V at 105 C. The bench checks the
-       network into a short (0.636 A, 6.35 ns rise, 148 ns decay) and voids
-       the run when it leaves the standard's window.
+     - hbm_high at tt, -40 and 105 C: 0.426 V at 105 C (extracted core). The
+       bench checks the network into a short (0.636 A, 6.35 ns rise, 148 ns
+       decay) and voids the run when it leaves the standard's window.
    * - 4
      - A VCC divider cannot set vcas at both supply ends.
      - serious
@@ -66,16 +66,18 @@ covering part is not built yet and stands in signoff/pending.
    * - 7
      - The ballast's temperature coefficient widens the gain spread.
      - moderate
-     - S21 at tt is 25.1 dB, above the 21.5 to 23 dB planned, so that slow_hot
-       keeps 3.9 dB of margin (19.9 dB). fast_cold then reaches 30.2 dB, where
-       K is still 72 or more on the schematic.
+     - S21 at tt is 24.6 dB, above the 21.5 to 23 dB planned, so that slow_hot
+       keeps 3.3 dB of margin (19.3 dB on the extracted core). fast_cold then
+       reaches 29.8 dB, where K is still 416 or more.
      - s21 at slow_hot, k at fast_cold.
    * - 8
      - Breakdown is worst at fast_hot, where avalanche is strongest.
      - moderate
-     - vcas source of 270 ohm, bypassed by 5.4 pF.
-     - Compression bench's peak Vcb and the top devices' net base current
-       (ib_top_ua) at fast_hot and fast_cold.
+     - vcas source of 261 ohm, each top base bypassed by its own 3 pF and
+       vcas by 3 pF (finding 22).
+     - top_vcb row (project) at every corner. The compression bench prints
+       each top device's peak Vcb and its mean and most negative base current
+       (ib_topN_ua, ib_topN_min_ma).
    * - 9
      - Zero-current starts can stall the self-heated HBT models.
      - moderate
@@ -97,7 +99,7 @@ covering part is not built yet and stands in signoff/pending.
    * - 12
      - The vcas target sat on a P1dB cliff, and slow_hot binds P1dB.
      - serious
-     - Bottom DC Vce is 0.63 V at slow_cold. slow_hot is a corner of the
+     - Bottom DC Vce is 0.64 V at slow_cold. slow_hot is a corner of the
        compression bench.
      - Compression at slow_hot, p1db and pae rows.
    * - 13
@@ -167,8 +169,8 @@ as follows.
      - The reference and helper HBTs would sit near 1.85 V of DC Vce.
      - Held. A diode-connected npn13G2 now sits between the IREF node and the
        reference's collector, and a 3 kohm rppd in the helper's collector.
-       The vcas sink has a 280 ohm dropping resistor for the same reason.
-       The highest bias Vce is 1.48 V (fast_cold).
+       The vcas sink has a 326 ohm dropping resistor for the same reason.
+       The highest bias Vce is 1.43 V (fast_cold, extracted core).
      - bias_vce row (project), iq.bias_vce_max_v at most 1.6 V at every
        corner.
    * - 3
@@ -185,7 +187,7 @@ The HBM and compression gates were run on the first circuit before the other
 benches, and met there (first HBM runs at -40 and 105 C: -0.65 to 0.65 V,
 first compression runs: 12.5 dBm at slow_cold and 11.5 dBm at slow_hot). The
 following table gives their results on the circuit as it stands, from
-``signoff run signoff/ribtankdriver.toml`` on the schematic netlists.
+``signoff run signoff/ribtankdriver.toml`` with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -194,17 +196,17 @@ following table gives their results on the circuit as it stands, from
      - Corner
      - Result
    * - hbm, +1 kV
-     - tt, -40 C
-     - driver base at most 0.430 V (limit 1.2 V)
+     - tt, -40 and 105 C
+     - driver base at most 0.426 V (limit 1.2 V)
    * - hbm, -1 kV
-     - tt, -40 C
-     - driver base at least -0.430 V (limit -0.8 V)
+     - tt, -40 and 105 C
+     - driver base at least -0.426 V (limit -0.8 V)
    * - compression
      - slow_cold
-     - P1dB 12.63 dBm, PAE 23.6 %
+     - P1dB 12.52 dBm, PAE 23.0 %
    * - compression
      - slow_hot
-     - P1dB 11.32 dBm, PAE 18.8 %
+     - P1dB 11.20 dBm, PAE 18.3 %
 
 Both gates were met at the first attempt, so doc/attempts holds no record.
 
@@ -283,6 +285,17 @@ from the runs named. README section 4 gives every row on the extracted core.
        the core. The RF ports must return to the amplifier's own ground pin,
        which is an integration condition of the datasheet.
      - Ground-return run (``make inductance``), doc/inductance.rst.
+
+The vcas source keeps its 261 ohm divider. At P1dB each top base still draws a
+net current (8 to 43 uA over the five corners on the extracted core), so there
+is no DC avalanche current for vcas to sink, and the per-cell and vcas
+bypasses take the RF peaks of up to -3 mA per base (vcas ripple at most
+41 mV). Past P1dB the bases' mean current grows to about 0.3 mA each at 2.7 V,
+and the divider then lets vcas fall by up to 0.46 V at +6 dBm (fast_hot),
+which raises the top Vcb. At the rated -10 dBm the fall is at most 0.12 V
+(fast_cold), from the ``make rated-input`` runs. A lower-impedance vcas would need a
+larger sink current, because a follower from VCC would set vcas one Vbe down,
+on the P1dB cliff of finding 12.
 
 At slow_cold the bottom devices' collector-base junction sits 0.27 V forward
 at DC (Vce 0.636 V) and the driver's 0.18 V, from the compression testbench's

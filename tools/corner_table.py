@@ -356,8 +356,8 @@ def corner_runs(folder):
            "which runs every testbench once at each of the five corners with",
            "``signoff sim --samples 0`` on the netlists of signoff/ribtankdriver.toml. The runs",
            "report the following netlists: "
-           + ", ".join(sorted({netlist(log) for log in folder.glob("*.log")}) or ["none"])
-           + ". A run that printed no figure is listed as failed.", ""]
+           + ", ".join(sorted({netlist(log) for log in folder.glob("*.log")}) or ["none"]) + ".",
+           "A run that printed no figure is listed as failed.", ""]
     for index, bench in enumerate(BENCHES, 1):
         out += title(f"{index}. {bench}", "-")
         out += [f"The {bench} testbench printed the following figures. {NOTES.get(bench, '')}".rstrip(), "",
