@@ -213,11 +213,11 @@ Both gates were met at the first attempt, so doc/attempts holds no record.
 4. Findings on the first circuit
 ================================
 
-The first circuit was reviewed from its netlists, testbenches and CI run. The
-findings in the following table were repaired on the schematic before the core
-was drawn. The results quoted are from ``signoff run
+The review of the first circuit worked from its netlists, testbenches and CI
+run. The findings in the following table were repaired on the schematic before
+the core was drawn. The results quoted are from ``signoff run
 signoff/ribtankdriver.toml`` on the schematic netlists after the repairs, and
-from the runs named. README section 4 gives every row on the extracted core.
+from the runs named. README section 5 gives every row on the extracted core.
 
 .. list-table::
    :header-rows: 1

@@ -146,7 +146,8 @@ run signoff/core.toml`, both from one `make test`. Every row simulates the
 core from its extracted layout (capacitance only) with the tank and the choke
 as schematics. The Netlist column is read from each run's list of cells,
 because signoff's values.csv labels every value of a models configuration
-"schematic", the extracted ones too. No figure comes from the model, which is
+"schematic", the extracted ones too, and the status column of `signoff sim`
+(the table that `make` prints) says "met on the schematic" for them. No figure comes from the model, which is
 not built yet. "Worst" is the worst value over the row's corners, samples and
 conditions, and rows marked (project) are the project's own, not the
 specification's.
@@ -228,7 +229,10 @@ run outside CI, and each writes its record into doc/.
 | `make core-compression` | compression at tt on the schematic and on the extracted core, doc/core_compression.rst |
 
 CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
-missing and calls `make test`.
+missing and calls `make test`. On a fresh clone with an empty HOME it took
+13.5 minutes on this machine's 8 cores (54 minutes of CPU). The two-tone
+testbench on the extracted core, about 11 minutes on one core, is its longest
+run.
 
 ## 7. Status
 
