@@ -177,4 +177,4 @@ layout-image: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/image.py
 
 # the core is simulated from its drawn layout
-signoff typical: layout
+signoff typical corners crossings rated-input: layout
