@@ -112,8 +112,11 @@ def netlist(log):
         if view:
             return view
     text = log.read_text(errors="replace") if log.exists() else ""
-    if re.search(r"^Not a sign-off\. Schematic of", text, re.MULTILINE):
-        return "schematic"
+    # The closing line names only the cells simulated from their schematic,
+    # and is the same whether a drawn core beside them was extracted or not.
+    closing = re.search(r"^Not a sign-off\. Schematic of (.*?); runs in", text, re.MULTILINE)
+    if closing:
+        return f"schematic of {closing.group(1)}"
     if re.search(r"^Not a sign-off\..*extract", text, re.MULTILINE | re.IGNORECASE):
         return "extracted"
     return "unknown"
