@@ -204,7 +204,7 @@ def step_peak_vcb(vectors, members, windows):
     return peaks
 
 
-def figures(vectors, options=Options(), hbts=(), currents=(), ripples=(), groups=(), vcb_limit=None):
+def figures(vectors, options=Options(), hbts=(), currents=(), ripples=(), groups=()):
     table, windows = step_table(vectors, options)
     if not np.all(table["pdc"] > 0):
         raise MeasureError("DC power is not positive in every step, check the supply current signs")
@@ -237,10 +237,6 @@ def figures(vectors, options=Options(), hbts=(), currents=(), ripples=(), groups
         if missing:
             raise MeasureError(f"--group {name} names devices without --hbt: {', '.join(missing)}")
         result[f"{name}_vcb_pk_v"] = max(result[f"{member}_vcb_pk_v"] for member in members)
-        if vcb_limit is not None:
-            nodes = dict(hbts)
-            peaks = step_peak_vcb(vectors, [nodes[member] for member in members], windows)
-            result[f"{name}_rated_input_dbm"] = rated_input(table["pav"], peaks, vcb_limit)
     return result, table
 
 
@@ -286,8 +282,6 @@ def measure(argv):
                         help="report the peak-to-peak value of a node at the step nearest P1dB in V")
     parser.add_argument("--group", action="append", default=[], metavar="NAME=HBT,HBT",
                         help="report the highest peak Vcb over the named --hbt devices")
-    parser.add_argument("--vcb-limit", type=float,
-                        help="report, for each --group, the highest step whose peak Vcb stays at or below this in V")
     parser.add_argument("--table", help="write the per-step figures to this CSV file")
     args = parser.parse_args(argv)
 
@@ -301,9 +295,7 @@ def measure(argv):
                (parse_pair(text, "--ripple") for text in args.ripple)]
     groups = [parse_group(text) for text in args.group]
 
-    if args.vcb_limit is not None and not groups:
-        raise MeasureError("--vcb-limit needs a --group")
-    result, table = figures(read_raw(args.raw), options, hbts, currents, ripples, groups, args.vcb_limit)
+    result, table = figures(read_raw(args.raw), options, hbts, currents, ripples, groups)
     format_figures(result)
     if args.table:
         write_table(args.table, table)

@@ -138,8 +138,9 @@ def test_rated_input_is_the_last_step_below_the_limit():
     # the base swings 0.05 V in phase, so peak Vcb = VCC - 0.9 + 20 A and
     # 1.5 V is crossed where A = 0.045 V, at -16.9 dBm
     crossing_dbm = 10 * np.log10(0.045 ** 2 / (2 * R_SOURCE)) + 30
-    result, _ = compression.figures(vectors, hbts=hbts, groups=[("top", ["q2"])], vcb_limit=1.5)
-    assert result["top_rated_input_dbm"] == np.floor(crossing_dbm) == -17
+    table, windows = compression.step_table(vectors)
+    peaks = compression.step_peak_vcb(vectors, [nodes for _, nodes in hbts], windows)
+    assert compression.rated_input(table["pav"], peaks, 1.5) == np.floor(crossing_dbm) == -17
 
 
 @pytest.mark.parametrize("order", [1, -1])
