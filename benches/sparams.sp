@@ -1,6 +1,7 @@
 * sparams.sp  two-port S-parameters of the whole amplifier
 
 .include design/core.spice
+.include build/xschem/tank.spice
 .include design/ribtankdriver.spice
 .include benches/reference.inc
 
