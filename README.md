@@ -230,7 +230,7 @@ run outside CI, and each writes its record into doc/.
 
 CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
 missing and calls `make test`. On a fresh clone with an empty HOME it took
-13.5 minutes on this machine's 8 cores (54 minutes of CPU). The two-tone
+12 to 13.5 minutes in two runs on this machine's 8 cores (54 minutes of CPU). The two-tone
 testbench on the extracted core, about 11 minutes on one core, is its longest
 run.
 
