@@ -7,6 +7,7 @@
 .param f0     = 2.45e9
 .param tstep  = {40 / f0}
 .param pstart = -30
+.param pstep  = 1
 .param nsteps = 37
 
 * supply, enable and reference
@@ -16,16 +17,9 @@ Ren    en_src en 1k
 Xiref  iref_src 0 iref_source
 Viref  iref_src iref 0
 
-* available power staircase in dBm, 1 dB a step, and the 50 ohm source it sets
-Bpav   pav 0 v = {pstart} + min(floor(time / {tstep}), {nsteps - 1})
-Bsrc   src 0 v = sqrt(8 * 50 * 1m * pow(10, v(pav) / 10)) * sin(2 * pi * {f0} * time)
-Rsrc   src rf_s 50
-Vsense rf_s rfin 0
-Rload  rfout 0 50
-
 Xdut rfin rfout vcc 0 en iref ribtankdriver
 
-.tran 8p {nsteps * tstep}
+.include benches/stepped_power.inc
 
 .control
 save time v(pav) v(rfin) v(rfout) i(vsense) v(vcc) i(vvcc) v(iref) i(viref)

@@ -103,35 +103,45 @@ def step_windows(steps, f0, cycles):
     return windows
 
 
-def step_table(vectors, options=Options()):
-    """Per-step available power, output power, gain, DC power, input power and PAE."""
+def power_table(vectors, options=Options()):
+    """Per-step available power, output power and gain, and the step windows."""
     time = check_time(vectors["time"])
     steps = find_steps(time, vectors["v(pav)"])
     windows = step_windows(steps, options.f0, options.cycles)
 
     vout = vectors["v(rfout)"]
+    pav, pout = [], []
+    for step, (t_start, t_stop) in zip(steps, windows):
+        points = window_points(t_start, t_stop, options.f0)
+        pav.append(step.pav_dbm)
+        pout.append(tone_dbm(tone_amplitude(time, vout, options.f0, t_start, t_stop, points), options.r_load))
+
+    pav, pout = np.array(pav), np.array(pout)
+    return {"pav": pav, "pout": pout, "gain": pout - pav}, windows
+
+
+def step_table(vectors, options=Options()):
+    """Per-step available power, output power, gain, DC power, input power and PAE."""
+    table, windows = power_table(vectors, options)
+    time = vectors["time"]
     pin_wave = vectors["v(rfin)"] * options.iin_sign * vectors["i(vsense)"]
     vcc_wave = vectors["v(vcc)"] * options.ivcc_sign * vectors["i(vvcc)"]
     iref_wave = vectors["v(iref)"] * options.iref_sign * vectors["i(viref)"]
     icc_wave = options.ivcc_sign * vectors["i(vvcc)"]
 
-    rows = {name: [] for name in ("pav", "pout", "gain", "pdc", "pin", "pae", "idc")}
-    for step, (t_start, t_stop) in zip(steps, windows):
+    rows = {name: [] for name in ("pdc", "pin", "pae", "idc")}
+    for pout, (t_start, t_stop) in zip(table["pout"], windows):
         points = window_points(t_start, t_stop, options.f0)
-        pout = tone_dbm(tone_amplitude(time, vout, options.f0, t_start, t_stop, points), options.r_load)
         pdc = (window_mean(time, vcc_wave, t_start, t_stop, points)
                + window_mean(time, iref_wave, t_start, t_stop, points))
         pin = window_mean(time, pin_wave, t_start, t_stop, points)
         pout_w = 10.0 ** ((pout - 30.0) / 10.0)
-        rows["pav"].append(step.pav_dbm)
-        rows["pout"].append(pout)
-        rows["gain"].append(pout - step.pav_dbm)
         rows["pdc"].append(pdc)
         rows["pin"].append(pin)
         rows["pae"].append(100.0 * (pout_w - pin) / pdc if pdc > 0 else np.nan)
         rows["idc"].append(window_mean(time, icc_wave, t_start, t_stop, points))
 
-    table = {name: np.array(values) for name, values in rows.items()}
+    table.update({name: np.array(values) for name, values in rows.items()})
     return table, windows
 
 
@@ -240,19 +250,18 @@ def figures(vectors, options=Options(), hbts=(), currents=(), ripples=(), groups
     return result, table
 
 
+TABLE_COLUMNS = (("pav", "pav_dbm", 1.0), ("pout", "pout_dbm", 1.0), ("gain", "gain_db", 1.0),
+                 ("pdc", "pdc_mw", 1e3), ("pin", "pin_mw", 1e3), ("pae", "pae_pct", 1.0))
+
+
 def write_table(path, table):
+    columns = [column for column in TABLE_COLUMNS if column[0] in table]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["pav_dbm", "pout_dbm", "gain_db", "pdc_mw", "pin_mw", "pae_pct"])
-        for row in zip(table["pav"], table["pout"], table["gain"], table["pdc"], table["pin"], table["pae"]):
-            pav, pout, gain, pdc, pin, pae = row
-            writer.writerow([f"{pav:.6g}", f"{pout:.6g}", f"{gain:.6g}",
-                             f"{pdc * 1e3:.6g}", f"{pin * 1e3:.6g}", f"{pae:.6g}"])
+        writer.writerow([header for _, header, _ in columns])
+        for index in range(len(table["pav"])):
+            writer.writerow([f"{table[key][index] * scale:.6g}" for key, _, scale in columns])
 
-
-# ------------------------------------------------------------------------------
-# CLI
-# ------------------------------------------------------------------------------
 
 def sign(text):
     value = float(text)
