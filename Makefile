@@ -13,7 +13,7 @@ PYTHON   := $(VENV)/bin/python3
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists typical corners test pytest signoff pending clean
+.PHONY: all venv netlists model typical corners test pytest signoff pending clean
 
 all: typical
 
@@ -35,6 +35,16 @@ build/xschem/%.spice: design/%.sch $(wildcard design/*.sym) design/xschemrc | bu
 
 build/xschem:
 	mkdir -p $@
+
+# ---------------------------------------------------------------- model
+# the Verilog-A model, compiled by OpenVAF for signoff's [spice] osdi
+MODEL_OSDI := build/model/ribtankdriver.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ribtankdriver.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------- typical
 typical: venv netlists
@@ -116,6 +126,22 @@ core-compression: venv netlists layout
 	$(PYTHON) tools/core_compression.py build/core-compression/schematic build/core-compression/extracted \
 	  > doc/core_compression.rst
 
+# ---------------------------------------------------------------- model curves
+# the model testbench at every corner, outside CI: AM-AM plot, fitted cards
+# and the fit table for the datasheet
+MODEL_RUNS := build/model-curves
+
+.PHONY: model-curves
+
+model-curves: venv netlists
+	@rm -rf $(MODEL_RUNS); mkdir -p $(MODEL_RUNS)
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 \
+	    --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/model_curves.py $(MODEL_RUNS) --png doc/img/model_amam.png \
+	  --cards model/cards.spice --table $(MODEL_RUNS)/model_fit.rst
+
 # ---------------------------------------------------------------- avalanche
 # M - 1 = 0.1 bound of npn13G2, from the model card and from ngspice
 HBT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
@@ -138,7 +164,7 @@ test: pytest pending signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlists
+signoff: venv netlists model
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
 
@@ -176,5 +202,6 @@ $(CORE_NETLIST): design/core.spice $(CORE_LEAVES:%=build/xschem/%.spice) tools/f
 layout-image: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/image.py
 
-# the core is simulated from its drawn layout
-signoff typical corners crossings rated-input: layout
+# the core is simulated from its drawn layout, and every configuration
+# loads the compiled model
+signoff typical corners crossings rated-input inductance core-compression model-curves: layout model

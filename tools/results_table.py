@@ -12,6 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corner_table import cells_view  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+HEADER  = ("Row", "Figure", "Limit", "tt", "Worst", "Where", "Netlist", "Run")
+
+# figures that come from the fitted model rather than from the netlist itself
+MODEL_FIGURES = {
+    "model.p1db_dbm":      "model fitted to the {view}",
+    "model.p1db_error_db": "model against the {view}",
+}
 
 
 def load_rows(config):
@@ -59,10 +66,12 @@ def read_values(path, rows):
     measured = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            bench = figures[record["row"]].split(".")[0]
+            figure = figures[record["row"]]
+            bench = figure.split(".")[0]
             folder = record["where"].replace(" ", "_").replace("=", "_")
-            measured.setdefault(record["row"], []).append(
-                (record["where"], float(record["value"]), core_view(spec / bench / folder)))
+            view = core_view(spec / bench / folder)
+            netlist = MODEL_FIGURES.get(figure, "{view}").format(view=view)
+            measured.setdefault(record["row"], []).append((record["where"], float(record["value"]), netlist))
     return measured
 
 
@@ -73,24 +82,37 @@ def table_rows(config, measured, run):
         typical = [value for where, value in values if where == "tt"]
         bad = worst(row, values)
         name = f"{row['name']} (project)" if row["own"] else row["name"]
-        yield (f"| {name} | {row['figure']} | {limit_text(row)} | "
-               f"{f'{typical[0]:.4g}' if typical else '–'} | "
-               f"{f'{bad[1]:.4g}' if bad else 'not measured'} | {bad[0] if bad else '–'} | "
-               f"{', '.join(netlists) or '–'} | {run} |")
+        yield (name, row["figure"], limit_text(row),
+               f"{typical[0]:.4g}" if typical else "–",
+               f"{bad[1]:.4g}" if bad else "not measured", bad[0] if bad else "–",
+               ", ".join(netlists) or "–", run)
+
+
+def markdown(rows):
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    return "\n".join(lines + ["| " + " | ".join(row) + " |" for row in rows]) + "\n"
+
+
+def restructured(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [HEADER] + list(rows):
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="markdown results table from signoff values.csv files")
+    parser = argparse.ArgumentParser(description="results table from signoff values.csv files")
     parser.add_argument("--run", nargs=2, action="append", required=True, metavar=("CONFIG", "VALUES"),
                         help="a configuration and the values.csv of its signoff run")
+    parser.add_argument("--format", choices=("markdown", "rst"), default="markdown")
     args = parser.parse_args(argv)
 
-    print("| Row | Figure | Limit | tt | Worst | Where | Netlist | Run |")
-    print("|---|---|---|---|---|---|---|---|")
+    rows = []
     for config, values in args.run:
         measured = read_values(values, load_rows(config))
-        for line in table_rows(config, measured, f"signoff run {config}"):
-            print(line)
+        rows += table_rows(config, measured, f"signoff run {config}")
+    print(markdown(rows) if args.format == "markdown" else restructured(rows), end="")
     return 0
 
 
