@@ -14,6 +14,7 @@ The commands are run from the repository root as Python modules.
 | `python3 -m measure.envelope enable.raw --t-en T --pav-dbm P [--before]` | `gain_db`, `settle_ns`, then `gain_off_db` |
 | `python3 -m measure.residual iq.raw` | `kick_residual_mv` |
 | `python3 -m measure.hbm hbm.raw --base VEC [--base VEC] --short VEC` | `vbase_max_v`, `vbase_min_v`, `ipeak_a`, `rise_ns`, `decay_ns` |
+| `python3 -m measure.tankloss tankloss.raw` | `tank_loss_db`, `zin_re_ohm`, `zin_im_ohm` |
 
 ## 2. S-parameters
 
