@@ -142,6 +142,23 @@ model-curves: venv netlists
 	$(PYTHON) tools/model_curves.py $(MODEL_RUNS) --png doc/img/model_amam.png \
 	  --cards model/cards.spice --table $(MODEL_RUNS)/model_fit.rst
 
+# ---------------------------------------------------------------- datasheet
+# the datasheet's own runs, then its tables and plots, outside CI. The
+# electrical characteristics are read from the last make test, and the
+# model's fits from the last make model-curves.
+DATASHEET_BLOCKS := build/datasheet/blocks
+RUN_VALUES       := --run $(CONFIG) build/signoff/ribtankdriver/spec/values.csv \
+                    --run signoff/core.toml build/signoff/core/spec/values.csv
+
+.PHONY: datasheet
+
+datasheet: venv netlists
+	$(PYTHON) tools/datasheet.py run
+	@mkdir -p $(DATASHEET_BLOCKS)
+	$(PYTHON) tools/results_table.py --format rst $(RUN_VALUES) > $(DATASHEET_BLOCKS)/electrical.rst
+	$(PYTHON) tools/datasheet.py tables --fill doc/datasheet.rst \
+	  --block electrical=$(DATASHEET_BLOCKS)/electrical.rst --block model_fit=$(MODEL_RUNS)/model_fit.rst
+
 # ---------------------------------------------------------------- avalanche
 # M - 1 = 0.1 bound of npn13G2, from the model card and from ngspice
 HBT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
@@ -204,4 +221,4 @@ layout-image: layout
 
 # the core is simulated from its drawn layout, and every configuration
 # loads the compiled model
-signoff typical corners crossings rated-input inductance core-compression model-curves: layout model
+signoff typical corners crossings rated-input inductance core-compression model-curves datasheet: layout model

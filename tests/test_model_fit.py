@@ -152,3 +152,42 @@ wrdata dc.txt v(rfin) v(rfout)
     expected = source * 50.0 / (PORTS.output_resistance + 50.0)
     assert np.allclose(vout, expected, atol=1e-6)
     assert np.allclose(vin, np.linspace(-0.2, 0.2, len(vin)) * PORTS.input_resistance / 97.0, atol=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Port resistances and cards
+# ------------------------------------------------------------------------------
+
+def test_port_resistance_keeps_the_return_loss():
+    from model.bench import port_resistance
+    assert port_resistance(1 / 3) == pytest.approx(100.0)
+    assert port_resistance(-1 / 3) == pytest.approx(25.0)
+    assert port_resistance(0.2 + 0.2j) == pytest.approx(50.0 * (1 + math.sqrt(0.08)) / (1 - math.sqrt(0.08)))
+
+
+def test_active_port_fails():
+    from model.bench import BenchError, port_resistance
+    with pytest.raises(BenchError, match="active"):
+        port_resistance(1.02)
+
+
+def test_card_round_trip(tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "tools"))
+    from model_curves import read_card
+    path = tmp_path / "card.spice"
+    path.write_text(model_card("ribtankdriver", PORTS, Fit(3.3, 1.7, 0.0, 10)))
+    card = read_card(path)
+    assert card["gain_db"] == pytest.approx(PORTS.gain_db)
+    assert card["saturation_voltage"] == pytest.approx(3.3)
+    assert card["knee"] == pytest.approx(1.7)
+
+
+def test_garbled_card_fails(tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "tools"))
+    from model_curves import CurvesError, read_card
+    path = tmp_path / "card.spice"
+    path.write_text(".model ribtankdriver ribtankdriver_model gain_db=24 knee=1.5\n")
+    with pytest.raises(CurvesError, match="lacks"):
+        read_card(path)
