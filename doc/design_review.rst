@@ -8,8 +8,7 @@ ribtankdriver: design review
 The design review of the plan, held before design work started, gave the
 findings in the following table. Each is listed with its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it
-now. "Open" means that the covering part is not built yet and stands in
-signoff/pending.
+now.
 
 .. list-table::
    :header-rows: 1
@@ -136,13 +135,16 @@ signoff/pending.
      - moderate
      - The sparams bench adds an 81-point linear sweep over 2.40 to 2.48 GHz.
        The datasheet's tank loss will use the driver's input as load.
-     - sparams bench. Tank loss: open (datasheet in signoff/pending).
+     - sparams bench. Tank loss into the driver's input at every corner in
+       the datasheet, section 6 (``make datasheet``, extracted core).
    * - 18
      - Smaller points: the model bench's budget, and K of exactly 1 passing.
      - minor
-     - The row keeps min = 1, and the datasheet will state the minimum K with
-       its frequency.
-     - k row. The model bench is open.
+     - The row keeps min = 1, and the datasheet states the least K with its
+       frequency. The model testbench reruns the whole amplifier's
+       compression, and takes about 6 minutes a corner on the extracted core.
+     - k row, and the datasheet's stability table (``make datasheet``). The
+       model testbench runs at every corner in CI.
 
 2. Cases from the second review
 ===============================
