@@ -342,10 +342,10 @@ def stability(corners):
         rows.append([run.corner, f"{value(run, values, 'k_min'):.4g}", f"{value(run, values, 'k_min_ghz'):.3g}",
                      f"{value(run, values, 'delta_max'):.3f}", f"{value(run, values, 'delta_max_ghz'):.3g}",
                      f"{value(run, values, 'k_wide_min'):.4g}"])
-    text = ("The following table gives the least Rollett K and the largest |delta| from 0.1 to 10 GHz "
+    text = ("The following table gives the least Rollett K and the largest magnitude of delta from 0.1 to 10 GHz "
             "with the frequencies where they occur, and the least K from 0.1 to 30 GHz. "
             f"The figures were made by {per_corner(runs[0].command)}, on the extracted core.")
-    header = ["Corner", "K least", "at (GHz)", "|delta| largest", "at (GHz)", "K least to 30 GHz"]
+    header = ["Corner", "K least", "at (GHz)", "delta largest", "at (GHz)", "K least to 30 GHz"]
     return block(text, header, rows)
 
 
