@@ -143,9 +143,9 @@ model-curves: venv netlists
 	  --cards model/cards.spice --table $(MODEL_RUNS)/model_fit.rst
 
 # ---------------------------------------------------------------- datasheet
-# the datasheet's own runs, then its tables and plots, outside CI. The
-# electrical characteristics are read from the last make test, and the
-# model's fits from the last make model-curves.
+# the tank-loss runs, then the datasheet's tables and plots, outside CI.
+# Every other figure and curve is read from the sign-off run of the last
+# make test, and the model's fits from the last make model-curves.
 DATASHEET_BLOCKS := build/datasheet/blocks
 RUN_VALUES       := --run $(CONFIG) build/signoff/ribtankdriver/spec/values.csv \
                     --run signoff/core.toml build/signoff/core/spec/values.csv

@@ -19,10 +19,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
-from corner_table import NUMBER, TableError, cells_view, failure, figures, list_table, read_toml  # noqa: E402
+from corner_table import NUMBER, TableError, cells_view, failure, figures, list_table, printed, read_toml  # noqa: E402
 from plots import PlotError, compression_curves, envelope_curve, hbm_curves, sparams_curves  # noqa: E402
 
 BUILD     = Path("build/datasheet")
+SIGNOFF   = Path("build/signoff/ribtankdriver/spec")
 IMAGES    = Path("doc/img")
 CONFIG    = "signoff/ribtankdriver.toml"
 DATASHEET = "datasheet/datasheet.toml"
@@ -70,21 +71,77 @@ class Run:
     def command(self):
         return f"signoff sim {self.config} {self.bench} --corner {self.corner}"
 
+    @property
+    def described(self):
+        return f"``{self.command}``"
+
     def argv(self):
         return ["signoff", "sim", self.config, self.bench, "--corner", self.corner,
                 "--samples", "0", "-j", "1", "--out", str(BUILD / self.name)]
 
+    def conditions(self):
+        if not self.log.exists():
+            raise DatasheetError(f"{self.name}: no log {shown(self.log)}, start 'tools/datasheet.py run' first")
+        found = figures(self.log)
+        if not found:
+            raise DatasheetError(f"{self.name}: printed no figure ({failure(self.log)})")
+        check_extracted(self.name, sorted(self.folder.glob("spec/*/*/cells.spice")))
+        return dict(found)
 
-def every_corner(bench, config=CONFIG):
-    return [Run(bench, corner, config) for corner in CORNERS]
+
+@dataclass(frozen=True)
+class Record:
+    """A bench at one corner of the sign-off run that make test leaves."""
+    bench: str
+    corner: str
+
+    @property
+    def name(self):
+        return f"{self.bench}.{self.corner}"
+
+    @property
+    def described(self):
+        return f"``signoff run {CONFIG}`` (``make test``)"
+
+    def folders(self):
+        """Run folders by condition ('' or e.g. 'temp=105 vdd=2.7'), samples left out."""
+        bench = ROOT / SIGNOFF / self.bench
+        found = {}
+        for folder in sorted(bench.iterdir()) if bench.is_dir() else []:
+            if folder.name == self.corner:
+                found[""] = folder
+            elif folder.name.startswith(f"{self.corner}_") and "_sample_" not in folder.name:
+                words = folder.name[len(self.corner) + 1:].split("_")
+                found[" ".join(f"{key}={level}" for key, level in zip(words[::2], words[1::2]))] = folder
+        if not found:
+            raise DatasheetError(f"{self.name}: no run folder under {shown(bench)}, run 'make test' first")
+        return found
+
+    def conditions(self):
+        found = {}
+        for condition, folder in self.folders().items():
+            check_extracted(self.name, [folder / "cells.spice"])
+            values = printed(folder)
+            if not values:
+                raise DatasheetError(f"{self.name}: {shown(folder)} holds no printed figure")
+            found[condition] = values
+        return found
+
+    def folder_at(self, condition=""):
+        folders = self.folders()
+        if condition not in folders:
+            raise DatasheetError(f"{self.name}: no run at '{condition}' (found {', '.join(folders)})")
+        check_extracted(self.name, [folders[condition] / "cells.spice"])
+        return folders[condition]
 
 
-# The compression runs go first, slowest corners ahead, because they take
-# minutes where the others take seconds.
-SLOWEST = ["fast_cold", "slow_cold", "fast_hot", "tt", "slow_hot"]
-RUNS = ([Run("compression", corner) for corner in SLOWEST] + every_corner("function") + [Run("hbm", "tt")]
-        + every_corner("tankloss", DATASHEET) + every_corner("sparams")
-        + every_corner("offstate") + every_corner("enleak"))
+def every_corner(bench):
+    return [Record(bench, corner) for corner in CORNERS]
+
+
+# Only the tank loss needs a testbench of its own. Every other figure is read
+# from the sign-off run, so the datasheet and the results table share one run.
+RUNS = [Run("tankloss", corner, DATASHEET) for corner in CORNERS]
 
 
 def shown(path):
@@ -166,29 +223,16 @@ def corner_conditions(config=CONFIG):
     return found
 
 
-def check_extracted(run):
-    cells = sorted(run.folder.glob("spec/*/*/cells.spice"))
-    if not cells:
-        raise DatasheetError(f"{run.name}: no cells.spice under {shown(run.folder)}, "
-                             f"so the simulated core is unknown")
+def check_extracted(name, cells):
+    if not cells or not all(path.exists() for path in cells):
+        raise DatasheetError(f"{name}: no cells.spice, so the simulated core is unknown")
     for path in cells:
         if cells_view(path) != "extracted core":
             raise DatasheetError(f"{shown(path)} does not hold the extracted core")
 
 
-def conditions(run):
-    """Figures of one run by condition ('' or e.g. 'temp=105 vdd=2.7'), from its extracted core."""
-    if not run.log.exists():
-        raise DatasheetError(f"{run.name}: no log {shown(run.log)}, start 'tools/datasheet.py run' first")
-    found = figures(run.log)
-    if not found:
-        raise DatasheetError(f"{run.name}: printed no figure ({failure(run.log)})")
-    check_extracted(run)
-    return dict(found)
-
-
 def only(run):
-    found = conditions(run)
+    found = run.conditions()
     if len(found) != 1:
         raise DatasheetError(f"{run.name}: expected one condition, found {', '.join(found) or 'none'}")
     return next(iter(found.items()))
@@ -223,30 +267,34 @@ def block(text, header, rows):
     return "\n".join([GENERATED, "", *paragraph(text), "", *list_table(header, rows)])
 
 
-def per_corner(command):
-    return f"``{command.replace('--corner tt', '--corner CORNER')}`` at each corner"
-
-
-def tank_loss(corners):
-    runs = every_corner("tankloss", DATASHEET)
+def corner_rows(runs, corners, columns):
+    """A row per corner: its supply and temperature, then each (figure, format) of columns."""
     rows = []
     for run in runs:
         _, values = only(run)
-        rows.append([run.corner, f"{corners[run.corner]['vdd']:g}", f"{corners[run.corner]['temp']:g}",
-                     f"{value(run, values, 'tank_loss_db'):.3f}",
-                     f"{value(run, values, 'zin_re_ohm'):.2f}",
-                     f"{value(run, values, 'zin_im_ohm'):.2f}"])
+        rows.append([run.corner, f"{corners[run.corner]['vdd']:g}", f"{corners[run.corner]['temp']:g}"]
+                    + [format(value(run, values, name), spec) for name, spec in columns])
+    return rows
+
+
+def per_corner(run):
+    return f"{run.described.replace('--corner tt', '--corner CORNER')} at each corner"
+
+
+def tank_loss(corners):
+    runs = RUNS
+    rows = corner_rows(runs, corners, [("tank_loss_db", ".3f"), ("zin_re_ohm", ".2f"), ("zin_im_ohm", ".2f")])
     text = ("The tank loss is the power that enters the input tank over the power that the tank "
             "delivers into the driver's input, at 2.45 GHz with the driver biased, enabled and loaded "
             "by 50 ohm, so it counts only what the tank dissipates. The driver's input impedance is "
             "the load that the tank sees. "
-            f"The figures were made by {per_corner(runs[0].command)}, on the extracted core.")
+            f"The figures were made by {per_corner(runs[0])}, on the extracted core.")
     header = ["Corner", "VCC (V)", "Temperature (C)", "Tank loss (dB)", "Re Zin (ohm)", "Im Zin (ohm)"]
     return block(text, header, rows)
 
 
 def hbt_stress(corners):
-    runs = [Run("compression", corner) for corner in FAST]
+    runs = [Record("compression", corner) for corner in FAST]
     figures_at = {run.corner: only(run)[1] for run in runs}
     rows = []
     for device in DEVICES:
@@ -260,7 +308,7 @@ def hbt_stress(corners):
     text = ("The following table gives the collector voltages of every HBT at the power step nearest "
             f"the output P1dB ({p1db}), at 2.7 V. Vce DC is the mean over the step, and the peaks are "
             "the highest instantaneous values within it. "
-            f"The figures were made by ``{runs[0].command}`` and ``{runs[1].command}``, "
+            f"The figures were made by {runs[0].described} at fast_cold and fast_hot, "
             "on the extracted core.")
     header = ["Device"] + [f"{corner} {name}" for corner in FAST
                            for name in ("Vce DC (V)", "Vce peak (V)", "Vcb peak (V)")]
@@ -268,8 +316,8 @@ def hbt_stress(corners):
 
 
 def hbm(corners):
-    run = Run("hbm", "tt")
-    found = conditions(run)
+    run = Record("hbm", "tt")
+    found = run.conditions()
     temperatures = {condition_values(condition).get("temp"): values for condition, values in found.items()}
     rows = []
     for temperature in ("-40", "105"):
@@ -282,7 +330,7 @@ def hbm(corners):
     text = ("The following table gives the driver base voltage during a +1 kV and a -1 kV HBM discharge "
             "on RFIN with the part unpowered, and the current of the same network into a short, "
             "which checks the waveform against the standard. "
-            f"The figures were made by ``{run.command}``, which runs at -40 and 105 C at typical "
+            f"The figures were made by {run.described}, whose hbm rows run at -40 and 105 C at typical "
             "process, on the extracted core.")
     header = ["Temperature (C)", "Base highest (V)", "Base lowest (V)", "Peak current (A)",
               "Rise time (ns)", "Decay time (ns)"]
@@ -291,17 +339,12 @@ def hbm(corners):
 
 def enable(corners):
     runs = every_corner("function")
-    rows = []
-    for run in runs:
-        _, values = only(run)
-        rows.append([run.corner, f"{corners[run.corner]['vdd']:g}", f"{corners[run.corner]['temp']:g}",
-                     f"{value(run, values, 'gain_db'):.2f}", f"{value(run, values, 'gain_off_db'):.2f}",
-                     f"{value(run, values, 'settle_ns'):.1f}"])
+    rows = corner_rows(runs, corners, [("gain_db", ".2f"), ("gain_off_db", ".2f"), ("settle_ns", ".1f")])
     text = (f"EN rises at {T_EN * 1e9:g} ns with {PAV_DBM:g} dBm available at 2.45 GHz. The gain after EN "
             "is that of the settled output envelope, the gain with EN low is taken over the last four "
             "cycles before the edge, and the settling time runs from the edge until the envelope stays "
             "within 0.5 dB of its final value. "
-            f"The figures were made by {per_corner(runs[0].command)}, on the extracted core.")
+            f"The figures were made by {per_corner(runs[0])}, on the extracted core.")
     header = ["Corner", "VCC (V)", "Temperature (C)", "Gain, EN high (dB)", "Gain, EN low (dB)",
               "Settling time (ns)"]
     return block(text, header, rows)
@@ -309,14 +352,10 @@ def enable(corners):
 
 def off_state(corners):
     runs = every_corner("offstate")
-    rows = []
-    for run in runs:
-        _, values = only(run)
-        rows.append([run.corner, f"{corners[run.corner]['vdd']:g}", f"{corners[run.corner]['temp']:g}",
-                     f"{value(run, values, 'iq_off_ua'):.3g}"])
+    rows = corner_rows(runs, corners, [("iq_off_ua", ".3g")])
     text = ("The following table gives the supply current with EN held low through 1 kohm, averaged "
             "from 80 to 100 ns. "
-            f"The figures were made by {per_corner(runs[0].command)}, on the extracted core.")
+            f"The figures were made by {per_corner(runs[0])}, on the extracted core.")
     return block(text, ["Corner", "VCC (V)", "Temperature (C)", "Supply current, EN low (uA)"], rows)
 
 
@@ -330,7 +369,7 @@ def en_leak(corners):
         rows.append([run.corner, at["vdd"], at["temp"], f"{value(run, values, 'leak_ua') * 1e6:.3g}"])
     text = ("The following table gives the current into EN with EN and VCC at the supply, at the "
             "conditions of the en_leak row (2.7 V, 105 C) and each corner's process. "
-            f"The figures were made by {per_corner(runs[0].command)}, on the extracted core.")
+            f"The figures were made by {per_corner(runs[0])}, on the extracted core.")
     return block(text, ["Corner", "VCC and EN (V)", "Temperature (C)", "EN leakage (pA)"], rows)
 
 
@@ -344,7 +383,7 @@ def stability(corners):
                      f"{value(run, values, 'k_wide_min'):.4g}"])
     text = ("The following table gives the least Rollett K and the largest magnitude of delta from 0.1 to 10 GHz "
             "with the frequencies where they occur, and the least K from 0.1 to 30 GHz. "
-            f"The figures were made by {per_corner(runs[0].command)}, on the extracted core.")
+            f"The figures were made by {per_corner(runs[0])}, on the extracted core.")
     header = ["Corner", "K least", "at (GHz)", "delta largest", "at (GHz)", "K least to 30 GHz"]
     return block(text, header, rows)
 
@@ -364,25 +403,17 @@ BLOCKS = {
 # Figures
 # ------------------------------------------------------------------------------
 
-def spec_folder(run, condition=None):
-    check_extracted(run)
-    folder = run.folder / "spec" / run.bench / (condition or run.corner)
-    if not folder.is_dir():
-        raise DatasheetError(f"{run.name}: no run folder {shown(folder)}")
-    return folder
-
-
 def draw(images):
     images = ROOT / images
     label = "extracted core"
-    sparams_curves({run.corner: spec_folder(run) for run in every_corner("sparams")},
+    sparams_curves({run.corner: run.folder_at() for run in every_corner("sparams")},
                    images / "sparams.png", label)
-    compression_curves({run.corner: spec_folder(run) for run in every_corner("compression")},
+    compression_curves({run.corner: run.folder_at() for run in every_corner("compression")},
                        images / "compression.png", label)
-    hbm_run = Run("hbm", "tt")
-    hbm_curves({f"{temperature} C": spec_folder(hbm_run, f"tt_temp_{temperature}") / "hbm.raw"
+    hbm_run = Record("hbm", "tt")
+    hbm_curves({f"{temperature} C": hbm_run.folder_at(f"temp={temperature}") / "hbm.raw"
                 for temperature in ("-40", "105")}, images / "hbm.png", f"tt, {label}")
-    envelope_curve(spec_folder(Run("function", "tt")) / "function.raw", images / "enable.png",
+    envelope_curve(Record("function", "tt").folder_at() / "function.raw", images / "enable.png",
                    f"tt, {label}", T_EN, PAV_DBM)
     return [images / name for name in ("sparams.png", "compression.png", "hbm.png", "enable.png")]
 

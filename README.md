@@ -253,7 +253,7 @@ run outside CI, and each writes its record into doc/.
 | `make core-compression` | compression at tt on the schematic and on the extracted core, doc/core_compression.rst |
 | `make model`            | compiles the Verilog-A model with OpenVAF (also part of `make test`)                |
 | `make model-curves`     | the model testbench at every corner, model/cards.spice and doc/img/model_amam.png   |
-| `make datasheet`        | the datasheet's runs, then its tables and plots in doc/datasheet.rst and doc/img/   |
+| `make datasheet`        | after `make test`: the tank-loss runs, then the datasheet's tables and plots        |
 
 CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
 missing and calls `make test`. On a fresh clone with an empty HOME it took
