@@ -65,7 +65,8 @@ write model_sp.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 """
 
 
-def staircase(sweep):
+def stepped_power(name, sweep):
+    """The staircase, its run and the vectors that the measurement reads."""
     start, step, count = sweep
     return f"""
 .param f0     = {F0:g}
@@ -75,19 +76,19 @@ def staircase(sweep):
 .param nsteps = {count}
 
 .include {ROOT}/benches/stepped_power.inc
-"""
 
-
-def transistor_steps_deck(name, sweep, header, netlist):
-    return (transistor_preamble(f"{name}.sp  stepped-power run of the transistors", header, netlist)
-            + "\nXdut rfin rfout vcc 0 en iref ribtankdriver\n" + staircase(sweep) + f"""
 .control
 save time v(pav) v(rfin) v(rfout) i(vsense)
 run
 write {name}.raw
 .endc
 .end
-""")
+"""
+
+
+def transistor_steps_deck(name, sweep, header, netlist):
+    return (transistor_preamble(f"{name}.sp  stepped-power run of the transistors", header, netlist)
+            + "\nXdut rfin rfout vcc 0 en iref ribtankdriver\n" + stepped_power(name, sweep))
 
 
 def model_steps_deck(name, sweep, card):
@@ -95,14 +96,7 @@ def model_steps_deck(name, sweep, card):
 
 {card}
 Ndut rfin rfout 0 {CARD_NAME}
-""" + staircase(sweep) + f"""
-.control
-save time v(pav) v(rfin) v(rfout) i(vsense)
-run
-write {name}.raw
-.endc
-.end
-"""
+""" + stepped_power(name, sweep)
 
 
 # ------------------------------------------------------------------------------

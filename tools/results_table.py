@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corner_table import cells_view  # noqa: E402
+from corner_table import cells_view, list_table  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 HEADER  = ("Row", "Figure", "Limit", "tt", "Worst", "Where", "Netlist", "Run")
@@ -99,12 +99,8 @@ def restructured(rows, runs):
              f"The following table was made by {commands},",
              "both from one ``make test``. Worst is the worst value over the row's corners,",
              "samples and conditions, and the Netlist column is read from each run's list of",
-             "cells. Rows marked (project) are the project's own, not the specification's.", "",
-             ".. list-table::", "   :header-rows: 1", ""]
-    for row in [HEADER] + list(rows):
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return "\n".join(lines) + "\n"
+             "cells. Rows marked (project) are the project's own, not the specification's.", ""]
+    return "\n".join(lines + list_table(list(HEADER), [list(row) for row in rows])[:-1]) + "\n"
 
 
 def main(argv=None):
