@@ -257,7 +257,8 @@ run outside CI, and each writes its record into doc/.
 
 CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
 missing and calls `make test`. On a fresh clone with an empty HOME it took
-24.2 minutes on this machine's 8 cores (111 minutes of CPU). The
+24 to 25 minutes in two runs on this machine's 8 cores (111 to 122 minutes of
+CPU). The
 specification's rows took 15 minutes of it, where the two-tone testbench on
 the extracted core, about 11 minutes on one core, is the longest run, and
 the two circuit faults took 8 minutes, most of it the model testbench at five
