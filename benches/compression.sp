@@ -17,7 +17,7 @@ Ren    en_src en 1k
 Xiref  iref_src 0 iref_source
 Viref  iref_src iref 0
 
-Xdut rfin rfout vcc 0 en iref ribtankdriver
+Xdut rfin rfout vcc 0 0 en iref ribtankdriver
 
 .include benches/stepped_power.inc
 

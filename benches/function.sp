@@ -18,7 +18,7 @@ Vsrc  src 0 sin(0 {sqrt(8 * 50 * 1m * pow(10, pav / 10))} {f0})
 Rsrc  src rfin 50
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 en iref ribtankdriver
+Xdut rfin rfout vcc 0 0 en iref ribtankdriver
 
 .control
 save time v(rfout)

@@ -14,9 +14,9 @@ Cpin  pin   gnd 10p
 
 * positive and negative zap, GND grounded and every other pin open
 Xpos  rf_pos 0 hbm_network vzap=1000
-Xdutp rf_pos out_pos vcc_pos 0 en_pos iref_pos ribtankdriver
+Xdutp rf_pos out_pos vcc_pos 0 0 en_pos iref_pos ribtankdriver
 Xneg  rf_neg 0 hbm_network vzap=-1000
-Xdutn rf_neg out_neg vcc_neg 0 en_neg iref_neg ribtankdriver
+Xdutn rf_neg out_neg vcc_neg 0 0 en_neg iref_neg ribtankdriver
 
 * same network into a short for the waveform check
 Xcal  short 0 hbm_network vzap=1000

@@ -17,7 +17,7 @@ Rload rfout 0 50
 * 1 mA, 100 ps kick into the output once the bias has settled
 Ikick 0 rfout pulse(0 1m 150n 50p 50p 100p 1)
 
-Xdut rfin rfout vcc 0 en iref ribtankdriver
+Xdut rfin rfout vcc 0 0 en iref ribtankdriver
 
 .control
 save time v(rfout) i(vvcc) v(iref)

@@ -12,7 +12,7 @@ Xiref iref 0 iref_source
 Rin   rfin  0 50
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 en iref ribtankdriver
+Xdut rfin rfout vcc 0 0 en iref ribtankdriver
 
 .control
 save time i(vvcc)

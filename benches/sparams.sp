@@ -15,7 +15,7 @@ Xiref iref 0 iref_source
 V1 rfin  0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-Xdut rfin rfout vcc 0 en iref ribtankdriver
+Xdut rfin rfout vcc 0 0 en iref ribtankdriver
 
 .control
 sp lin 81 2.40e9 2.48e9

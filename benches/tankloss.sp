@@ -20,7 +20,7 @@ Rload rfout 0 50
 Vtank  rfin      tank_rfin 0
 Xtank  tank_rfin tank_in   0        tank
 Vin    tank_in   in        0
-Xcore  vcc 0 en iref in coll rfout  core
+Xcore  vcc 0 0 en iref in coll rfout  core
 Xchoke vcc coll                     coil l=4n
 
 .control

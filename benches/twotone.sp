@@ -20,7 +20,7 @@ Vsrc2 mid  0   sin(0 {sqrt(8 * 50 * 1m * pow(10, ptone / 10))} {f2})
 Rsrc  src  rfin 50
 Rload rfout 0 50
 
-Xdut rfin rfout vcc 0 en iref ribtankdriver
+Xdut rfin rfout vcc 0 0 en iref ribtankdriver
 
 .control
 save time v(rfout)

@@ -14,6 +14,7 @@ C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vb}
 C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} -280 -10 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -280 50 0 0 {name=p8 lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C1
 model=cap_cmim
 w=30u
@@ -33,8 +34,8 @@ m=1
 spiceprefix=X}
 N 480 -130 480 -150 {lab=vcas}
 C {devices/lab_pin.sym} 480 -150 0 0 {name=l3 sig_type=std_logic lab=vcas}
-N 480 -70 480 -50 {lab=vss}
-C {devices/lab_pin.sym} 480 -50 0 0 {name=l4 sig_type=std_logic lab=vss}
+N 480 -70 480 -50 {lab=vss_out}
+C {devices/lab_pin.sym} 480 -50 0 0 {name=l4 sig_type=std_logic lab=vss_out}
 T {vcas line bypass, 3 pF, keeps the avalanche
 ripple of the four bases off the bias} 440 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=C3
@@ -96,8 +97,8 @@ b=0
 m=1}
 N 0 550 0 530 {lab=e1}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l17 sig_type=std_logic lab=e1}
-N 0 610 0 630 {lab=vss}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l18 sig_type=std_logic lab=vss}
+N 0 610 0 630 {lab=vss_out}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l18 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=R5
 w=2u
 l=3.5u
@@ -118,8 +119,8 @@ m=1
 spiceprefix=X}
 N 240 770 240 750 {lab=bt1}
 C {devices/lab_pin.sym} 240 750 0 0 {name=l21 sig_type=std_logic lab=bt1}
-N 240 830 240 850 {lab=vss}
-C {devices/lab_pin.sym} 240 850 0 0 {name=l22 sig_type=std_logic lab=vss}
+N 240 830 240 850 {lab=vss_out}
+C {devices/lab_pin.sym} 240 850 0 0 {name=l22 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 0 1020 0 0 {name=R9
 w=1u
 l=10u
@@ -140,8 +141,8 @@ m=1
 spiceprefix=X}
 N 240 990 240 970 {lab=sn1}
 C {devices/lab_pin.sym} 240 970 0 0 {name=l25 sig_type=std_logic lab=sn1}
-N 240 1050 240 1070 {lab=vss}
-C {devices/lab_pin.sym} 240 1070 0 0 {name=l26 sig_type=std_logic lab=vss}
+N 240 1050 240 1070 {lab=vss_out}
+C {devices/lab_pin.sym} 240 1070 0 0 {name=l26 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/npn13G2.sym} 480 220 0 0 {name=Q6
 model=npn13G2
 spiceprefix=X
@@ -176,8 +177,8 @@ b=0
 m=1}
 N 480 550 480 530 {lab=e2}
 C {devices/lab_pin.sym} 480 530 0 0 {name=l35 sig_type=std_logic lab=e2}
-N 480 610 480 630 {lab=vss}
-C {devices/lab_pin.sym} 480 630 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 480 610 480 630 {lab=vss_out}
+C {devices/lab_pin.sym} 480 630 0 0 {name=l36 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 480 800 0 0 {name=R6
 w=2u
 l=3.5u
@@ -198,8 +199,8 @@ m=1
 spiceprefix=X}
 N 720 770 720 750 {lab=bt2}
 C {devices/lab_pin.sym} 720 750 0 0 {name=l39 sig_type=std_logic lab=bt2}
-N 720 830 720 850 {lab=vss}
-C {devices/lab_pin.sym} 720 850 0 0 {name=l40 sig_type=std_logic lab=vss}
+N 720 830 720 850 {lab=vss_out}
+C {devices/lab_pin.sym} 720 850 0 0 {name=l40 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 480 1020 0 0 {name=R10
 w=1u
 l=10u
@@ -220,8 +221,8 @@ m=1
 spiceprefix=X}
 N 720 990 720 970 {lab=sn2}
 C {devices/lab_pin.sym} 720 970 0 0 {name=l43 sig_type=std_logic lab=sn2}
-N 720 1050 720 1070 {lab=vss}
-C {devices/lab_pin.sym} 720 1070 0 0 {name=l44 sig_type=std_logic lab=vss}
+N 720 1050 720 1070 {lab=vss_out}
+C {devices/lab_pin.sym} 720 1070 0 0 {name=l44 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/npn13G2.sym} 960 220 0 0 {name=Q7
 model=npn13G2
 spiceprefix=X
@@ -256,8 +257,8 @@ b=0
 m=1}
 N 960 550 960 530 {lab=e3}
 C {devices/lab_pin.sym} 960 530 0 0 {name=l53 sig_type=std_logic lab=e3}
-N 960 610 960 630 {lab=vss}
-C {devices/lab_pin.sym} 960 630 0 0 {name=l54 sig_type=std_logic lab=vss}
+N 960 610 960 630 {lab=vss_out}
+C {devices/lab_pin.sym} 960 630 0 0 {name=l54 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 960 800 0 0 {name=R7
 w=2u
 l=3.5u
@@ -278,8 +279,8 @@ m=1
 spiceprefix=X}
 N 1200 770 1200 750 {lab=bt3}
 C {devices/lab_pin.sym} 1200 750 0 0 {name=l57 sig_type=std_logic lab=bt3}
-N 1200 830 1200 850 {lab=vss}
-C {devices/lab_pin.sym} 1200 850 0 0 {name=l58 sig_type=std_logic lab=vss}
+N 1200 830 1200 850 {lab=vss_out}
+C {devices/lab_pin.sym} 1200 850 0 0 {name=l58 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 960 1020 0 0 {name=R11
 w=1u
 l=10u
@@ -300,8 +301,8 @@ m=1
 spiceprefix=X}
 N 1200 990 1200 970 {lab=sn3}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l61 sig_type=std_logic lab=sn3}
-N 1200 1050 1200 1070 {lab=vss}
-C {devices/lab_pin.sym} 1200 1070 0 0 {name=l62 sig_type=std_logic lab=vss}
+N 1200 1050 1200 1070 {lab=vss_out}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l62 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/npn13G2.sym} 1440 220 0 0 {name=Q8
 model=npn13G2
 spiceprefix=X
@@ -336,8 +337,8 @@ b=0
 m=1}
 N 1440 550 1440 530 {lab=e4}
 C {devices/lab_pin.sym} 1440 530 0 0 {name=l71 sig_type=std_logic lab=e4}
-N 1440 610 1440 630 {lab=vss}
-C {devices/lab_pin.sym} 1440 630 0 0 {name=l72 sig_type=std_logic lab=vss}
+N 1440 610 1440 630 {lab=vss_out}
+C {devices/lab_pin.sym} 1440 630 0 0 {name=l72 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 1440 800 0 0 {name=R8
 w=2u
 l=3.5u
@@ -358,8 +359,8 @@ m=1
 spiceprefix=X}
 N 1680 770 1680 750 {lab=bt4}
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l75 sig_type=std_logic lab=bt4}
-N 1680 830 1680 850 {lab=vss}
-C {devices/lab_pin.sym} 1680 850 0 0 {name=l76 sig_type=std_logic lab=vss}
+N 1680 830 1680 850 {lab=vss_out}
+C {devices/lab_pin.sym} 1680 850 0 0 {name=l76 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 1440 1020 0 0 {name=R12
 w=1u
 l=10u
@@ -380,8 +381,8 @@ m=1
 spiceprefix=X}
 N 1680 990 1680 970 {lab=sn4}
 C {devices/lab_pin.sym} 1680 970 0 0 {name=l79 sig_type=std_logic lab=sn4}
-N 1680 1050 1680 1070 {lab=vss}
-C {devices/lab_pin.sym} 1680 1070 0 0 {name=l80 sig_type=std_logic lab=vss}
+N 1680 1050 1680 1070 {lab=vss_out}
+C {devices/lab_pin.sym} 1680 1070 0 0 {name=l80 sig_type=std_logic lab=vss_out}
 T {bottom Nx=10: 0.78 mA per emitter at 31 mA in all; rsil ballast of 16.6 ohm drops 0.11 V} -40 320 0 0 0.3 0.3 {layer=8}
 T {base feed and bypass, one a cell: 17 ohm from vcas and 3 pF to the cell's own emitter return.
 The bypass loop's inductance makes the top device a negative resistance near 30 GHz, so the

@@ -10,6 +10,7 @@ L 4 -300 -220 2100 -220 {}
 C {devices/iopin.sym} -280 -160 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -280 -130 0 0 {name=p2 lab=vccf}
 C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=vss}
+C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vss_out}
 C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=R1
 w=20u
 l=3.5u
@@ -32,8 +33,8 @@ m=1
 spiceprefix=X}
 N 340 -130 340 -150 {lab=dec}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l3 sig_type=std_logic lab=dec}
-N 340 -70 340 -50 {lab=vss}
-C {devices/lab_pin.sym} 340 -50 0 0 {name=l4 sig_type=std_logic lab=vss}
+N 340 -70 340 -50 {lab=vss_out}
+C {devices/lab_pin.sym} 340 -50 0 0 {name=l4 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 680 -100 0 0 {name=C2
 model=cap_cmim
 w=75u
@@ -42,8 +43,8 @@ m=1
 spiceprefix=X}
 N 680 -130 680 -150 {lab=dec}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l5 sig_type=std_logic lab=dec}
-N 680 -70 680 -50 {lab=vss}
-C {devices/lab_pin.sym} 680 -50 0 0 {name=l6 sig_type=std_logic lab=vss}
+N 680 -70 680 -50 {lab=vss_out}
+C {devices/lab_pin.sym} 680 -50 0 0 {name=l6 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 1020 -100 0 0 {name=C3
 model=cap_cmim
 w=75u
@@ -52,8 +53,8 @@ m=1
 spiceprefix=X}
 N 1020 -130 1020 -150 {lab=dec}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=l7 sig_type=std_logic lab=dec}
-N 1020 -70 1020 -50 {lab=vss}
-C {devices/lab_pin.sym} 1020 -50 0 0 {name=l8 sig_type=std_logic lab=vss}
+N 1020 -70 1020 -50 {lab=vss_out}
+C {devices/lab_pin.sym} 1020 -50 0 0 {name=l8 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 1360 -100 0 0 {name=C4
 model=cap_cmim
 w=75u
@@ -62,8 +63,8 @@ m=1
 spiceprefix=X}
 N 1360 -130 1360 -150 {lab=dec}
 C {devices/lab_pin.sym} 1360 -150 0 0 {name=l9 sig_type=std_logic lab=dec}
-N 1360 -70 1360 -50 {lab=vss}
-C {devices/lab_pin.sym} 1360 -50 0 0 {name=l10 sig_type=std_logic lab=vss}
+N 1360 -70 1360 -50 {lab=vss_out}
+C {devices/lab_pin.sym} 1360 -50 0 0 {name=l10 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 1700 -100 0 0 {name=C5
 model=cap_cmim
 w=75u
@@ -72,8 +73,8 @@ m=1
 spiceprefix=X}
 N 1700 -130 1700 -150 {lab=dec}
 C {devices/lab_pin.sym} 1700 -150 0 0 {name=l11 sig_type=std_logic lab=dec}
-N 1700 -70 1700 -50 {lab=vss}
-C {devices/lab_pin.sym} 1700 -50 0 0 {name=l12 sig_type=std_logic lab=vss}
+N 1700 -70 1700 -50 {lab=vss_out}
+C {devices/lab_pin.sym} 1700 -50 0 0 {name=l12 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 2040 -100 0 0 {name=C6
 model=cap_cmim
 w=75u
@@ -82,8 +83,8 @@ m=1
 spiceprefix=X}
 N 2040 -130 2040 -150 {lab=dec}
 C {devices/lab_pin.sym} 2040 -150 0 0 {name=l13 sig_type=std_logic lab=dec}
-N 2040 -70 2040 -50 {lab=vss}
-C {devices/lab_pin.sym} 2040 -50 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 2040 -70 2040 -50 {lab=vss_out}
+C {devices/lab_pin.sym} 2040 -50 0 0 {name=l14 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 340 100 0 0 {name=C7
 model=cap_cmim
 w=75u
@@ -92,8 +93,8 @@ m=1
 spiceprefix=X}
 N 340 70 340 50 {lab=dec}
 C {devices/lab_pin.sym} 340 50 0 0 {name=l15 sig_type=std_logic lab=dec}
-N 340 130 340 150 {lab=vss}
-C {devices/lab_pin.sym} 340 150 0 0 {name=l16 sig_type=std_logic lab=vss}
+N 340 130 340 150 {lab=vss_out}
+C {devices/lab_pin.sym} 340 150 0 0 {name=l16 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 680 100 0 0 {name=C8
 model=cap_cmim
 w=75u
@@ -102,8 +103,8 @@ m=1
 spiceprefix=X}
 N 680 70 680 50 {lab=dec}
 C {devices/lab_pin.sym} 680 50 0 0 {name=l17 sig_type=std_logic lab=dec}
-N 680 130 680 150 {lab=vss}
-C {devices/lab_pin.sym} 680 150 0 0 {name=l18 sig_type=std_logic lab=vss}
+N 680 130 680 150 {lab=vss_out}
+C {devices/lab_pin.sym} 680 150 0 0 {name=l18 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 1020 100 0 0 {name=C9
 model=cap_cmim
 w=75u
@@ -112,8 +113,8 @@ m=1
 spiceprefix=X}
 N 1020 70 1020 50 {lab=dec}
 C {devices/lab_pin.sym} 1020 50 0 0 {name=l19 sig_type=std_logic lab=dec}
-N 1020 130 1020 150 {lab=vss}
-C {devices/lab_pin.sym} 1020 150 0 0 {name=l20 sig_type=std_logic lab=vss}
+N 1020 130 1020 150 {lab=vss_out}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l20 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 1360 100 0 0 {name=C10
 model=cap_cmim
 w=75u
@@ -122,8 +123,8 @@ m=1
 spiceprefix=X}
 N 1360 70 1360 50 {lab=dec}
 C {devices/lab_pin.sym} 1360 50 0 0 {name=l21 sig_type=std_logic lab=dec}
-N 1360 130 1360 150 {lab=vss}
-C {devices/lab_pin.sym} 1360 150 0 0 {name=l22 sig_type=std_logic lab=vss}
+N 1360 130 1360 150 {lab=vss_out}
+C {devices/lab_pin.sym} 1360 150 0 0 {name=l22 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 1700 100 0 0 {name=C11
 model=cap_cmim
 w=75u
@@ -132,8 +133,8 @@ m=1
 spiceprefix=X}
 N 1700 70 1700 50 {lab=dec}
 C {devices/lab_pin.sym} 1700 50 0 0 {name=l23 sig_type=std_logic lab=dec}
-N 1700 130 1700 150 {lab=vss}
-C {devices/lab_pin.sym} 1700 150 0 0 {name=l24 sig_type=std_logic lab=vss}
+N 1700 130 1700 150 {lab=vss_out}
+C {devices/lab_pin.sym} 1700 150 0 0 {name=l24 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 2040 100 0 0 {name=C12
 model=cap_cmim
 w=75u
@@ -142,9 +143,10 @@ m=1
 spiceprefix=X}
 N 2040 70 2040 50 {lab=dec}
 C {devices/lab_pin.sym} 2040 50 0 0 {name=l25 sig_type=std_logic lab=dec}
-N 2040 130 2040 150 {lab=vss}
-C {devices/lab_pin.sym} 2040 150 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {decoupling, twelve 8.4 pF cap_cmim} 300 170 0 0 0.3 0.3 {layer=8}
+N 2040 130 2040 150 {lab=vss_out}
+C {devices/lab_pin.sym} 2040 150 0 0 {name=l26 sig_type=std_logic lab=vss_out}
+T {decoupling, twelve 8.4 pF cap_cmim, returned to vss_out
+with the output stage whose current it carries} 300 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2
 w=4u
 l=3.5u
@@ -200,4 +202,5 @@ N 1360 370 1360 350 {lab=vccf}
 C {devices/lab_pin.sym} 1360 350 0 0 {name=l35 sig_type=std_logic lab=vccf}
 N 1360 430 1360 450 {lab=vss}
 C {devices/lab_pin.sym} 1360 450 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {filter, four 6.1 pF cap_cmim, 24.6 pF} 300 470 0 0 0.3 0.3 {layer=8}
+T {filter, four 6.1 pF cap_cmim, 24.6 pF, returned to vss
+where the driver's emitter returns} 300 470 0 0 0.3 0.3 {layer=8}

@@ -55,7 +55,7 @@ def sparams_deck(header, netlist):
 V1 rfin  0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-Xdut rfin rfout vcc 0 en iref ribtankdriver
+Xdut rfin rfout vcc 0 0 en iref ribtankdriver
 
 .control
 sp lin 5 2.40e9 2.50e9
