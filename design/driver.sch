@@ -27,21 +27,21 @@ C {devices/lab_pin.sym} 60 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {driver, Nx=8: 0.6 mA per emitter at 5
 mA, and Nx >= 4 holds the positive zap
 through B-E} -40 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=R1
-w=2u
-l=5.7u
-model=rsil
+C {sg13g2_pr/rppd.sym} 340 -100 0 0 {name=R1
+w=20u
+l=0.8u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
 N 340 -130 340 -150 {lab=e}
 C {devices/lab_pin.sym} 340 -150 0 0 {name=l5 sig_type=std_logic lab=e}
-N 340 -70 340 -50 {lab=vss}
-C {devices/lab_pin.sym} 340 -50 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {24 ohm degeneration sets the gain;
-rsil so that Ic tracks the reference
-resistor} 300 -30 0 0 0.25 0.25 {}
+N 340 -70 340 -50 {lab=e2}
+C {devices/lab_pin.sym} 340 -50 0 0 {name=l6 sig_type=std_logic lab=e2}
+T {14 ohm RF degeneration sets the gain;
+rppd like the load, so the gain holds
+over temperature and resistor corners} 300 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=R2
 w=2u
 l=1.8u
@@ -108,3 +108,32 @@ N 140 190 140 170 {lab=vb}
 C {devices/lab_pin.sym} 140 170 0 0 {name=l31 sig_type=std_logic lab=vb}
 N 140 250 140 270 {lab=vss}
 C {devices/lab_pin.sym} 140 270 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 680 220 0 0 {name=R4
+w=2u
+l=2.7u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 680 190 680 170 {lab=e2}
+C {devices/lab_pin.sym} 680 170 0 0 {name=l33 sig_type=std_logic lab=e2}
+N 680 250 680 270 {lab=vss}
+C {devices/lab_pin.sym} 680 270 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {14 ohm rsil completes the 28 ohm DC
+emitter resistor, so Ic still tracks the
+reference's rsil and keeps the DC Vce
+at slow_hot} 640 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 220 0 0 {name=C3
+model=cap_cmim
+w=75u
+l=75u
+m=1
+spiceprefix=X}
+N 1020 190 1020 170 {lab=e2}
+C {devices/lab_pin.sym} 1020 170 0 0 {name=l35 sig_type=std_logic lab=e2}
+N 1020 250 1020 270 {lab=vss}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {8.4 pF bypasses R4 in band and less
+so at 1.2 GHz, which trims the gain
+below the band} 980 290 0 0 0.25 0.25 {}

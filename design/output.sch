@@ -389,3 +389,39 @@ The bypass loop's inductance makes the top device a negative resistance near 30 
 loop is drawn short and the snubber below takes the rest} -40 650 0 0 0.3 0.3 {layer=8}
 T {collector snubber, one a cell: 78 ohm and 75 fF load the collector above 10 GHz and leave
 2.45 GHz alone (3.5 kohm there in all); they also cut the collector's third harmonic} -40 890 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=R13
+w=1u
+l=5.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1900 -130 1900 -150 {lab=coll}
+C {devices/lab_pin.sym} 1900 -150 0 0 {name=l81 sig_type=std_logic lab=coll}
+N 1900 -70 1900 -50 {lab=fb}
+C {devices/lab_pin.sym} 1900 -50 0 0 {name=l82 sig_type=std_logic lab=fb}
+C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=C14
+model=cap_cmim
+w=4.4u
+l=4.4u
+m=1
+spiceprefix=X}
+N 2100 -130 2100 -150 {lab=coll}
+C {devices/lab_pin.sym} 2100 -150 0 0 {name=l83 sig_type=std_logic lab=coll}
+N 2100 -70 2100 -50 {lab=fb}
+C {devices/lab_pin.sym} 2100 -50 0 0 {name=l84 sig_type=std_logic lab=fb}
+C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=C13
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X}
+N 2300 -130 2300 -150 {lab=fb}
+C {devices/lab_pin.sym} 2300 -150 0 0 {name=l85 sig_type=std_logic lab=fb}
+N 2300 -70 2300 -50 {lab=vb}
+C {devices/lab_pin.sym} 2300 -50 0 0 {name=l86 sig_type=std_logic lab=vb}
+T {shunt feedback from the collector to the bottom bases: 1.5 kohm rppd sets
+the stage's gain and output resistance, so |S22| stays low in the package and the
+gain spread over the corners halves; 30 fF across it deepens the feedback above
+5 GHz, and 2 pF blocks the DC} 1860 -30 0 0 0.3 0.3 {layer=8}

@@ -145,8 +145,8 @@ N 2040 70 2040 50 {lab=dec}
 C {devices/lab_pin.sym} 2040 50 0 0 {name=l25 sig_type=std_logic lab=dec}
 N 2040 130 2040 150 {lab=vss_out}
 C {devices/lab_pin.sym} 2040 150 0 0 {name=l26 sig_type=std_logic lab=vss_out}
-T {decoupling, twelve 8.4 pF cap_cmim, returned to vss_out
-with the output stage whose current it carries} 300 170 0 0 0.3 0.3 {layer=8}
+T {decoupling, twelve 8.4 pF cap_cmim, returned to vss_out so that the
+choke's current never crosses the ground wires} 300 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2
 w=4u
 l=3.5u
@@ -170,8 +170,8 @@ m=1
 spiceprefix=X}
 N 340 370 340 350 {lab=vccf}
 C {devices/lab_pin.sym} 340 350 0 0 {name=l29 sig_type=std_logic lab=vccf}
-N 340 430 340 450 {lab=vss}
-C {devices/lab_pin.sym} 340 450 0 0 {name=l30 sig_type=std_logic lab=vss}
+N 340 430 340 450 {lab=vss_out}
+C {devices/lab_pin.sym} 340 450 0 0 {name=l30 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 680 400 0 0 {name=C14
 model=cap_cmim
 w=64u
@@ -180,8 +180,8 @@ m=1
 spiceprefix=X}
 N 680 370 680 350 {lab=vccf}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l31 sig_type=std_logic lab=vccf}
-N 680 430 680 450 {lab=vss}
-C {devices/lab_pin.sym} 680 450 0 0 {name=l32 sig_type=std_logic lab=vss}
+N 680 430 680 450 {lab=vss_out}
+C {devices/lab_pin.sym} 680 450 0 0 {name=l32 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 1020 400 0 0 {name=C15
 model=cap_cmim
 w=64u
@@ -190,8 +190,8 @@ m=1
 spiceprefix=X}
 N 1020 370 1020 350 {lab=vccf}
 C {devices/lab_pin.sym} 1020 350 0 0 {name=l33 sig_type=std_logic lab=vccf}
-N 1020 430 1020 450 {lab=vss}
-C {devices/lab_pin.sym} 1020 450 0 0 {name=l34 sig_type=std_logic lab=vss}
+N 1020 430 1020 450 {lab=vss_out}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l34 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 1360 400 0 0 {name=C16
 model=cap_cmim
 w=64u
@@ -200,7 +200,7 @@ m=1
 spiceprefix=X}
 N 1360 370 1360 350 {lab=vccf}
 C {devices/lab_pin.sym} 1360 350 0 0 {name=l35 sig_type=std_logic lab=vccf}
-N 1360 430 1360 450 {lab=vss}
-C {devices/lab_pin.sym} 1360 450 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {filter, four 6.1 pF cap_cmim, 24.6 pF, returned to vss
-where the driver's emitter returns} 300 470 0 0 0.3 0.3 {layer=8}
+N 1360 430 1360 450 {lab=vss_out}
+C {devices/lab_pin.sym} 1360 450 0 0 {name=l36 sig_type=std_logic lab=vss_out}
+T {filter, four 6.1 pF cap_cmim, 24.6 pF, returned to vss_out so that
+the driver's output is referred to the output stage's own emitter return} 300 470 0 0 0.3 0.3 {layer=8}
