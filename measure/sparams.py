@@ -17,6 +17,11 @@ WIDE_HIGH = 10e9
 STABILITY_HIGH = 30e9
 Z0        = 50.0
 
+# out-of-band gain, printed for the gain budget and judged by no row
+GAIN_LOW       = 1.2e9
+GAIN_HIGH_FROM = 5e9
+GAIN_HIGH_TO   = 10e9
+
 # Sweep points that land on an edge of a range can carry rounding from the
 # simulator's frequency stepping, so ranges are widened by this fraction.
 EDGE_TOLERANCE = 1e-9
@@ -81,6 +86,14 @@ def s11_max(ntwk, low=BAND_LOW, high=BAND_HIGH):
     return worst(ntwk.f[inside], db_mag(ntwk.s[inside, 0, 0]), largest=True)
 
 
+def s21_max(ntwk, low=GAIN_HIGH_FROM, high=GAIN_HIGH_TO):
+    """Highest |S21| in dB over a range and its frequency in Hz."""
+    inside = in_range(ntwk.f, low, high)
+    if not np.any(inside):
+        raise MeasureError(f"no sweep point within {low / 1e9:.6g} to {high / 1e9:.6g} GHz")
+    return worst(ntwk.f[inside], db_mag(ntwk.s[inside, 1, 0]), largest=True)
+
+
 def merged(networks, low=WIDE_LOW, high=WIDE_HIGH):
     """Frequency, K and |delta| of several sweeps merged and cut to a range."""
     frequency = np.concatenate([ntwk.f for ntwk in networks])
@@ -114,6 +127,7 @@ def figures(wide, band, stability_high=None):
     s11_db, s11_hz = s11_max(band)
     k_value, k_hz = k_min([wide, band])
     delta_value, delta_hz = delta_max([wide, band])
+    high_db, _ = s21_max(wide)
     result = {
         "s21_db":        s21_db_at(band),
         "s11_max_db":    s11_db,
@@ -122,6 +136,8 @@ def figures(wide, band, stability_high=None):
         "k_min_ghz":     k_hz / 1e9,
         "delta_max":     delta_value,
         "delta_max_ghz": delta_hz / 1e9,
+        "s21_low_db":    s21_db_at(wide, GAIN_LOW),
+        "s21_high_db":   high_db,
     }
     if stability_high is not None:
         covered([wide, band], stability_high)
@@ -138,7 +154,7 @@ def figures(wide, band, stability_high=None):
 
 def measure(argv):
     parser = Parser(prog="measure.sparams",
-                    description="S21, S11, K and delta from the wide and band .sp sweeps")
+                    description="S21, S11, K, delta and out-of-band S21 from the .sp sweeps")
     parser.add_argument("--wide", required=True, help="raw file of the 0.1 to 10 GHz sweep")
     parser.add_argument("--band", required=True, help="raw file of the 2.40 to 2.48 GHz sweep")
     parser.add_argument("--z0", type=float, default=Z0, help="port impedance in ohm")

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from helpers import parse_figures, run_deck, run_module
+from helpers import parse_figures, run_deck, run_module, truncate
 from measure import sparams
 from measure.common import MeasureError
 from measure.raw import read_raw
@@ -34,8 +34,10 @@ def test_attenuator_cli(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert list(figures) == ["s21_db", "s11_max_db", "s11_max_ghz", "k_min", "k_min_ghz",
-                             "delta_max", "delta_max_ghz"]
+                             "delta_max", "delta_max_ghz", "s21_low_db", "s21_high_db"]
     assert figures["s21_db"] == pytest.approx(-10.0, abs=1e-3)
+    assert figures["s21_low_db"] == pytest.approx(-10.0, abs=1e-3)
+    assert figures["s21_high_db"] == pytest.approx(-10.0, abs=1e-3)
     assert figures["s11_max_db"] < -60
     assert 2.40 <= figures["s11_max_ghz"] <= 2.48
 
@@ -101,6 +103,68 @@ def test_bypassed_pad(tmp_path):
     band_s11 = 20 * np.log10(np.abs(closed_form(band.f)[0]))
     assert figures["s11_max_db"] == pytest.approx(band_s11.max(), abs=1e-6)
     assert figures["s11_max_ghz"] == pytest.approx(band.f[np.argmax(band_s11)] / 1e9)
+
+
+# ------------------------------------------------------------------------------
+# Out-of-band gain
+# ------------------------------------------------------------------------------
+
+RESONANCE = 10 ** 9.85
+
+
+def series_rlc_s21(frequency, resistance=50.0, inductance=5.054058485739955e-10, capacitance=1e-12):
+    # series Z between two 50 ohm ports: S21 = 2 Z0 / (2 Z0 + Z)
+    omega = 2 * np.pi * frequency
+    z = resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
+    return 100.0 / (100.0 + z)
+
+
+def test_series_rlc_out_of_band(tmp_path):
+    run_deck("series_rlc.cir", tmp_path)
+    wide, band = sweeps(tmp_path)
+    assert np.abs(wide.s[:, 1, 0] - series_rlc_s21(wide.f)).max() < 1e-6
+    figures = sparams.figures(wide, band)
+
+    # at resonance only the 50 ohm is left: S21 = 100 / 150
+    assert figures["s21_high_db"] == pytest.approx(20 * np.log10(2 / 3), abs=1e-4)
+    assert sparams.s21_max(wide)[1] == pytest.approx(RESONANCE, rel=1e-9)
+
+    # 1.2 GHz lies between sweep points and is read on the straight line between them
+    between = np.interp(1.2e9, wide.f, np.abs(series_rlc_s21(wide.f)))
+    assert figures["s21_low_db"] == pytest.approx(20 * np.log10(between), abs=1e-5)
+    assert figures["s21_low_db"] == pytest.approx(20 * np.log10(abs(series_rlc_s21(1.2e9))), abs=0.02)
+    assert figures["s21_low_db"] == pytest.approx(-5.9, abs=0.1)
+
+
+def test_s21_high_looks_only_from_5_to_10_ghz():
+    frequency = np.array([0.1e9, 1.2e9, 4.9e9, 5e9, 7e9, 10e9, 12e9])
+    s21 = np.array([9.0, 0.5, 8.0, 0.2, 0.4, 0.3, 7.0])
+    wide = sparams.network(frequency, 0 * s21, 0.01 + 0 * s21, s21, 0 * s21)
+    value, where = sparams.s21_max(wide)
+    assert value == pytest.approx(20 * np.log10(0.4))
+    assert where == 7e9
+    assert sparams.s21_db_at(wide, 1.2e9) == pytest.approx(20 * np.log10(0.5))
+
+
+def test_s21_low_needs_the_sweep_to_reach_1p2_ghz():
+    wide = flat(np.array([2e9, 5e9, 10e9]), 0.0, 0.3, 0.3, 0.0)
+    band = flat(BAND, 0.0, 0.3, 0.3, 0.0)
+    with pytest.raises(MeasureError, match="1.2 GHz lies outside the sweep"):
+        sparams.figures(wide, band)
+
+
+def test_s21_high_needs_points_from_5_to_10_ghz():
+    wide = flat(np.array([0.1e9, 1e9, 4e9, 10.5e9]), 0.0, 0.3, 0.3, 0.0)
+    with pytest.raises(MeasureError, match="no sweep point within 5 to 10 GHz"):
+        sparams.s21_max(wide)
+
+
+def test_truncated_sweep_prints_nothing(tmp_path):
+    run_deck("series_rlc.cir", tmp_path)
+    truncate(tmp_path / "sp_wide.raw", tmp_path / "half.raw")
+    result = run_module("measure.sparams", "--wide", tmp_path / "half.raw", "--band", tmp_path / "sp_band.raw")
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 # ------------------------------------------------------------------------------
