@@ -69,7 +69,7 @@ corners: venv netlists
 # the short benches once at each crossing corner, outside CI; doc/crossings.rst
 # records them. hbm runs at the corner's own temperature instead of its rows'.
 CROSS_CONFIG  := crossings/crossings.toml
-CROSS_BENCHES := sparams hbm iq offstate enleak compression
+CROSS_BENCHES := sparams sparams_package sparams_board hbm iq offstate enleak compression
 CROSS_JOBS    := 6
 CROSS_DIR     := build/crossings
 

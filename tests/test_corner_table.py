@@ -95,6 +95,25 @@ def test_header_names_command_and_netlists(capsys):
     assert "report the following netlists: schematic of driver." in out
 
 
+def test_package_and_board_benches(capsys):
+    status, out, err = run(capsys, "--config", CONFIG, "--benches", "sparams_package sparams_board", LOGS)
+    assert status == 0
+    rows = {row[0]: row for row in table_rows(out, "2. Rows\n-------")}
+    assert set(rows) == {"row", "k_package", "k_board"}
+    assert rows["k_package"][3:] == ["1.25", "**RUN FAILED**"]
+    assert rows["k_board"][3:] == ["**MISSED** -0.85548, by 1.86", "3.5"]
+
+    package = table_rows(out, "3. sparams_package\n------------------")
+    assert package[0][-2:] == ["s21_low_db", "s21_high_db"]
+    assert package[1][-2:] == ["12.894", "8.886"]
+    assert package[2][3] == ("failed: core can't be extracted: the port vss_out has no label "
+                             "on a drawn shape of the top cell")
+    board = table_rows(out, "4. sparams_board\n----------------")
+    assert [row[0] for row in board[1:]] == ["hot_low", "cold_high"]
+    assert board[2][-2:] == ["9.5", "4.25"]
+    assert "4 runs, 1 failed, 1 row misses, 0 rows not measured" in err
+
+
 def test_failure_line_with_equals_is_not_figures():
     assert corner_table.figures(LOGS / "iq.hot_low.log") == []
     assert corner_table.figures(LOGS / "hbm.hot_low.log") == [

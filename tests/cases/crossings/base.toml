@@ -22,6 +22,16 @@ figure = "sparams.k_min"
 min    = 1
 
 [[spec]]
+name   = "k_package"
+figure = "sparams_package.k_min"
+min    = 1
+
+[[spec]]
+name   = "k_board"
+figure = "sparams_board.k_min"
+min    = 1
+
+[[spec]]
 name    = "iq"
 figure  = "iq.iq_ma"
 max     = 60
