@@ -89,8 +89,9 @@ crossings: venv netlists
 	cp $(CROSS_DIR)/crossings.rst doc/crossings.rst
 
 # ---------------------------------------------------------------- inductance
-# bypass loop and ground return inductance, outside CI; doc/inductance.rst
-# records them. The drawn loops are estimated once layout/loops.csv exists.
+# bypass loop inductance in the package, paddle inductance and ground-wire
+# coupling on the board, and the drawn loops of layout/loops.csv, outside CI;
+# doc/inductance.rst records them
 INDUCTANCE_GEOMETRY := layout/loops.csv
 
 .PHONY: inductance

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_inductance_run.py  loop inductance estimate, search and configuration
+# test_inductance_run.py  loop inductance estimate, search, runs and record
 # ------------------------------------------------------------------------------
 
 import sys
@@ -11,7 +11,7 @@ from helpers import CASES, REPO
 
 sys.path.insert(0, str(REPO / "tools"))
 import inductance_run  # noqa: E402
-from inductance_run import GeometryError  # noqa: E402
+from inductance_run import GeometryError, SimulationError  # noqa: E402
 
 # 100 um x 10 um strip, 0.5 um thick, by hand: w + t = 10.5 um, 2 l / (w + t) = 19.048,
 # ln 19.048 = 2.94694, 0.2235 x 10.5 / 100 = 0.02347, so
@@ -98,6 +98,14 @@ def test_garbled_geometry_stops_the_run(tmp_path, capsys):
                                   "--run-dir", str(tmp_path / "run")])
     assert status == 1
     assert "length or width is not a number" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_geometry_stops_the_run(tmp_path, capsys):
+    status = inductance_run.main(["--geometry", str(tmp_path / "loops.csv"),
+                                  "--run-dir", str(tmp_path / "run")])
+    assert status == 1
+    assert "no such loop geometry file" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
@@ -155,9 +163,235 @@ def test_config_swaps_only_the_output_cell(tmp_path):
         if cell["name"] not in ("core", "output"):
             assert cells[cell["name"]] == cell
     benches = {bench["name"]: bench for bench in written["bench"]}
-    assert benches["sparams"] == next(b for b in project["bench"] if b["name"] == "sparams")
-    assert benches["ground_return"]["deck"] == "benches/inductance/ground_return.sp"
+    assert set(benches) == {"sparams_board", "drawn_loop"}
+    project_benches = {bench["name"]: bench for bench in project["bench"]}
+    assert benches["sparams_board"] == project_benches["sparams_board"]
     assert benches["drawn_loop"]["deck"] == "benches/inductance/drawn_loop.sp"
+    assert benches["drawn_loop"]["post"] == project_benches["sparams"]["post"]
+    assert "--stability-ghz 30" in benches["drawn_loop"]["post"]
+
+
+def test_drawn_loop_deck_is_the_package_to_40_ghz():
+    deck = (REPO / inductance_run.LOOP_DECK).read_text()
+    assert "Xdut" not in deck
+    assert ".include benches/package.inc" in deck
+    assert "Vpaddle paddle 0 0" in deck
+    assert "sp dec 40 0.1e9 40e9" in deck
+    package = (REPO / "benches/package.inc").read_text()
+    assert "Xdut rfin rfout vcc vss vss_out en iref ribtankdriver" in package
+
+
+# ------------------------------------------------------------------------------
+# Board deck
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("10p", 10e-12), ("0.1", 0.1), ("1.5n", 1.5e-9), ("2meg", 2e6), ("3MEG", 3e6),
+    ("4k", 4e3), ("1e-12", 1e-12), ("0.3nH", 0.3e-9), (".5", 0.5),
+])
+def test_spice_numbers(text, value):
+    assert inductance_run.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["ten", "p10", "1.2.3", "", "{l_board}"])
+def test_spice_number_refuses_garbled_text(text):
+    with pytest.raises(ValueError):
+        inductance_run.spice_number(text)
+
+
+def test_project_board_deck_holds_the_board_condition():
+    assert inductance_run.check_board_deck() == "benches/sparams_board.sp"
+    parameters = inductance_run.deck_parameters(REPO / "benches/sparams_board.sp")
+    assert parameters["l_board"] == pytest.approx(10e-12)
+    assert parameters["k_ground"] == pytest.approx(0.1)
+
+
+def board_config(tmp_path, params):
+    deck = tmp_path / "board.sp"
+    deck.write_text("* board.sp  test deck\n" + "".join(f".param {line}\n" for line in params)
+                    + "Lboard paddle 0 {l_board}\n.end\n")
+    config = tmp_path / "board.toml"
+    config.write_text(f'[[bench]]\nname = "sparams_board"\ndeck = "{deck}"\n')
+    return config
+
+
+@pytest.mark.parametrize("params, message", [
+    (["l_board = 10p"], "sets no .param k_ground"),
+    (["l_board = 20p", "k_ground = 0.1"], "sets l_board = 2e-11, the board condition is 1e-11"),
+    (["l_board = 10p", "k_ground = 0.2"], "sets k_ground = 0.2, the board condition is 0.1"),
+    (["l_board = 10p", "k_ground = tenth"], "k_ground = tenth is not a number"),
+])
+def test_board_deck_off_the_board_condition(tmp_path, params, message):
+    with pytest.raises(SimulationError, match=message):
+        inductance_run.check_board_deck(board_config(tmp_path, params))
+
+
+def test_board_deck_that_is_missing(tmp_path):
+    config = tmp_path / "board.toml"
+    config.write_text(f'[[bench]]\nname = "sparams_board"\ndeck = "{tmp_path / "absent.sp"}"\n')
+    with pytest.raises(SimulationError, match="no such deck"):
+        inductance_run.check_board_deck(config)
+
+
+# ------------------------------------------------------------------------------
+# Patch and run folders
+# ------------------------------------------------------------------------------
+
+def test_patch_returns_the_loops_to_vss_out(tmp_path):
+    runner = inductance_run.Runner(tmp_path, netlist=CASES / "output_two_grounds.spice")
+    config = runner.variant(tmp_path / "0p2nH", 0.2)
+    netlist = (tmp_path / "0p2nH" / "output.spice").read_text()
+    for cell in range(1, 5):
+        assert f"XC{cell + 4} bt{cell} lp{cell} cap_cmim" in netlist
+        assert f"Lloop{cell} lp{cell} vss_out {{L_loop}}" in netlist
+    assert netlist.count(".param L_loop=") == 1
+    assert ".param L_loop=0.2n" in netlist
+    cells = {cell["name"]: cell for cell in tomllib.loads(config.read_text())["cell"]}
+    assert cells["output"]["schematic"].endswith("0p2nH/output.spice")
+
+
+def test_patch_refuses_the_single_ground_cell(tmp_path):
+    single = tmp_path / "output.spice"
+    single.write_text((CASES / "output_two_grounds.spice").read_text()
+                      .replace(" vss_out", " vss").replace("vss vss\n", "vss\n"))
+    runner = inductance_run.Runner(tmp_path / "run", netlist=single)
+    with pytest.raises(SimulationError, match="does not apply"):
+        runner.variant(tmp_path / "run" / "0nH", 0)
+
+
+def test_run_folder_of_a_swept_parameter(tmp_path):
+    for name in ("tt_k_ground_0.0", "fast_cold_k_ground_0.0"):
+        (tmp_path / "spec" / "sparams_board" / name).mkdir(parents=True)
+    found = inductance_run.run_folder(tmp_path, "sparams_board", "tt", "k_ground")
+    assert found.name == "tt_k_ground_0.0"
+    assert inductance_run.run_folder(tmp_path, "sparams_board", "tt", "l_board") is None
+    assert inductance_run.run_folder(tmp_path, "sparams_board", "tt") is None
+    assert inductance_run.run_folder(tmp_path, "drawn_loop", "tt") is None
+
+
+def test_post_figures(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("k_min = -0.748677\nk_min_ghz = 5.30884\nwarning: slow\n")
+    assert inductance_run.post_figures(path) == {"k_min": -0.748677, "k_min_ghz": 5.30884}
+    path.write_text("k_min = -0.748677\ns21_db = abc\n")
+    with pytest.raises(SimulationError, match="s21_db is not a number"):
+        inductance_run.post_figures(path)
+
+
+# ------------------------------------------------------------------------------
+# Sweeps and record
+# ------------------------------------------------------------------------------
+
+def board_figures(k_value):
+    return {"k_min": k_value, "k_min_ghz": 5.3, "s21_db": 21.0, "s11_max_db": -14.2,
+            "s21_low_db": 17.4, "s21_high_db": 20.5}
+
+
+def fake_sweep(threshold, calls=None):
+    """Board figures of a circuit whose K reaches 1 exactly at threshold."""
+    def evaluate(value, corners):
+        if calls is not None:
+            calls.append((value, tuple(corners)))
+        return {corner: {**board_figures(2 - value / threshold if threshold else 0.5),
+                         "run": f"runs/{value}/{corner}"} for corner in corners}
+    return evaluate
+
+
+def test_board_sweep_finds_a_known_limit():
+    sweep = inductance_run.BOARD_SWEEPS[0]
+    calls = []
+    points, limits = inductance_run.sweep_and_search(
+        fake_sweep(13.3, calls), list(sweep.values), inductance_run.board_passes, sweep.tolerance,
+        inductance_run.CORNERS, inductance_run.BOARD_FIGURES)
+    assert sorted(points) == sorted(sweep.values)
+    for corner in inductance_run.CORNERS:
+        limit = limits[corner]
+        assert limit["largest"] <= 13.3 < limit["first_fail"]
+        assert limit["first_fail"] - limit["largest"] <= sweep.tolerance
+        assert limit["bisection"]
+    assert not inductance_run.goal_reached(limits, sweep)
+
+    # bracket 10 to 15 pH, then 12.5 passes, 13.75 fails, 13.125 passes and the step is 0.625
+    assert (limits["fast_cold"]["largest"], limits["fast_cold"]["first_fail"]) == (13.125, 13.75)
+    assert inductance_run.sweep_limit_text(limits["fast_cold"], sweep) == "13.12 pH (fails at 13.75 pH)"
+
+
+def test_board_sweep_that_fails_at_its_lowest_value():
+    sweep = inductance_run.BOARD_SWEEPS[1]
+    points, limits = inductance_run.sweep_and_search(
+        fake_sweep(0), list(sweep.values), inductance_run.board_passes, sweep.tolerance,
+        inductance_run.CORNERS, inductance_run.BOARD_FIGURES)
+    for corner in inductance_run.CORNERS:
+        assert limits[corner] == {"largest": None, "first_fail": 0, "bisection": {}}
+    assert not inductance_run.goal_reached(limits, sweep)
+    assert inductance_run.sweep_limit_text(limits["tt"], sweep) == "none (fails at 0, the lowest value)"
+
+
+def test_sweep_stops_on_a_missing_figure():
+    def evaluate(value, corners):
+        return {corner: {"k_min": 2.0, "run": f"runs/{value}/{corner}"} for corner in corners}
+    with pytest.raises(SimulationError, match="printed no k_min_ghz"):
+        inductance_run.sweep_and_search(evaluate, [0, 5], inductance_run.board_passes, 1,
+                                        inductance_run.CORNERS, inductance_run.BOARD_FIGURES)
+
+
+def loop_figures(k_value, s22):
+    return {"k_wide_min": k_value, "k_wide_min_ghz": 5.6, "s22_max": s22, "s21_db": 20.7}
+
+
+def record(board_threshold):
+    corners = inductance_run.CORNERS
+    loop_points = {value: {corner: {**loop_figures(-0.77, 1.5), "run": f"loop/{value}/{corner}"}
+                           for corner in corners} for value in inductance_run.LOOP_SWEEP_NH}
+    loop = (loop_points, {corner: {"largest": None, "first_fail": 0, "bisection": {}} for corner in corners})
+    boards = [inductance_run.sweep_and_search(
+        fake_sweep(board_threshold * sweep.goal), list(sweep.values), inductance_run.board_passes,
+        sweep.tolerance, corners, inductance_run.BOARD_FIGURES) for sweep in inductance_run.BOARD_SWEEPS]
+    loops = inductance_run.read_loops(CASES / "loops.csv")
+    drawn = {"loops": loops, "estimates": {name: 20e-12 for name in loops}, "loop_nh": 0.04,
+             "figures": {corner: {**loop_figures(-0.77, 1.5), "run": f"drawn/{corner}"} for corner in corners}}
+    return inductance_run.document("tools/inductance_run.py", loop, boards, drawn, "loops.csv")
+
+
+def summary_rows(text):
+    table = text.split("\n1. Summary\n", 1)[1].split("\n2. Corners\n", 1)[0]
+    rows = []
+    for line in table.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+        elif line == "     -":
+            rows[-1].append("")
+    return rows
+
+
+def test_record_of_a_circuit_that_fails_everywhere():
+    text = record(0)
+    rows = summary_rows(text)
+    assert rows[0] == ["quantity", "corner", "condition", "largest value met", "goal", "runs"]
+    loop = [row for row in rows if row[0].startswith("bypass loop")]
+    assert [row[3] for row in loop] == ["none (fails at 0 nH, the lowest value)"] * 2
+    board = {(row[0].split(" (")[0], row[1]): row for row in rows if "board" in row[0] or "coupling" in row[0]}
+    assert board["paddle to board l_board", "tt"][3] == "none (fails at 0 pH, the lowest value)"
+    assert board["paddle to board l_board", "fast_cold"][4] == "20 pH: **not reached**"
+    assert board["ground-wire coupling k_ground", "fast_cold"][3] == "none (fails at 0, the lowest value)"
+    assert board["ground-wire coupling k_ground", "fast_cold"][4] == "0.2: **not reached**"
+    drawn = [row for row in rows if row[0].startswith("drawn")]
+    assert [row[3] for row in drawn] == ["0.04 nH: **FAIL**"] * 2
+    assert "pass" not in " ".join(row[3] for row in rows[1:])
+    assert "K is below 1 at tt and fast_cold already at the lowest value of l_board, 0 pH" in " ".join(text.split())
+    assert "The goal of 20 pH at fast_cold is not reached." in " ".join(text.split())
+
+
+def test_record_of_a_circuit_that_meets_the_goals():
+    rows = summary_rows(record(1.6))
+    goals = [row[4] for row in rows[1:] if row[4]]
+    assert goals == ["20 pH: reached", "0.2: reached"]
+    board = [row for row in rows if row[0].startswith("paddle")]
+    # K reaches 1 at 1.6 x 20 = 32 pH, bisected from 30 and 50 pH to within 1 pH
+    assert board[0][3] == "31.88 pH (fails at 32.5 pH)"
+    assert [row[1] for row in board] == ["tt", "fast_cold"]
 
 
 def test_labels_are_folder_names():

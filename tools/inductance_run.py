@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# inductance_run.py  bypass loop and ground return inductance runs
+# inductance_run.py  bypass loop, paddle and ground-wire coupling runs
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -14,35 +14,59 @@ import textwrap
 import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CONFIG    = "signoff/ribtankdriver.toml"
-NETLIST   = "build/xschem/output.spice"
-PATCH     = "tests/cases/bypass_loop.patch"
-GEOMETRY  = "layout/loops.csv"
-RUN_DIR   = "build/inductance"
-CORNERS   = ["tt", "fast_cold"]
+CONFIG      = "signoff/ribtankdriver.toml"
+NETLIST     = "build/xschem/output.spice"
+PATCH       = "tests/cases/bypass_loop.patch"
+GEOMETRY    = "layout/loops.csv"
+RUN_DIR     = "build/inductance"
+CORNERS     = ["tt", "fast_cold"]
+GOAL_CORNER = "fast_cold"
 
-LOOP_SWEEP_NH       = [0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.5, 2.0]
-LOOP_TOLERANCE_NH   = 0.01
-GROUND_SWEEP_PH     = [0, 5, 10, 20, 50, 100, 300]
-GROUND_TOLERANCE_PH = 1
-PACKAGE_GROUND_NH   = 0.3
-PACKAGE_VCC_NH      = 1.0
-LOOP_MARGIN         = 2
+LOOP_SWEEP_NH     = [0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.5, 2.0]
+LOOP_TOLERANCE_NH = 0.01
+LOOP_MARGIN       = 2
+PACKAGE_GROUND_NH = 0.3
+PACKAGE_VCC_NH    = 1.0
 
-# Two signoff calls at a time, each with two ngspice runs, keep to four
-# simulations on the shared machine.
-JOBS = 2
+# Three signoff calls at a time, each running its corners one after the
+# other, keep to three simulations on the shared machine.
+JOBS = 3
 
-BENCHES = {
-    "ground_return": "benches/inductance/ground_return.sp",
-    "drawn_loop":    "benches/inductance/drawn_loop.sp",
-}
-LOOP_FIGURES   = ["k_wide_min", "k_wide_min_ghz", "s22_max"]
-GROUND_FIGURES = ["k_min", "k_min_ghz", "s21_db", "s11_max_db"]
+LOOP_BENCH  = "drawn_loop"
+LOOP_DECK   = "benches/inductance/drawn_loop.sp"
+BOARD_BENCH = "sparams_board"
+
+LOOP_FIGURES  = ["k_wide_min", "k_wide_min_ghz", "s22_max", "s21_db"]
+BOARD_FIGURES = ["k_min", "k_min_ghz", "s21_db", "s11_max_db", "s21_low_db", "s21_high_db"]
+
+
+@dataclass(frozen=True)
+class Sweep:
+    parameter: str
+    title: str
+    unit: str
+    scale: str
+    values: tuple
+    tolerance: float
+    goal: float
+    decimals: int
+
+
+BOARD_SWEEPS = [
+    Sweep("l_board", "paddle to board l_board", "pH", "p",
+          (0, 2, 5, 10, 15, 20, 30, 50, 100), 1, 20, 2),
+    Sweep("k_ground", "ground-wire coupling k_ground", "", "",
+          (0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.5), 0.01, 0.2, 3),
+]
+
+# Each board sweep holds the other parameter at the board condition, which
+# the deck must set as its own default.
+BOARD_HELD = {"l_board": 10e-12, "k_ground": 0.1}
 
 # Conductor thickness in um, from the kit's sg13g2_typ.itf
 THICKNESS_UM = {
@@ -194,12 +218,19 @@ def toml_table(header, table):
 CORE_LEAVES = ("driver", "output", "bias", "enclamp", "supply")
 
 
+def project_bench(project, name, source=CONFIG):
+    benches = [bench for bench in project.get("bench", []) if bench["name"] == name]
+    if len(benches) != 1:
+        raise SimulationError(f"{source} lists no {name} bench")
+    return benches[0]
+
+
 def write_config(path, output_netlist, source=CONFIG):
-    """Configuration with the project's cells, options and sparams bench, output swapped."""
+    """Configuration with the project's cells, options and board bench, output swapped."""
     with open(ROOT / source, "rb") as handle:
         project = tomllib.load(handle)
-    # A drawn core is replaced by its schematic leaves, because the loops and
-    # the ground return are inductances that extraction cannot carry.
+    # A drawn core is replaced by its schematic leaves, because the loops are
+    # inductances that extraction cannot carry.
     cells = [dict(cell) for cell in project.get("cell", []) if cell["name"] != "core"]
     listed = {cell["name"] for cell in cells}
     cells += [{"name": leaf, "schematic": f"build/xschem/{leaf}.spice"}
@@ -208,11 +239,11 @@ def write_config(path, output_netlist, source=CONFIG):
     if len(output) != 1 or "layout" in output[0]:
         raise SimulationError(f"{source} lists no schematic-only output cell to patch")
     output[0]["schematic"] = output_netlist
-    sparams = [bench for bench in project.get("bench", []) if bench["name"] == "sparams"]
-    if len(sparams) != 1:
-        raise SimulationError(f"{source} lists no sparams bench")
-    benches = [sparams[0]] + [{"name": name, "deck": deck, "post": sparams[0]["post"]}
-                              for name, deck in BENCHES.items()]
+
+    # the loop bench reads K to 30 GHz with the post of the project's sparams bench
+    sparams = project_bench(project, "sparams", source)
+    benches = [project_bench(project, BOARD_BENCH, source),
+               {"name": LOOP_BENCH, "deck": LOOP_DECK, "post": sparams["post"]}]
 
     lines = [f"# {Path(path).name}  {source} with the patched output cell, written by",
              "# tools/inductance_run.py", "",
@@ -226,12 +257,77 @@ def write_config(path, output_netlist, source=CONFIG):
     Path(path).write_text("\n".join(lines))
 
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """Value of a SPICE number with its scale letters (10p, 1.5n, 2meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def deck_parameters(path):
+    """The .param values that a deck sets, names in lower case."""
+    parameters = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            try:
+                parameters[match.group(1).lower()] = spice_number(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{path}: .param {match.group(1)} = {match.group(2)} "
+                                      "is not a number") from None
+    return parameters
+
+
+def check_board_deck(source=CONFIG):
+    """The board deck must hold the board condition that each sweep keeps."""
+    with open(ROOT / source, "rb") as handle:
+        deck = project_bench(tomllib.load(handle), BOARD_BENCH, source)["deck"]
+    path = ROOT / deck
+    if not path.is_file():
+        raise SimulationError(f"{deck}: no such deck")
+    parameters = deck_parameters(path)
+    for name, value in BOARD_HELD.items():
+        if name not in parameters:
+            raise SimulationError(f"{deck} sets no .param {name}")
+        if not math.isclose(parameters[name], value, rel_tol=1e-9):
+            raise SimulationError(f"{deck} sets {name} = {parameters[name]:g}, "
+                                  f"the board condition is {value:g}")
+    return deck
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
 def label(value, unit):
     return f"{value:.4f}".rstrip("0").rstrip(".").replace(".", "p") + unit
+
+
+def run_folder(out, bench, corner, parameter=None):
+    """The one folder that signoff sim left for a corner, or None."""
+    prefix = f"{corner}_{parameter.lower()}_" if parameter else None
+    folders = [path for path in (Path(out) / "spec" / bench).glob(f"{corner}*")
+               if (path.name.startswith(prefix) if prefix else path.name == corner)]
+    return folders[0] if len(folders) == 1 else None
+
+
+def post_figures(path):
+    """NAME = NUMBER lines of a post.log; a value that is not a number stops the run."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"{path}: {match.group(1)} is not a number") from None
+    return values
 
 
 class Runner:
@@ -274,7 +370,7 @@ class Runner:
         """Figures of one bench at each corner, from the post.log of each run."""
         out = Path(out)
         command = ["signoff", "sim", self.relative(config), bench, "--corner", ",".join(corners),
-                   "--samples", "0", "-j", str(len(corners)), "--out", self.relative(out)]
+                   "--samples", "0", "-j", "1", "--out", self.relative(out)]
         if at:
             command += ["--at", at]
         out.parent.mkdir(parents=True, exist_ok=True)
@@ -285,23 +381,13 @@ class Runner:
         # signoff exits 1 when a limits row misses, so success is judged by the figures
         figures = {}
         for corner in corners:
-            folders = [path for path in (out / "spec" / bench).glob(f"{corner}*")
-                       if path.name == corner or path.name.startswith(corner + "_l_")]
-            if len(folders) != 1 or not (folders[0] / "post.log").is_file():
+            folder = run_folder(out, bench, corner, at.partition("=")[0] if at else None)
+            if folder is None or not (folder / "post.log").is_file():
                 tail = "".join(log.read_text().splitlines(True)[-8:])
                 raise SimulationError(f"{bench} at {corner} left no figures (exit {status}, "
                                       f"{self.relative(log)}):\n{tail}")
-            values = {}
-            for line in (folders[0] / "post.log").read_text().splitlines():
-                match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-                if not match:
-                    continue
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise SimulationError(f"{self.relative(folders[0])}/post.log: "
-                                          f"{match.group(1)} is not a number") from None
-            values["run"] = self.relative(folders[0])
+            values = post_figures(folder / "post.log")
+            values["run"] = self.relative(folder)
             figures[corner] = values
         return figures
 
@@ -314,7 +400,7 @@ def loop_passes(figures):
     return figures["k_wide_min"] >= 1 and figures["s22_max"] < 1
 
 
-def ground_passes(figures):
+def board_passes(figures):
     return figures["k_min"] >= 1
 
 
@@ -351,6 +437,11 @@ def sweep_and_search(evaluate, values, passes, tolerance, corners, needed):
     return points, limits
 
 
+def goal_reached(limits, sweep):
+    largest = limits[GOAL_CORNER]["largest"]
+    return largest is not None and largest >= sweep.goal
+
+
 def loop_run(runner):
     folder = runner.run_dir / "loop"
 
@@ -358,32 +449,32 @@ def loop_run(runner):
         variant = folder / label(loop_nh, "nH")
         config = runner.variant(variant, loop_nh)
         out = variant / ("run" if len(corners) > 1 else f"run.{corners[0]}")
-        return runner.simulate(config, "sparams", out, corners)
+        return runner.simulate(config, LOOP_BENCH, out, corners)
 
     return sweep_and_search(evaluate, LOOP_SWEEP_NH, loop_passes, LOOP_TOLERANCE_NH, CORNERS, LOOP_FIGURES)
 
 
-def ground_run(runner):
+def board_run(runner, sweep):
     config = runner.variant(runner.run_dir / "loop" / label(0, "nH"), 0)
-    folder = runner.run_dir / "ground"
+    folder = runner.run_dir / sweep.parameter
 
-    def evaluate(ground_ph, corners):
-        out = folder / (label(ground_ph, "pH") + ("" if len(corners) > 1 else f".{corners[0]}"))
-        return runner.simulate(config, "ground_return", out, corners, at=f"L_gnd={ground_ph:.6g}p")
+    def evaluate(value, corners):
+        out = folder / (label(value, sweep.unit) + ("" if len(corners) > 1 else f".{corners[0]}"))
+        return runner.simulate(config, BOARD_BENCH, out, corners,
+                               at=f"{sweep.parameter}={value:.6g}{sweep.scale}")
 
-    return sweep_and_search(evaluate, GROUND_SWEEP_PH, ground_passes, GROUND_TOLERANCE_PH, CORNERS,
-                            GROUND_FIGURES)
+    return sweep_and_search(evaluate, list(sweep.values), board_passes, sweep.tolerance, CORNERS,
+                            BOARD_FIGURES)
 
 
-def drawn_run(runner, geometry):
-    loops = read_loops(geometry)
+def drawn_run(runner, loops):
     estimates = {name: loop_inductance(segments) for name, segments in loops.items()}
     loop_nh = LOOP_MARGIN * max(estimates.values()) * 1e9
     variant = runner.run_dir / "drawn"
     config = runner.variant(variant, loop_nh)
-    figures = runner.simulate(config, "drawn_loop", variant / "run", CORNERS)
+    figures = runner.simulate(config, LOOP_BENCH, variant / "run", CORNERS)
     for corner in CORNERS:
-        missing = [name for name in LOOP_FIGURES + ["s21_db"] if name not in figures[corner]]
+        missing = [name for name in LOOP_FIGURES if name not in figures[corner]]
         if missing:
             raise SimulationError(f"{figures[corner]['run']} printed no {', '.join(missing)}")
     return {"loops": loops, "estimates": estimates, "loop_nh": loop_nh, "figures": figures}
@@ -428,14 +519,41 @@ def number(value, decimals):
     return f"{value:.{decimals}f}".rstrip("0").rstrip(".")
 
 
-def limit_text(limit, unit, sweep):
-    decimals = 3 if unit == "nH" else 2
+def quantity(value, unit, decimals):
+    return f"{number(value, decimals)} {unit}".rstrip()
+
+
+def limit_text(limit, unit, sweep, decimals=None):
+    if decimals is None:
+        decimals = 3 if unit == "nH" else 2
     if limit["largest"] is None:
-        return f"none (fails at {number(sweep[0], decimals)} {unit})"
+        return f"none (fails at {quantity(sweep[0], unit, decimals)}, the lowest value)"
     if limit["first_fail"] is None:
-        return f"{number(sweep[-1], decimals)} {unit} or more (no failure in the sweep)"
-    return (f"{number(limit['largest'], decimals)} {unit} "
-            f"(fails at {number(limit['first_fail'], decimals)} {unit})")
+        return f"{quantity(sweep[-1], unit, decimals)} or more (no failure in the sweep)"
+    return (f"{quantity(limit['largest'], unit, decimals)} "
+            f"(fails at {quantity(limit['first_fail'], unit, decimals)})")
+
+
+def sweep_limit_text(limit, sweep):
+    return limit_text(limit, sweep.unit, sweep.values, sweep.decimals)
+
+
+def goal_text(limits, sweep):
+    goal = quantity(sweep.goal, sweep.unit, sweep.decimals)
+    return f"{goal}: reached" if goal_reached(limits, sweep) else f"{goal}: **not reached**"
+
+
+def corners_text(corners):
+    return " and ".join(corners)
+
+
+def missed_at_lowest(limits):
+    return [corner for corner in CORNERS if limits[corner]["largest"] is None]
+
+
+def worst_corner(limits):
+    return min(CORNERS, key=lambda corner: (limits[corner]["largest"] is not None,
+                                            limits[corner]["largest"] or 0))
 
 
 def point_rows(points, limits, figures_of):
@@ -449,53 +567,94 @@ def point_rows(points, limits, figures_of):
     return rows
 
 
-def document(command, loop, ground, drawn, geometry):
+def board_section(number_text, sweep, result, held_text):
+    points, limits = result
+    unit = f" ({sweep.unit})" if sweep.unit else ""
+    out = title(f"{number_text}. {sweep.title[0].upper()}{sweep.title[1:]}", "-")
+    out += para(
+        f"The {BOARD_BENCH} testbench is run with {sweep.parameter} swept and {held_text}. "
+        f"The bisection points stop within {number(sweep.tolerance, sweep.decimals)}"
+        f"{' ' + sweep.unit if sweep.unit else ''}. The results are listed in the following table.")
+    rows = point_rows(points, limits, lambda figures: [
+        f"{figures['k_min']:.4g}", f"{figures['k_min_ghz']:.3g}", f"{figures['s21_db']:.2f}",
+        f"{figures['s11_max_db']:.2f}", f"{figures['s21_low_db']:.2f}", f"{figures['s21_high_db']:.2f}",
+        verdict(board_passes(figures))])
+    out += list_table(["corner", f"{sweep.parameter}{unit}", "K min", "at (GHz)", "S21 (dB)",
+                       "S11 max (dB)", "S21 1.2 GHz (dB)", "S21 max 5 to 10 GHz (dB)", "result",
+                       "run folder"], rows)
+    worst = worst_corner(limits)
+    missed = missed_at_lowest(limits)
+    if missed:
+        out += para(f"K is below 1 at {corners_text(missed)} already at the lowest value of "
+                    f"{sweep.parameter}, {quantity(sweep.values[0], sweep.unit, sweep.decimals)}, so "
+                    "the sweep sets no largest value there.")
+    else:
+        out += para(f"Both corners keep K at or above 1 up to {sweep_limit_text(limits[worst], sweep)}, "
+                    f"a value set by {worst}.")
+    goal = quantity(sweep.goal, sweep.unit, sweep.decimals)
+    if goal_reached(limits, sweep):
+        out += para(f"The goal of {goal} at {GOAL_CORNER} is reached.")
+    else:
+        out += para(f"The goal of {goal} at {GOAL_CORNER} is not reached.")
+    return out
+
+
+def document(command, loop, boards, drawn, geometry):
     points, limits = loop
-    ground_points, ground_limits = ground
-    heading = "ribtankdriver: inductance in the bypass loops and the ground return"
+    l_board, k_ground = BOARD_SWEEPS
+    held = {"l_board": f"{BOARD_HELD['l_board'] * 1e12:g} pH", "k_ground": f"{BOARD_HELD['k_ground']:g}"}
+    heading = "ribtankdriver: inductance in the bypass loops and the board ground"
     out = ["..", "   This file is generated by make inductance. Do not edit it.", "",
            "=" * len(heading), heading, "=" * len(heading), ""]
     out += para(
         "Each of the four cascode top devices in the output cell holds its base at RF ground "
-        "through its own cap_cmim (XC5 to XC8, from bt1 to bt4 to vss). Inductance in the loop "
+        "through its own cap_cmim (XC5 to XC8, from bt1 to bt4 to vss_out). Inductance in the loop "
         "from the base through that capacitor to the cell's emitter return turns the common-base "
-        "top device into a negative resistance at high frequency. Inductance that the RF ports' "
-        "ground shares with the amplifier's ground pin (vss) feeds the output current back into "
-        "the input. Magic extracts no inductance, so the extracted core cannot show either effect, "
-        "and both are set here as lumped inductors.")
+        "top device into a negative resistance at high frequency.")
+    out += para(
+        "The amplifier has two ground pins, GND (vss) for the input side and the substrate and "
+        "GND_OUT (vss_out) for the output stage and the decoupling, each bonded to the package's "
+        "paddle. On the board the paddle reaches the board ground through l_board, to which the "
+        "RF source and load return, so l_board is common to the input and the output. The two "
+        "ground bond wires run side by side and are coupled by k_ground, which carries the output's "
+        "return current into the input's ground. Magic extracts no inductance, so the extracted core "
+        "cannot show any of these effects, and they are set here as lumped inductors.")
     out += para(
         f"This file is generated by ``make inductance`` (``{command}``), outside CI. Every figure "
         "comes from the schematic netlists (build/xschem), simulated in ngspice by ``signoff sim "
-        "--samples 0`` with the models, corners and options of signoff/ribtankdriver.toml. The "
-        f"output cell is a copy of {NETLIST} patched by {PATCH}, which returns each bypass "
-        "capacitor to vss through an inductor of L_loop (0 for the ground-return run). Each "
-        f"figure names the run folder under {RUN_DIR} that made it.")
+        "--samples 0 -j 1`` with the models, corners and options of signoff/ribtankdriver.toml. "
+        "The core's leaves stand in for its drawn layout, so the wiring capacitance of the layout "
+        f"is not included. The output cell is a copy of {NETLIST} patched by {PATCH}, which "
+        "returns each bypass capacitor to vss_out through an inductor of L_loop (0 for the board "
+        f"runs). Each figure names the run folder under {RUN_DIR} that made it.")
 
     # summary
     out += title("1. Summary", "-")
-    out += para("The largest inductance that keeps each condition met is listed in the following "
-                "table, at each corner.")
-    loop_condition = "K >= 1 and \\|S22\\| < 1, 0.1 to 30 GHz"
+    out += para("The largest value that keeps each condition met is listed in the following "
+                f"table, at each corner, with the goal at {GOAL_CORNER}.")
+    loop_condition = "K >= 1 and \\|S22\\| < 1, 0.1 to 30 GHz, in the package"
+    board_condition = "K >= 1, 0.1 to 10 GHz, on the board"
     summary = []
     for corner in CORNERS:
         summary.append(["bypass loop L_loop, each of four", corner, loop_condition,
-                        limit_text(limits[corner], "nH", LOOP_SWEEP_NH), f"{RUN_DIR}/loop"])
-    for corner in CORNERS:
-        summary.append(["shared ground return L_gnd", corner, "K >= 1, 0.1 to 10 GHz",
-                        limit_text(ground_limits[corner], "pH", GROUND_SWEEP_PH), f"{RUN_DIR}/ground"])
-    if drawn is None:
-        summary.append(["drawn loops, doubled", "tt, fast_cold", loop_condition,
-                        "not run: no drawn loop geometry yet", ""])
-    else:
+                        limit_text(limits[corner], "nH", LOOP_SWEEP_NH), "", f"{RUN_DIR}/loop"])
+    for sweep, (_, sweep_limits) in zip(BOARD_SWEEPS, boards):
+        other = "k_ground" if sweep.parameter == "l_board" else "l_board"
         for corner in CORNERS:
-            figures = drawn["figures"][corner]
-            summary.append(["drawn loops, doubled", corner, loop_condition,
-                            f"{drawn['loop_nh']:.3g} nH: {verdict(loop_passes(figures))}", f"{RUN_DIR}/drawn"])
-    out += list_table(["inductance", "corner", "condition", "largest value met", "runs"], summary)
+            summary.append([f"{sweep.title} ({other} {held[other]})", corner, board_condition,
+                            sweep_limit_text(sweep_limits[corner], sweep),
+                            goal_text(sweep_limits, sweep) if corner == GOAL_CORNER else "",
+                            f"{RUN_DIR}/{sweep.parameter}"])
+    for corner in CORNERS:
+        figures = drawn["figures"][corner]
+        summary.append(["drawn loops, doubled", corner, loop_condition,
+                        f"{drawn['loop_nh']:.3g} nH: {verdict(loop_passes(figures))}", "",
+                        f"{RUN_DIR}/drawn"])
+    out += list_table(["quantity", "corner", "condition", "largest value met", "goal", "runs"], summary)
 
-    # conditions
+    # corners
     out += title("2. Corners", "-")
-    out += para("Both runs are made at the typical corner and at fast_cold, where the gain is "
+    out += para("Every run is made at the typical corner and at fast_cold, where the gain is "
                 "highest. The corners are those of signoff/ribtankdriver.limits.toml, listed in the "
                 "following table.")
     out += list_table(["corner", "process", "res", "cap", "hbt", "vdd (V)", "temp (C)"], corner_rows())
@@ -503,58 +662,46 @@ def document(command, loop, ground, drawn, geometry):
     # bypass loop
     out += title("3. Bypass loop inductance", "-")
     out += para(
-        "The sparams testbench (benches/sparams.sp, swept to 40 GHz) is run with the same L_loop "
-        "in all four bypass loops. K is Rollett's factor from 0.1 to 30 GHz and \\|S22\\| is its "
-        "largest magnitude over that range. The sweep points are followed by the bisection points "
-        f"of each corner, which stop within {LOOP_TOLERANCE_NH:g} nH. The results are listed in the "
-        "following table.")
+        f"The {LOOP_BENCH} testbench ({LOOP_DECK}) is sparams_package.sp swept to 40 GHz. VCC is "
+        f"fed through {PACKAGE_VCC_NH:g} nH, each ground pin reaches the paddle through "
+        f"{PACKAGE_GROUND_NH:g} nH, and the paddle is the bench ground, to which the RF ports "
+        "return. It is run with the same L_loop in all four bypass loops. K is Rollett's factor "
+        "from 0.1 to 30 GHz and \\|S22\\| is its largest magnitude over that range. The sweep "
+        "points are followed by the bisection points of each corner, which stop within "
+        f"{LOOP_TOLERANCE_NH:g} nH. The results are listed in the following table.")
     rows = point_rows(points, limits, lambda figures: [
         f"{figures['k_wide_min']:.4g}", f"{figures['k_wide_min_ghz']:.3g}",
-        f"{figures['s22_max']:.4f}", verdict(loop_passes(figures))])
-    out += list_table(["corner", "L_loop (nH)", "K min", "at (GHz)", "\\|S22\\| max", "result",
+        f"{figures['s22_max']:.4f}", f"{figures['s21_db']:.2f}", verdict(loop_passes(figures))])
+    out += list_table(["corner", "L_loop (nH)", "K min", "at (GHz)", "\\|S22\\| max", "S21 (dB)", "result",
                        "run folder"], rows)
-    worst = min(CORNERS, key=lambda corner: (limits[corner]["largest"] is not None,
-                                             limits[corner]["largest"] or 0))
-    out += para(f"Both corners tolerate {limit_text(limits[worst], 'nH', LOOP_SWEEP_NH)} in every loop, "
-                f"a value set by {worst}. A drawn loop must stay below it with margin.")
-    out += para("Near the limit K falls steeply with L_loop, and it is read at the testbench's "
-                "40 points a decade, so a dip narrower than that step can be missed and the limit "
-                "is no finer than that grid.")
-
-    # ground return
-    out += title("4. Ground return inductance", "-")
-    out += para(
-        "The ground_return testbench (benches/inductance/ground_return.sp) returns the RF ports, "
-        "the supply and the reference to the bench ground and places L_gnd between the "
-        "amplifier's vss pin and that ground, so L_gnd is common to the input and the output. "
-        "The bypass loops are at 0. L_gnd = 0 repeats the sparams testbench. K is taken from 0.1 "
-        "to 10 GHz, S21 at 2.45 GHz and S11 as its largest value from 2.40 to 2.48 GHz. The "
-        f"bisection points stop within {GROUND_TOLERANCE_PH:g} pH. The results are listed in the "
-        "following table.")
-    rows = point_rows(ground_points, ground_limits, lambda figures: [
-        f"{figures['k_min']:.4g}", f"{figures['k_min_ghz']:.3g}", f"{figures['s21_db']:.2f}",
-        f"{figures['s11_max_db']:.2f}", verdict(ground_passes(figures))])
-    out += list_table(["corner", "L_gnd (pH)", "K min", "at (GHz)", "S21 (dB)", "S11 max (dB)",
-                       "result", "run folder"], rows)
-    worst = min(CORNERS, key=lambda corner: (ground_limits[corner]["largest"] is not None,
-                                             ground_limits[corner]["largest"] or 0))
-    text = limit_text(ground_limits[worst], "pH", GROUND_SWEEP_PH)
-    if ground_limits[worst]["largest"] is None:
-        out += para(f"No swept value keeps K at or above 1 at {worst}.")
+    worst = worst_corner(limits)
+    missed = missed_at_lowest(limits)
+    if missed:
+        out += para(f"The condition is missed at {corners_text(missed)} already with L_loop = "
+                    f"{LOOP_SWEEP_NH[0]:g}, so the sweep sets no largest loop inductance there. "
+                    "That miss comes from the circuit in the package, not from the loops.")
     else:
-        out += para(f"Both corners tolerate {text} of shared ground return, a value set by {worst}.")
-    shifts = []
-    for corner in CORNERS:
-        low, high = ground_points[GROUND_SWEEP_PH[0]][corner], ground_points[GROUND_SWEEP_PH[-1]][corner]
-        shifts.append(f"{high['s21_db'] - low['s21_db']:+.2f} dB at {corner}")
+        out += para(f"Both corners tolerate {limit_text(limits[worst], 'nH', LOOP_SWEEP_NH)} in every "
+                    f"loop, a value set by {worst}. A drawn loop must stay below it with margin.")
+        out += para("Near the limit K falls steeply with L_loop, and it is read at the testbench's "
+                    "40 points a decade, so a dip narrower than that step can be missed and the "
+                    "limit is no finer than that grid.")
+
+    # board
+    out += title("4. Board condition", "-")
     out += para(
-        f"Note that {GROUND_SWEEP_PH[-1]:g} pH between the ground pin and the bench ground moves S21 "
-        f"by {' and '.join(shifts)} against L_gnd = 0, because vss is its own net and not ngspice's "
-        "global node. The ports of sparams_package.sp return to the vss pin, so that testbench "
-        "does not carry this shared inductance.")
+        f"The {BOARD_BENCH} testbench (benches/sparams_board.sp) is the package of section 3 on "
+        "the board. The paddle reaches the board ground through l_board, the RF ports return to "
+        "the board ground, and the two ground bond wires are coupled by k_ground. Its default "
+        f"board condition is l_board = {held['l_board']} and k_ground = {held['k_ground']}, which "
+        "the run checks in the deck. The bypass loops are at 0. K is taken from 0.1 to 10 GHz, "
+        "S21 at 2.45 GHz, S11 as its largest value from 2.40 to 2.48 GHz, and the out-of-band "
+        "gain as S21 at 1.2 GHz and its highest value from 5 to 10 GHz.")
+    out += board_section("5", l_board, boards[0], f"k_ground held at {held['k_ground']}")
+    out += board_section("6", k_ground, boards[1], f"l_board held at {held['l_board']}")
 
     # drawn loops
-    out += title("5. Drawn loop estimate", "-")
+    out += title("7. Drawn loop estimate", "-")
     out += para(
         "A straight segment of length l, width w and thickness t (in m) is taken as a flat strip "
         "of partial self-inductance L = 2e-7 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) H "
@@ -564,29 +711,24 @@ def document(command, loop, ground, drawn, geometry):
         f"are those of the kit's $PDK_ROOT/{THICKNESS_SOURCE}, listed in the following table.")
     out += list_table(["layer", "t (um)"], [[name.replace("metal", "Metal").replace("topMetal", "TopMetal"),
                                              f"{value:g}"] for name, value in THICKNESS_UM.items()])
-    if drawn is None:
-        out += para(f"Not run: no drawn loop geometry yet ({geometry} is not there).")
-    else:
-        out += para(f"The segments of {geometry} give the estimates in the following table.")
-        rows = []
-        for name, segments in drawn["loops"].items():
-            length = sum(segment[2] for segment in segments)
-            rows.append([name, f"{len(segments)}", f"{length:.4g}",
-                         f"{drawn['estimates'][name] * 1e12:.1f}"])
-        out += list_table(["loop", "segments", "path length (um)", "estimate (pH)"], rows)
-        out += para(
-            f"The drawn_loop testbench (benches/inductance/drawn_loop.sp) is sparams_package.sp swept "
-            f"to 40 GHz: the RF ports return to the vss pin, vss reaches the bench ground through "
-            f"{PACKAGE_GROUND_NH:g} nH and VCC is fed through {PACKAGE_VCC_NH:g} nH. Every loop holds "
-            f"{drawn['loop_nh']:.3g} nH. The results are listed in the following table.")
-        rows = []
-        for corner in CORNERS:
-            figures = drawn["figures"][corner]
-            rows.append([corner, f"{figures['k_wide_min']:.4g}", f"{figures['k_wide_min_ghz']:.3g}",
-                         f"{figures['s22_max']:.4f}", f"{figures['s21_db']:.2f}",
-                         verdict(loop_passes(figures)), f"``{figures['run']}``"])
-        out += list_table(["corner", "K min", "at (GHz)", "\\|S22\\| max", "S21 (dB)", "result",
-                           "run folder"], rows)
+    out += para(f"The segments of {geometry} give the estimates in the following table.")
+    rows = []
+    for name, segments in drawn["loops"].items():
+        length = sum(segment[2] for segment in segments)
+        rows.append([name, f"{len(segments)}", f"{length:.4g}",
+                     f"{drawn['estimates'][name] * 1e12:.1f}"])
+    out += list_table(["loop", "segments", "path length (um)", "estimate (pH)"], rows)
+    out += para(
+        f"The {LOOP_BENCH} testbench of section 3 is run with {drawn['loop_nh']:.3g} nH in every "
+        "loop. The results are listed in the following table.")
+    rows = []
+    for corner in CORNERS:
+        figures = drawn["figures"][corner]
+        rows.append([corner, f"{figures['k_wide_min']:.4g}", f"{figures['k_wide_min_ghz']:.3g}",
+                     f"{figures['s22_max']:.4f}", f"{figures['s21_db']:.2f}",
+                     verdict(loop_passes(figures)), f"``{figures['run']}``"])
+    out += list_table(["corner", "K min", "at (GHz)", "\\|S22\\| max", "S21 (dB)", "result",
+                       "run folder"], rows)
     return "\n".join(out).rstrip() + "\n"
 
 
@@ -596,7 +738,7 @@ def document(command, loop, ground, drawn, geometry):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="inductance_run.py",
-                                     description="bypass loop and ground return inductance runs")
+                                     description="bypass loop, paddle and ground-wire coupling runs")
     parser.add_argument("--geometry", default=GEOMETRY, help="drawn loop segments (CSV)")
     parser.add_argument("--run-dir", default=RUN_DIR, help="run folder")
     parser.add_argument("--doc", help="write the RST document here")
@@ -605,28 +747,31 @@ def main(argv=None):
     command = "tools/inductance_run.py " + " ".join(argv if argv is not None else sys.argv[1:])
     runner = Runner(ROOT / args.run_dir)
     try:
+        geometry = Path(args.geometry)
+        loops = read_loops(geometry if geometry.exists() else ROOT / geometry)
+        check_board_deck()
         if runner.run_dir.exists():
             shutil.rmtree(runner.run_dir)
         runner.run_dir.mkdir(parents=True)
-        geometry = Path(args.geometry)
-        drawn = None
-        if (ROOT / geometry).exists() or geometry.exists():
-            drawn = drawn_run(runner, geometry if geometry.exists() else ROOT / geometry)
+        drawn = drawn_run(runner, loops)
         loop = loop_run(runner)
-        ground = ground_run(runner)
+        boards = [board_run(runner, sweep) for sweep in BOARD_SWEEPS]
     except (GeometryError, SimulationError) as error:
         print(f"inductance_run.py: {error}", file=sys.stderr)
         return 1
 
-    text = document(command.strip(), loop, ground, drawn, args.geometry)
+    text = document(command.strip(), loop, boards, drawn, args.geometry)
     (runner.run_dir / "inductance.rst").write_text(text)
     if args.doc:
         Path(args.doc).write_text(text)
     for corner in CORNERS:
-        print(f"{corner}: bypass loop {limit_text(loop[1][corner], 'nH', LOOP_SWEEP_NH)}, "
-              f"ground return {limit_text(ground[1][corner], 'pH', GROUND_SWEEP_PH)}")
-    if drawn is None:
-        print("drawn loops: not run, no drawn loop geometry yet")
+        print(f"{corner}: bypass loop {limit_text(loop[1][corner], 'nH', LOOP_SWEEP_NH)}")
+        for sweep, (_, limits) in zip(BOARD_SWEEPS, boards):
+            print(f"{corner}: {sweep.parameter} {sweep_limit_text(limits[corner], sweep)}")
+        print(f"{corner}: drawn loops at {drawn['loop_nh']:.3g} nH "
+              f"{'pass' if loop_passes(drawn['figures'][corner]) else 'FAIL'}")
+    for sweep, (_, limits) in zip(BOARD_SWEEPS, boards):
+        print(f"goal {sweep.parameter} {goal_text(limits, sweep).replace('**', '')} at {GOAL_CORNER}")
     return 0
 
 

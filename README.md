@@ -222,8 +222,8 @@ loses 1.0 dB of gain and 0.14 dB of output P1dB. The runs outside CI are
 recorded as follows: every testbench at every corner in doc/corner_runs.rst,
 the crossing corners in doc/crossings.rst, where no row is missed and P1dB is
 lowest (10.55 dBm) with fast resistors and slow HBTs at 105 C and 2.3 V, the
-bypass-loop and ground-return inductance in doc/inductance.rst, and the rated
-input in doc/rated_input.rst.
+bypass-loop inductance, the paddle inductance and the ground-wire coupling in
+doc/inductance.rst, and the rated input in doc/rated_input.rst.
 
 ![Compression at the five corners](doc/img/compression.png)
 
@@ -247,7 +247,7 @@ run outside CI, and each writes its record into doc/.
 | `make layout`           | draws the core into build/layout/core.gds                                           |
 | `make corners`          | every testbench at every corner, doc/corner_runs.rst                                |
 | `make crossings`        | the short testbenches at the crossing corners, doc/crossings.rst                    |
-| `make inductance`       | bypass-loop and ground-return inductance, doc/inductance.rst                        |
+| `make inductance`       | bypass-loop, paddle and ground-wire coupling limits, doc/inductance.rst             |
 | `make rated-input`      | compression at 2.7 V at every corner against the avalanche bound, doc/rated_input.rst |
 | `make avalanche`        | the avalanche bound from the model card and from ngspice (doc/avalanche.rst)        |
 | `make core-compression` | compression at tt on the schematic and on the extracted core, doc/core_compression.rst |
