@@ -69,7 +69,7 @@ corners: venv netlists
 # the short benches once at each crossing corner, outside CI; doc/crossings.rst
 # records them. hbm runs at the corner's own temperature instead of its rows'.
 CROSS_CONFIG  := crossings/crossings.toml
-CROSS_BENCHES := sparams hbm iq offstate enleak compression
+CROSS_BENCHES := sparams sparams_package sparams_board hbm iq offstate enleak compression
 CROSS_JOBS    := 6
 CROSS_DIR     := build/crossings
 
@@ -89,8 +89,9 @@ crossings: venv netlists
 	cp $(CROSS_DIR)/crossings.rst doc/crossings.rst
 
 # ---------------------------------------------------------------- inductance
-# bypass loop and ground return inductance, outside CI; doc/inductance.rst
-# records them. The drawn loops are estimated once layout/loops.csv exists.
+# bypass loop inductance in the package, paddle inductance and ground-wire
+# coupling on the board, and the drawn loops of layout/loops.csv, outside CI;
+# doc/inductance.rst records them
 INDUCTANCE_GEOMETRY := layout/loops.csv
 
 .PHONY: inductance
