@@ -88,7 +88,7 @@ write {name}.raw
 
 def transistor_steps_deck(name, sweep, header, netlist):
     return (transistor_preamble(f"{name}.sp  stepped-power run of the transistors", header, netlist)
-            + "\nXdut rfin rfout vcc 0 en iref ribtankdriver\n" + stepped_power(name, sweep))
+            + "\nXdut rfin rfout vcc 0 0 en iref ribtankdriver\n" + stepped_power(name, sweep))
 
 
 def model_steps_deck(name, sweep, card):
