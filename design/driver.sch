@@ -109,8 +109,8 @@ C {devices/lab_pin.sym} 140 170 0 0 {name=l31 sig_type=std_logic lab=vb}
 N 140 250 140 270 {lab=vss}
 C {devices/lab_pin.sym} 140 270 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 680 220 0 0 {name=R4
-w=2u
-l=2.7u
+w=10u
+l=18.7u
 model=rsil
 body=vss
 spiceprefix=X

@@ -9,11 +9,13 @@ ribtankdriver is a two-stage power-amplifier driver for 2.45 GHz in IHP
 SG13G2. It delivers at least 10 dBm of output P1dB into 50 ohm from -40 to
 105 C on a 2.3 to 2.7 V supply. A common-emitter npn13G2 driver feeds a
 cascode output stage of four ballasted npn13G2 cells, whose top bases are
-bypassed cell by cell. The RF input is protected against a +/-1 kV
+bypassed cell by cell and whose gain and output resistance are set by shunt
+feedback. The RF input is protected against a +/-1 kV
 human-body-model discharge by an L-C tank, a shunt coil to ground and a
 series cap_cmim, which is also the input match. A current mirror sets both
 stages from a 200 uA reference, and EN switches the mirror. The EN pin has a
-clamp of an rsil resistor and collector-base diodes to both rails.
+clamp of an rsil resistor and collector-base diodes to both rails. The input
+side and the output side return to their own ground pins, GND and GND_OUT.
 
 The core (both stages, the bias, the enable clamp and the supply network) is
 drawn in the PDK. Every transistor figure from section 5 on is from its
@@ -25,7 +27,7 @@ The IP has no logic, because EN is a static level.
 2. Pins
 =======
 
-The amplifier has the six pins given in the following table.
+The amplifier has the seven pins given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -44,14 +46,23 @@ The amplifier has the six pins given in the following table.
      - supply
      - 2.3 to 2.7 V for both stages, the bias and the clamp
    * - GND
-     - supply
-     - common ground and ESD return, named vss in every netlist
+     - ground
+     - input tank, driver, bias, enable clamp and substrate, named vss in every
+       netlist
+   * - GND_OUT
+     - ground
+     - output stage, decoupling and supply filter, named vss_out in every
+       netlist
    * - EN
      - input
      - static level, high (VCC) enables the amplifier, low (0 V) turns it off
    * - IREF
      - input
      - 200 uA into the pin from a reference with 2.0 V of compliance
+
+No device joins GND and GND_OUT on chip, and the substrate is tied to GND
+alone. The two pins must be joined on the package's paddle, and a discharge
+treats them as one ground pin group.
 
 3. Absolute maximum ratings
 ===========================

@@ -143,3 +143,51 @@ amplifier must therefore see its RF ports returned to its own ground pin (the
 ground pads beside RFIN and RFOUT joined to vss on chip), and the inductance
 that the ports' ground shares with the pin is an integration condition of the
 datasheet.
+
+15. One ground pin in a package breaks K
+----------------------------------------
+
+With one 0.3 nH ground pin, VCC through 1 nH, and the RF source and load
+returned to the board, K fell to -0.78 and S11 to -6.9 dB at tt on the
+schematic. The integration condition of failure 14 (at most 5 pH shared with
+the ground pin) is met by no package. The input side and the output side now
+have their own ground pins, GND (vss) and GND_OUT (vss_out), which meet only
+on the package's paddle.
+
+16. Supply filter on the input ground drives the output stage
+-------------------------------------------------------------
+
+The first two-ground netlist returned the decoupling to vss_out but the vccf
+filter, which feeds the driver's load, to vss. The driver's output was then
+referred to vss while the output stage's emitters sat on vss_out, so the
+voltage across the GND_OUT bond wire, which the choke's current returns
+through, appeared at the output stage's input. With only GND_OUT bonded
+(0.3 nH) and GND ideal, |S22| rose above 1 from 1.5 to 2 GHz and K fell to
+-326 at tt, and with both wires K was -0.77. The vccf filter now returns to
+vss_out, so the driver's output and the output stage's input share one
+reference. K in the package then rose to 0.94 at tt.
+
+17. K below 1 in the package and on the board at every corner but slow_hot
+--------------------------------------------------------------------------
+
+With the two ground pins the cascode still drove the load as a current
+source, with |S22| of 0.96 from 1 to 4 GHz, and S21 spanned 20.4 to 30.7 dB
+over the corners. K in the package was -1.36 at 2.0 GHz at fast_cold and on
+the board -0.21 at 3.8 GHz at fast_cold and 0.27 at 4.2 GHz at tt. A 1.5 kohm
+rppd shunt feedback from the collectors to the bottom bases (with a 2 pF DC
+block and 30 fF across the resistor) sets the output resistance near 50 ohm
+in band (|S22| 0.05 at 2.45 GHz) and lowers the gain where it serves nothing.
+On the schematic K is now at least 2.5 in the package and 1.21 on the board
+(fast_cold, 6.7 GHz).
+
+18. Feedback costs gain at slow_hot; a driver of rppd saturates
+---------------------------------------------------------------
+
+The feedback cut S21 at slow_hot to 16.4 dB with the driver's 24 ohm rsil
+degeneration. An rppd degeneration, whose gain holds over temperature, brought
+it back to 18.0 dB, but the driver's current then rose with temperature (the
+mirror's reference resistor is rsil) and its DC Vce fell to 0.49 V at
+slow_hot, under the 0.6 V budget. The emitter resistor is now 14 ohm of rppd,
+which sets the gain, over 14 ohm of rsil bypassed by 8.4 pF, which sets the DC
+current with the mirror. The driver's DC Vce spans 0.67 to 1.54 V and S21
+19.0 to 22.4 dB over the five corners on the schematic.

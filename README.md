@@ -8,13 +8,16 @@ tank whose shunt coil carries the discharge to ground.
 
 A common-emitter npn13G2 driver feeds a cascode output stage of four npn13G2
 cells with rsil emitter ballast. Each cell's top device has its base bypassed
-by its own cap_cmim and its collector loaded by a small snubber. The output
-stage drives the 50 ohm load through a choke and a cap_cmim DC block. A current
-mirror with a beta helper sets both stages from a 200 uA reference current, and
-an sg13_hv_nmos switch in the mirror turns the amplifier off when EN is low.
-The EN pin has a clamp of an rsil resistor and npn13G2 collector-base diodes.
-The core carries 100 pF of damped decoupling on VCC and feeds the driver and
-the bias through their own RC filter.
+by its own cap_cmim and its collector loaded by a small snubber, and a shunt
+feedback resistor from the collectors to the bottom bases sets the output
+stage's gain and output resistance. The output stage drives the 50 ohm load
+through a choke and a cap_cmim DC block. A current mirror with a beta helper
+sets both stages from a 200 uA reference current, and an sg13_hv_nmos switch
+in the mirror turns the amplifier off when EN is low. The EN pin has a clamp of
+an rsil resistor and npn13G2 collector-base diodes. The core carries 100 pF of
+damped decoupling on VCC and feeds the driver and the bias through their own RC
+filter. The input side returns to GND and the output side to GND_OUT, two
+ground pins that meet only on the package's paddle.
 
 ## 1. Block diagram
 
@@ -27,9 +30,10 @@ and the choke stay outside it as lumped coils with a Q of 10 at 2.45 GHz.
            |    C_in    |                                                  |
         L_esd (coil)   +----------+   int   +---------------+  coll     choke (coil)
            |           | driver   |-------->| output        |------------+
-          GND          | CE npn   |         | cascode npn   |
-                       +----------+         | rsil ballast  |---||-----o RFOUT
-                          ^ vb_drv          +---------------+  C_dc    (50 ohm)
+          GND          | CE npn   |    +--->| cascode npn   |---+
+                       +----------+    |    | rsil ballast  |   |---||-----o RFOUT
+                          ^ vb_drv     |    +---------------+   |  C_dc    (50 ohm)
+                          |            +---- 1.5 kohm feedback -+
                           |                    ^ vb_out   ^ vcas (bypassed)
                      +----+--------------------+----------+--+
   IREF o------------>| bias: npn mirror, beta helper, enable |
@@ -41,26 +45,34 @@ and the choke stay outside it as lumped coils with a Q of 10 at 2.45 GHz.
                      +-----------------------------------------+
   VCC o------------->| supply: 100 pF decoupling, vccf filter   |--> vccf (driver, bias)
                      +-----------------------------------------+
+
+  GND (vss):      tank, driver, bias, enable clamp, substrate
+  GND_OUT (vss_out): output cells, bypasses, snubbers, supply decoupling and filter
 ```
 
 ## 2. Pins
 
-The amplifier has the six pins listed in the following table. EN is a static
+The amplifier has the seven pins listed in the following table. EN is a static
 level from logic on the same supply.
 
-| Pin   | Kind      | Level                           | Function                           |
-|-------|-----------|---------------------------------|------------------------------------|
-| RFIN  | RF input  | 50 ohm, up to -10 dBm           | signal input and HBM zap pin       |
-| RFOUT | RF output | 50 ohm load                     | amplified signal, DC blocked       |
-| VCC   | supply    | 2.3 to 2.7 V                    | both stages, bias and clamp        |
-| GND   | supply    | 0 V, netlist name vss           | common ground and ESD return       |
-| EN    | input     | 0 or VCC, static                | high enables the amplifier         |
-| IREF  | input     | 200 uA into the pin, at ≤ 2.0 V | reference current                  |
+| Pin     | Kind      | Level                           | Function                                       |
+|---------|-----------|---------------------------------|------------------------------------------------|
+| RFIN    | RF input  | 50 ohm, up to -10 dBm           | signal input and HBM zap pin                   |
+| RFOUT   | RF output | 50 ohm load                     | amplified signal, DC blocked                   |
+| VCC     | supply    | 2.3 to 2.7 V                    | both stages, bias and clamp                    |
+| GND     | ground    | 0 V, netlist name vss           | input tank, driver, bias, enable clamp, substrate |
+| GND_OUT | ground    | 0 V, netlist name vss_out       | output stage, decoupling and supply filter     |
+| EN      | input     | 0 or VCC, static                | high enables the amplifier                     |
+| IREF    | input     | 200 uA into the pin, at ≤ 2.0 V | reference current                              |
 
 The reference that drives IREF must deliver its 200 uA up to 2.0 V on the pin.
 Every testbench feeds IREF from a source with exactly that compliance and
-1 Mohm beside it. The ground net is named vss in every netlist, because ngspice
-joins every node named gnd to its global ground.
+1 Mohm beside it. The ground nets are named vss and vss_out in every netlist,
+because ngspice joins every node named gnd to its global ground. No device
+joins vss and vss_out on chip, and the substrate is vss alone, so GND and
+GND_OUT must be joined on the package's paddle. The junctions and plates that
+link the two grounds through the substrate are in the extracted netlist, on
+which the package and board rows are judged.
 
 The maximum at RFIN is -10 dBm of available power. Above it the cascode top
 devices' peak Vcb leaves the range in which the kit's avalanche model holds
@@ -92,23 +104,33 @@ written beside the device in the schematic.
 | Block   | Main devices                                                                                   |
 |---------|------------------------------------------------------------------------------------------------|
 | tank    | 2.6 nH shunt coil, 3.2 pF series cap_cmim                                                      |
-| driver  | npn13G2 Nx = 8 at 4.7 mA, 24 ohm rsil degeneration, 250 ohm rppd load, 20 ohm rppd base shunt with 12.3 pF, CB diode at the base |
-| output  | four cascode cells of npn13G2 Nx = 10, each with a 16.6 ohm rsil ballast, a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 3 pF vcas bypass, 0.34 pF choke tuning, 8.4 pF DC block |
+| driver  | npn13G2 Nx = 8 at 4.4 mA, 14 ohm rppd degeneration, 14 ohm rsil with 8.4 pF below it, 250 ohm rppd load, 20 ohm rppd base shunt with 12.3 pF, CB diode at the base |
+| output  | four cascode cells of npn13G2 Nx = 10, each with a 16.6 ohm rsil ballast, a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 1.5 kohm rppd shunt feedback with 30 fF across it and a 2 pF DC block; 3 pF vcas bypass, 0.34 pF choke tuning, 8.4 pF DC block |
 | bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 2.4 pF bias-line bypass, 2 mA vcas sink with 261 ohm rppd |
-| supply  | 100 pF of cap_cmim behind 1.7 ohm rsil on VCC, 8.4 ohm rsil and 24.6 pF feeding vccf to the driver and bias |
+| supply  | 100 pF of cap_cmim behind 1.7 ohm rsil on VCC, 8.4 ohm rsil and 24.6 pF feeding vccf to the driver and bias, all returned to vss_out |
 | enclamp | 200 ohm rsil, CB diodes EN to VCC and GND to EN                                                |
 | choke   | 4 nH coil between VCC and the collectors                                                       |
 
-The driver's emitter resistor is rsil, like the reference's, so that the
-driver's current tracks the mirror over the resistor corners. Each top base
-has its own bypass with the shortest loop to its cell's emitter return, and
-the collector snubbers keep K above 1 up to 30 GHz with up to 0.59 nH in each
-loop (doc/inductance.rst). The supply cell damps the bond wire's resonance
-against the decoupling, and the filtered feed keeps the choke's RF return
-current away from the driver's load and the vcas divider. The output
-stage's interstage capacitor sits in the output cell, where the base feed from
-the bias meets it. The driver's bias enters at the bottom of its base-shunt
-capacitor, which is the RF ground of the feed.
+The driver's gain is set by rppd in its load and in the unbypassed part of its
+emitter resistor, so it holds over temperature and the resistor corners. The
+rest of the emitter resistor is rsil, like the mirror's reference resistor,
+and is bypassed in band, so the driver's DC current follows the mirror and
+rises only slightly with temperature. The output stage's shunt feedback sets
+its gain and its output resistance near 50 ohm in band, which keeps |S22| low
+and halves the gain spread that the ballast's temperature coefficient gives.
+S21 spans 19.0 to 22.4 dB over the five corners on the schematic, against 20.4
+to 30.7 dB without the feedback.
+
+Each top base has its own bypass with the shortest loop to its cell's emitter
+return, and the collector snubbers keep K above 1 up to 30 GHz. The supply
+cell damps the bond wire's resonance against the decoupling. The decoupling
+and the vccf filter both return to vss_out, the output stage's emitter return.
+The choke's current then never crosses a ground bond wire, and the driver's
+output is referred to the same ground as the output stage's input, so the
+voltage across the GND_OUT bond wire does not drive the output stage. The
+output stage's interstage capacitor sits in the output cell, where the base
+feed from the bias meets it. The driver's bias enters at the bottom of its
+base-shunt capacitor, which is the RF ground of the feed.
 
 ## 4. Layout
 
