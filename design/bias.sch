@@ -159,8 +159,8 @@ C {devices/lab_pin.sym} 20 590 0 1 {name=l29 sig_type=std_logic lab=ecs}
 N 20 540 60 540 {lab=vss}
 C {devices/lab_pin.sym} 60 540 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 340 540 0 0 {name=R6
-w=2u
-l=17u
+w=4u
+l=35.2u
 model=rsil
 body=vss
 spiceprefix=X
@@ -171,8 +171,8 @@ C {devices/lab_pin.sym} 340 490 0 0 {name=l31 sig_type=std_logic lab=ecs}
 N 340 570 340 590 {lab=vss}
 C {devices/lab_pin.sym} 340 590 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 680 540 0 0 {name=R7
-w=2u
-l=1.75u
+w=6u
+l=5.78u
 model=rppd
 body=vss
 spiceprefix=X
@@ -183,8 +183,8 @@ C {devices/lab_pin.sym} 680 490 0 0 {name=l33 sig_type=std_logic lab=vcc}
 N 680 570 680 590 {lab=vcas}
 C {devices/lab_pin.sym} 680 590 0 0 {name=l34 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/rppd.sym} 1020 540 0 0 {name=R8
-w=2u
-l=2.25u
+w=4u
+l=4.76u
 model=rppd
 body=vss
 spiceprefix=X

@@ -28,8 +28,8 @@ T {driver, Nx=8: 0.6 mA per emitter at 5
 mA, and Nx >= 4 holds the positive zap
 through B-E} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 340 -100 0 0 {name=R1
-w=2u
-l=5.7u
+w=10u
+l=33.5u
 model=rsil
 body=vss
 spiceprefix=X
@@ -43,8 +43,8 @@ T {24 ohm degeneration sets the gain;
 rsil so that Ic tracks the reference
 resistor} 300 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=R2
-w=2u
-l=1.8u
+w=10u
+l=10.05u
 model=rppd
 body=vss
 spiceprefix=X

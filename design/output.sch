@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l15 sig_type=std_logic lab=e1}
 N 20 420 60 420 {lab=vss}
 C {devices/lab_pin.sym} 60 420 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 0 580 0 0 {name=R1
-w=2u
-l=3.5u
+w=18u
+l=40u
 model=rsil
 body=vss
 spiceprefix=X
@@ -168,8 +168,8 @@ C {devices/lab_pin.sym} 500 470 0 1 {name=l33 sig_type=std_logic lab=e2}
 N 500 420 540 420 {lab=vss}
 C {devices/lab_pin.sym} 540 420 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 480 580 0 0 {name=R2
-w=2u
-l=3.5u
+w=18u
+l=40u
 model=rsil
 body=vss
 spiceprefix=X
@@ -248,8 +248,8 @@ C {devices/lab_pin.sym} 980 470 0 1 {name=l51 sig_type=std_logic lab=e3}
 N 980 420 1020 420 {lab=vss}
 C {devices/lab_pin.sym} 1020 420 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 960 580 0 0 {name=R3
-w=2u
-l=3.5u
+w=18u
+l=40u
 model=rsil
 body=vss
 spiceprefix=X
@@ -328,8 +328,8 @@ C {devices/lab_pin.sym} 1460 470 0 1 {name=l69 sig_type=std_logic lab=e4}
 N 1460 420 1500 420 {lab=vss}
 C {devices/lab_pin.sym} 1500 420 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 1440 580 0 0 {name=R4
-w=2u
-l=3.5u
+w=18u
+l=40u
 model=rsil
 body=vss
 spiceprefix=X

@@ -148,8 +148,8 @@ C {devices/lab_pin.sym} 2040 150 0 0 {name=l26 sig_type=std_logic lab=vss_out}
 T {decoupling, twelve 8.4 pF cap_cmim, returned to vss_out
 with the output stage whose current it carries} 300 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2
-w=4u
-l=3.5u
+w=14u
+l=15.45u
 model=rsil
 body=vss
 spiceprefix=X

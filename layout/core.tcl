@@ -68,6 +68,17 @@ proc size {role key} {
 #   emitter    Metal2  y -0.785 .. 0.77
 #   base       Metal1  y -1.26  .. -1.02
 
+# ======================================================================== floorplan
+# Each block's origin in the core. The bias reference device stands at the
+# height of the output cells' bottom transistors, which sit above their
+# ballast: out_yB is that height in the output block.
+set at(output)  {0 16}
+set at(bias)    {3 -38}
+set at(enclamp) {-20 -50}
+set at(driver)  {-58 -11}
+set at(supply)  {-130 117}
+set out_yB      [expr {[size out_re l] + 6.27}]
+
 # ======================================================================== enable clamp
 load enclamp
 set rl [size en_r l]
@@ -110,23 +121,30 @@ gds write build/layout/enclamp.gds
 # ======================================================================== bias
 load bias
 set rs [size bias_rsink l]
+set rsw [size bias_rsink w]
 set rh [size bias_rhelp l]
 set rr [size bias_rref l]
 set rv [size bias_rline l]
 set cl [size bias_cline w]
+set rcsc [size bias_rcsc l]
+set rcsw [size bias_rcsc w]
+set rcas [size bias_rcas l]
+set rcaw [size bias_rcas w]
 
-# reference Q2 stands up in the output row, mirror Q1, helper Q3, sink Q4
-place bias_q     5  52
+# The reference Q2 stands beside the first output cell at the height of
+# the cells' bottom transistors. Mirror Q1, helper Q3, sink Q4 below.
+set yr [expr {[lindex $at(output) 1] + $out_yB - [lindex $at(bias) 1]}]
+place bias_q     5  $yr
 place bias_q     14 22
 place bias_q     23 22
 place bias_qsink 32 22
 place bias_switch 6 2
 place tap        24 6.5
-place bias_rref  2  33 90
-place bias_rsink 44 2
-place bias_rcsc  48 27
-place bias_rcas  52 27
-place bias_rhelp 56 14
+place bias_rref  2  41 90
+place bias_rsink 44 {21.2 - $rs}
+place bias_rcsc  46 27
+place bias_rcas  53 27
+place bias_rhelp 61.5 14
 place bias_rout  60 2
 place bias_rdrv  63 2
 place bias_rline 66 2
@@ -151,13 +169,14 @@ for {set k 0} {$k <= $ng} {incr k} {
 }
 pin   en_int metal1 4.5 -2.5
 
-# bint
+# bint: switch drains to the helper's emitter, and up on Metal3 to the
+# reference's base, crossing the output's vb bus on Metal1
 rect  metal1 4.025 13.0  27.8  13.8
 rect  metal1 4.025 13.0  5.975 14.5
 stack 1 3    4.025 13.0  5.975 14.5
-rect  metal3 4.025 13.0  5.975 48.5
-rect  metal1 4.025 47.0  5.975 50.98
-stack 1 3    4.025 47.0  5.975 48.5
+rect  metal3 4.025 13.0  5.975 {$yr - 3.8}
+stack 1 3    4.025 {$yr - 5.8} 5.975 {$yr - 3.8}
+rect  metal1 4.025 {$yr - 5.8} 5.975 {$yr - 1.02}
 rect  metal2 23.925 21.215 27.8 22.77
 rect  metal2 27.0  13.0  27.8  22.77
 stack 1 2    27.0  13.0  27.8  13.8
@@ -173,46 +192,47 @@ rect  metal2 18.0  16.5  18.8  27.6
 stack 1 2    18.0  16.5  18.8  17.3
 pin   iref metal2 18.4 24
 
-# refc
+# refc: mirror emitter up to the reference's collector
 rect  metal2 9.0   21.215 13.075 22.77
-rect  metal2 9.0   21.215 9.8  57.0
-rect  metal1 4.075 53.02 5.925 57.0
-stack 1 2    4.075 56.0  5.925 57.0
-rect  metal2 4.075 56.0  9.8   57.0
+rect  metal2 9.0   21.215 9.8  {$yr + 5}
+rect  metal1 4.075 {$yr + 1.01} 5.925 {$yr + 5}
+stack 1 2    4.075 {$yr + 4} 5.925 {$yr + 5}
+rect  metal2 4.075 {$yr + 4} 9.8   {$yr + 5}
 
-# eref
-rect  metal2 0.5   51.215 4.075 52.77
-rect  metal2 0.5   32.02 1.3   52.77
-rect  metal1 0.5   32.02 1.93  32.98
-stack 1 2    0.5   32.02 1.3   32.98
+# eref: the reference's emitter down to its resistor
+rect  metal2 0.5   {$yr - 0.785} 4.075 {$yr + 0.77}
+rect  metal2 0.5   40.02 1.3   {$yr + 0.77}
+rect  metal1 0.5   40.02 1.93  40.98
+stack 1 2    0.5   40.02 1.3   40.98
 
-# ecs
-rect  metal2 38.475 21.215 45.9 22.77
-rect  metal1 44.02 {2 + $rs + 0.07} 45.98 22.77
-stack 1 2    44.1  21.215 45.9 22.77
+# ecs: the sink's emitter on a Metal2 plate over its base feed, into its
+# resistor through a via array
+rect  metal2 31.075 19.5 {44 + $rsw} 22.77
+rect  metal1 44    {21.2 + 0.07} {44 + $rsw} 22.77
+stack 1 2    44    {21.2 + 0.07} {44 + $rsw} 22.77
 
-# csc
-rect  metal1 31.075 23.02 38.475 27.6
-rect  metal1 31.075 26.0 49.98 26.87
+# csc: the sink's collector to its resistor, as wide as the current needs
+rect  metal1 31.075 23.02 38.475 27.0
+rect  metal1 31.075 23.02 {46 + $rcsw} 26.87
 
-# vcas
-rect  metal1 48.02 {27 + [size bias_rcsc l] + 0.13} 49.98 30.6
-rect  metal1 52.02 {27 + [size bias_rcas l] + 0.13} 53.98 30.6
-rect  metal1 48.02 29.8  53.98 30.6
-pin   vcas metal1 51 30.2
+# vcas: both resistors' top heads on one plate
+rect  metal1 46    {27 + $rcsc + 0.13} {53 + $rcaw} 35.5
+rect  metal1 53    {27 + $rcas + 0.13} {53 + $rcaw} 35.5
+stack 1 4    55    33    59    35.5
+pin   vcas metal1 51 34.5
 
-# vcc
-rect  metal1 52.02 12.5  53.98 26.87
-rect  metal1 56.02 12.5  56.98 13.87
-rect  metal1 52.02 12.5  56.98 13.3
-pin   vcc metal1 54 12.9
+# vccf: the vcas resistor and the helper's resistor, fed on Metal4
+rect  metal1 53    12.5  {53 + $rcaw} 26.87
+rect  metal1 53    12.5  62.5  13.87
+stack 1 4    53    12.5  59    16
+pin   vcc metal1 56 14
 
 # hc
 rect  metal1 22.075 23.02 23.925 29.6
 stack 1 2    22.075 28.8 23.925 29.6
-rect  metal2 22.075 28.8 56.98 29.6
-rect  metal1 56.02 {14 + $rh + 0.13} 56.98 29.6
-stack 1 2    56.02 28.8  56.98 29.6
+rect  metal2 22.075 28.8 62.48 29.6
+rect  metal1 61.52 {14 + $rh + 0.13} 62.48 29.6
+stack 1 2    61.52 28.8  62.48 29.6
 
 # bline
 rect  metal1 6.07  -0.4  32.5  0.4
@@ -230,48 +250,53 @@ stack 2 5    68.6  -1.2  71.2  1.2
 stack 5 6    68.6  -1.2  71.2  1.2
 rect  metal6 68.6  -1.2  74.5  1.2
 
-# vb_out, vb_drv
-rect  metal1 60.02 4.13  60.98 6.0
+# vb_out up to Metal4 above the vb_drv route, vb_drv
+rect  metal1 60.02 4.13  60.98 10.5
+stack 1 4    60.02 9.0   60.98 10.5
 pin   vb_out metal1 60.5 5.5
 rect  metal1 63.02 6.13  63.98 8.0
 pin   vb_drv metal1 63.5 7.5
 
-# vss
+# vss: the sink's resistor is the largest return; it drops onto the ground
+# trunk on TopMetal1, and the small returns join it on Metal3
 rect  metal1 24.08 6.53  24.92 7.47
 stack 1 3    24.08 6.53  24.92 7.47
 rect  metal3 24.08 0.9   24.92 7.47
-rect  metal1 44.02 0.9   45.98 1.93
-stack 1 3    44.02 0.9   45.98 1.93
 rect  metal3 24.08 0.9   66.48 1.93
+rect  metal1 44    -17   {44 + $rsw} {21.2 - $rs - 0.07}
+stack 1 5    44    -17   {44 + $rsw} {21.2 - $rs - 0.4}
+stack 5 6    44    -17   {44 + $rsw} {21.2 - $rs - 0.4}
+rect  metal3 44    -17   {44 + $rsw} 1.93
 rect  metal1 66.02 {2 + $rv + 0.13} 66.48 23.0
 stack 1 3    66.02 22.0  66.48 23.0
 rect  metal3 66.02 0.9   66.48 23.0
 rect  metal3 66.02 22.0  75.0  23.0
 stack 3 5    73.5  22.0  75.0  23.0
-rect  metal1 {2 + $rr + 0.07} 32.02 {2 + $rr + 1.5} 32.98
-stack 1 5    {2 + $rr + 0.3} 31.9 {2 + $rr + 1.5} 33.1
-rect  metal5 {73 + $cl} 31.9 {2 + $rr + 1.5} 33.1
+rect  metal1 {2 + $rr + 0.07} 40.02 {2 + $rr + 1.5} 40.98
+stack 1 5    {2 + $rr + 0.3} 39.9 {2 + $rr + 1.5} 41.1
+rect  metal5 {72 + $cl} 36  {2 + $rr + 1.5} 41.1
 pin   vss metal3 50 1.4
 
 gds write build/layout/bias.gds
-
 # ======================================================================== driver
 load driver
-set rb [size drv_rb l]
-set re [size drv_re l]
-set rc [size drv_rc l]
-set cw [size drv_cb w]
-set ch [size drv_cb l]
+set rb  [size drv_rb l]
+set re  [size drv_re l]
+set rew [size drv_re w]
+set rc  [size drv_rc l]
+set rcw [size drv_rc w]
+set cw  [size drv_cb w]
+set ch  [size drv_cb l]
 
-# amplifier Q1 above the input clamp Q2
+# amplifier Q1 above the input clamp Q2, its emitter resistor beside them
 place drv_q     4  20
 place drv_clamp 4  10
 place drv_rb   -3  20 90
-place drv_re    22.5 {20.4 - $re}
-place drv_rc    8  27
+place drv_re    25 {18.43 - $re}
+place drv_rc    5.5 27
 place drv_cb   {-8 - $cw} {30 - $ch}
 place drv_cb   {-8 - $cw} {29.3 - 2 * $ch}
-place tap       28.5 4.5
+place tap       36.7 -3
 
 # in: Q1 base, Q2 collector, base feed
 rect  metal1 3.025 11.02 17.925 18.98
@@ -286,150 +311,161 @@ rect  metal6 -9.5  6.0   -3.5  9.0
 rect  metal6 {-8 - $cw / 2 - 5} {28 - $ch} {-8 - $cw / 2 + 5} {31.4 - $ch}
 pin   vb metal1 -4.5 15
 
-# int, vcc
+# int: collector plate into the load resistor; vcc (vccf) on Metal4 above it
 rect  metal1 3.075 21.02 17.875 26.87
 pin   int metal1 15 24
-rect  metal1 8.02  {27 + $rc + 0.13} 9.98 {27 + $rc + 1.5}
-pin   vcc metal1 9 {27 + $rc + 1.2}
+rect  metal1 5.5   {27 + $rc + 0.13} {5.5 + $rcw} 41
+stack 1 4    5.5   37.5  {5.5 + $rcw} 41
+pin   vcc metal4 10.5 39
 
-# e: emitter to its ballast
-rect  metal2 17.875 19.215 24.5 20.77
-rect  metal1 22.52 19.3  24.48 20.73
-stack 1 2    22.6  19.3  24.4  20.7
+# e: the emitter bar widens into a Metal2 plate over the base feed, which
+# reaches the resistor's head through a via array
+rect  metal2 3.075 11.02 {25 + $rew} 20.77
+rect  metal1 25    18.5  {25 + $rew} 21.0
+stack 1 2    25    18.5  {25 + $rew} 21.0
 
-# vss
-rect  metal1 22.52 13.5  24.48 {20.4 - $re - 0.07}
-rect  metal1 22.52 13.5  27.0  14.43
-stack 1 2    25.5  13.5  27.0  14.43
-rect  metal2 21.575 9.215 27.0 10.77
+# vss: the resistor's ground head drops to Metal5 and runs into the bottom
+# plate of the base-shunt capacitor, which is the driver's ground plane
+rect  metal1 25    -20.5 {25 + $rew} {18.43 - $re - 0.07}
+stack 1 5    25    -20.5 {25 + $rew} {18.43 - $re - 0.4}
+rect  metal5 -8    -20.5 {25 + $rew} -15.5
+# the clamp's emitter and base, and a substrate tap, on a Metal2 spine
+rect  metal2 21.575 9.215 38.0 10.77
 rect  metal1 3.025 4.5   21.625 8.98
-rect  metal1 3.025 4.5   29.42 5.5
-stack 1 2    25.5  4.5   27.0  5.5
-rect  metal2 25.5  -8.0  27.0  14.43
-stack 2 5    25.5  -8.0  27.0  -5.0
-rect  metal5 -8    -8.0  27.0  -5.0
-pin   vss metal2 26.25 0
+stack 1 2    18.0  4.5   21.6  6.0
+rect  metal2 18.0  4.5   38.0  6.0
+rect  metal2 36.5  -20.5 38.0  10.77
+rect  metal2 {25 + $rew} -20.5 38.0 -15.5
+stack 1 2    36.78 -2.92 37.62 -2.08
+pin   vss metal2 37.25 0
 
 gds write build/layout/driver.gds
-
 # ======================================================================== output stage
 load output
+set L     [size out_re l]
+set W     [size out_re w]
 set cb    [size out_cb w]
 set cs    [size out_cs w]
 set rsl   [size out_rs l]
 set pitch [expr {$cb + 5}]
-set edge  [expr {3 * $pitch + $cb + 3.7}]
 set cin   [size out_cin w]
 set ccas  [size out_ccas w]
 set cvcc  [size out_cvcc w]
 set cout  [size out_cout w]
 
+# Heights in the cell, from the ballast's ground end at y = 0:
+#   yB, yT  bottom and top transistor (first emitter's centre)
+#   yc0     bottom of the collector bus on TopMetal1 (10 um wide)
+#   ysn     bottom of the snubber resistor
+set X0    15
+set yB    $out_yB
+set yT    [expr {$yB + 7}]
+set yc0   [expr {$yT + 2.5}]
+set yc1   [expr {$yc0 + 10}]
+set ysn   [expr {$cb + 4.4}]
+set xend  [expr {$X0 + 3 * $pitch}]
+
 # ---------------------------------------------------------------- four cells
-# Each cell lies under its own top-base bypass capacitor: the ballast's
-# ground end drops straight into the bottom plate, and the top base rises
-# just past the plate's right edge to reach the top plate.
+# The current of each cell runs in a straight column: the collector bus,
+# the top transistor, the bottom transistor, the ballast, and straight down
+# through a via stack onto the vss_out trunk. Every level change is a via
+# array as wide as the transistor. The bypass capacitor lies over the cell;
+# its bottom plate joins the via stack at the ballast's ground end, and the
+# top base reaches its top plate at the capacitor's upper left corner.
 for {set k 0} {$k < 4} {incr k} {
-    set x0 [expr {$pitch * $k}]
+    set x0 [expr {$X0 + $pitch * $k}]
+    set xq [expr {$x0 + 5.5}]
+    set xb [expr {$x0 + 4.8}]
     place out_cb  $x0 0
-    place out_q   {$x0 + 20.5} 14
-    place out_q   {$x0 + 20.5} 21
-    place out_re  {$x0 + 41.7} 10.6
-    place out_rb  {$x0 + 41.7} 20.8
-    place out_rs  {$x0 + 15}   33
-    place out_cs  {$x0 + 18.4} 47
-    place tap     {$x0 + 41.7} 7.9
+    place out_re  $xb 0
+    place out_q   $xq $yB
+    place out_q   $xq $yT
+    place out_rb  {$x0 + 27.5} {$yT - 5.07}
+    place out_cs  {$x0 + 30} {$cb + 1}
+    place out_rs  {$x0 + 40} $ysn
+    place tap     {$x0 + 42} 20
+
+    # e: ballast's ground end straight down onto the trunk
+    rect  metal1 $xb -6 {$xb + $W} -0.07
+    stack 1 5    $xb -6 {$xb + $W} -0.33
+    stack 5 6    $xb -6 {$xb + $W} -1.3
+
+    # e: emitter bar, Metal2 plate, via array into the ballast's head
+    rect  metal1 $xb {$L + 0.07} {$xb + $W} {$L + 3.0}
+    stack 1 2    $xb {$L + 0.07} {$xb + $W} {$L + 3.0}
+    rect  metal2 {$x0 + 4.575} {$L + 0.07} {$x0 + 23.075} {$yB + 0.77}
+
+    # vb: base strip down to a plate, the plate over to the vb bus
+    rect  metal1 {$x0 + 4.525} {$L + 3.25} {$x0 + 26.8} {$yB - 1.02}
+    stack 1 3    {$x0 + 23.8} {$L + 3.25} {$x0 + 26.8} {$yB - 1.02}
 
     # m: bottom collector to top emitter
-    stack 1 2    {$x0 + 19.7}   15.02  {$x0 + 37.95}  15.46
-    rect  metal2 {$x0 + 19.575} 15.02  {$x0 + 38.075} 21.77
+    rect  metal1 {$x0 + 4.575} {$yB + 1.02} {$x0 + 23.075} {$yB + 4.6}
+    stack 1 2    {$x0 + 4.575} {$yB + 1.02} {$x0 + 23.075} {$yB + 4.6}
+    rect  metal2 {$x0 + 4.575} {$yB + 1.02} {$x0 + 23.075} {$yT + 0.77}
 
-    # e: emitter to ballast, ballast into the bottom plate
-    rect  metal2 {$x0 + 38.075} 13.215 {$x0 + 43.68}  14.77
-    rect  metal1 {$x0 + 41.72}  14.17  {$x0 + 43.68}  14.77
-    stack 1 2    {$x0 + 41.8}   14.17  {$x0 + 43.6}   14.77
-    rect  metal1 {$x0 + 41.72}  8.5    {$x0 + 43.68}  10.53
-    stack 1 5    {$x0 + 41.72}  8.5    {$x0 + 43.68}  10.2
+    # bt: top base to the bypass capacitor's top plate, and to its resistor
+    rect  metal1 {$x0 + 0.4}  {$yT - 1.5} {$x0 + 4.6}  {$yT - 1.02}
+    stack 1 5    {$x0 + 0.4}  {$yT - 3.3} {$x0 + 3.6}  {$yT + 0.2}
+    stack 5 6    {$x0 + 0.4}  {$yT - 3.3} {$x0 + 3.6}  {$yT + 0.2}
+    rect  metal6 {$x0 + 0.4}  {$cb - 1}   {$x0 + 3.6}  {$yT + 0.2}
+    rect  metal1 {$x0 + 23.1} {$yT - 1.5} {$x0 + 29.5} {$yT - 1.02}
 
-    # vb
-    rect  metal1 {$x0 + 19.525} 6.0    {$x0 + 38.125} 12.98
+    # vcas: base resistor down to the vcas bus on Metal4
+    rect  metal1 {$x0 + 27.5} {$L + 0.5} {$x0 + 29.5} {$yT - 5.14}
+    stack 1 4    {$x0 + 27.5} {$L + 0.5} {$x0 + 29.5} {$L + 2.5}
 
-    # bt: top base to its resistor and to the top plate
-    rect  metal1 {$x0 + 37.9}   19.3   {$x0 + 38.4}   19.98
-    stack 1 3    {$x0 + 38.3}   18.0   {$x0 + $cb + 3.7} 19.98
-    rect  metal1 {$x0 + 41.72}  19.3   {$x0 + 43.68}  20.73
-    stack 1 5    {$x0 + $cb + 1.1} 18.0 {$x0 + $cb + 3.7} 21.1
-    stack 5 6    {$x0 + $cb + 1.1} 18.0 {$x0 + $cb + 3.7} 21.1
-    rect  metal6 {$x0 + $cb - 1.5} 18.0 {$x0 + $cb + 3.7} 21.1
-
-    # vcas: base resistor to the bus
-    rect  metal1 {$x0 + 41.72}  23.2   {$x0 + 43.68}  24.63
-    stack 1 2    {$x0 + 41.8}   23.2   {$x0 + 43.6}   24.0
-
-    # coll
-    rect  metal1 {$x0 + 19.575} 22.02  {$x0 + 38.075} 27.0
-    stack 1 3    {$x0 + 19.575} 25.5   {$x0 + 38.075} 27.0
-
-    # sn: snubber resistor up to its capacitor
-    rect  metal1 {$x0 + 15.02}  26.0   {$x0 + 15.98}  32.93
-    rect  metal1 {$x0 + 15.02}  26.0   {$x0 + 19.7}   27.0
-    stack 1 3    {$x0 + 15.02}  28.0   {$x0 + 15.98}  29.5
-    rect  metal1 {$x0 + 15.02}  {33 + $rsl + 0.07} {$x0 + 15.98} 47.5
-    stack 1 5    {$x0 + 14.2}   46.2   {$x0 + 16.8}   48.8
-    stack 5 6    {$x0 + 14.2}   46.2   {$x0 + 16.8}   48.8
-    rect  metal6 {$x0 + 14.2}   46.2   {$x0 + 19.9}   48.8
-
-    # vss: snubber capacitor and the next cell's bypass plate
-    rect  metal5 {$x0 + 18.4}   44.5   {$x0 + 18.4 + $cs} 47.0
-    if {$k < 3} {
-        rect metal5 {$x0 + $cb}  30     {$x0 + $pitch} 40
+    # coll: top collector up through Metal2..Metal4 plates onto the bus
+    # (Metal2 starts 0.85 um above the m plate: the column is wider than
+    # 10 um, which asks 0.6 um of space)
+    rect  metal1 {$x0 + 4.575} {$yT + 1.02} {$x0 + 23.075} {$yT + 4.5}
+    stack 1 4    {$x0 + 4.575} {$yT + 1.62} {$x0 + 23.075} {$yT + 4.5}
+    stack 2 6    {$x0 + 4.575} $yc0 {$x0 + 23.075} $yc1
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer {$x0 + 4.575} {$yT + 1.62} {$x0 + 23.075} $yc1
     }
+
+    # sn: snubber resistor from the bus down to its capacitor's top plate;
+    # the capacitor's bottom plate sits on the bypass capacitor's
+    stack 1 6    {$x0 + 39.6} {$cb + 1.8}  {$x0 + 41.4} {$ysn - 0.07}
+    rect  metal6 {$x0 + 35}   {$cb + 1.8}  {$x0 + 41.4} {$ysn - 0.07}
+    stack 1 6    {$x0 + 39.6} {$ysn + $rsl + 0.07} {$x0 + 41.4} $yc1
 }
 
 # ---------------------------------------------------------------- buses
-rect  metal1 -8     6.0    {3 * $pitch + 38.125} 7.5
-rect  metal2 -2     23.2   {$edge + 20.3} 24.0
-rect  metal3 0      25.5   {$edge}       29.5
-pin   vb   metal1 10  6.75
-pin   vcas metal2 10  23.6
-pin   coll metal3 10  27.5
-pin   vss  metal5 {$cb + 2.5} 35
+rect  metal3 -8            {$L + 3.25} {$xend + 26.8} {$yB - 1.02}
+rect  metal4 {$X0 + 27.5}  {$L + 0.5}  {$xend + 29.5} {$L + 2.5}
+rect  metal6 $X0           $yc0        {$xend + 72}   $yc1
+rect  metal6 {$X0 + 2}     -16         {$xend + 25}   -1.3
+pin   vb      metal3 10  {$L + 4.25}
+pin   vcas    metal4 50  {$L + 1.5}
+pin   coll    metal6 {$X0 + 1.5 * $pitch + 22.5} {$yc0 + 5}
+pin   vss_out metal6 {$X0 + 1.5 * $pitch + 22.5} -8.5
 
 # ---------------------------------------------------------------- input coupling
-place out_cin {-2 - $cin} 0
-stack 1 5    -8      6.0   -4     7.5
-stack 1 5    {-6.5 - $cin} 12 {-3.9 - $cin} 14.6
-stack 5 6    {-6.5 - $cin} 12 {-3.9 - $cin} 14.6
-rect  metal6 {-6.5 - $cin} 12 {-1 - $cin}   14.6
-pin   int  metal1 {-5.2 - $cin} 13.3
+# top plate int, bottom plate vb, reached from the vb bus
+place out_cin {-2 - $cin} 14
+stack 3 5    -8 {$L + 1} -3 {$yB - 1.02}
+pin   int  metal6 {-2 - $cin / 2} 29
 
 # ---------------------------------------------------------------- output coupling, collector decoupling
-place out_cout {$edge + 1.8} -10
-place out_cvcc {$edge + 2.3} {-8 + $cout}
-rect  metal3 {$edge - 2.2} 25.5  {$edge + 0.4} {-5.6 + $cout}
-stack 3 5    {$edge - 2.2} 25.5  {$edge + 0.4} 28.5
-stack 5 6    {$edge - 2.2} 25.5  {$edge + 0.4} 28.5
-rect  metal6 {$edge - 2.2} 25.5  {$edge + 3.3} 28.5
-stack 3 5    {$edge - 2.2} {-8.2 + $cout} {$edge + 0.4} {-5.6 + $cout}
-stack 5 6    {$edge - 2.2} {-8.2 + $cout} {$edge + 0.4} {-5.6 + $cout}
-rect  metal6 {$edge - 2.2} {-8.2 + $cout} {$edge + 4.3} {-5.6 + $cout}
-rect  metal5 {$edge + 39} -10.6 {$edge + 41} -10.0
-pin   out  metal5 {$edge + 40} -10.3
-rect  metal5 {$edge + 9} {-7.6 + $cout} {$edge + 11} {-7.0 + $cout}
-pin   vcc  metal5 {$edge + 10} {-7.3 + $cout}
+# The collector bus runs into the top plates of both capacitors.
+place out_cout {$xend + 52} -5
+pin   out  metal5 {$xend + 52 + $cout / 2} -5.3
+place out_cvcc {$xend + 31} {$yc1 + 1}
+rect  metal6 {$xend + 30.94} {$yc1 - 1} {$xend + 31.06 + $cvcc} {$yc1 + 2}
+pin   vcc  metal5 {$xend + 35} {$yc1 + 8}
 
 # ---------------------------------------------------------------- cascode bypass
-place out_ccas {$edge + 23.8} {-7.8 + $cout}
-rect  metal2 {$edge + 19.1} 23.2  {$edge + 20.3} {-2.4 + $cout}
-stack 2 5    {$edge + 19.1} {-5.0 + $cout} {$edge + 21.7} {-2.4 + $cout}
-stack 5 6    {$edge + 19.1} {-5.0 + $cout} {$edge + 21.7} {-2.4 + $cout}
-rect  metal6 {$edge + 19.1} {-5.0 + $cout} {$edge + 25.3} {-2.4 + $cout}
-stack 4 5    {$edge + 23.8} {-1 + $cout} {$edge + 26.8} {2 + $cout}
-rect  metal4 {3 * $pitch + 40} {-1 + $cout} {$edge + 26.8} {2 + $cout}
-rect  metal4 {3 * $pitch + 40} 40   {3 * $pitch + 43} {2 + $cout}
-stack 4 5    {3 * $pitch + 40} 40   {3 * $pitch + 43} 43
+# below the trunk: its bottom plate rises onto the trunk, and its top plate
+# is reached from the vcas line of the bias
+place out_ccas 125 -71
+rect  metal5 140 -26  155 -8
+stack 5 6    140 -15.5 155 -8
+stack 3 6    126 -24.6 129.5 -19
+rect  metal6 126 -27  129.5 -19
 
 gds write build/layout/output.gds
-
 # ======================================================================== supply
 load supply
 set cf [size sup_cf w]
@@ -437,8 +473,13 @@ set cd [size sup_cd w]
 set pf [expr {$cf + 2}]
 set pd [expr {$cd + 2}]
 set xd [expr {$cf + 3}]
+set rfw [size sup_rf w]
+set rfl [size sup_rf l]
+set rdw [size sup_rd w]
+set rdl [size sup_rd l]
 
-# filter capacitors in a column, decoupling array beside it
+# filter capacitors in a column (vccf over vss), decoupling array beside it
+# (the damped node over vss_out); the two bottom plates stay apart
 for {set j 0} {$j < 4} {incr j} {
     place sup_cf 0 {$pf * $j}
     if {$j < 3} {
@@ -461,38 +502,47 @@ for {set i 0} {$i < 4} {incr i} {
         }
     }
 }
-rect  metal5 {$cf} 10 {$xd} 20
-pin   vss metal5 {$cf + 1.5} 15
+pin   vss     metal5 {$cf / 2}  -0.3
+pin   vss_out metal5 {$xd + 10} -0.3
 
-# feed resistors below the array, vcc on Metal3 under them
-place sup_rf 20  -8
-place sup_rd 100 -8
-foreach {x w} [list 20 [size sup_rf w] 100 [size sup_rd w]] {
-    rect  metal1 {$x + 0.02} -9.5 {$x + $w - 0.02} -8.07
-    stack 1 3    {$x + 0.02} -9.5 {$x + $w - 0.02} -8.07
-    rect  metal1 {$x + 0.02} {-8 + [size sup_rd l] + 0.07} {$x + $w - 0.02} -1.2
-    stack 1 5    {$x + 0.02} -3.8 {$x + $w - 0.02} -1.2
-    stack 5 6    {$x + 0.02} -3.8 {$x + $w - 0.02} -1.2
-    rect  metal6 {$x + 0.02} -3.8 {$x + $w - 0.02} 3
+# feed resistors below the capacitors, vcc on a Metal3 bus under them.
+# The vccf resistor carries the driver's and the bias's current, so its
+# heads are wide and each joins its metal through a via array.
+place sup_rf 20  -26.5
+place sup_rd 100 -26.5
+foreach {x w l} [list 20 $rfw $rfl 100 $rdw $rdl] {
+    rect  metal1 $x -31 {$x + $w} -26.57
+    stack 1 3    $x -31 {$x + $w} -26.9
 }
-rect  metal3 15  -9.5  125  -8.07
-pin   vcc  metal3 50 -8.8
-pin   vccf metal4 22 -2.5
+rect  metal3 15  -31   125  -27
+pin   vcc  metal3 27 -29
 
-# substrate tie
-place tap    28  -7
-stack 1 5    28  -7    29   -6
-rect  metal5 28  -7    29   0
+# vccf: up to the filter capacitors' top plates, and down on Metal4
+rect  metal1 20  {-26.5 + $rfl + 0.07} {20 + $rfw} -7.5
+stack 1 5    20  {-26.5 + $rfl + 0.07} {20 + $rfw} -7.5
+stack 5 6    20  {-26.5 + $rfl + 0.07} {20 + $rfw} -7.5
+rect  metal6 20  {-26.5 + $rfl + 0.07} {20 + $rfw} 3
+pin   vccf metal4 27 -9
+
+# dec: up to the decoupling array's top plates
+rect  metal1 100 {-26.5 + $rdl + 0.07} {100 + $rdw} -19
+stack 1 5    100 {-26.5 + $rdl + 0.07} {100 + $rdw} -19
+stack 5 6    100 {-26.5 + $rdl + 0.07} {100 + $rdw} -19
+rect  metal6 100 {-26.5 + $rdl + 0.07} {100 + $rdw} 3
+
+# substrate tie on the filter column's bottom plate (vss)
+place tap    55  -7
+stack 1 5    55  -7    56   -6
+rect  metal5 55  -7    56   0
 
 gds write build/layout/supply.gds
-
 # ======================================================================== core
 load core
-getcell output  child 0 0 parent 0um 0um
-getcell bias    child 0 0 parent 3um -38um
-getcell enclamp child 0 0 parent -20um -50um
-getcell driver  child 0 0 parent -58um -11um
-getcell supply  child 0 0 parent -130um 117um
+foreach block {output bias enclamp driver supply} {
+    lassign $at($block) x y
+    getcell $block child 0 0 parent ${x}um ${y}um
+}
+set oy [lindex $at(output) 1]
 
 # inner nets and ports are labelled on a small patch of their own metal
 proc tag {name layer x y} {
@@ -502,19 +552,28 @@ proc tag {name layer x y} {
 }
 
 # ---------------------------------------------------------------- signal path
-# int: driver collector straight into the interstage capacitor
-rect  metal1 -40.2  12     -33.9  14.6
+# int: driver collector straight up into the interstage capacitor's top plate
+rect  metal1 -40.2  10.5   -33.9  15.5
+stack 1 6    -36.5  10.5   -33.9  15.5
+rect  metal6 -36.5  10.5   -29.5  31
 
-# vb_out, vb_drv, vcas from the bias
-stack 1 2    63.02  -33.3  63.98  -32.2
-rect  metal2 63.02  -33.3  63.98  7.5
-stack 1 2    63.02  6.0    63.98  7.5
+# vb_out: from the bias up on Metal4, across the vb_drv route, then on
+# Metal2 into the output cells' vb bus between the first two cells
+rect  metal4 63.02  -29    63.98  34.5
+stack 2 4    63.02  32.5   63.98  34.5
+rect  metal2 63.02  32.5   63.98  {$oy + $yB - 1.02}
+stack 2 3    63.02  {$oy + $L + 3.25} 63.98 {$oy + $yB - 1.02}
+
+# vcas: up on Metal4 to the cells' base resistors, and on Metal3 to the
+# cascode bypass below the trunk
+rect  metal4 60.5   -5     62     {$oy + $L + 2.5}
+rect  metal3 58     -5     129.5  -3
+
+# vb_drv: below the driver's ground via stack
 stack 1 4    66.02  -31.3  66.98  -30.2
-rect  metal4 -64.5  -31.3  66.98  -30.2
-rect  metal4 -64.5  -31.3  -61.5  -2
-rect  metal1 51.02  -7.4   56.98  -6.5
-stack 1 2    51.5   -8.1   52.5   -6.5
-rect  metal2 51.5   -8.1   52.5   24
+rect  metal4 66.02  -33    66.98  -30.2
+rect  metal4 -64.5  -33    66.98  -32
+rect  metal4 -64.5  -33    -61.5  -2
 
 # en_int: clamp to the switch gate
 rect  metal2 -10.1  -41.4  -9     -39.5
@@ -523,60 +582,62 @@ rect  metal1 7.0    -40.6  8.0    -39.4
 stack 1 2    7.0    -40.5  8.0    -39.5
 
 # ---------------------------------------------------------------- supplies
-# vcc: supply feed resistors, collector decoupling, enable clamp
-rect  metal3 -115   107.5  210    108.93
-rect  metal3 206    78     210    108.93
-stack 3 5    206    78     210    82
-rect  metal3 -20    -40.2  -18    108.93
+# vcc: the supply's bus continues to the collector decoupling and down to
+# the enable clamp; it carries DC only from the pin into the vccf resistor
+rect  metal3 -5     86     204    90
+stack 3 5    198    86     202    90
+rect  metal3 -20    -40.2  -18    90
 rect  metal3 -20    -40.2  -13.1  -39.2
 stack 1 3    -14.9  -40.2  -13.1  -39.2
 
-# vccf: filter output to the driver load and the bias
-rect  metal4 -109.98 17.93 -106.02 115.8
-rect  metal4 -109.98 17.93 -48.02 19.3
-stack 1 4    -49.98 17.93  -48.02 19.3
-rect  metal4 -50    -26    -48    19.3
-rect  metal4 -50    -26    59     -24.5
-stack 1 4    55.02  -25.5  58     -24.7
+# vccf: filter output to the driver's load, then on to the bias
+rect  metal4 -109   24     -101   107
+rect  metal4 -109   24     -42    30
+rect  metal4 -42.5  -26    -39.5  30
+rect  metal4 -42.5  -26    62     -23
 
-# ---------------------------------------------------------------- ground star
-# Driver, output cells, bias and supply each return on their own trunk and
-# meet only on the vss pad.
-rect  metal5 -90    95     -80    105
-rect  metal5 -90    19     -82    95
-rect  metal5 20     45     26     103
-rect  metal5 -80    97     26     103
-stack 3 4    27.5   -37.1  29.5   -36.07
-rect  metal4 -45    -37.1  29.5   -36.07
-stack 3 4    -45    -37.1  -43    -36.07
-rect  metal3 -45    -37.1  -43    96.5
-rect  metal3 -88    95     -43    96.5
-stack 3 5    -88    95     -82    96.5
-stack 1 4    -4.5   -51.2  -1.5   -49
-rect  metal4 -4.5   -51.2  -1.5   -36.07
-rect  metal5 -90    105    -82    117
+# ---------------------------------------------------------------- grounds
+# vss: the driver, the bias with the enable clamp, and the supply's filter
+# capacitors each return on their own TopMetal1 trunk, and the trunks meet
+# only on the vss pad. The substrate is vss.
+rect  metal6 -90    93     -80    103
+rect  metal6 -90    103    -80    114.8
+rect  metal5 -90    109.5  -80    117
+stack 5 6    -90    110    -80    114.8
+rect  metal6 -90    20.3   -82    93
+rect  metal5 -90    19     -82    25
+stack 5 6    -90    20.3   -82    25
+rect  metal6 -80    93     -41    99
+rect  metal6 -47    -56    -41    99
+rect  metal6 -47    -56    51     -48.5
+stack 1 6    -4.5   -51.2  -1.5   -49
+
+# vss_out: the output cells' trunk is drawn with the output stage; the
+# supply's decoupling array joins the cells' bypass plates on Metal5
+rect  metal5 110    {$oy + 40} 112.6 117
 
 # ---------------------------------------------------------------- labels
-tag   vcc  metal3 -100   108.2
-tag   vss  metal5 -85    100
-tag   en   metal1 -19.5  -19.3
-tag   iref metal2 21.4   -14
-tag   in   metal1 -50    4
-tag   coll metal3 100    27.5
-tag   out  metal5 238.7  -10.3
-tag   int    metal1 -45   13
-tag   vb_out metal1 80    6.75
-tag   vcas   metal2 100   23.6
-tag   vb_drv metal1 -62.5 5
-tag   en_int metal2 -2    -40
-tag   vccf   metal4 -108  60
-tag   xdriver_e metal2 -37 9.0
+tag   vcc     metal3 -103   88
+tag   vss     metal6 -85    98
+tag   vss_out metal6 112.5  {$oy - 8.5}
+tag   en      metal1 -19.5  -19.3
+tag   iref    metal2 21.4   -14
+tag   in      metal1 -50    4
+tag   coll    metal6 112.5  {$oy + $yc0 + 5}
+tag   out     metal5 {$xend + 52 + $cout / 2} {$oy - 5.3}
+tag   int     metal1 -45    13
+tag   vb_out  metal3 50     {$oy + $L + 4.25}
+tag   vcas    metal4 50     {$oy + $L + 1.5}
+tag   vb_drv  metal1 -62.5  5
+tag   en_int  metal2 -2     -40
+tag   vccf    metal4 -105   60
+tag   xdriver_e metal2 -37  4
 for {set k 0} {$k < 4} {incr k} {
-    set x0 [expr {$pitch * $k}]
+    set x0 [expr {$X0 + $pitch * $k}]
     set n  [expr {$k + 1}]
-    tag xoutput_m$n  metal2 {$x0 + 29} 18.5
-    tag xoutput_e$n  metal2 {$x0 + 40} 14.0
-    tag xoutput_bt$n metal2 {$x0 + 40} 19.0
+    tag xoutput_m$n  metal2 {$x0 + 14} {$oy + $yB + 4}
+    tag xoutput_e$n  metal2 {$x0 + 14} {$oy + $L + 1.5}
+    tag xoutput_bt$n metal1 {$x0 + 2}  {$oy + $yT - 1.3}
 }
 tag   xbias_refc metal2 12.4 -5
 tag   xbias_eref metal2 3.9  5

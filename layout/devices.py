@@ -17,13 +17,13 @@ SIZES = {
     # driver
     "drv_q":       ("npn13G2", {"Nx": 8}),
     "drv_clamp":   ("npn13G2", {"Nx": 10}),
-    "drv_re":      ("rsil",    {"w": 2,    "l": 5.7}),
-    "drv_rc":      ("rppd",    {"w": 2,    "l": 1.8}),
+    "drv_re":      ("rsil",    {"w": 10,   "l": 33.5}),
+    "drv_rc":      ("rppd",    {"w": 10,   "l": 10.05}),
     "drv_rb":      ("rppd",    {"w": 10,   "l": 0.5}),
     "drv_cb":      ("cmim",    {"w": 64,   "l": 64}),
     # output stage, one of each per cell
     "out_q":       ("npn13G2", {"Nx": 10}),
-    "out_re":      ("rsil",    {"w": 2,    "l": 3.5}),
+    "out_re":      ("rsil",    {"w": 18,   "l": 40}),
     "out_rb":      ("rsil",    {"w": 2,    "l": 3.5}),
     "out_cb":      ("cmim",    {"w": 45,   "l": 45}),
     "out_rs":      ("rsil",    {"w": 1,    "l": 10}),
@@ -41,9 +41,9 @@ SIZES = {
     "bias_rline":  ("rppd",    {"w": 0.5,  "l": 19}),
     "bias_rout":   ("rppd",    {"w": 1,    "l": 2}),
     "bias_rdrv":   ("rppd",    {"w": 1,    "l": 4}),
-    "bias_rsink":  ("rsil",    {"w": 2,    "l": 17}),
-    "bias_rcas":   ("rppd",    {"w": 2,    "l": 1.75}),
-    "bias_rcsc":   ("rppd",    {"w": 2,    "l": 2.25}),
+    "bias_rsink":  ("rsil",    {"w": 4,    "l": 35.2}),
+    "bias_rcas":   ("rppd",    {"w": 6,    "l": 5.78}),
+    "bias_rcsc":   ("rppd",    {"w": 4,    "l": 4.76}),
     "bias_cline":  ("cmim",    {"w": 40,   "l": 40}),
     "bias_switch": ("nmosHV",  {"w": 200,  "l": 0.45, "ng": 20}),
     # enable clamp
@@ -52,7 +52,7 @@ SIZES = {
     # supply decoupling and filter
     "sup_rd":      ("rsil",    {"w": 20,   "l": 3.5}),
     "sup_cd":      ("cmim",    {"w": 75,   "l": 75}),
-    "sup_rf":      ("rsil",    {"w": 4,    "l": 3.5}),
+    "sup_rf":      ("rsil",    {"w": 14,   "l": 15.45}),
     "sup_cf":      ("cmim",    {"w": 64,   "l": 64}),
     # substrate tie
     "tap":         ("ptap1",   {"w": 1,    "l": 1}),
