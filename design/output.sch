@@ -89,7 +89,7 @@ N 20 420 60 420 {lab=vss}
 C {devices/lab_pin.sym} 60 420 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 0 580 0 0 {name=R1
 w=18u
-l=40u
+l=40.6u
 model=rsil
 body=vss
 spiceprefix=X
@@ -169,7 +169,7 @@ N 500 420 540 420 {lab=vss}
 C {devices/lab_pin.sym} 540 420 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 480 580 0 0 {name=R2
 w=18u
-l=40u
+l=40.6u
 model=rsil
 body=vss
 spiceprefix=X
@@ -249,7 +249,7 @@ N 980 420 1020 420 {lab=vss}
 C {devices/lab_pin.sym} 1020 420 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 960 580 0 0 {name=R3
 w=18u
-l=40u
+l=40.6u
 model=rsil
 body=vss
 spiceprefix=X
@@ -329,7 +329,7 @@ N 1460 420 1500 420 {lab=vss}
 C {devices/lab_pin.sym} 1500 420 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 1440 580 0 0 {name=R4
 w=18u
-l=40u
+l=40.6u
 model=rsil
 body=vss
 spiceprefix=X

@@ -23,7 +23,7 @@ SIZES = {
     "drv_cb":      ("cmim",    {"w": 64,   "l": 64}),
     # output stage, one of each per cell
     "out_q":       ("npn13G2", {"Nx": 10}),
-    "out_re":      ("rsil",    {"w": 18,   "l": 40}),
+    "out_re":      ("rsil",    {"w": 18,   "l": 40.6}),
     "out_rb":      ("rsil",    {"w": 2,    "l": 3.5}),
     "out_cb":      ("cmim",    {"w": 45,   "l": 45}),
     "out_rs":      ("rsil",    {"w": 1,    "l": 10}),
