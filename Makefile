@@ -126,6 +126,42 @@ core-compression: venv netlists layout
 	$(PYTHON) tools/core_compression.py build/core-compression/schematic build/core-compression/extracted \
 	  > doc/core_compression.rst
 
+# ---------------------------------------------------------------- core rc
+# the sparams, compression and function benches at every corner with the core
+# extracted with resistance, outside CI; doc/core_rc.rst records them
+RC_CONFIG  := rc/core_rc.toml
+RC_BENCHES := sparams compression function
+RC_JOBS    := 3
+RC_DIR     := build/core-rc
+
+.PHONY: core-rc
+
+core-rc: venv netlists
+	@rm -rf $(RC_DIR); mkdir -p $(RC_DIR)
+	@for bench in $(RC_BENCHES); do for corner in $(CORNERS); do \
+	  echo "echo $$bench.$$corner; signoff sim $(RC_CONFIG) $$bench --corner $$corner --samples 0 -j 1" \
+	    "--out $(RC_DIR)/$$bench.$$corner > $(RC_DIR)/$$bench.$$corner.log 2>&1"; \
+	done; done > $(RC_DIR)/runs.txt
+	@xargs -d '\n' -P $(RC_JOBS) -I RUN sh -c 'RUN || true' < $(RC_DIR)/runs.txt
+	$(PYTHON) tools/corner_table.py --config $(RC_CONFIG) --record core-rc --benches "$(RC_BENCHES)" \
+	  $(RC_DIR) > $(RC_DIR)/core_rc.rst
+	cp $(RC_DIR)/core_rc.rst doc/core_rc.rst
+
+# ---------------------------------------------------------------- layout record
+# current density of every DC path at fast_hot P1dB, and the output emitters'
+# wiring resistance from the core extracted with resistance, outside CI;
+# doc/layout.rst records them
+DENSITY_RUN := build/current-density
+DENSITY_SIM := signoff sim $(CONFIG) compression --corner fast_hot --samples 0 -j 1 --out $(DENSITY_RUN)
+
+.PHONY: layout-doc
+
+layout-doc: venv netlists
+	$(DENSITY_SIM) > $(DENSITY_RUN).log 2>&1 || true
+	signoff extract $(RC_CONFIG) core
+	$(PYTHON) tools/emitter_wiring.py build/extracted/core.spice --fill doc/layout.rst
+	$(PYTHON) tools/current_density.py $(DENSITY_RUN) --name "$(DENSITY_SIM)" --fill doc/layout.rst
+
 # ---------------------------------------------------------------- model curves
 # the model testbench at every corner, outside CI: AM-AM plot, fitted cards
 # and the fit table for the datasheet
@@ -221,4 +257,4 @@ layout-image: layout
 
 # the core is simulated from its drawn layout, and every configuration
 # loads the compiled model
-signoff typical corners crossings rated-input inductance core-compression model-curves datasheet: layout model
+signoff typical corners crossings rated-input inductance core-compression core-rc layout-doc model-curves datasheet: layout model

@@ -216,8 +216,8 @@ rect  metal1 31.075 23.02 38.475 27.0
 rect  metal1 31.075 23.02 {46 + $rcsw} 26.87
 
 # vcas: both resistors' top heads on one plate
-rect  metal1 46    {27 + $rcsc + 0.13} {53 + $rcaw} 35.5
-rect  metal1 53    {27 + $rcas + 0.13} {53 + $rcaw} 35.5
+rect  metal1 46    {27 + $rcsc + 0.13} {53 + $rcaw} 36.5
+rect  metal1 53    {27 + $rcas + 0.13} {53 + $rcaw} 36.5
 stack 1 4    55    33    59    35.5
 pin   vcas metal1 51 34.5
 
@@ -507,7 +507,8 @@ pin   vss_out metal5 {$xd + 10} -0.3
 
 # feed resistors below the capacitors, vcc on a Metal3 bus under them.
 # The vccf resistor carries the driver's and the bias's current, so its
-# heads are wide and each joins its metal through a via array.
+# heads are wide and each joins its metal through a via array, and the
+# bus is 10 um wide where the vcc pin feeds it.
 place sup_rf 20  -26.5
 place sup_rd 100 -26.5
 foreach {x w l} [list 20 $rfw $rfl 100 $rdw $rdl] {
@@ -515,6 +516,7 @@ foreach {x w l} [list 20 $rfw $rfl 100 $rdw $rdl] {
     stack 1 3    $x -31 {$x + $w} -26.9
 }
 rect  metal3 15  -31   125  -27
+rect  metal3 15  -37   39   -27
 pin   vcc  metal3 27 -29
 
 # vccf: up to the filter capacitors' top plates, and down on Metal4
@@ -592,7 +594,7 @@ stack 1 3    -14.9  -40.2  -13.1  -39.2
 
 # vccf: filter output to the driver's load, then on to the bias
 rect  metal4 -109   24     -101   107
-rect  metal4 -109   24     -42    30
+rect  metal4 -109   22     -42    30
 rect  metal4 -42.5  -26    -39.5  30
 rect  metal4 -42.5  -26    62     -23
 

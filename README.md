@@ -114,24 +114,43 @@ capacitor, which is the RF ground of the feed.
 
 The core is drawn by one Magic Tcl script, layout/core.tcl, from KLayout's
 SG13_dev PCells written by layout/devices.py, which holds every device size.
-`make layout` builds build/layout/core.gds. The core measures 406.7 by
-489.9 um (199,200 um2), most of it the supply cell's decoupling array. It is
-DRC-clean in the kit's KLayout deck and matches its schematic in LVS, both in
-`signoff run signoff/core.toml`. Density and antenna rules were not run.
+`make layout` builds build/layout/core.gds. The core measures 423.2 by
+489.9 um (207,300 um2), most of it the supply cell's decoupling array. It is
+DRC-clean in the kit's KLayout deck and matches its schematic, with both
+ground pins, in LVS, both in `signoff run signoff/core.toml`. Density and
+antenna rules were not run.
 
 ![Core layout](doc/img/layout.png)
 
-The four output cells stand in a row at a 50 um pitch in one orientation, and
-the bias reference device stands beside the first cell at the same height.
-Each cell's 3 pF bypass capacitor lies over its own two transistors, so that
-the loop from the top base through the capacitor to the cell's emitter return
-is about 31 um long. Its inductance, estimated from the drawn geometry and
-doubled, is 0.035 nH against the 0.59 nH that keeps K above 1 up to 30 GHz at
-fast_cold (doc/inductance.rst). The driver, the output cells, the bias with
-the enable clamp, and the supply cell each have their own vss trunk, and the
-trunks meet only at the vss port. The substrate is one net, vss, tied by
-ptap1 cells, with a tap beside the enable switch. Every port and every inner
-net that a testbench probes is labelled in the top cell.
+The core has two grounds. vss is the input side's ground and the substrate:
+every ptap1 and every device's substrate terminal is on it. vss_out returns
+the output cells, their bypass and snubber capacitors, the vcas bypass and
+the decoupling array, touches no tap, and runs on its own TopMetal1 trunk
+under the output cells. The driver, the bias with the enable clamp, and the
+supply's filter capacitors each have their own vss trunk on TopMetal1, and
+the trunks meet only at the vss pin.
+
+The four output cells stand in a row at a 50 um pitch, and the bias
+reference device stands beside the first cell at the height of the bottom
+transistors. Each cell carries its current in a straight column from the
+TopMetal1 collector bus down through wide plates and via arrays, the bottom
+emitter onto an 18 um wide rsil ballast, and the ballast's ground end
+straight down onto the vss_out trunk. The ballast is re-centred so that,
+with the 0.84 to 0.92 ohm of wiring that resistance extraction finds from
+each emitter to the vss_out pin, each cell has the 16.7 ohm it was designed
+with. Every DC path is within the kit's current-density limits at 1.5 times
+its current at P1dB at fast_hot, and the resistors that carry DC are widened
+at unchanged resistance so that the Metal1 at their heads is. doc/layout.rst
+(`make layout-doc`) gives the table of every path and the extracted emitter
+wiring, and doc/core_rc.rst (`make core-rc`) the specification's rows with
+the core extracted with resistance.
+
+Each cell's 3 pF bypass capacitor lies over its own cell, so that the loop
+from the top base through the capacitor to the cell's emitter return, the
+ballast's ground end, stays over the cell. Its inductance, estimated from
+the drawn geometry in layout/loops.csv, is 14 pH against the 0.59 nH that
+keeps K above 1 up to 30 GHz at fast_cold (doc/inductance.rst). Every port
+and every inner net that a testbench probes is labelled in the top cell.
 
 The core's schematic for LVS and simulation, build/core/core.spice, is made
 flat by tools/flatten_core.py with the names that Magic gives an extracted
@@ -251,6 +270,8 @@ run outside CI, and each writes its record into doc/.
 | `make rated-input`      | compression at 2.7 V at every corner against the avalanche bound, doc/rated_input.rst |
 | `make avalanche`        | the avalanche bound from the model card and from ngspice (doc/avalanche.rst)        |
 | `make core-compression` | compression at tt on the schematic and on the extracted core, doc/core_compression.rst |
+| `make core-rc`          | sparams, compression and function at every corner, core extracted with resistance, doc/core_rc.rst |
+| `make layout-doc`       | current density of every DC path and the emitters' extracted wiring, doc/layout.rst |
 | `make model`            | compiles the Verilog-A model with OpenVAF (also part of `make test`)                |
 | `make model-curves`     | the model testbench at every corner, model/cards.spice and doc/img/model_amam.png   |
 | `make datasheet`        | after `make test`: the tank-loss runs, then the datasheet's tables and plots        |
