@@ -75,10 +75,11 @@ fails when a path is over its limit. The limits are the kit's
 With the kit's LEF values for the same path in the first cell, the farthest
 from the pin (20 ohm a cut on Via1 to Via4, 4 ohm a TopVia1 cut, and the
 LEF's sheet resistances), the wiring beyond the ballast comes to about
-0.53 ohm: 0.09 ohm in the 222 Via1 cuts under the emitter plate, 0.18 ohm in
+0.50 ohm: 0.09 ohm in the 222 Via1 cuts under the emitter plate, 0.18 ohm in
 the four levels of 444 cuts under the ballast, 0.05 ohm in the 80 TopVia1
-cuts, about 0.09 ohm in the Metal2 emitter plate and the Metal1 ground plate,
-and 0.12 ohm along 84 um of the 14.7 um trunk to the pin.
+cuts, about 0.06 ohm in the Metal2 emitter plate and the two Metal1 plates at
+the ballast's heads, and 0.12 ohm along 84 um of the 14.7 um trunk to the
+pin.
 
 5. Bypass loops
 ---------------
