@@ -43,8 +43,8 @@ T {14 ohm RF degeneration sets the gain;
 rppd like the load, so the gain holds
 over temperature and resistor corners} 300 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=R2
-w=2u
-l=1.8u
+w=10u
+l=10.05u
 model=rppd
 body=vss
 spiceprefix=X
