@@ -383,7 +383,8 @@ N 1680 990 1680 970 {lab=sn4}
 C {devices/lab_pin.sym} 1680 970 0 0 {name=l79 sig_type=std_logic lab=sn4}
 N 1680 1050 1680 1070 {lab=vss_out}
 C {devices/lab_pin.sym} 1680 1070 0 0 {name=l80 sig_type=std_logic lab=vss_out}
-T {bottom Nx=10: 0.78 mA per emitter at 31 mA in all; rsil ballast of 16.6 ohm drops 0.11 V} -40 320 0 0 0.3 0.3 {layer=8}
+T {bottom Nx=10: 0.78 mA per emitter at 31 mA in all; rsil ballast of 16.3 ohm, 16.7 with its drawn wiring, drops 0.11 V;
+18 um wide so that its heads' Metal1 carries the cell's current} -40 320 0 0 0.3 0.3 {layer=8}
 T {base feed and bypass, one a cell: 17 ohm from vcas and 3 pF to the cell's own emitter return.
 The bypass loop's inductance makes the top device a negative resistance near 30 GHz, so the
 loop is drawn short and the snubber below takes the rest} -40 650 0 0 0.3 0.3 {layer=8}
