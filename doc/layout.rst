@@ -845,6 +845,8 @@ stack, the stack to TopMetal1, and a TopMetal1 strap of 7.8 um onto the
 plate. The capacitor lies over its own cell, so its bottom plate joins the
 via stack at the ballast's ground end, which is the cell's emitter return.
 layout/loops.csv lists these segments, with each plate taken over half the
-45 um from the strap to the ground stack, and ``make inductance`` estimates
-each loop's inductance from it (14 pH, against 17 pH for the previous
-drawing).
+45 um from the strap to the ground stack. The estimate of
+tools/inductance_run.py, which ``make inductance`` uses, gives 14 pH a loop
+(0.028 nH doubled) against 17 pH for the previous drawing; doc/inductance.rst
+still records the previous drawing's loops, because ``make inductance`` was
+not run again.

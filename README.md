@@ -93,7 +93,7 @@ written beside the device in the schematic.
 |---------|------------------------------------------------------------------------------------------------|
 | tank    | 2.6 nH shunt coil, 3.2 pF series cap_cmim                                                      |
 | driver  | npn13G2 Nx = 8 at 4.7 mA, 24 ohm rsil degeneration, 250 ohm rppd load, 20 ohm rppd base shunt with 12.3 pF, CB diode at the base |
-| output  | four cascode cells of npn13G2 Nx = 10, each with a 16.6 ohm rsil ballast, a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 3 pF vcas bypass, 0.34 pF choke tuning, 8.4 pF DC block |
+| output  | four cascode cells of npn13G2 Nx = 10, each with a 16.3 ohm rsil ballast (16.7 ohm with its drawn wiring), a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 3 pF vcas bypass, 0.34 pF choke tuning, 8.4 pF DC block |
 | bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 2.4 pF bias-line bypass, 2 mA vcas sink with 261 ohm rppd |
 | supply  | 100 pF of cap_cmim behind 1.7 ohm rsil on VCC, 8.4 ohm rsil and 24.6 pF feeding vccf to the driver and bias |
 | enclamp | 200 ohm rsil, CB diodes EN to VCC and GND to EN                                                |
@@ -148,8 +148,8 @@ the core extracted with resistance.
 Each cell's 3 pF bypass capacitor lies over its own cell, so that the loop
 from the top base through the capacitor to the cell's emitter return, the
 ballast's ground end, stays over the cell. Its inductance, estimated from
-the drawn geometry in layout/loops.csv, is 14 pH against the 0.59 nH that
-keeps K above 1 up to 30 GHz at fast_cold (doc/inductance.rst). Every port
+the drawn geometry in layout/loops.csv and doubled, is 0.028 nH against the
+0.59 nH that keeps K above 1 up to 30 GHz at fast_cold (doc/inductance.rst). Every port
 and every inner net that a testbench probes is labelled in the top cell.
 
 The core's schematic for LVS and simulation, build/core/core.spice, is made
