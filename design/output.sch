@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l15 sig_type=std_logic lab=e1}
 N 20 420 60 420 {lab=vss}
 C {devices/lab_pin.sym} 60 420 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 0 580 0 0 {name=R1
-w=18u
-l=40.6u
+w=12u
+l=26.6u
 model=rsil
 body=vss
 spiceprefix=X
@@ -168,8 +168,8 @@ C {devices/lab_pin.sym} 500 470 0 1 {name=l33 sig_type=std_logic lab=e2}
 N 500 420 540 420 {lab=vss}
 C {devices/lab_pin.sym} 540 420 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 480 580 0 0 {name=R2
-w=18u
-l=40.6u
+w=12u
+l=26.6u
 model=rsil
 body=vss
 spiceprefix=X
@@ -248,8 +248,8 @@ C {devices/lab_pin.sym} 980 470 0 1 {name=l51 sig_type=std_logic lab=e3}
 N 980 420 1020 420 {lab=vss}
 C {devices/lab_pin.sym} 1020 420 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 960 580 0 0 {name=R3
-w=18u
-l=40.6u
+w=12u
+l=26.6u
 model=rsil
 body=vss
 spiceprefix=X
@@ -328,8 +328,8 @@ C {devices/lab_pin.sym} 1460 470 0 1 {name=l69 sig_type=std_logic lab=e4}
 N 1460 420 1500 420 {lab=vss}
 C {devices/lab_pin.sym} 1500 420 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 1440 580 0 0 {name=R4
-w=18u
-l=40.6u
+w=12u
+l=26.6u
 model=rsil
 body=vss
 spiceprefix=X
@@ -384,7 +384,8 @@ C {devices/lab_pin.sym} 1680 970 0 0 {name=l79 sig_type=std_logic lab=sn4}
 N 1680 1050 1680 1070 {lab=vss_out}
 C {devices/lab_pin.sym} 1680 1070 0 0 {name=l80 sig_type=std_logic lab=vss_out}
 T {bottom Nx=10: 0.78 mA per emitter at 31 mA in all; rsil ballast of 16.3 ohm, 16.7 with its drawn wiring, drops 0.11 V;
-18 um wide so that its heads' Metal1 carries the cell's current} -40 320 0 0 0.3 0.3 {layer=8}
+12 um wide: its heads' Metal1 carries 1.5 times the cell's compressed current at fast_hot,
+and no wider, because its body over the substrate couples vss_out to vss} -40 320 0 0 0.3 0.3 {layer=8}
 T {base feed and bypass, one a cell: 17 ohm from vcas and 3 pF to the cell's own emitter return.
 The bypass loop's inductance makes the top device a negative resistance near 30 GHz, so the
 loop is drawn short and the snubber below takes the rest} -40 650 0 0 0.3 0.3 {layer=8}

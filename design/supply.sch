@@ -5,148 +5,16 @@ V {}
 S {}
 E {}
 L 4 -300 -270 2100 -270 {}
-T {supply.sch  damped decoupling and filtered feed on VCC} -300 -260 0 0 0.5 0.5 {}
+T {supply.sch  filtered feed of the driver and bias} -300 -260 0 0 0.5 0.5 {}
 L 4 -300 -220 2100 -220 {}
 C {devices/iopin.sym} -280 -160 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -280 -130 0 0 {name=p2 lab=vccf}
 C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=vss}
 C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vss_out}
-C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=R1
-w=20u
-l=3.5u
-model=rsil
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N 0 -130 0 -150 {lab=vcc}
-C {devices/lab_pin.sym} 0 -150 0 0 {name=l1 sig_type=std_logic lab=vcc}
-N 0 -70 0 -50 {lab=dec}
-C {devices/lab_pin.sym} 0 -50 0 0 {name=l2 sig_type=std_logic lab=dec}
-T {1.7 ohm damps the 1 nH
-bond wire against 100 pF} -40 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 340 -100 0 0 {name=C1
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 340 -130 340 -150 {lab=dec}
-C {devices/lab_pin.sym} 340 -150 0 0 {name=l3 sig_type=std_logic lab=dec}
-N 340 -70 340 -50 {lab=vss_out}
-C {devices/lab_pin.sym} 340 -50 0 0 {name=l4 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 680 -100 0 0 {name=C2
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 680 -130 680 -150 {lab=dec}
-C {devices/lab_pin.sym} 680 -150 0 0 {name=l5 sig_type=std_logic lab=dec}
-N 680 -70 680 -50 {lab=vss_out}
-C {devices/lab_pin.sym} 680 -50 0 0 {name=l6 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 1020 -100 0 0 {name=C3
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 1020 -130 1020 -150 {lab=dec}
-C {devices/lab_pin.sym} 1020 -150 0 0 {name=l7 sig_type=std_logic lab=dec}
-N 1020 -70 1020 -50 {lab=vss_out}
-C {devices/lab_pin.sym} 1020 -50 0 0 {name=l8 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 1360 -100 0 0 {name=C4
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 1360 -130 1360 -150 {lab=dec}
-C {devices/lab_pin.sym} 1360 -150 0 0 {name=l9 sig_type=std_logic lab=dec}
-N 1360 -70 1360 -50 {lab=vss_out}
-C {devices/lab_pin.sym} 1360 -50 0 0 {name=l10 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 1700 -100 0 0 {name=C5
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 1700 -130 1700 -150 {lab=dec}
-C {devices/lab_pin.sym} 1700 -150 0 0 {name=l11 sig_type=std_logic lab=dec}
-N 1700 -70 1700 -50 {lab=vss_out}
-C {devices/lab_pin.sym} 1700 -50 0 0 {name=l12 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 2040 -100 0 0 {name=C6
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 2040 -130 2040 -150 {lab=dec}
-C {devices/lab_pin.sym} 2040 -150 0 0 {name=l13 sig_type=std_logic lab=dec}
-N 2040 -70 2040 -50 {lab=vss_out}
-C {devices/lab_pin.sym} 2040 -50 0 0 {name=l14 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 340 100 0 0 {name=C7
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 340 70 340 50 {lab=dec}
-C {devices/lab_pin.sym} 340 50 0 0 {name=l15 sig_type=std_logic lab=dec}
-N 340 130 340 150 {lab=vss_out}
-C {devices/lab_pin.sym} 340 150 0 0 {name=l16 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 680 100 0 0 {name=C8
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 680 70 680 50 {lab=dec}
-C {devices/lab_pin.sym} 680 50 0 0 {name=l17 sig_type=std_logic lab=dec}
-N 680 130 680 150 {lab=vss_out}
-C {devices/lab_pin.sym} 680 150 0 0 {name=l18 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 1020 100 0 0 {name=C9
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 1020 70 1020 50 {lab=dec}
-C {devices/lab_pin.sym} 1020 50 0 0 {name=l19 sig_type=std_logic lab=dec}
-N 1020 130 1020 150 {lab=vss_out}
-C {devices/lab_pin.sym} 1020 150 0 0 {name=l20 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 1360 100 0 0 {name=C10
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 1360 70 1360 50 {lab=dec}
-C {devices/lab_pin.sym} 1360 50 0 0 {name=l21 sig_type=std_logic lab=dec}
-N 1360 130 1360 150 {lab=vss_out}
-C {devices/lab_pin.sym} 1360 150 0 0 {name=l22 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 1700 100 0 0 {name=C11
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 1700 70 1700 50 {lab=dec}
-C {devices/lab_pin.sym} 1700 50 0 0 {name=l23 sig_type=std_logic lab=dec}
-N 1700 130 1700 150 {lab=vss_out}
-C {devices/lab_pin.sym} 1700 150 0 0 {name=l24 sig_type=std_logic lab=vss_out}
-C {sg13g2_pr/cap_cmim.sym} 2040 100 0 0 {name=C12
-model=cap_cmim
-w=75u
-l=75u
-m=1
-spiceprefix=X}
-N 2040 70 2040 50 {lab=dec}
-C {devices/lab_pin.sym} 2040 50 0 0 {name=l25 sig_type=std_logic lab=dec}
-N 2040 130 2040 150 {lab=vss_out}
-C {devices/lab_pin.sym} 2040 150 0 0 {name=l26 sig_type=std_logic lab=vss_out}
-T {decoupling, twelve 8.4 pF cap_cmim, returned to vss_out so that the
-choke's current never crosses the ground wires} 300 170 0 0 0.3 0.3 {layer=8}
+T {no decoupling array on VCC: the plates of 100 pF over the substrate put
+0.5 pF between vss_out and vss, which resonates with the two ground bond
+wires near 8 GHz and couples RFOUT to RFIN; the package and board rows
+hold K without it, because the output stage's feedback damps the bond wires} 0 -100 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2
 w=14u
 l=15.45u
