@@ -51,7 +51,7 @@ The amplifier has the seven pins given in the following table.
        netlist
    * - GND_OUT
      - ground
-     - output stage, decoupling and supply filter, named vss_out in every
+     - output stage and supply filter, named vss_out in every
        netlist
    * - EN
      - input

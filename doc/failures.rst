@@ -191,3 +191,22 @@ slow_hot, under the 0.6 V budget. The emitter resistor is now 14 ohm of rppd,
 which sets the gain, over 14 ohm of rsil bypassed by 8.4 pF, which sets the DC
 current with the mirror. The driver's DC Vce spans 0.67 to 1.54 V and S21
 19.0 to 22.4 dB over the five corners on the schematic.
+
+19. The decoupling array joins the two grounds near 8 GHz
+---------------------------------------------------------
+
+The drawn core with two ground trunks extracted 0.67 pF between vss_out and
+vss, most of it the 100 pF decoupling array's bottom plates over the
+substrate. That capacitance and the two 0.3 nH ground bond wires form a loop
+that resonates near 8 GHz. With 0.67 pF added to the schematic, RFOUT and RFIN
+were coupled at about -9 dB there, and K fell to about -1 in the package and
+on the board at every corner. Moving the decoupling to vss, lowering the
+driver's gain out of band or damping the top bases did not help, and 25 pF of
+decoupling with 0.2 pF of coupling still gave K = 0.95 at 10 GHz. The array
+and its damping resistor were removed, because the output stage's feedback
+now holds K with 1 nH in VCC, and the ballasts were narrowed from 18 to 12 um,
+the width that their heads' Metal1 needs, because their bodies over the
+substrate couple the two grounds too. On the schematic with 0.16 pF of
+coupling added, K is then at least 1.15 in the package and 1.29 on the board.
+In the package the removal costs 0.24 dB of P1dB at slow_hot (10.68 against
+10.92 dBm, VCC through 1 nH).

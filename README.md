@@ -14,9 +14,8 @@ stage's gain and output resistance. The output stage drives the 50 ohm load
 through a choke and a cap_cmim DC block. A current mirror with a beta helper
 sets both stages from a 200 uA reference current, and an sg13_hv_nmos switch
 in the mirror turns the amplifier off when EN is low. The EN pin has a clamp of
-an rsil resistor and npn13G2 collector-base diodes. The core carries 100 pF of
-damped decoupling on VCC and feeds the driver and the bias through their own RC
-filter. The input side returns to GND and the output side to GND_OUT, two
+an rsil resistor and npn13G2 collector-base diodes. The core feeds the driver
+and the bias from VCC through their own RC filter. The input side returns to GND and the output side to GND_OUT, two
 ground pins that meet only on the package's paddle.
 
 ## 1. Block diagram
@@ -43,11 +42,11 @@ and the choke stay outside it as lumped coils with a Q of 10 at 2.45 GHz.
   EN o-------------->| enclamp: rsil, CB diodes|
                      +-----------------------+
                      +-----------------------------------------+
-  VCC o------------->| supply: 100 pF decoupling, vccf filter   |--> vccf (driver, bias)
+  VCC o------------->| supply: vccf filter, 8.4 ohm and 24.6 pF |--> vccf (driver, bias)
                      +-----------------------------------------+
 
   GND (vss):      tank, driver, bias, enable clamp, substrate
-  GND_OUT (vss_out): output cells, bypasses, snubbers, supply decoupling and filter
+  GND_OUT (vss_out): output cells, bypasses, snubbers, feedback, supply filter
 ```
 
 ## 2. Pins
@@ -61,7 +60,7 @@ level from logic on the same supply.
 | RFOUT   | RF output | 50 ohm load                     | amplified signal, DC blocked                   |
 | VCC     | supply    | 2.3 to 2.7 V                    | both stages, bias and clamp                    |
 | GND     | ground    | 0 V, netlist name vss           | input tank, driver, bias, enable clamp, substrate |
-| GND_OUT | ground    | 0 V, netlist name vss_out       | output stage, decoupling and supply filter     |
+| GND_OUT | ground    | 0 V, netlist name vss_out       | output stage and supply filter                 |
 | EN      | input     | 0 or VCC, static                | high enables the amplifier                     |
 | IREF    | input     | 200 uA into the pin, at ≤ 2.0 V | reference current                              |
 
@@ -107,7 +106,7 @@ written beside the device in the schematic.
 | driver  | npn13G2 Nx = 8 at 4.4 mA, 14 ohm rppd degeneration, 14 ohm rsil with 8.4 pF below it, 250 ohm rppd load, 20 ohm rppd base shunt with 12.3 pF, CB diode at the base |
 | output  | four cascode cells of npn13G2 Nx = 10, each with a 16.3 ohm rsil ballast (16.7 ohm with its drawn wiring), a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 1.5 kohm rppd shunt feedback with 30 fF across it and a 2 pF DC block; 3 pF vcas bypass, 0.34 pF choke tuning, 8.4 pF DC block |
 | bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 2.4 pF bias-line bypass, 2 mA vcas sink with 261 ohm rppd |
-| supply  | 100 pF of cap_cmim behind 1.7 ohm rsil on VCC, 8.4 ohm rsil and 24.6 pF feeding vccf to the driver and bias, all returned to vss_out |
+| supply  | 8.4 ohm rsil and 24.6 pF of cap_cmim feeding vccf to the driver and bias, returned to vss_out |
 | enclamp | 200 ohm rsil, CB diodes EN to VCC and GND to EN                                                |
 | choke   | 4 nH coil between VCC and the collectors                                                       |
 
@@ -122,15 +121,20 @@ S21 spans 19.0 to 22.4 dB over the five corners on the schematic, against 20.4
 to 30.7 dB without the feedback.
 
 Each top base has its own bypass with the shortest loop to its cell's emitter
-return, and the collector snubbers keep K above 1 up to 30 GHz. The supply
-cell damps the bond wire's resonance against the decoupling. The decoupling
-and the vccf filter both return to vss_out, the output stage's emitter return.
-The choke's current then never crosses a ground bond wire, and the driver's
-output is referred to the same ground as the output stage's input, so the
-voltage across the GND_OUT bond wire does not drive the output stage. The
-output stage's interstage capacitor sits in the output cell, where the base
-feed from the bias meets it. The driver's bias enters at the bottom of its
-base-shunt capacitor, which is the RF ground of the feed.
+return, and the collector snubbers keep K above 1 up to 30 GHz. The vccf
+filter returns to vss_out, the output stage's emitter return, so the driver's
+output is referred to the same ground as the output stage's input, and the
+voltage across the GND_OUT bond wire does not drive the output stage.
+
+The core carries no decoupling array on VCC. Its cap_cmim plates over the
+substrate would join vss_out to vss through about 0.5 pF, and that capacitance
+resonates with the two ground bond wires near 8 GHz, where it couples RFOUT to
+RFIN at about -9 dB and drives K to -1. The bond wire of VCC is damped instead
+by the output stage's feedback, and the package and board rows hold with it.
+Every area tied to vss_out is kept small for the same reason, the ballasts
+included. The output stage's interstage capacitor sits in the output cell,
+where the base feed from the bias meets it. The driver's bias enters at the
+bottom of its base-shunt capacitor, which is the RF ground of the feed.
 
 ## 4. Layout
 
