@@ -6,7 +6,7 @@ CONFIG   := signoff/ribtankdriver.toml
 CELLS    := coil tank driver output bias enclamp supply
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAIN     := sparams compression function iq
-BENCHES  := sparams sparams_package compression function hbm iq offstate enleak twotone
+BENCHES  := sparams sparams_package sparams_board compression function hbm iq offstate enleak twotone
 CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python3

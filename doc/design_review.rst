@@ -314,3 +314,115 @@ The drawn switch carries its own from extraction.
 Two read points of the review were not changed. The HBM testbench still zaps
 RFIN against the ground pin only, and the iq testbench's kick into RFOUT still
 excites neither the bias line nor vcas.
+
+5. Findings on the drawn core and on the plan for the later work
+================================================================
+
+The review of the drawn core worked from its extracted netlists and from
+package runs on copies of the landed testbenches. The review of the plan for
+the later work (two ground pins, the supply clamp, the output tank, the zap
+testbenches) was done by hand calculation. The findings are given in the
+following table. Those that the later work covers are listed as open, with
+the figures of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - With one 0.3 nH ground pin, VCC through 1 nH and the RF ports returned
+       to the board, K = -0.78 and S11 = -6.9 dB at tt. Two ground pins alone
+       gave K = -1.36 in the package at fast_cold, where S21 was 30.7 dB and
+       |S22| 0.96 from 1 to 4 GHz.
+     - serious
+     - Two ground pins, GND (vss) for the input side and the substrate and
+       GND_OUT (vss_out) for the output stage and the vccf filter. A 1.5 kohm
+       shunt feedback around the output stage sets its output resistance near
+       50 ohm and lowers the gain out of band. The driver's gain is set by
+       rppd in its load and degeneration, so S21 spans 19.0 to 22.5 dB over the
+       corners on the schematic instead of 20.4 to 30.7 dB.
+     - k_package, s21_package, s11_package, k_board, s21_board and s11_board
+       (project rows) at every corner on the extracted core: @PACKAGE@.
+       ``make inductance`` gives the largest paddle inductance and ground-wire
+       coupling (doc/inductance.rst): @INDUCTANCE@.
+   * - 26
+     - Capacitance-only extraction hid 4.9 ohm of vias between each bottom
+       emitter and its ballast and 6.8 ohm from the ballast to the ground pin.
+       With resistance extracted, S21 at slow_hot fell to 15.94 dB, P1dB to
+       8.80 dBm and the function gain to 15.89 dB.
+     - serious
+     - Every path of the output current redrawn with via arrays and
+       TopMetal1 for the collector bus and the vss_out trunk, the ballast
+       re-centred with its wiring. The wiring beyond the ballast is at most
+       @WIRING@ ohm per cell (doc/layout.rst).
+     - ``make core-rc`` (sparams, compression and function at every corner
+       on the core extracted with resistance, doc/core_rc.rst): @CORERC@.
+   * - 27
+     - The output stage's vias and straps carried up to four times the kit's
+       DC current-density limits.
+     - serious
+     - Every DC path sized for 1.5 times its current at P1dB at fast_hot,
+       and the resistors that carry DC widened at unchanged value.
+     - The current-density table of doc/layout.rst, from the compression
+       testbench's currents (tools/current_density.py fails on any path over
+       its limit): @DENSITY@.
+   * - 28
+     - The model is fitted to the whole amplifier's curve and judged against
+       the same curve, so its 0.04 to 0.11 dB error measures interpolation.
+     - serious
+     - Open. Each stage is to be fitted from its own block testbench and the
+       composed model compared with the whole amplifier.
+     - The model work of the specification's later work.
+   * - 29
+     - The rating of -10 dBm at RFIN cannot reach P1dB at slow_hot, whose
+       input P1dB was -7.04 dBm.
+     - serious
+     - Open. The flatter gain narrows the input P1dB to -7.9 to -6.2 dBm over
+       the corners (schematic), but the rule that the rating exceed every
+       corner's input P1dB by 1 dB with the top Vcb inside the avalanche bound
+       needs a limit on the collector's swing (finding 34).
+     - The ruggedness work.
+   * - 30
+     - A 3:1 load at P1dB drives the top Vcb to 3.40 V at fast_cold against a
+       bound of 2.50 V.
+     - serious
+     - Open. A limit on the collector's swing and a mismatch testbench.
+     - The ruggedness work.
+   * - 31
+     - An anti-parallel diode pair between the grounds and the clamp's
+       junctions add about 1.5 pF, which resonates with the two ground wires
+       near 5 GHz.
+     - serious
+     - No device joins vss and vss_out. The 100 pF decoupling array was
+       removed too, because its plates over the substrate alone put 0.67 pF
+       between the grounds and gave K of about -1 near 8 GHz (failure 19),
+       and the ballasts were narrowed. The extracted core now has @LINK@ fF
+       between vss and vss_out.
+     - k_package and k_board on the extracted core.
+   * - 32
+     - A timer of 0.3 us lets the supply clamp go while the tester still holds
+       250 V.
+     - serious
+     - Open. The clamp's timer is to be 1 to 2 us, with power-up rows. Note
+       that the plan's trial assumed 100 pF of decoupling on VCC, which the
+       core no longer has, so a zap on VCC now meets only the core's own
+       capacitance.
+     - The supply-clamp work.
+   * - 33
+     - During a zap on VCC the driver's collector-base junction sits across
+       the clamp.
+     - serious
+     - Open. The clamp is to hold about 3 V at 0.67 A, and the zap
+       testbenches print the driver's Vcb.
+     - The supply-clamp work.
+   * - 34
+     - A bias that tracks temperature cannot make the rated-input rule hold,
+       because slow_hot and fast_hot differ by process and supply.
+     - serious
+     - Open. A limit on the collector's swing relative to vcas.
+     - The ruggedness work.

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-BENCHES = ["sparams", "sparams_package", "compression", "function", "hbm", "iq", "offstate", "enleak", "twotone"]
+BENCHES = ["sparams", "sparams_package", "sparams_board", "compression", "function", "hbm", "iq", "offstate", "enleak", "twotone"]
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 NOTES   = {
     "hbm": "Each corner runs at -40 and 105 C, the temperatures of the HBM rows.",
