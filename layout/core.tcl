@@ -70,14 +70,14 @@ proc size {role key} {
 
 # ======================================================================== floorplan
 # Each block's origin in the core. The bias reference device stands at the
-# height of the output cells' bottom transistors, which sit above their
-# ballast: out_yB is that height in the output block.
+# height of the output cells' bottom transistors, which sit just above
+# their bypass capacitors: out_yB is that height in the output block.
 set at(output)  {0 16}
 set at(bias)    {3 -38}
 set at(enclamp) {-20 -50}
 set at(driver)  {-58 -11}
-set at(supply)  {-130 117}
-set out_yB      [expr {[size out_re l] + 6.27}]
+set at(supply)  {-56 -122.5}
+set out_yB      [expr {[size out_cb w] + 1.87}]
 
 # ======================================================================== enable clamp
 load enclamp
@@ -283,19 +283,26 @@ load driver
 set rb  [size drv_rb l]
 set re  [size drv_re l]
 set rew [size drv_re w]
+set rdc [size drv_rdc l]
+set rdw [size drv_rdc w]
 set rc  [size drv_rc l]
 set rcw [size drv_rc w]
 set cw  [size drv_cb w]
 set ch  [size drv_cb l]
 
-# amplifier Q1 above the input clamp Q2, its emitter resistor beside them
+# amplifier Q1 above the input clamp Q2, its emitter resistors beside them:
+# the degeneration resistor over the DC resistor, with e2 between them. The
+# base-shunt capacitors and e2's bypass capacitor stand in a column on the
+# left, and their bottom plates are the driver's ground plane.
 place drv_q     4  20
 place drv_clamp 4  10
 place drv_rb   -3  20 90
-place drv_re    25 {18.43 - $re}
+place drv_re    25 17.63
+place drv_rdc   25 {14.43 - $rdc}
 place drv_rc    5.5 27
 place drv_cb   {-8 - $cw} {30 - $ch}
 place drv_cb   {-8 - $cw} {29.3 - 2 * $ch}
+place drv_ce   {-8 - $cw} 33
 place tap       36.7 -3
 
 # in: Q1 base, Q2 collector, base feed
@@ -319,23 +326,32 @@ stack 1 4    5.5   37.5  {5.5 + $rcw} 41
 pin   vcc metal4 10.5 39
 
 # e: the emitter bar widens into a Metal2 plate over the base feed, which
-# reaches the resistor's head through a via array
+# reaches the degeneration resistor's head through a via array
 rect  metal2 3.075 11.02 {25 + $rew} 20.77
-rect  metal1 25    18.5  {25 + $rew} 21.0
-stack 1 2    25    18.5  {25 + $rew} 21.0
+rect  metal1 25    18.56 {25 + $rew} 21.0
+stack 1 2    25    18.56 {25 + $rew} 21.0
 
-# vss: the resistor's ground head drops to Metal5 and runs into the bottom
-# plate of the base-shunt capacitor, which is the driver's ground plane
-rect  metal1 25    -20.5 {25 + $rew} {18.43 - $re - 0.07}
-stack 1 5    25    -20.5 {25 + $rew} {18.43 - $re - 0.4}
-rect  metal5 -8    -20.5 {25 + $rew} -15.5
+# e2: one Metal1 plate on both resistors' heads, out to the right and up to
+# TopMetal1, which runs below the int strap and over Q1 into the top plate
+# of e2's bypass capacitor
+rect  metal1 25    14.5  {30 + $rew} 17.5
+stack 1 6    {26 + $rew} 14.5 {30 + $rew} 17.5
+rect  metal6 -2    13    {30 + $rew} 18
+rect  metal6 -2    13    3     34
+
+# vss: the DC resistor's ground head drops to Metal5 and runs into the
+# bottom plate of the base-shunt capacitor
+rect  metal1 25    -10   {25 + $rdw} {14.43 - $rdc - 0.07}
+stack 1 5    25    -10   {25 + $rdw} {14.43 - $rdc - 0.33}
+rect  metal5 -8    -10   {25 + $rdw} -5
+rect  metal5 {-8.6 - $cw} 30.5 -7.4 32.5
 # the clamp's emitter and base, and a substrate tap, on a Metal2 spine
 rect  metal2 21.575 9.215 38.0 10.77
 rect  metal1 3.025 4.5   21.625 8.98
 stack 1 2    18.0  4.5   21.6  6.0
 rect  metal2 18.0  4.5   38.0  6.0
-rect  metal2 36.5  -20.5 38.0  10.77
-rect  metal2 {25 + $rew} -20.5 38.0 -15.5
+rect  metal2 36.5  -10   38.0  10.77
+rect  metal2 {25 + $rdw} -10 38.0 -5
 stack 1 2    36.78 -2.92 37.62 -2.08
 pin   vss metal2 37.25 0
 
@@ -352,13 +368,18 @@ set cin   [size out_cin w]
 set ccas  [size out_ccas w]
 set cvcc  [size out_cvcc w]
 set cout  [size out_cout w]
+set cfv   [size out_cfbase w]
 
-# Heights in the cell, from the ballast's ground end at y = 0:
+# Heights in the cell, from the bypass capacitor's lower edge at y = 0:
 #   yB, yT  bottom and top transistor (first emitter's centre)
+#   yv      top of the ballast, bottom of the vcas bus and the vb bus above
+#   yg      the ballast's ground end
 #   yc0     bottom of the collector bus on TopMetal1 (10 um wide)
 #   ysn     bottom of the snubber resistor
 set X0    15
 set yB    $out_yB
+set yv    [expr {$yB - 6.27}]
+set yg    [expr {$yv - $L}]
 set yT    [expr {$yB + 7}]
 set yc0   [expr {$yT + 2.5}]
 set yc1   [expr {$yc0 + 10}]
@@ -367,17 +388,18 @@ set xend  [expr {$X0 + 3 * $pitch}]
 
 # ---------------------------------------------------------------- four cells
 # The current of each cell runs in a straight column: the collector bus,
-# the top transistor, the bottom transistor, the ballast, and straight down
-# through a via stack onto the vss_out trunk. Every level change is a via
-# array as wide as the transistor. The bypass capacitor lies over the cell;
-# its bottom plate joins the via stack at the ballast's ground end, and the
-# top base reaches its top plate at the capacitor's upper left corner.
+# the top transistor, the bottom transistor, the ballast, and from the
+# ballast's ground end up through a via stack into the vss_out plane right
+# above it. Every level change is a via array as wide as the path. The
+# bypass capacitor lies over the ballast, and its bottom plate is part of
+# the plane; the top base reaches its top plate at the capacitor's upper
+# left corner.
 for {set k 0} {$k < 4} {incr k} {
     set x0 [expr {$X0 + $pitch * $k}]
     set xq [expr {$x0 + 5.5}]
-    set xb [expr {$x0 + 4.8}]
+    set xb [expr {$x0 + 13.8 - $W / 2}]
     place out_cb  $x0 0
-    place out_re  $xb 0
+    place out_re  $xb $yg
     place out_q   $xq $yB
     place out_q   $xq $yT
     place out_rb  {$x0 + 27.5} {$yT - 5.07}
@@ -385,19 +407,18 @@ for {set k 0} {$k < 4} {incr k} {
     place out_rs  {$x0 + 40} $ysn
     place tap     {$x0 + 42} 20
 
-    # e: ballast's ground end straight down onto the trunk
-    rect  metal1 $xb -6 {$xb + $W} -0.07
-    stack 1 5    $xb -6 {$xb + $W} -0.33
-    stack 5 6    $xb -6 {$xb + $W} -1.3
+    # e: ballast's ground end up into the plane
+    rect  metal1 $xb {$yg - 3} {$xb + $W} {$yg - 0.07}
+    stack 1 5    $xb {$yg - 3} {$xb + $W} {$yg - 0.33}
 
     # e: emitter bar, Metal2 plate, via array into the ballast's head
-    rect  metal1 $xb {$L + 0.07} {$xb + $W} {$L + 3.0}
-    stack 1 2    $xb {$L + 0.07} {$xb + $W} {$L + 3.0}
-    rect  metal2 {$x0 + 4.575} {$L + 0.07} {$x0 + 23.075} {$yB + 0.77}
+    rect  metal1 $xb {$yv + 0.07} {$xb + $W} {$yv + 3.0}
+    stack 1 2    $xb {$yv + 0.07} {$xb + $W} {$yv + 3.0}
+    rect  metal2 {$x0 + 4.575} {$yv + 0.07} {$x0 + 23.075} {$yB + 0.77}
 
     # vb: base strip down to a plate, the plate over to the vb bus
-    rect  metal1 {$x0 + 4.525} {$L + 3.25} {$x0 + 26.8} {$yB - 1.02}
-    stack 1 3    {$x0 + 23.8} {$L + 3.25} {$x0 + 26.8} {$yB - 1.02}
+    rect  metal1 {$x0 + 4.525} {$yv + 3.25} {$x0 + 26.8} {$yB - 1.02}
+    stack 1 3    {$x0 + 23.8} {$yv + 3.25} {$x0 + 26.8} {$yB - 1.02}
 
     # m: bottom collector to top emitter
     rect  metal1 {$x0 + 4.575} {$yB + 1.02} {$x0 + 23.075} {$yB + 4.6}
@@ -412,8 +433,8 @@ for {set k 0} {$k < 4} {incr k} {
     rect  metal1 {$x0 + 23.1} {$yT - 1.5} {$x0 + 29.5} {$yT - 1.02}
 
     # vcas: base resistor down to the vcas bus on Metal4
-    rect  metal1 {$x0 + 27.5} {$L + 0.5} {$x0 + 29.5} {$yT - 5.14}
-    stack 1 4    {$x0 + 27.5} {$L + 0.5} {$x0 + 29.5} {$L + 2.5}
+    rect  metal1 {$x0 + 27.5} {$yv + 0.5} {$x0 + 29.5} {$yT - 5.14}
+    stack 1 4    {$x0 + 27.5} {$yv + 0.5} {$x0 + 29.5} {$yv + 2.5}
 
     # coll: top collector up through Metal2..Metal4 plates onto the bus
     # (Metal2 starts 0.85 um above the m plate: the column is wider than
@@ -433,20 +454,41 @@ for {set k 0} {$k < 4} {incr k} {
 }
 
 # ---------------------------------------------------------------- buses
-rect  metal3 -8            {$L + 3.25} {$xend + 26.8} {$yB - 1.02}
-rect  metal4 {$X0 + 27.5}  {$L + 0.5}  {$xend + 29.5} {$L + 2.5}
-rect  metal6 $X0           $yc0        {$xend + 72}   $yc1
-rect  metal6 {$X0 + 2}     -16         {$xend + 25}   -1.3
-pin   vb      metal3 10  {$L + 4.25}
-pin   vcas    metal4 50  {$L + 1.5}
+# The vss_out plane is the four bypass capacitors' bottom plates joined on
+# Metal5, with the ballasts' ground ends under it. It is the cells' emitter
+# return and carries their current to the pin at its middle.
+rect  metal3 -8            {$yv + 3.25} {$xend + 26.8} {$yB - 1.02}
+rect  metal4 {$X0 + 27.5}  {$yv + 0.5}  {$xend + 29.5} {$yv + 2.5}
+rect  metal6 1             $yc0         {$xend + 72}   $yc1
+rect  metal5 {$X0 - 0.6}   -0.6         {$xend + 45.6} {$cb + 0.6}
+pin   vb      metal3 10  {$yv + 4.25}
+pin   vcas    metal4 50  {$yv + 1.5}
 pin   coll    metal6 {$X0 + 1.5 * $pitch + 22.5} {$yc0 + 5}
-pin   vss_out metal6 {$X0 + 1.5 * $pitch + 22.5} -8.5
+pin   vss_out metal5 {$X0 + 1.5 * $pitch + 22.5} 20
 
 # ---------------------------------------------------------------- input coupling
 # top plate int, bottom plate vb, reached from the vb bus
 place out_cin {-2 - $cin} 14
-stack 3 5    -8 {$L + 1} -3 {$yB - 1.02}
+stack 3 5    -8 {$yv + 1} -3 {$yB - 1.02}
 pin   int  metal6 {-2 - $cin / 2} 29
+
+# ---------------------------------------------------------------- shunt feedback
+# fb stays within a few um: the capacitor to vb stands on the input coupling
+# capacitor, whose bottom plate it shares, and its top plate reaches out on
+# TopMetal1 to an fb island on Metal5 that is the small capacitor's bottom
+# plate. The small capacitor's top plate and the resistor's coll end sit on
+# the end of the collector bus.
+place out_cfbase {-2 - $cfv} {15 + $cin}
+place out_cfb    1 {$yc0 + 3}
+rect  metal5 0.4 {$yc0 + 2.4} 6.0 {$yc1 + 14}
+stack 5 6    0.4 {$yc1 + 2.6} 5.0 {$yc1 + 13.6}
+rect  metal6 -3  {$yc1 + 2.1} 5.0 {$yc1 + 14}
+place out_rfb    8 {$yc1 + 1.13}
+rect  metal1 8.02 {$yc0 + 6} 8.98 {$yc1 + 0.93}
+stack 1 6    7.5  {$yc0 + 6} 9.5  {$yc1 - 0.47}
+rect  metal1 8.02 {$yc1 + 6.8} 8.98 {$yc1 + 11.1}
+stack 1 5    7.5  {$yc1 + 8.1} 9.5  {$yc1 + 11.1}
+rect  metal5 5.0  {$yc1 + 8.1} 9.5  {$yc1 + 11.1}
 
 # ---------------------------------------------------------------- output coupling, collector decoupling
 # The collector bus runs into the top plates of both capacitors.
@@ -457,85 +499,51 @@ rect  metal6 {$xend + 30.94} {$yc1 - 1} {$xend + 31.06 + $cvcc} {$yc1 + 2}
 pin   vcc  metal5 {$xend + 35} {$yc1 + 8}
 
 # ---------------------------------------------------------------- cascode bypass
-# below the trunk: its bottom plate rises onto the trunk, and its top plate
-# is reached from the vcas line of the bias
-place out_ccas 125 -71
-rect  metal5 140 -26  155 -8
-stack 5 6    140 -15.5 155 -8
+# under the third and fourth cells, its bottom plate part of the plane; its
+# top plate is reached from the vcas line of the bias
+place out_ccas 133 -46
 stack 3 6    126 -24.6 129.5 -19
-rect  metal6 126 -27  129.5 -19
+rect  metal6 126 -24.6 134  -19
 
 gds write build/layout/output.gds
 # ======================================================================== supply
 load supply
-set cf [size sup_cf w]
-set cd [size sup_cd w]
-set pf [expr {$cf + 2}]
-set pd [expr {$cd + 2}]
-set xd [expr {$cf + 3}]
+set cf  [size sup_cf w]
+set pf  [expr {$cf + 2}]
 set rfw [size sup_rf w]
 set rfl [size sup_rf l]
-set rdw [size sup_rd w]
-set rdl [size sup_rd l]
+set xr  4
+set yr  162.5
 
-# filter capacitors in a column (vccf over vss), decoupling array beside it
-# (the damped node over vss_out); the two bottom plates stay apart
+# filter capacitors in a row under the bias: their bottom plates (vss_out)
+# are one Metal5 plate, their top plates (vccf) are joined on TopMetal1
 for {set j 0} {$j < 4} {incr j} {
-    place sup_cf 0 {$pf * $j}
+    place sup_cf {$pf * $j} 0
     if {$j < 3} {
-        rect metal5 10 {$pf * $j + $cf} 20 {$pf * ($j + 1)}
-        rect metal6 30 {$pf * $j + $cf - 1} 40 {$pf * ($j + 1) + 1}
+        rect metal6 {$pf * $j + $cf - 1} 20 {$pf * ($j + 1) + 1} 44
     }
 }
-for {set i 0} {$i < 4} {incr i} {
-    for {set j 0} {$j < 3} {incr j} {
-        set x [expr {$xd + $pd * $i}]
-        set y [expr {$pd * $j}]
-        place sup_cd $x $y
-        if {$i < 3} {
-            rect metal5 {$x + $cd}     {$y + 10}      {$x + $pd}     {$y + 20}
-            rect metal6 {$x + $cd - 1} {$y + 40}      {$x + $pd + 1} {$y + 50}
-        }
-        if {$j < 2} {
-            rect metal5 {$x + 10}      {$y + $cd}     {$x + 20}      {$y + $pd}
-            rect metal6 {$x + 40}      {$y + $cd - 1} {$x + 50}      {$y + $pd + 1}
-        }
-    }
-}
-pin   vss     metal5 {$cf / 2}  -0.3
-pin   vss_out metal5 {$xd + 10} -0.3
+rect  metal5 -0.6 -0.6 {3 * $pf + $cf + 0.6} {$cf + 0.6}
+pin   vss_out metal5 10 -0.3
+pin   vccf    metal6 {$pf + $cf / 2} 32
 
-# feed resistors below the capacitors, vcc on a Metal3 bus under them.
-# The vccf resistor carries the driver's and the bias's current, so its
-# heads are wide and each joins its metal through a via array, and the
-# bus is 10 um wide where the vcc pin feeds it.
-place sup_rf 20  -26.5
-place sup_rd 100 -26.5
-foreach {x w l} [list 20 $rfw $rfl 100 $rdw $rdl] {
-    rect  metal1 $x -31 {$x + $w} -26.57
-    stack 1 3    $x -31 {$x + $w} -26.9
-}
-rect  metal3 15  -31   125  -27
-rect  metal3 15  -37   39   -27
-pin   vcc  metal3 27 -29
+# feed resistor above the driver's load, at xr yr in this frame. It carries
+# the driver's and the bias's current, so its heads are wide and each joins
+# its metal through a via array: vcc on Metal3 above, where the pin feeds
+# it, and vccf on Metal4 below, which runs on to both loads.
+place sup_rf $xr $yr
+rect  metal1 $xr {$yr + $rfl + 0.07} {$xr + $rfw} {$yr + $rfl + 5.5}
+stack 1 3    $xr {$yr + $rfl + 0.33} {$xr + $rfw} {$yr + $rfl + 5.5}
+rect  metal3 $xr {$yr + $rfl + 0.33} {$xr + $rfw} {$yr + 59}
+pin   vcc     metal3 {$xr + 7} {$yr + 30}
+rect  metal1 $xr {$yr - 7} {$xr + $rfw} {$yr - 0.07}
+stack 1 4    $xr {$yr - 7} {$xr + $rfw} {$yr - 0.33}
+rect  metal4 {$xr - 0.5} {$yr - 13.5} {$xr + $rfw} {$yr - 0.33}
+pin   vccf    metal4 {$xr + 7} {$yr - 3}
 
-# vccf: up to the filter capacitors' top plates, and down on Metal4
-rect  metal1 20  {-26.5 + $rfl + 0.07} {20 + $rfw} -7.5
-stack 1 5    20  {-26.5 + $rfl + 0.07} {20 + $rfw} -7.5
-stack 5 6    20  {-26.5 + $rfl + 0.07} {20 + $rfw} -7.5
-rect  metal6 20  {-26.5 + $rfl + 0.07} {20 + $rfw} 3
-pin   vccf metal4 27 -9
-
-# dec: up to the decoupling array's top plates
-rect  metal1 100 {-26.5 + $rdl + 0.07} {100 + $rdw} -19
-stack 1 5    100 {-26.5 + $rdl + 0.07} {100 + $rdw} -19
-stack 5 6    100 {-26.5 + $rdl + 0.07} {100 + $rdw} -19
-rect  metal6 100 {-26.5 + $rdl + 0.07} {100 + $rdw} 3
-
-# substrate tie on the filter column's bottom plate (vss)
-place tap    55  -7
-stack 1 5    55  -7    56   -6
-rect  metal5 55  -7    56   0
+# substrate tie beside it, on the driver's ground plane (vss)
+place tap    0.5  {$yr - 10}
+stack 1 5    0.5  {$yr - 10} 1.5 {$yr - 9}
 
 gds write build/layout/supply.gds
 # ======================================================================== core
@@ -564,11 +572,11 @@ rect  metal6 -36.5  10.5   -29.5  31
 rect  metal4 63.02  -29    63.98  34.5
 stack 2 4    63.02  32.5   63.98  34.5
 rect  metal2 63.02  32.5   63.98  {$oy + $yB - 1.02}
-stack 2 3    63.02  {$oy + $L + 3.25} 63.98 {$oy + $yB - 1.02}
+stack 2 3    63.02  {$oy + $yv + 3.25} 63.98 {$oy + $yB - 1.02}
 
 # vcas: up on Metal4 to the cells' base resistors, and on Metal3 to the
-# cascode bypass below the trunk
-rect  metal4 60.5   -5     62     {$oy + $L + 2.5}
+# cascode bypass below the vss_out plane
+rect  metal4 60.5   -5     62     {$oy + $yv + 2.5}
 rect  metal3 58     -5     129.5  -3
 
 # vb_drv: below the driver's ground via stack
@@ -584,61 +592,58 @@ rect  metal1 7.0    -40.6  8.0    -39.4
 stack 1 2    7.0    -40.5  8.0    -39.5
 
 # ---------------------------------------------------------------- supplies
-# vcc: the supply's bus continues to the collector decoupling and down to
-# the enable clamp; it carries DC only from the pin into the vccf resistor
-rect  metal3 -5     86     204    90
-stack 3 5    198    86     202    90
-rect  metal3 -20    -40.2  -18    90
+# vcc: from the pin over the top of the core to the collector decoupling,
+# and down to the enable clamp; it carries DC only from the pin into the
+# vccf resistor
+rect  metal3 -52    95     204    99
+stack 3 5    198    95     202    98.5
+rect  metal3 -20    -40.2  -18    99
 rect  metal3 -20    -40.2  -13.1  -39.2
 stack 1 3    -14.9  -40.2  -13.1  -39.2
 
-# vccf: filter output to the driver's load, then on to the bias
-rect  metal4 -109   24     -101   107
-rect  metal4 -109   22     -42    30
+# vccf: from the feed resistor past the driver's load down to the bias, and
+# on TopMetal1 straight down into the filter row's top plates
 rect  metal4 -42.5  -26    -39.5  30
 rect  metal4 -42.5  -26    62     -23
+stack 4 6    56     -26    61     -23
+rect  metal6 56     -62    61     -23
 
 # ---------------------------------------------------------------- grounds
-# vss: the driver, the bias with the enable clamp, and the supply's filter
-# capacitors each return on their own TopMetal1 trunk, and the trunks meet
+# vss: the driver returns through its capacitors' joined bottom plates, the
+# bias with the enable clamp on its own TopMetal1 trunk, and the two meet
 # only on the vss pad. The substrate is vss.
-rect  metal6 -90    93     -80    103
-rect  metal6 -90    103    -80    114.8
-rect  metal5 -90    109.5  -80    117
-stack 5 6    -90    110    -80    114.8
-rect  metal6 -90    20.3   -82    93
-rect  metal5 -90    19     -82    25
-stack 5 6    -90    20.3   -82    25
-rect  metal6 -80    93     -41    99
-rect  metal6 -47    -56    -41    99
-rect  metal6 -47    -56    51     -48.5
+rect  metal5 -66    -55.5  -54    -46.5
+stack 5 6    -64    -55.5  -54    -46.5
+rect  metal6 -64    -56    -54    -46
+rect  metal6 -64    -56    51     -48.5
 stack 1 6    -4.5   -51.2  -1.5   -49
 
-# vss_out: the output cells' trunk is drawn with the output stage; the
-# supply's decoupling array joins the cells' bypass plates on Metal5
-rect  metal5 110    {$oy + 40} 112.6 117
+# vss_out: the filter row joins the cascode bypass's bottom plate, and so
+# the output cells' plane. No vss metal lies over or under vss_out.
+rect  metal5 150    -58.5  153    -30
 
 # ---------------------------------------------------------------- labels
-tag   vcc     metal3 -103   88
-tag   vss     metal6 -85    98
-tag   vss_out metal6 112.5  {$oy - 8.5}
+tag   vcc     metal3 -45    80
+tag   vss     metal6 -59    -51
+tag   vss_out metal5 112.5  {$oy + 20}
 tag   en      metal1 -19.5  -19.3
 tag   iref    metal2 21.4   -14
 tag   in      metal1 -50    4
 tag   coll    metal6 112.5  {$oy + $yc0 + 5}
 tag   out     metal5 {$xend + 52 + $cout / 2} {$oy - 5.3}
 tag   int     metal1 -45    13
-tag   vb_out  metal3 50     {$oy + $L + 4.25}
-tag   vcas    metal4 50     {$oy + $L + 1.5}
+tag   vb_out  metal3 50     {$oy + $yv + 4.25}
+tag   vcas    metal4 50     {$oy + $yv + 1.5}
 tag   vb_drv  metal1 -62.5  5
 tag   en_int  metal2 -2     -40
-tag   vccf    metal4 -105   60
+tag   vccf    metal4 -41    0
 tag   xdriver_e metal2 -37  4
+tag   xoutput_fb metal5 3   {$oy + $yc1 + 5}
 for {set k 0} {$k < 4} {incr k} {
     set x0 [expr {$X0 + $pitch * $k}]
     set n  [expr {$k + 1}]
     tag xoutput_m$n  metal2 {$x0 + 14} {$oy + $yB + 4}
-    tag xoutput_e$n  metal2 {$x0 + 14} {$oy + $L + 1.5}
+    tag xoutput_e$n  metal2 {$x0 + 14} {$oy + $yv + 1.5}
     tag xoutput_bt$n metal1 {$x0 + 2}  {$oy + $yT - 1.3}
 }
 tag   xbias_refc metal2 12.4 -5

@@ -17,13 +17,15 @@ SIZES = {
     # driver
     "drv_q":       ("npn13G2", {"Nx": 8}),
     "drv_clamp":   ("npn13G2", {"Nx": 10}),
-    "drv_re":      ("rsil",    {"w": 10,   "l": 33.5}),
+    "drv_re":      ("rppd",    {"w": 20,   "l": 0.8}),
+    "drv_rdc":     ("rsil",    {"w": 10,   "l": 18.7}),
+    "drv_ce":      ("cmim",    {"w": 75,   "l": 75}),
     "drv_rc":      ("rppd",    {"w": 10,   "l": 10.05}),
     "drv_rb":      ("rppd",    {"w": 10,   "l": 0.5}),
     "drv_cb":      ("cmim",    {"w": 64,   "l": 64}),
     # output stage, one of each per cell
     "out_q":       ("npn13G2", {"Nx": 10}),
-    "out_re":      ("rsil",    {"w": 18,   "l": 40.6}),
+    "out_re":      ("rsil",    {"w": 12,   "l": 26.6}),
     "out_rb":      ("rsil",    {"w": 2,    "l": 3.5}),
     "out_cb":      ("cmim",    {"w": 45,   "l": 45}),
     "out_rs":      ("rsil",    {"w": 1,    "l": 10}),
@@ -33,6 +35,9 @@ SIZES = {
     "out_ccas":    ("cmim",    {"w": 45,   "l": 45}),
     "out_cvcc":    ("cmim",    {"w": 15,   "l": 15}),
     "out_cout":    ("cmim",    {"w": 75,   "l": 75}),
+    "out_rfb":     ("rppd",    {"w": 1,    "l": 5.5}),
+    "out_cfb":     ("cmim",    {"w": 4.4,  "l": 4.4}),
+    "out_cfbase":  ("cmim",    {"w": 36,   "l": 36}),
     # bias
     "bias_q":      ("npn13G2", {"Nx": 1}),
     "bias_qsink":  ("npn13G2", {"Nx": 4}),
@@ -49,9 +54,7 @@ SIZES = {
     # enable clamp
     "en_r":        ("rsil",    {"w": 1,    "l": 28}),
     "en_q":        ("npn13G2", {"Nx": 1}),
-    # supply decoupling and filter
-    "sup_rd":      ("rsil",    {"w": 20,   "l": 3.5}),
-    "sup_cd":      ("cmim",    {"w": 75,   "l": 75}),
+    # supply feed and filter
     "sup_rf":      ("rsil",    {"w": 14,   "l": 15.45}),
     "sup_cf":      ("cmim",    {"w": 64,   "l": 64}),
     # substrate tie
