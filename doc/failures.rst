@@ -210,3 +210,16 @@ substrate couple the two grounds too. On the schematic with 0.16 pF of
 coupling added, K is then at least 1.15 in the package and 1.29 on the board.
 In the package the removal costs 0.24 dB of P1dB at slow_hot (10.68 against
 10.92 dBm, VCC through 1 nH).
+
+20. K below 1 near 10 GHz on the extracted core without the array
+-----------------------------------------------------------------
+
+Without the decoupling array and with 12 um ballasts, the extracted core still
+has 243 fF between vss and vss_out, most of it the plates of the vccf filter
+and of the top-base and vcas bypasses, which must return to vss_out. The loop
+that this capacitance forms with the two ground bond wires now resonates just
+above 10 GHz, and K is -0.90 at 10 GHz in the package and -0.91 on the board
+at fast_cold, with the worst |S22| above 1. Lowering the gain out of band did
+not move it. No fix within the plan was found, and k_package and k_board
+stand in signoff/pending after the three attempts of
+doc/attempts/k_package_board.rst.

@@ -84,20 +84,25 @@ are the specification's unless a row is the project's own.
    * - Ground
      - A ground pad per stage and an ESD_Gnd pad, later all joined to the
        paddle (4.1, 5.3).
-     - One ground pin, named vss in every netlist, and a vss trunk per block
-       that meets the others only at the port.
-     - ngspice joins every node named gnd to its global ground.
-     - 0.3 nH between the ground pin and the testbench ground moves S21 by
-       +3.62 dB at tt (``make inductance``, doc/inductance.rst, schematic).
+     - Two ground pins, GND (vss) for the input tank, driver, bias, enable
+       clamp and substrate, and GND_OUT (vss_out) for the output stage and
+       the vccf filter, joined only on the paddle. No ground is named gnd.
+     - One 0.3 nH ground pin shared by both stages gave K = -0.78 in a
+       package (doc/design_review.rst, case 25), and ngspice joins every node
+       named gnd to its global ground.
+     - s21_package and s11_package met, k_package and k_board missed near
+       10 GHz and pending (doc/attempts/k_package_board.rst, extracted core).
    * - Decoupling
      - A supply pin per stage, guarded by Zeners (4.1, 5.4.1). No on-chip
        decoupling is described.
-     - Supply cell with 100 pF of cap_cmim behind 1.7 ohm rsil on VCC, and a
-       vccf feed to the driver and bias through 8.4 ohm rsil with 24.6 pF.
-     - 1 nH of bond wire in VCC gave K = -6.6 without it
-       (doc/design_review.rst, case 20).
-     - k_package (project) 175.3 and s21_package (project) 19.27 dB at worst,
-       with 1 nH in VCC and 0.3 nH in GND (signoff, extracted core).
+     - No decoupling array on VCC. A vccf feed to the driver and bias through
+       8.4 ohm rsil with 24.6 pF returned to vss_out, and shunt feedback
+       around the output stage.
+     - A 100 pF array's plates over the substrate joined vss_out to vss by
+       0.67 pF, which resonated with the two ground wires near 8 GHz
+       (doc/failures.rst, case 19). The feedback holds K with 1 nH in VCC
+       below that resonance.
+     - k_package and k_board pending, see the ground row.
    * - Input tank
      - 2 nH on-chip L_esd with a 2 pF external capacitor, loss under 1 dB
        (4.2.4).
@@ -160,5 +165,6 @@ EN low, so the switch follows the helper, at about 1.3 V of gate drive, with a
 10 kohm pull-down on the bias line (doc/design_review.rst, case 14). A first
 decoupling of 67 pF behind 2.5 ohm held tt but gave K = -21 at fast_cold with
 1 nH in VCC, and less series resistance made it worse (doc/failures.rst, case
-11, schematic). The vccf feed keeps the choke's return current off the
-driver's load and the vcas divider.
+11, schematic). The 100 pF array that followed was removed with the two
+ground pins, because its plates joined the grounds (case 19). The vccf feed
+keeps the choke's return current off the driver's load and the vcas divider.

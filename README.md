@@ -78,20 +78,25 @@ devices' peak Vcb leaves the range in which the kit's avalanche model holds
 (M - 1 at most 0.1) at 2.7 V and fast_cold. doc/avalanche.rst derives the
 bound and doc/rated_input.rst gives the runs.
 
-The amplifier is specified under the following integration condition. The
-project's rows k_package and s21_package are judged under it.
+The amplifier is specified in a QFN package with an exposed paddle, under the
+two conditions of the following table. The project's package rows
+(k_package, s21_package, s11_package) are judged under the first and its board
+rows (k_board, s21_board, s11_board) under the second, at every corner on the
+extracted core.
 
-| Connection               | Condition                                         |
-|--------------------------|---------------------------------------------------|
-| VCC                      | from the supply through 1 nH                      |
-| GND                      | to the supply's ground through 0.3 nH             |
-| RF ports' ground         | returned to GND, sharing at most 5 pH with it     |
+| Condition | VCC                         | GND and GND_OUT                           | RF source and load, supply, IREF        |
+|-----------|-----------------------------|-------------------------------------------|-----------------------------------------|
+| package   | from the supply through 1 nH | each through its own 0.3 nH to the paddle | returned to the paddle                  |
+| board     | as the package              | as the package, the two wires coupled by k = 0.1 | RF ports on the board ground, 10 pH from the paddle; supply and IREF on the paddle |
 
-The RF source and load must return to the amplifier's own ground pin, for
-example through ground pads beside RFIN and RFOUT that are joined to vss on
-chip. Inductance that their ground shares with GND feeds the output current
-back into the input, and K falls below 1 above 5 pH at fast_cold (15 pH at tt,
-on the schematic, doc/inductance.rst).
+S21 and S11 are met under both conditions, but K is not: it falls below 1
+near 10 GHz at every corner, because the on-chip capacitance between vss and
+vss_out (243 fF, mostly the plates of the capacitors returned to vss_out)
+resonates with the two ground bond wires. k_package and k_board therefore
+stand in signoff/pending with their best figures, and doc/attempts
+records the three designs tried. `make inductance` sweeps the paddle
+inductance and the ground-wire coupling on the board condition
+(doc/inductance.rst) @INDUCTANCE_README@
 
 ## 3. Circuit
 
