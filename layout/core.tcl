@@ -408,8 +408,8 @@ for {set k 0} {$k < 4} {incr k} {
     place tap     {$x0 + 42} 20
 
     # e: ballast's ground end up into the plane
-    rect  metal1 $xb {$yg - 3} {$xb + $W} {$yg - 0.07}
-    stack 1 5    $xb {$yg - 3} {$xb + $W} {$yg - 0.33}
+    rect  metal1 $xb {$yg - 6} {$xb + $W} {$yg - 0.07}
+    stack 1 5    $xb {$yg - 6} {$xb + $W} {$yg - 0.33}
 
     # e: emitter bar, Metal2 plate, via array into the ballast's head
     rect  metal1 $xb {$yv + 0.07} {$xb + $W} {$yv + 3.0}
