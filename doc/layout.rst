@@ -12,20 +12,84 @@ sections 3 and 4, outside CI.
 1. Grounds
 ----------
 
-The core has two ground pins. vss (pin GND) returns the driver, the bias
-with the enable clamp, and the supply cell's vccf filter capacitors, and it
-is the substrate: every ptap1 and every device's substrate terminal is on
-vss. vss_out (pin GND_OUT) returns the output cells' ballasts, their top-base
-bypass and snubber capacitors, the vcas bypass and the supply cell's
-decoupling array. Magic merges every net that taps the substrate, so vss_out
-touches no tap, and no device joins the two grounds.
+The core has two ground pins. vss (pin GND) returns the driver and the bias
+with the enable clamp, and it is the substrate: every ptap1 and every
+device's substrate terminal is on vss. vss_out (pin GND_OUT) returns the
+output cells' ballasts, their top-base bypass and snubber capacitors, the
+vcas bypass and the supply cell's vccf filter capacitors. Magic merges every
+net that taps the substrate, so vss_out touches no tap, and no device joins
+the two grounds.
 
-vss_out runs on a TopMetal1 trunk 14.7 um wide under the four output cells,
-and its pin is labelled at the trunk's middle. The vcas bypass capacitor,
-below the trunk, rises onto it through TopVia1, and the decoupling array
-joins the cells' bypass plates on Metal5. vss has three TopMetal1 trunks,
-from the driver, from the bias with the enable clamp, and from the filter
-capacitors, and they meet only on the vss pad.
+vss_out is one Metal5 plane. The bottom plates of the four output cells'
+bypass capacitors, joined between the cells, carry the cells' current to the
+pin at the plane's middle. The vcas bypass capacitor hangs below the plane
+under the third and fourth cells, its bottom plate part of it. The four
+filter capacitors stand in a row under the bias, their bottom plates joined
+into one plate, which a 3 um Metal5 strap ties to the vcas bypass. No vss
+metal lies over or under vss_out. The driver returns through the joined
+bottom plates of its three capacitors, which reach the vss pad on Metal5,
+and the bias with the enable clamp has its own TopMetal1 trunk to the pad.
+The two meet only on the pad.
+
+Every square um of vss_out over the substrate is capacitance between the two
+grounds. ``signoff extract signoff/ribtankdriver.toml core`` finds 250 fF
+between vss and vss_out, against 668 fF in the previous drawing with its
+100 pF decoupling array. The following table gives each part's share,
+measured by extracting the core drawn without that part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - Metal5 over the substrate (um2)
+     - vss to vss_out (fF)
+   * - filter row, four 64 um capacitors
+     - 17,200
+     - 144
+   * - vcas bypass, 45 um
+     - 2,130
+     - 18
+   * - output cells' plane, with the snubbers' plates and the ballasts' ground ends
+     - 9,330
+     - 88
+   * - core
+     - 28,700
+     - 250
+
+The plates that the schematic asks for on vss_out cover 27,700 um2, which at
+the kit's 7.1 aF/um2 is 198 fF before their edges are counted, so no
+placement of them over the bare substrate brings the core much below 200 fF.
+Shielding the filter row with a vccf plane would only move its share onto
+vccf, which the filter ties to vss_out: with 140 fF moved from vss_out to
+vccf in the extracted netlist, K in the package stays at -0.80 at tt.
+
+The package and board rows turn on this capacitance. With the extracted core
+at tt in the package, K falls below 1 near 9 to 10 GHz unless the
+capacitance between the grounds is far below what the plates give, as the
+following table shows. Each run sets the one extracted capacitor from vss
+to vss_out and keeps every other parasitic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vss to vss_out (fF)
+     - K min, package, tt
+     - at (GHz)
+   * - 0
+     - 1.06
+     - 10
+   * - 50
+     - 0.82
+     - 10
+   * - 100
+     - -0.52
+     - 10
+   * - 150
+     - -0.70
+     - 10
+   * - 250 (as drawn)
+     - -0.80
+     - 8.9
 
 2. The output cells
 -------------------
@@ -35,20 +99,43 @@ on TopMetal1 (10 um wide) drops through TopVia1 and Metal5 onto a column of
 Metal2 to Metal4 plates as wide as the transistor (18.5 um), which reaches
 the top collector through via arrays. The top emitter and the bottom
 collector are joined by a Metal2 plate of the same width. The bottom
-emitter's plate reaches the ballast's head through 222 Via1 cuts, and the
-ballast's ground end goes straight down through 444 cuts on each of Via1 to
-Via4 and 80 TopVia1 cuts onto the vss_out trunk. Each level change is a via
-array as wide as the path.
+emitter's plate reaches the ballast's head through 150 Via1 cuts. The
+ballast lies under its cell's bypass capacitor, and its ground end rises
+through 300 cuts on each of Via1 to Via4 into the capacitor's bottom plate,
+which is the vss_out plane. Each level change is a via array as wide as the
+path.
 
-The ballast is an rsil 18 um wide, so that the Metal1 at its heads meets the
-kit's 1 mA/um, and 40.6 um long. Its 16.28 ohm in the schematic, plus the
-0.84 to 0.92 ohm that resistance extraction puts between each emitter and
-the vss_out pin (section 4), gives each cell the 16.7 ohm of emitter
-resistance that the circuit was designed with. The resistors that carry DC
-elsewhere are widened in the same way at unchanged resistance: the driver's
-emitter resistor (rsil 10 by 33.5 um) and load (rppd 10 by 10.05 um), the
-vcas sink's resistor (rsil 4 by 35.2 um), the vcas divider (rppd 6 by
-5.78 um and 4 by 4.76 um), and the vccf feed (rsil 14 by 15.45 um).
+The ballast is an rsil 12 um wide and 26.6 um long. The Metal1 at its heads
+carries 1.5 times the busiest cell's current at P1dB at fast_hot at 91 % of
+the kit's 1 mA/um (section 3), and it is drawn no wider, because its body
+over the substrate also couples vss_out to vss. Its body (15.55 ohm of the
+16.3 ohm in the schematic, which counts its heads) and the 1.13 to 1.27 ohm
+that resistance extraction puts between each emitter and the vss_out pin,
+heads included (section 4), give each cell 16.7 to 16.8 ohm of emitter
+resistance, the 16.7 ohm that the circuit was designed with. The other
+resistors that carry DC are as wide as their current needs: the driver's
+degeneration resistor (rppd 20 by 0.8 um), DC emitter resistor (rsil 10 by
+18.7 um) and load (rppd 10 by 10.05 um), the vcas sink's resistor (rsil 4 by
+35.2 um), the vcas divider (rppd 6 by 5.78 um and 4 by 4.76 um), and the
+vccf feed (rsil 14 by 15.45 um).
+
+The shunt feedback sits at the left end of the row, where the collector bus
+ends. Its 2 pF capacitor to vb stands on the input coupling capacitor and
+shares that capacitor's bottom plate (vb_out), which the vb bus reaches
+through a via stack. Its top plate reaches out on TopMetal1 to a Metal5
+island of fb, which is the bottom plate of the small capacitor across the
+resistor. That capacitor's top plate lies on the end of the collector bus,
+and the rppd (1 by 5.5 um) stands beside it, one end stacked onto the bus
+and the other onto the island, so fb reaches no more than 12 um beyond the
+capacitor's plate.
+
+In the driver, the emitter plate reaches the degeneration resistor's head
+through 205 Via1 cuts. One Metal1 plate joins the resistor's other head to
+the head of the DC resistor below it, and that is e2. The DC resistor's
+ground end drops to Metal5 into the driver's ground plane. e2 rises to
+TopMetal1 beside the resistors and runs below the int strap and over the
+amplifier transistor into the top plate of its bypass capacitor, which
+stands above the two base-shunt capacitors.
 
 3. Current density
 ------------------
@@ -64,8 +151,8 @@ fails when a path is over its limit. The limits are the kit's
 .. current-density table begins
 
 The following table sets each DC path of the core against the kit's limit at 1.5 times
-its current. The currents are the means over the step at -9 dBm of available power, the
-step that the compression testbench takes as P1dB (input P1dB -9.46 dBm), of ``signoff
+its current. The currents are the means over the step at -6 dBm of available power, the
+step that the compression testbench takes as P1dB (input P1dB -5.56 dBm), of ``signoff
 sim signoff/ribtankdriver.toml compression --corner fast_hot --samples 0 -j 1 --out
 build/current-density``, read from its raw file by tools/current_density.py. A path
 whose current the testbench cannot give is marked so and carries the value of
@@ -87,456 +174,464 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 80 cuts
      - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
+     - 7.28
+     - 10.9
      - 32
      - 34 %
    * - output cell: emitter bar into the emitter plate
      - Metal2
      - 18.5 um
      - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
+     - 7.28
+     - 10.9
      - 37
-     - 29 %
+     - 30 %
    * - output cell: emitter plate to the ballast's head
      - Via1
-     - 222 cuts
+     - 150 cuts
      - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
-     - 88.8
-     - 12 %
+     - 7.28
+     - 10.9
+     - 60
+     - 18 %
    * - output cell: ballast heads
      - Metal1
-     - 18 um
+     - 12 um
      - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
-     - 18
-     - 60 %
-   * - output cell: ballast ground end down to Metal2
+     - 7.28
+     - 10.9
+     - 12
+     - 91 %
+   * - output cell: ballast ground end up to Metal2
      - Via1
-     - 444 cuts
+     - 300 cuts
      - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
-     - 178
-     - 6 %
-   * - output cell: ballast ground end down to Metal3
+     - 7.28
+     - 10.9
+     - 120
+     - 9 %
+   * - output cell: ballast ground end up to Metal3
      - Via2
-     - 444 cuts
+     - 300 cuts
      - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
-     - 178
-     - 6 %
-   * - output cell: ballast ground end down to Metal4
+     - 7.28
+     - 10.9
+     - 120
+     - 9 %
+   * - output cell: ballast ground end up to Metal4
      - Via3
-     - 444 cuts
+     - 300 cuts
      - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
-     - 178
-     - 6 %
-   * - output cell: ballast ground end down to Metal5
+     - 7.28
+     - 10.9
+     - 120
+     - 9 %
+   * - output cell: ballast ground end up into the vss_out plane
      - Via4
-     - 444 cuts
+     - 300 cuts
      - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
-     - 178
-     - 6 %
-   * - output cell: ballast ground end onto the vss_out trunk
-     - TopVia1
-     - 80 cuts
-     - emitter current of the busiest output cell
-     - 7.22
-     - 10.8
-     - 112
-     - 10 %
-   * - vss_out trunk
-     - TopMetal1
-     - 14.7 um
+     - 7.28
+     - 10.9
+     - 120
+     - 9 %
+   * - vss_out plane (the bypass capacitors' bottom plates joined)
+     - Metal5
+     - 46.2 um
      - the four cells' emitter current
-     - 28.9
-     - 43.3
-     - 220
-     - 20 %
+     - 29.1
+     - 43.7
+     - 92.4
+     - 47 %
    * - output cell: top emitter fingers to the emitter bar (device's own cuts)
      - Via1
      - 80 cuts
      - top emitter current of the busiest output cell
-     - 7.23
-     - 10.8
+     - 7.28
+     - 10.9
      - 32
      - 34 %
    * - output cell: m plate from the top emitter down to the bottom collector
      - Metal2
      - 18.5 um
      - top emitter current of the busiest output cell
-     - 7.23
-     - 10.8
+     - 7.28
+     - 10.9
      - 37
-     - 29 %
+     - 30 %
    * - output cell: m plate onto the bottom collector plate
      - Via1
      - 266 cuts
      - top emitter current of the busiest output cell
-     - 7.23
-     - 10.8
+     - 7.28
+     - 10.9
      - 106
      - 10 %
    * - output cell: bottom collector strip into its plate
      - Metal1
      - 18.5 um
      - top emitter current of the busiest output cell
-     - 7.23
-     - 10.8
+     - 7.28
+     - 10.9
      - 18.5
      - 59 %
    * - output cell: top collector strip into its plate
      - Metal1
      - 18.5 um
      - collector current of the busiest output cell
-     - 7.18
-     - 10.8
+     - 7.24
+     - 10.9
      - 18.5
-     - 58 %
+     - 59 %
    * - output cell: top collector plate up to Metal2
      - Via1
      - 228 cuts
      - collector current of the busiest output cell
-     - 7.18
-     - 10.8
+     - 7.24
+     - 10.9
      - 91.2
      - 12 %
    * - output cell: collector column Metal2 to Metal3
      - Via2
      - 836 cuts
      - collector current of the busiest output cell
-     - 7.18
-     - 10.8
+     - 7.24
+     - 10.9
      - 334
      - 3 %
    * - output cell: collector column Metal3 to Metal4
      - Via3
      - 836 cuts
      - collector current of the busiest output cell
-     - 7.18
-     - 10.8
+     - 7.24
+     - 10.9
      - 334
      - 3 %
    * - output cell: collector column (Metal2 to Metal4 in parallel; one counted)
      - Metal4
      - 18.5 um
      - collector current of the busiest output cell
-     - 7.18
-     - 10.8
+     - 7.24
+     - 10.9
      - 37
      - 29 %
    * - output cell: collector column onto Metal5
      - Via4
      - 798 cuts
      - collector current of the busiest output cell
-     - 7.18
-     - 10.8
+     - 7.24
+     - 10.9
      - 319
      - 3 %
    * - output cell: collector column onto the collector bus
      - TopVia1
      - 210 cuts
      - collector current of the busiest output cell
-     - 7.18
-     - 10.8
+     - 7.24
+     - 10.9
      - 294
      - 4 %
    * - collector bus
      - TopMetal1
      - 10 um
      - the four cells' collector current
-     - 28.7
-     - 43.1
+     - 28.9
+     - 43.4
      - 150
      - 29 %
    * - output cell: top base resistor heads
      - Metal1
      - 2 um
      - base current of the busiest top device
-     - 0.055
-     - 0.0825
+     - 0.0461
+     - 0.0691
      - 2
-     - 4 %
+     - 3 %
    * - output cell: top base resistor down to the vcas bus
      - Via1
      - 16 cuts
      - base current of the busiest top device
-     - 0.055
-     - 0.0825
+     - 0.0461
+     - 0.0691
      - 6.4
      - 1 %
    * - output cell: vcas bus
      - Metal4
      - 2 um
      - the four top bases' current from vcas
-     - 0.22
-     - 0.33
+     - 0.184
+     - 0.276
      - 4
-     - 8 %
+     - 7 %
    * - vcas from the bias up to the cells
      - Metal4
      - 1.5 um
      - the four top bases' current from vcas
-     - 0.22
-     - 0.33
+     - 0.184
+     - 0.276
      - 3
-     - 11 %
+     - 9 %
    * - bias: vcas plate up to Metal4
      - Via1
      - 40 cuts
      - the four top bases' current from vcas
-     - 0.22
-     - 0.33
+     - 0.184
+     - 0.276
      - 16
      - 2 %
    * - output cell: vb plate to the vb bus
      - Via1
      - 24 cuts
      - the four bottom bases' current
-     - 0.0287
-     - 0.043
+     - 0.0135
+     - 0.0203
      - 9.6
      - 0 %
    * - vb bus
      - Metal3
      - 2 um
      - the four bottom bases' current
-     - 0.0287
-     - 0.043
+     - 0.0135
+     - 0.0203
      - 4
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal4
      - 0.96 um
      - the four bottom bases' current
-     - 0.0287
-     - 0.043
+     - 0.0135
+     - 0.0203
      - 1.92
-     - 2 %
+     - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal2
      - 0.96 um
      - the four bottom bases' current
-     - 0.0287
-     - 0.043
+     - 0.0135
+     - 0.0203
      - 1.92
-     - 2 %
+     - 1 %
    * - vb_out from Metal4 to Metal2 and onto the vb bus
      - Via2
      - 10 cuts
      - the four bottom bases' current
-     - 0.0287
-     - 0.043
+     - 0.0135
+     - 0.0203
      - 4
      - 1 %
    * - bias: vb_out up to Metal4
      - Via1
      - 6 cuts
      - the four bottom bases' current
-     - 0.0287
-     - 0.043
+     - 0.0135
+     - 0.0203
      - 2.4
-     - 2 %
+     - 1 %
    * - bias: vb_out base feed resistor heads
      - Metal1
      - 1 um
      - the four bottom bases' current
-     - 0.0287
-     - 0.043
+     - 0.0135
+     - 0.0203
      - 1
-     - 4 %
+     - 2 %
    * - driver: emitter fingers to the emitter bar (device's own cuts)
      - Via1
      - 64 cuts
      - driver's emitter current
-     - 5.07
-     - 7.61
+     - 4.94
+     - 7.41
      - 25.6
-     - 30 %
+     - 29 %
    * - driver: emitter bar into the emitter plate
      - Metal2
      - 14.8 um
      - driver's emitter current
-     - 5.07
-     - 7.61
+     - 4.94
+     - 7.41
      - 29.6
-     - 26 %
-   * - driver: emitter plate to its resistor's head
+     - 25 %
+   * - driver: emitter plate to the degeneration resistor's head
      - Via1
-     - 105 cuts
+     - 205 cuts
      - driver's emitter current
-     - 5.07
-     - 7.61
-     - 42
-     - 18 %
-   * - driver: emitter resistor heads
+     - 4.94
+     - 7.41
+     - 82
+     - 9 %
+   * - driver: degeneration resistor heads
+     - Metal1
+     - 20 um
+     - driver's emitter current
+     - 4.94
+     - 7.41
+     - 20
+     - 37 %
+   * - driver: e2 plate from the degeneration resistor into the DC resistor
      - Metal1
      - 10 um
      - driver's emitter current
-     - 5.07
-     - 7.61
+     - 4.94
+     - 7.41
      - 10
-     - 76 %
-   * - driver: emitter resistor ground end down to Metal5
+     - 74 %
+   * - driver: DC resistor heads
+     - Metal1
+     - 10 um
+     - driver's emitter current
+     - 4.94
+     - 7.41
+     - 10
+     - 74 %
+   * - driver: DC resistor ground end down to Metal5
      - Via1
-     - 210 cuts
+     - 231 cuts
      - driver's emitter current
-     - 5.07
-     - 7.61
-     - 84
-     - 9 %
-   * - driver: emitter resistor ground end down to Metal5 (Via2 to Via4 alike)
+     - 4.94
+     - 7.41
+     - 92.4
+     - 8 %
+   * - driver: DC resistor ground end down to Metal5 (Via2 to Via4 alike)
      - Via4
-     - 210 cuts
+     - 231 cuts
      - driver's emitter current
-     - 5.07
-     - 7.61
-     - 84
-     - 9 %
+     - 4.94
+     - 7.41
+     - 92.4
+     - 8 %
    * - driver: ground bar into the base-shunt capacitor's bottom plate
      - Metal5
      - 5 um
      - driver's emitter current
-     - 5.07
-     - 7.61
+     - 4.94
+     - 7.41
      - 10
-     - 76 %
-   * - driver: vss trunk onto TopMetal1
+     - 74 %
+   * - driver: ground plane out to the vss pad
+     - Metal5
+     - 9 um
+     - driver's emitter current
+     - 4.94
+     - 7.41
+     - 18
+     - 41 %
+   * - driver: ground plane onto the vss pad
      - TopVia1
-     - 32 cuts
+     - 90 cuts
      - driver's emitter current
-     - 5.07
-     - 7.61
-     - 44.8
-     - 17 %
-   * - driver: vss trunk
-     - TopMetal1
-     - 8 um
-     - driver's emitter current
-     - 5.07
-     - 7.61
-     - 120
+     - 4.94
+     - 7.41
+     - 126
      - 6 %
    * - driver: collector strip into the int plate
      - Metal1
      - 14.8 um
      - driver's collector current
-     - 5.07
-     - 7.6
+     - 4.94
+     - 7.41
      - 14.8
-     - 51 %
+     - 50 %
    * - driver: load resistor heads
      - Metal1
      - 10 um
      - driver's collector current
-     - 5.07
-     - 7.6
+     - 4.94
+     - 7.41
      - 10
-     - 76 %
+     - 74 %
    * - driver: load resistor up to vccf on Metal4 (Via1 to Via3 alike)
      - Via1
      - 147 cuts
      - driver's collector current
-     - 5.07
-     - 7.6
+     - 4.94
+     - 7.41
      - 58.8
      - 13 %
    * - driver: base feed resistor heads
      - Metal1
      - 1 um
      - driver's base current
-     - 0.00559
-     - 0.00839
+     - 0.00512
+     - 0.00768
      - 1
      - 1 %
    * - driver: vb_drv route
      - Metal4
      - 1 um
      - driver's base current
-     - 0.00559
-     - 0.00839
+     - 0.00512
+     - 0.00768
      - 2
      - 0 %
    * - VCC bus at the vccf resistor
      - Metal3
-     - 10 um
+     - 14 um
      - VCC pin current (driver and bias)
-     - 7.54
-     - 11.3
-     - 20
-     - 57 %
+     - 7.37
+     - 11.1
+     - 28
+     - 39 %
    * - supply: vccf resistor heads
      - Metal1
      - 14 um
      - VCC pin current (driver and bias)
-     - 7.54
-     - 11.3
+     - 7.37
+     - 11.1
      - 14
-     - 81 %
+     - 79 %
    * - supply: vccf resistor's vcc end up to Metal3 (Via1 and Via2 alike)
      - Via1
-     - 232 cuts
+     - 319 cuts
      - VCC pin current (driver and bias)
-     - 7.54
-     - 11.3
-     - 92.8
-     - 12 %
+     - 7.37
+     - 11.1
+     - 128
+     - 9 %
    * - supply: vccf resistor's vccf end up to Metal4 (Via1 to Via3 alike)
      - Via1
-     - 203 cuts
+     - 406 cuts
      - VCC pin current (driver and bias)
-     - 7.54
-     - 11.3
-     - 81.2
-     - 14 %
-   * - vccf from the supply to the driver
+     - 7.37
+     - 11.1
+     - 162
+     - 7 %
+   * - vccf from the feed resistor to the driver's load
      - Metal4
-     - 8 um
+     - 14.5 um
      - VCC pin current (driver and bias)
-     - 7.54
-     - 11.3
-     - 16
-     - 71 %
+     - 7.37
+     - 11.1
+     - 29
+     - 38 %
    * - vccf from the driver on to the bias
      - Metal4
      - 3 um
      - vccf current into the bias
-     - 2.47
-     - 3.71
+     - 2.43
+     - 3.65
      - 6
-     - 62 %
+     - 61 %
    * - bias: vccf down from Metal4 (Via1 to Via3 alike)
      - Via1
      - 84 cuts
      - vccf current into the bias
-     - 2.47
-     - 3.71
+     - 2.43
+     - 3.65
      - 33.6
      - 11 %
    * - bias: vccf plate under the vcas divider
      - Metal1
      - 6 um
      - vcas divider's top resistor current
-     - 2.34
-     - 3.51
+     - 2.3
+     - 3.46
      - 6
      - 58 %
    * - bias: vcas divider's top resistor heads
      - Metal1
      - 6 um
      - vcas divider's top resistor current
-     - 2.34
-     - 3.51
+     - 2.3
+     - 3.46
      - 6
      - 58 %
    * - bias: vcas plate between the divider's resistors
@@ -613,25 +708,25 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 38 %
    * - bias: vss trunk
      - TopMetal1
-     - 6 um
+     - 7.5 um
      - bias return into vss
-     - 2.47
-     - 3.71
-     - 90
-     - 4 %
+     - 2.46
+     - 3.69
+     - 112
+     - 3 %
    * - bias: other returns on Metal3
      - Metal3
      - 1.03 um
      - bias returns other than the sink's
-     - 0.351
-     - 0.526
+     - 0.335
+     - 0.503
      - 2.06
-     - 26 %
+     - 24 %
    * - bias: vccf strip to the helper's resistor
      - Metal1
      - 1.37 um
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 1.37
      - 16 %
@@ -639,7 +734,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 1 um
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 1
      - 22 %
@@ -647,7 +742,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal2
      - 0.8 um
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 1.6
      - 14 %
@@ -671,7 +766,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 8 cuts
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 3.2
      - 7 %
@@ -679,7 +774,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 4 cuts
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 1.6
      - 14 %
@@ -735,10 +830,10 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 2 cuts
      - bias returns other than the sink's
-     - 0.351
-     - 0.526
+     - 0.335
+     - 0.503
      - 0.8
-     - 66 %
+     - 63 %
    * - IREF line
      - Metal2
      - 0.8 um
@@ -759,10 +854,10 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - TopMetal1
      - 10 um
      - vss pin current
-     - 7.54
-     - 11.3
+     - 7.4
+     - 11.1
      - 150
-     - 8 %
+     - 7 %
    * - enable clamp: EN resistor heads
      - Metal1
      - 1 um
@@ -772,7 +867,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 1
      - 0 %
 
-All 86 paths are within their limits.
+All 87 paths are within their limits.
 
 .. current-density table ends
 
@@ -799,42 +894,41 @@ itself, which is to stay within 1 ohm.
      - ballast heads (ohm)
      - beyond the ballast (ohm)
    * - 1
-     - 0.384
      - 0.536
-     - 0.920
-     - 0.500
-     - 0.420
+     - 0.738
+     - 1.274
+     - 0.750
+     - 0.524
    * - 2
-     - 0.384
-     - 0.475
-     - 0.859
-     - 0.500
-     - 0.359
+     - 0.536
+     - 0.632
+     - 1.168
+     - 0.750
+     - 0.418
    * - 3
+     - 0.536
+     - 0.598
+     - 1.134
+     - 0.750
      - 0.384
-     - 0.454
-     - 0.838
-     - 0.500
-     - 0.338
    * - 4
-     - 0.384
-     - 0.516
-     - 0.900
-     - 0.500
-     - 0.400
+     - 0.536
+     - 0.705
+     - 1.241
+     - 0.750
+     - 0.491
 
-The most is 0.42 ohm.
+The most is 0.52 ohm.
 
 .. emitter-wiring table ends
 
 With the kit's LEF values for the same path in the first cell, the farthest
-from the pin (20 ohm a cut on Via1 to Via4, 4 ohm a TopVia1 cut, and the
-LEF's sheet resistances), the wiring beyond the ballast comes to about
-0.50 ohm: 0.09 ohm in the 222 Via1 cuts under the emitter plate, 0.18 ohm in
-the four levels of 444 cuts under the ballast, 0.05 ohm in the 80 TopVia1
-cuts, about 0.06 ohm in the Metal2 emitter plate and the two Metal1 plates at
-the ballast's heads, and 0.12 ohm along 84 um of the 14.7 um trunk to the
-pin.
+from the pin (20 ohm a cut on Via1 to Via4 and the LEF's sheet resistances),
+the wiring beyond the ballast comes to about 0.66 ohm: 0.13 ohm in the 150
+Via1 cuts under the emitter plate, 0.27 ohm in the four levels of 300 cuts
+at the ballast's ground end, about 0.07 ohm in the Metal2 emitter plate and
+the two Metal1 plates at the ballast's heads, and 0.19 ohm along 84 um of
+the 46.2 um wide Metal5 plane to the pin.
 
 5. Bypass loops
 ---------------
@@ -842,11 +936,11 @@ pin.
 Each top base reaches its bypass capacitor's top plate at the capacitor's
 upper left corner: a Metal1 link of 0.9 um from the base strip to a via
 stack, the stack to TopMetal1, and a TopMetal1 strap of 7.8 um onto the
-plate. The capacitor lies over its own cell, so its bottom plate joins the
-via stack at the ballast's ground end, which is the cell's emitter return.
-layout/loops.csv lists these segments, with each plate taken over half the
-45 um from the strap to the ground stack. The estimate of
-tools/inductance_run.py, which ``make inductance`` uses, gives 14 pH a loop
-(0.028 nH doubled) against 17 pH for the previous drawing; doc/inductance.rst
-still records the previous drawing's loops, because ``make inductance`` was
-not run again.
+plate. The capacitor lies over its own ballast, so its bottom plate meets
+the via stack that rises from the ballast's ground end, which is the cell's
+emitter return. layout/loops.csv lists these segments, with each plate taken
+over half the 30 um from the strap to the ground stack. The estimate of
+tools/inductance_run.py, which ``make inductance`` uses, gives 9.7 pH a loop
+(0.019 nH doubled) against 14 pH for the previous drawing; doc/inductance.rst
+still records an earlier drawing's loops, because ``make inductance`` was not
+run again.

@@ -137,32 +137,37 @@ base-shunt capacitor, which is the RF ground of the feed.
 The core is drawn by one Magic Tcl script, layout/core.tcl, from KLayout's
 SG13_dev PCells written by layout/devices.py, which holds every device size.
 `make layout` builds build/layout/core.gds. The core measures 423.2 by
-489.9 um (207,300 um2), most of it the supply cell's decoupling array. It is
-DRC-clean in the kit's KLayout deck and matches its schematic, with both
-ground pins, in LVS, both in `signoff run signoff/core.toml`. Density and
-antenna rules were not run.
+222.1 um (94,000 um2). It is DRC-clean in the kit's KLayout deck and matches
+its schematic, with both ground pins, in LVS, both in `signoff run
+signoff/core.toml`. Density and antenna rules were not run.
 
 ![Core layout](doc/img/layout.png)
 
 The core has two grounds. vss is the input side's ground and the substrate:
 every ptap1 and every device's substrate terminal is on it. vss_out returns
 the output cells, their bypass and snubber capacitors, the vcas bypass and
-the decoupling array, touches no tap, and runs on its own TopMetal1 trunk
-under the output cells. The driver, the bias with the enable clamp, and the
-supply's filter capacitors each have their own vss trunk on TopMetal1, and
-the trunks meet only at the vss pin.
+the supply's filter capacitors, and touches no tap. It is one Metal5 plane:
+the output cells' bypass capacitors' bottom plates joined under the cells,
+with the vcas bypass below them and the row of filter capacitors under the
+bias. The driver returns through the joined bottom plates of its
+capacitors, the bias with the enable clamp on its own TopMetal1 trunk, and
+the two meet only on the vss pad. The plates on vss_out put 250 fF between
+the two grounds in the extracted core (668 fF with the former decoupling
+array), and with it K in the package falls below 1 near 9 to 10 GHz at every
+corner. doc/layout.rst gives each plate's share and K against that
+capacitance.
 
 The four output cells stand in a row at a 50 um pitch, and the bias
 reference device stands beside the first cell at the height of the bottom
 transistors. Each cell carries its current in a straight column from the
-TopMetal1 collector bus down through wide plates and via arrays, the bottom
-emitter onto an 18 um wide rsil ballast, and the ballast's ground end
-straight down onto the vss_out trunk. The ballast is re-centred so that,
-with the 0.84 to 0.92 ohm of wiring that resistance extraction finds from
-each emitter to the vss_out pin, each cell has the 16.7 ohm it was designed
-with. Every DC path is within the kit's current-density limits at 1.5 times
-its current at P1dB at fast_hot, and the resistors that carry DC are widened
-at unchanged resistance so that the Metal1 at their heads is. doc/layout.rst
+TopMetal1 collector bus down through wide plates and via arrays to the
+bottom emitter and a 12 um wide rsil ballast under the cell's bypass
+capacitor, whose ground end rises through a via stack into the vss_out plane
+right above it. With the 1.13 to 1.27 ohm that resistance extraction finds
+from each emitter to the vss_out pin, heads included, each cell has 16.7 to
+16.8 ohm of emitter resistance. Every DC path is within the kit's
+current-density limits at 1.5 times its current at P1dB at fast_hot; the
+ballast's heads are the closest, at 91 % of the Metal1 limit. doc/layout.rst
 (`make layout-doc`) gives the table of every path and the extracted emitter
 wiring, and doc/core_rc.rst (`make core-rc`) the specification's rows with
 the core extracted with resistance.
@@ -170,9 +175,12 @@ the core extracted with resistance.
 Each cell's 3 pF bypass capacitor lies over its own cell, so that the loop
 from the top base through the capacitor to the cell's emitter return, the
 ballast's ground end, stays over the cell. Its inductance, estimated from
-the drawn geometry in layout/loops.csv and doubled, is 0.028 nH against the
-0.59 nH that keeps K above 1 up to 30 GHz at fast_cold (doc/inductance.rst). Every port
-and every inner net that a testbench probes is labelled in the top cell.
+the drawn geometry in layout/loops.csv and doubled, is 0.019 nH against the
+0.59 nH that keeps K above 1 up to 30 GHz at fast_cold (doc/inductance.rst).
+The output stage's shunt feedback sits at the left end of the row, between
+the collector bus and the input coupling capacitor, whose bottom plate
+(vb_out) its 2 pF capacitor shares. Every port and every inner net that a
+testbench probes is labelled in the top cell.
 
 The core's schematic for LVS and simulation, build/core/core.spice, is made
 flat by tools/flatten_core.py with the names that Magic gives an extracted
@@ -312,12 +320,17 @@ corners under the ballast fault.
 `signoff run signoff/core.toml` ends in SIGNOFF PASS: the drawn core is
 DRC-clean, matches its schematic, meets S21 at every corner on its extracted
 netlist, and its planted layout fault (a dropped emitter-to-ballast via) is
-caught by LVS. `signoff run signoff/ribtankdriver.toml` ends in SIGNOFF PASS.
-Every row is met on the extracted core, the model's two rows at every corner
-too, and both planted circuit faults are caught at every corner. The tank's
-series cap_cmim entered 4.6 um wide in place of 46 um fails S11, and the
-output cells' ballast entered 0.5 um wide in place of 2 um, in the layout and
-the schematic alike, drops the fitted model's P1dB below 10 dBm.
+caught by LVS. `signoff run signoff/ribtankdriver.toml` was last run in full
+on the previous drawing, where every row was met and both planted circuit
+faults were caught: the tank's series cap_cmim entered 4.6 um wide in place
+of 46 um failed S11, and the output cells' ballast entered four times too
+narrow dropped the fitted model's P1dB below 10 dBm. On the present drawing
+the package and board rows miss at every corner: K in the package is -0.90
+to -0.17 and on the board -0.91 to 0.06, near 9 to 10 GHz, because of the
+250 fF between the two grounds (doc/layout.rst, section 1). The sparams rows,
+and S21 and S11 in the package and on the board, are met at every corner.
+The ballast fault now enters the ballast 3 um wide in place of 12 um, and
+it has not been run against the present drawing.
 signoff/pending is empty.
 
 The datasheet is doc/datasheet.rst, and doc/port_note.rst records each change
