@@ -973,10 +973,10 @@ power up, which is beyond the rated RFIN of section 3.
 12. Layout
 ==========
 
-The core, drawn by ``make layout``, measures 406.7 by 489.9 um (core.area_um2
-of ``signoff run signoff/core.toml``). It is DRC-clean in the PDK's KLayout
-deck and matches its schematic in LVS, both in the same run. Density and antenna rules were not run. Most of its area
-is the supply cell's 100 pF of decoupling.
+The core, drawn by ``make layout``, measures 423.2 by 222.1 um, 93,993 um2
+(core.area_um2 of ``signoff run signoff/core.toml``). It is DRC-clean in the
+PDK's KLayout deck and matches its schematic in LVS, both in the same run.
+Density and antenna rules were not run.
 
 .. image:: img/layout.png
    :alt: Core layout
