@@ -130,27 +130,32 @@ the pin, with 1 Mohm beside it.
      - 50 ohm
      -
 
-The amplifier must be integrated under the condition of the following table.
-The rows k_package and s21_package are judged under it.
+The amplifier is specified in a QFN package with an exposed paddle, under
+the two conditions of the following table. The project's package rows are
+judged under the first and its board rows under the second.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 50
+   :widths: 14 26 30 30
 
-   * - Connection
-     - Condition
-   * - VCC
-     - from the supply through at most 1 nH
-   * - GND
-     - to the supply's ground through at most 0.3 nH
-   * - Ground of the RF source and load
-     - returned to GND, sharing at most 5 pH with it
+   * - Condition
+     - VCC
+     - GND and GND_OUT
+     - RF source and load, supply, IREF
+   * - package
+     - from the supply through 1 nH
+     - each through its own 0.3 nH to the paddle
+     - returned to the paddle
+   * - board
+     - as the package
+     - as the package, the two bond wires coupled by k = 0.1
+     - RF ports on the board ground, 10 pH from the paddle; supply and IREF
+       on the paddle
 
-The RF source and load must return to the amplifier's own ground pin, for
-example through ground pads beside RFIN and RFOUT that are joined to vss on
-chip. Ground inductance shared with them feeds the output current back into
-the input, and K falls below 1 above 5 pH at fast_cold (doc/inductance.rst,
-schematic leaves).
+S21 and S11 are met under both conditions. K is not: the on-chip capacitance
+between vss and vss_out resonates with the two ground bond wires, and K falls
+below 1 near 10 GHz at every corner (doc/attempts/k_package_board.rst). The
+rows k_package and k_board are open.
 
 5. Electrical characteristics
 =============================
@@ -636,7 +641,7 @@ fast_cold and fast_hot, on the extracted core.
 
 The human-body-model testbench discharges 100 pF charged to +1 kV and to
 -1 kV through 1500 ohm with 7.5 uH in series and 1 pF and 10 pF strays into
-RFIN of the unpowered amplifier, with GND grounded and every other pin open.
+RFIN of the unpowered amplifier, with GND and GND_OUT grounded and every other pin open.
 The shunt coil carries the discharge to GND, and the driver base must stay
 within -0.8 to +1.2 V.
 

@@ -344,10 +344,15 @@ the figures of the review.
        GND_OUT (vss_out) for the output stage and the vccf filter. A 1.5 kohm
        shunt feedback around the output stage sets its output resistance near
        50 ohm and lowers the gain out of band. The driver's gain is set by
-       rppd in its load and degeneration, so S21 spans 19.0 to 22.5 dB over the
-       corners on the schematic instead of 20.4 to 30.7 dB.
+       rppd in its load and degeneration, so S21 spans 18.9 to 22.5 dB over the
+       corners on the schematic (17.9 to 21.9 dB extracted) instead of 20.4
+       to 30.7 dB.
      - k_package, s21_package, s11_package, k_board, s21_board and s11_board
-       (project rows) at every corner on the extracted core: @PACKAGE@.
+       (project rows) at every corner on the extracted core. S21 is at least
+       18.48 dB and S11 at most -11.9 dB in the package, 18.54 dB and -13.2 dB
+       on the board. K is missed, -0.90 in the package and -0.91 on the board
+       at fast_cold near 10 GHz, and both K rows are pending after three
+       attempts (doc/attempts/k_package_board.rst).
        ``make inductance`` gives the largest paddle inductance and ground-wire
        coupling (doc/inductance.rst): @INDUCTANCE@.
    * - 26
@@ -359,7 +364,7 @@ the figures of the review.
      - Every path of the output current redrawn with via arrays and
        TopMetal1 for the collector bus and the vss_out trunk, the ballast
        re-centred with its wiring. The wiring beyond the ballast is at most
-       @WIRING@ ohm per cell (doc/layout.rst).
+       0.52 ohm per cell (doc/layout.rst).
      - ``make core-rc`` (sparams, compression and function at every corner
        on the core extracted with resistance, doc/core_rc.rst): @CORERC@.
    * - 27
@@ -370,7 +375,8 @@ the figures of the review.
        and the resistors that carry DC widened at unchanged value.
      - The current-density table of doc/layout.rst, from the compression
        testbench's currents (tools/current_density.py fails on any path over
-       its limit): @DENSITY@.
+       its limit): every path within its limit, the ballasts' heads
+       closest at 91 % of the Metal1 limit.
    * - 28
      - The model is fitted to the whole amplifier's curve and judged against
        the same curve, so its 0.04 to 0.11 dB error measures interpolation.
@@ -401,8 +407,9 @@ the figures of the review.
      - No device joins vss and vss_out. The 100 pF decoupling array was
        removed too, because its plates over the substrate alone put 0.67 pF
        between the grounds and gave K of about -1 near 8 GHz (failure 19),
-       and the ballasts were narrowed. The extracted core now has @LINK@ fF
-       between vss and vss_out.
+       and the ballasts were narrowed. The extracted core now has 250 fF
+       between vss and vss_out, which still resonates with the ground wires
+       near 10 GHz (finding 25).
      - k_package and k_board on the extracted core.
    * - 32
      - A timer of 0.3 us lets the supply clamp go while the tester still holds

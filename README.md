@@ -122,8 +122,9 @@ and is bypassed in band, so the driver's DC current follows the mirror and
 rises only slightly with temperature. The output stage's shunt feedback sets
 its gain and its output resistance near 50 ohm in band, which keeps |S22| low
 and halves the gain spread that the ballast's temperature coefficient gives.
-S21 spans 19.0 to 22.4 dB over the five corners on the schematic, against 20.4
-to 30.7 dB without the feedback.
+S21 spans 17.9 to 21.9 dB over the five corners on the extracted core (18.9 to
+22.5 dB on the schematic), against 20.4 to 30.7 dB on the schematic without the
+feedback. The plan's window of 19 to 25 dB is missed at slow_hot.
 
 Each top base has its own bypass with the shortest loop to its cell's emitter
 return, and the collector snubbers keep K above 1 up to 30 GHz. The vccf
