@@ -354,7 +354,9 @@ the figures of the review.
        at fast_cold near 10 GHz, and both K rows are pending after three
        attempts (doc/attempts/k_package_board.rst).
        ``make inductance`` gives the largest paddle inductance and ground-wire
-       coupling (doc/inductance.rst): @INDUCTANCE@.
+       coupling (doc/inductance.rst): none, because K on the board is
+       below 1 at tt and fast_cold even with no paddle inductance and no
+       coupling, so the goals of 20 pH and 0.2 are not reached.
    * - 26
      - Capacitance-only extraction hid 4.9 ohm of vias between each bottom
        emitter and its ballast and 6.8 ohm from the ballast to the ground pin.

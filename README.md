@@ -96,7 +96,10 @@ resonates with the two ground bond wires. k_package and k_board therefore
 stand in signoff/pending with their best figures, and doc/attempts
 records the three designs tried. `make inductance` sweeps the paddle
 inductance and the ground-wire coupling on the board condition
-(doc/inductance.rst) @INDUCTANCE_README@
+(doc/inductance.rst). No paddle inductance and no coupling keeps K above 1,
+because K is below 1 on the board at tt and fast_cold even with none, so the
+record's goals of 20 pH and a coupling of 0.2 at fast_cold are not reached.
+The ports must still return to the paddle, as the two conditions state.
 
 ## 3. Circuit
 
@@ -185,8 +188,10 @@ the core extracted with resistance.
 Each cell's 3 pF bypass capacitor lies over its own cell, so that the loop
 from the top base through the capacitor to the cell's emitter return, the
 ballast's ground end, stays over the cell. Its inductance, estimated from
-the drawn geometry in layout/loops.csv and doubled, is 0.019 nH against the
-0.59 nH that keeps K above 1 up to 30 GHz at fast_cold (doc/inductance.rst).
+the drawn geometry in layout/loops.csv and doubled, is 0.019 nH. The
+bypass-loop sweep of `make inductance` runs in the package, where K is below 1
+within 30 GHz even with no loop inductance, so it now gives no tolerance
+(doc/inductance.rst).
 The output stage's shunt feedback sits at the left end of the row, between
 the collector bus and the input coupling capacitor, whose bottom plate
 (vb_out) its 2 pF capacitor shares. Every port and every inner net that a
@@ -328,20 +333,31 @@ corners under the ballast fault.
 ## 8. Status
 
 `signoff run signoff/core.toml` ends in SIGNOFF PASS: the drawn core is
-DRC-clean, matches its schematic, meets S21 at every corner on its extracted
-netlist, and its planted layout fault (a dropped emitter-to-ballast via) is
-caught by LVS. `signoff run signoff/ribtankdriver.toml` was last run in full
-on the previous drawing, where every row was met and both planted circuit
-faults were caught: the tank's series cap_cmim entered 4.6 um wide in place
-of 46 um failed S11, and the output cells' ballast entered four times too
-narrow dropped the fitted model's P1dB below 10 dBm. On the present drawing
-the package and board rows miss at every corner: K in the package is -0.90
-to -0.17 and on the board -0.91 to 0.06, near 9 to 10 GHz, because of the
-250 fF between the two grounds (doc/layout.rst, section 1). The sparams rows,
-and S21 and S11 in the package and on the board, are met at every corner.
-The ballast fault now enters the ballast 3 um wide in place of 12 um, and
-it has not been run against the present drawing.
-signoff/pending is empty.
+DRC-clean, matches its schematic with both ground pins, meets S21 at every
+corner on its extracted netlist, and its planted layout fault (the third
+cell's ballast via array dropped) is caught by LVS.
+
+`signoff run signoff/ribtankdriver.toml` ends in SIGNOFF OPEN. Every row of
+the specification is met on the extracted core at every corner, and so are
+the project's rows but two: k_package and k_board. K in the package and on
+the board falls below 1 near 10 GHz at every corner, because the 250 fF
+between vss and vss_out resonates with the two ground bond wires. Both rows
+stand in signoff/pending after three recorded attempts
+(doc/attempts/k_package_board.rst), beside the specification's later work,
+which is not built yet: the Zener-free supply clamp (supply_clamp) and the
+protection of RFOUT (output_protection). Both planted circuit faults are
+caught at every corner: the tank's series cap_cmim entered 4.6 um wide in
+place of 46 um fails S11, and the output cells' ballast entered 3 um wide in
+place of 12 um, in the layout and the schematic alike, drops the fitted
+model's P1dB below 10 dBm.
+
+The records outside CI were rerun on this circuit as follows. doc/core_rc.rst
+(`make core-rc`), doc/layout.rst (`make layout-doc`), doc/inductance.rst
+(`make inductance`), doc/crossings.rst (`make crossings`) and
+doc/core_compression.rst (`make core-compression`) are from this circuit.
+doc/corner_runs.rst, doc/rated_input.rst, the model's fitted cards and AM-AM
+plot (`make model-curves`) and the datasheet's curves were made on the
+circuit before the two ground pins and were not rerun.
 
 The datasheet is doc/datasheet.rst, and doc/port_note.rst records each change
 from the reference design and its reason.
