@@ -368,7 +368,9 @@ the figures of the review.
        re-centred with its wiring. The wiring beyond the ballast is at most
        0.52 ohm per cell (doc/layout.rst).
      - ``make core-rc`` (sparams, compression and function at every corner
-       on the core extracted with resistance, doc/core_rc.rst): @CORERC@.
+       on the core extracted with resistance, doc/core_rc.rst): every row
+       met, worst S21 17.75 dB, P1dB 10.92 dBm, PAE 17.0 % and function gain
+       17.69 dB, all at slow_hot.
    * - 27
      - The output stage's vias and straps carried up to four times the kit's
        DC current-density limits.

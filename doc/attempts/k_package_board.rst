@@ -78,6 +78,10 @@ cause.
    * - a 150 ohm and 0.3 pF shunt at the driver's collector
      - -0.86 (fast_cold, 10 GHz)
 
+With the extracted capacitance between vss and vss_out set by hand in the
+netlist of attempt 3, K in the package at tt is 1.06 at 0 fF, 0.82 at 50 fF,
+-0.52 at 100 fF, -0.70 at 150 fF and -0.80 as drawn (250 fF).
+
 Most of the 243 fF is the plates of the capacitors that must return to
 vss_out. Scaled by plate area at the density that the decoupling array showed
 (about 8 aF/um2), the vccf filter (24.6 pF) accounts for about 130 fF and the

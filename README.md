@@ -355,7 +355,11 @@ The records outside CI were rerun on this circuit as follows. doc/core_rc.rst
 (`make core-rc`), doc/layout.rst (`make layout-doc`), doc/inductance.rst
 (`make inductance`), doc/crossings.rst (`make crossings`) and
 doc/core_compression.rst (`make core-compression`) are from this circuit.
-doc/corner_runs.rst, doc/rated_input.rst, the model's fitted cards and AM-AM
+At the crossing corners, K in the package and on the board misses as at the
+five corners, and top_vcb misses by 15 mV at rc_slow_hbt_fast_cold (2.135 V
+at -40 C and 2.7 V, against the row's 2.12 V, which is the avalanche bound at
+105 C; the bound at -40 C is 2.50 V). That case is listed here and not
+mended. doc/corner_runs.rst, doc/rated_input.rst, the model's fitted cards and AM-AM
 plot (`make model-curves`) and the datasheet's curves were made on the
 circuit before the two ground pins and were not rerun.
 
