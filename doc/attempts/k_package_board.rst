@@ -42,7 +42,7 @@ on the core extracted from its layout (capacitance only).
        every corner (doc/failures.rst, case 19).
    * - 3
      - Attempt 2 without the decoupling array and with 12 um ballasts, drawn.
-     - Extracted: 243 fF between vss and vss_out. K is -0.90 at 10 GHz in the
+     - Extracted: 250 fF between vss and vss_out. K is -0.90 at 10 GHz in the
        package and -0.91 on the board at fast_cold, the worst corners, and is
        met below about 9 GHz. The worst figures of every corner are in README
        section 6.
@@ -82,10 +82,10 @@ With the extracted capacitance between vss and vss_out set by hand in the
 netlist of attempt 3, K in the package at tt is 1.06 at 0 fF, 0.82 at 50 fF,
 -0.52 at 100 fF, -0.70 at 150 fF and -0.80 as drawn (250 fF).
 
-Most of the 243 fF is the plates of the capacitors that must return to
-vss_out. Scaled by plate area at the density that the decoupling array showed
-(about 8 aF/um2), the vccf filter (24.6 pF) accounts for about 130 fF and the
-top-base and vcas bypasses (15 pF) for about 80 fF. Returning the vccf filter to vss instead moves
+Most of the 250 fF is the plates of the capacitors that must return to
+vss_out. Extractions of the core with one part left out give the shares: the vccf
+filter (24.6 pF) 144 fF, the vcas bypass 18 fF, and the output cells' plane
+with the top-base bypasses, snubbers and ballast ends 88 fF. Returning the vccf filter to vss instead moves
 the failure to 1.2 GHz (K = 0.11 in the package at fast_cold, schematic).
 Lowering the gain out of band does not help, because the loop couples the
 ports passively. The rows need the coupling between the grounds below about
