@@ -100,3 +100,20 @@ def parse_figures(text):
         assert separator, f"stray line on stdout: {line!r}"
         figures[name] = float(value)
     return figures
+
+
+# ------------------------------------------------------------------------------
+# Documents
+# ------------------------------------------------------------------------------
+
+def list_table_rows(lines):
+    """Rows of an rst list-table, as lists of cells."""
+    rows = []
+    for line in lines:
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+        elif line == "     -":
+            rows[-1].append("")
+    return rows

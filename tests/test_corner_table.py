@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from helpers import CASES, REPO
+from helpers import CASES, REPO, list_table_rows
 
 sys.path.insert(0, str(REPO / "tools"))
 import corner_table  # noqa: E402
@@ -26,16 +26,7 @@ def run(capsys, *arguments):
 def table_rows(text, section):
     """list-table rows of one numbered section, as lists of cells."""
     lines = text.split(f"\n{section}\n", 1)[1].split("\n\n.. list-table::", 1)[1]
-    lines = lines.split("\n\n", 2)[1].splitlines()
-    rows = []
-    for line in lines:
-        if line.startswith("   * - "):
-            rows.append([line[7:]])
-        elif line.startswith("     - "):
-            rows[-1].append(line[7:])
-        elif line == "     -":
-            rows[-1].append("")
-    return rows
+    return list_table_rows(lines.split("\n\n", 2)[1].splitlines())
 
 
 # ------------------------------------------------------------------------------

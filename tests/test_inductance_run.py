@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from helpers import CASES, REPO
+from helpers import CASES, REPO, list_table_rows
 
 sys.path.insert(0, str(REPO / "tools"))
 import inductance_run  # noqa: E402
@@ -355,15 +355,7 @@ def record(board_threshold):
 
 def summary_rows(text):
     table = text.split("\n1. Summary\n", 1)[1].split("\n2. Corners\n", 1)[0]
-    rows = []
-    for line in table.splitlines():
-        if line.startswith("   * - "):
-            rows.append([line[7:]])
-        elif line.startswith("     - "):
-            rows[-1].append(line[7:])
-        elif line == "     -":
-            rows[-1].append("")
-    return rows
+    return list_table_rows(table.splitlines())
 
 
 def test_record_of_a_circuit_that_fails_everywhere():
