@@ -183,56 +183,56 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s21
      - sparams.s21_db
      - ≥ 16 dB
-     - 24.64
-     - 19.28
+     - 20.17
+     - 17.87
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s11
      - sparams.s11_max_db
      - ≤ -8 dB
-     - -32.59
-     - -22.34
+     - -32.52
+     - -22.08
      - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - k
      - sparams.k_min
      - ≥ 1
-     - 817.7
-     - 415.8
-     - fast_cold
+     - 93.71
+     - 86.7
+     - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - delta
      - sparams.delta_max
      - ≤ 1
-     - 0.8371
-     - 0.8397
+     - 0.8391
+     - 0.8419
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - p1db
      - compression.p1db_dbm
      - ≥ 10 dBm
-     - 12.53
-     - 11.2
+     - 12.79
+     - 11.01
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - pae
      - compression.pae_pct
      - ≥ 10 %
-     - 20.62
-     - 17.92
-     - fast_hot
+     - 21.36
+     - 17.37
+     - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - hbm_high
      - hbm.vbase_max_v
      - ≤ 1.2 V
      - –
-     - 0.4261
+     - 0.4206
      - tt temp=105
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -240,15 +240,15 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm.vbase_min_v
      - ≥ -0.8 V
      - –
-     - -0.4257
+     - -0.42
      - tt temp=-40
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - iq
      - iq.iq_ma
      - ≤ 60 mA
-     - 32.56
-     - 32.56
+     - 32.48
+     - 32.48
      - tt
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -256,39 +256,39 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - iq.iq_ma
      - ≤ 60 mA
      - –
-     - 34.24
-     - tt sample 20
+     - 33.6
+     - tt sample 16
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - function_tt
      - function.gain_db
      - ≥ 16 dB
-     - 24.53
-     - 24.53
+     - 20.13
+     - 20.13
      - tt
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - function
      - function.gain_db
      - ≥ 16 dB
-     - 24.53
-     - 19.2
+     - 20.13
+     - 17.82
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - model
      - model.p1db_error_db
      - ≤ 0.5 dB
-     - 0.04214
-     - 0.1051
-     - slow_cold
+     - 0.04531
+     - 0.04531
+     - tt
      - model against the extracted core
      - signoff run signoff/ribtankdriver.toml
    * - p1db_model
      - model.p1db_dbm
      - ≥ 10 dBm
-     - 12.57
-     - 11.24
+     - 12.84
+     - 10.97
      - slow_hot
      - model fitted to the extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -303,8 +303,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - oip3
      - twotone.oip3_dbm
      - ≥ 19 dBm (stretch)
-     - 24.13
-     - 24.13
+     - 24.93
+     - 24.93
      - tt
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -319,8 +319,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - bias_vce (project)
      - iq.bias_vce_max_v
      - ≤ 1.6 V
-     - 1.048
-     - 1.427
+     - 1.052
+     - 1.443
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -335,25 +335,57 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - k_wide (project)
      - sparams.k_wide_min
      - ≥ 1
-     - 817.7
-     - 415.8
-     - fast_cold
+     - 93.71
+     - 86.7
+     - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - k_package (project)
      - sparams_package.k_min
      - ≥ 1
-     - 420.4
-     - 175.3
+     - -0.8041
+     - -0.901
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s21_package (project)
      - sparams_package.s21_db
      - ≥ 16 dB
-     - 24.71
-     - 19.27
+     - 21.29
+     - 18.48
      - slow_hot
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - s11_package (project)
+     - sparams_package.s11_max_db
+     - ≤ -8 dB
+     - -14.9
+     - -11.9
+     - slow_cold
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - k_board (project)
+     - sparams_board.k_min
+     - ≥ 1
+     - -0.7501
+     - -0.9057
+     - fast_cold
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - s21_board (project)
+     - sparams_board.s21_db
+     - ≥ 16 dB
+     - 21.21
+     - 18.54
+     - slow_hot
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - s11_board (project)
+     - sparams_board.s11_max_db
+     - ≤ -8 dB
+     - -17.12
+     - -13.19
+     - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - cell_sharing (project)
@@ -361,30 +393,30 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - ≤ 1.1
      - –
      - 1.048
-     - tt sample 2
+     - tt sample 14
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - top_vcb (project)
      - compression.top_vcb_pk_v
      - ≤ 2.12 V
-     - 1.782
-     - 1.782
-     - tt
+     - 1.861
+     - 1.937
+     - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - vcas_ripple (project)
      - compression.vcas_pp_v
      - ≤ 0.1 V
-     - 0.02992
-     - 0.04074
+     - 0.03574
+     - 0.07976
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s21
      - sparams.s21_db
      - ≥ 16 dB
-     - 24.64
-     - 19.28
+     - 20.17
+     - 17.87
      - slow_hot
      - extracted core
      - signoff run signoff/core.toml
@@ -410,35 +442,35 @@ each corner, on the extracted core.
      - at (GHz)
      - K least to 30 GHz
    * - tt
-     - 817.7
-     - 4.22
+     - 93.71
+     - 5.96
+     - 0.839
+     - 0.1
+     - 93.71
+   * - slow_cold
+     - 86.7
+     - 5.62
      - 0.837
      - 0.1
-     - 817.7
-   * - slow_cold
-     - 597.4
-     - 3.98
-     - 0.834
-     - 0.1
-     - 597.4
+     - 86.7
    * - slow_hot
-     - 1491
-     - 3.98
-     - 0.834
-     - 0.1
-     - 1491
-   * - fast_cold
-     - 415.8
+     - 100.9
      - 4.73
-     - 0.840
+     - 0.836
      - 0.1
-     - 415.8
+     - 100.9
+   * - fast_cold
+     - 87.25
+     - 7.94
+     - 0.842
+     - 0.1
+     - 87.25
    * - fast_hot
-     - 1119
-     - 4.47
-     - 0.840
+     - 105.4
+     - 6.31
+     - 0.841
      - 0.1
-     - 1119
+     - 105.4
 
 .. end generated: stability
 
@@ -510,33 +542,33 @@ extracted core.
    * - tt
      - 2.5
      - 27
-     - 0.565
-     - 19.41
-     - -5.76
+     - 0.564
+     - 19.53
+     - -5.77
    * - slow_cold
      - 2.3
      - -40
-     - 0.505
-     - 20.82
-     - -5.43
+     - 0.504
+     - 21.06
+     - -5.41
    * - slow_hot
      - 2.3
      - 105
-     - 0.504
-     - 20.38
-     - -5.34
+     - 0.507
+     - 20.36
+     - -5.45
    * - fast_cold
      - 2.7
      - -40
-     - 0.652
-     - 18.45
-     - -6.29
+     - 0.647
+     - 18.65
+     - -6.21
    * - fast_hot
      - 2.7
      - 105
-     - 0.656
-     - 17.93
-     - -6.20
+     - 0.657
+     - 17.97
+     - -6.23
 
 .. end generated: tank_loss
 
@@ -555,7 +587,7 @@ Vcb under 2.12 V at every corner, the avalanche bound at 105 C
 .. generated by tools/datasheet.py from the runs in build/datasheet, do not edit by hand
 
 The following table gives the collector voltages of every HBT at the power step nearest
-the output P1dB (12.9 dBm at fast_cold and 12.3 dBm at fast_hot), at 2.7 V. Vce DC is
+the output P1dB (13.6 dBm at fast_cold and 12.8 dBm at fast_hot), at 2.7 V. Vce DC is
 the mean over the step, and the peaks are the highest instantaneous values within it.
 The figures were made by ``signoff run signoff/ribtankdriver.toml`` (``make test``) at
 fast_cold and fast_hot, on the extracted core.
@@ -571,68 +603,68 @@ fast_cold and fast_hot, on the extracted core.
      - fast_hot Vce peak (V)
      - fast_hot Vcb peak (V)
    * - drv
-     - 1.337
-     - 1.525
-     - 0.640
-     - 1.273
-     - 1.560
-     - 0.806
+     - 1.541
+     - 1.863
+     - 1.003
+     - 1.286
+     - 1.640
+     - 0.902
    * - bottom1
-     - 1.154
-     - 1.322
-     - 0.502
-     - 1.177
-     - 1.417
-     - 0.753
+     - 1.130
+     - 1.346
+     - 0.560
+     - 1.176
+     - 1.424
+     - 0.768
    * - bottom2
-     - 1.154
-     - 1.322
-     - 0.502
-     - 1.177
-     - 1.417
-     - 0.753
+     - 1.130
+     - 1.346
+     - 0.560
+     - 1.176
+     - 1.424
+     - 0.768
    * - bottom3
-     - 1.154
-     - 1.322
-     - 0.502
-     - 1.177
-     - 1.417
-     - 0.753
+     - 1.130
+     - 1.346
+     - 0.560
+     - 1.176
+     - 1.424
+     - 0.768
    * - bottom4
-     - 1.154
-     - 1.323
-     - 0.502
-     - 1.177
-     - 1.418
-     - 0.753
+     - 1.130
+     - 1.346
+     - 0.560
+     - 1.176
+     - 1.425
+     - 0.768
    * - top1
-     - 1.285
-     - 2.594
-     - 1.767
-     - 1.224
-     - 2.431
-     - 1.757
+     - 1.292
+     - 2.741
+     - 1.937
+     - 1.220
+     - 2.418
+     - 1.751
    * - top2
-     - 1.285
-     - 2.594
-     - 1.767
-     - 1.224
-     - 2.431
-     - 1.757
+     - 1.292
+     - 2.741
+     - 1.937
+     - 1.220
+     - 2.418
+     - 1.751
    * - top3
-     - 1.285
-     - 2.594
-     - 1.767
-     - 1.224
-     - 2.431
-     - 1.757
+     - 1.292
+     - 2.741
+     - 1.937
+     - 1.220
+     - 2.418
+     - 1.751
    * - top4
-     - 1.285
-     - 2.594
-     - 1.767
-     - 1.224
-     - 2.430
-     - 1.757
+     - 1.292
+     - 2.741
+     - 1.937
+     - 1.220
+     - 2.418
+     - 1.751
 
 .. end generated: hbt_stress
 
@@ -665,14 +697,14 @@ and 105 C at typical process, on the extracted core.
      - Rise time (ns)
      - Decay time (ns)
    * - -40
-     - 0.426
-     - -0.426
+     - 0.420
+     - -0.420
      - 0.636
      - 6.35
      - 148.1
    * - 105
-     - 0.426
-     - -0.423
+     - 0.421
+     - -0.418
      - 0.636
      - 6.35
      - 148.1
@@ -712,33 +744,33 @@ extracted core.
    * - tt
      - 2.5
      - 27
-     - 24.53
-     - -91.70
-     - 61.8
+     - 20.13
+     - -65.22
+     - 64.9
    * - slow_cold
      - 2.3
      - -40
-     - 26.31
-     - -90.52
-     - 79.6
+     - 20.58
+     - -64.16
+     - 82.4
    * - slow_hot
      - 2.3
      - 105
-     - 19.20
-     - -90.54
-     - 70.0
+     - 17.82
+     - -64.32
+     - 78.1
    * - fast_cold
      - 2.7
      - -40
-     - 29.57
-     - -93.11
-     - 55.9
+     - 21.83
+     - -66.27
+     - 54.5
    * - fast_hot
      - 2.7
      - 105
-     - 22.49
-     - -93.18
-     - 46.4
+     - 19.30
+     - -66.43
+     - 49.0
 
 .. end generated: enable
 
@@ -919,50 +951,50 @@ model in the same stepped-power testbench.
      - P1dB, transistors (dBm)
      - Error (dB)
    * - tt
-     - 24.64
-     - 48.3
-     - 432
-     - 15.751
-     - 1.691
-     - 12.57
-     - 12.53
-     - 0.042
+     - 20.17
+     - 48.2
+     - 55
+     - 3.503
+     - 1.719
+     - 12.84
+     - 12.79
+     - 0.045
    * - slow_cold
-     - 26.48
-     - 43.1
-     - 424
-     - 13.864
-     - 2.206
-     - 12.62
-     - 12.52
-     - 0.105
+     - 20.63
+     - 42.9
+     - 51
+     - 2.949
+     - 2.279
+     - 12.73
+     - 12.70
+     - 0.033
    * - slow_hot
-     - 19.28
-     - 43.3
-     - 383
-     - 11.306
-     - 1.960
-     - 11.24
-     - 11.20
+     - 17.87
+     - 43.5
+     - 70
+     - 3.122
+     - 1.846
+     - 10.97
+     - 11.01
      - 0.037
    * - fast_cold
-     - 29.83
-     - 55.3
-     - 467
-     - 17.148
-     - 1.756
-     - 12.88
-     - 12.92
-     - 0.037
+     - 21.86
+     - 55.0
+     - 36
+     - 3.188
+     - 1.680
+     - 13.56
+     - 13.56
+     - 0.003
    * - fast_hot
-     - 22.57
+     - 19.33
      - 55.7
-     - 443
-     - 17.113
-     - 1.477
-     - 12.35
-     - 12.33
-     - 0.022
+     - 59
+     - 4.019
+     - 1.451
+     - 12.77
+     - 12.77
+     - 0.002
 
 .. end generated: model_fit
 
@@ -970,10 +1002,10 @@ model in the same stepped-power testbench.
    :alt: AM-AM and gain of the fitted model and the transistors at the five corners
 
 Beyond 3 dB of compression the model is not fitted. In the runs of ``make
-model-curves`` its output power lies within 0.4 dB of the transistors' from
--30 to +6 dBm at every corner but fast_cold. There the transistors' output
-keeps rising, and the model reads 0.6 to 1.1 dB low from -7 dBm of available
-power up, which is beyond the rated RFIN of section 3.
+model-curves`` its output power lies within 0.6 dB of the transistors' from
+-30 to +6 dBm at every corner. It reads high in deep saturation, by up to
+0.58 dB at +6 dBm of available power (slow_hot), which is beyond the rated
+RFIN of section 3.
 
 12. Layout
 ==========

@@ -365,9 +365,10 @@ At the crossing corners, K in the package and on the board misses as at the
 five corners, and top_vcb misses by 15 mV at rc_slow_hbt_fast_cold (2.135 V
 at -40 C and 2.7 V, against the row's 2.12 V, which is the avalanche bound at
 105 C; the bound at -40 C is 2.50 V). That case is listed here and not
-mended. doc/corner_runs.rst, doc/rated_input.rst, the model's fitted cards and AM-AM
-plot (`make model-curves`) and the datasheet's curves were made on the
-circuit before the two ground pins and were not rerun.
+mended. The model's fitted cards and AM-AM plot (`make model-curves`) and the
+datasheet (`make datasheet`) were made on this circuit after the clean-clone
+CI run. doc/corner_runs.rst and doc/rated_input.rst were made on the circuit
+before the two ground pins and were not rerun.
 
 The datasheet is doc/datasheet.rst, and doc/port_note.rst records each change
 from the reference design and its reason.
