@@ -241,6 +241,7 @@ MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(CORE_NETLIST)
 	$(KLAYOUT_ENV) klayout -zz -r layout/devices.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/pad.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || \
 	  { tail -n 20 build/layout/magic.log; exit 1; }
 	@grep -q '^core.tcl: wrote' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }

@@ -2,15 +2,16 @@
 
 .include design/core.spice
 .include design/ribtankdriver.spice
+.include design/pad.spice
 .include benches/reference.inc
 
 .param l_board  = 10p
 .param k_ground = 0.1
 
-* paddle to board ground, and the two ground wires side by side
+* paddle to board ground, and the nearest wires of the two groups
 Lboard  paddle 0 {l_board}
 .include benches/package.inc
-Kground Lgnd Lgnd_out {k_ground}
+Kground Lgnd3 Lgnd_out1 {k_ground}
 
 * 50 ohm ports returned to the board ground
 V1 rfin  0 dc 0 ac 1 portnum 1 z0 50
@@ -19,7 +20,7 @@ V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 .control
 sp lin 81 2.40e9 2.48e9
 write sp_band.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-sp dec 40 0.1e9 10e9
+sp dec 40 0.1e9 40e9
 write sp_wide.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end

@@ -112,6 +112,16 @@ def covered(networks, high):
         raise MeasureError(f"sweeps end at {top / 1e9:.6g} GHz, short of {high / 1e9:.6g} GHz")
 
 
+def reflection_max(networks, port, low=WIDE_LOW, high=WIDE_HIGH):
+    """Largest |Sii| of several sweeps over a range and its frequency in Hz."""
+    frequency = np.concatenate([ntwk.f for ntwk in networks])
+    magnitude = np.concatenate([np.abs(ntwk.s[:, port, port]) for ntwk in networks])
+    inside = in_range(frequency, low, high)
+    if not np.any(inside):
+        raise MeasureError(f"no sweep point within {low / 1e9:.6g} to {high / 1e9:.6g} GHz")
+    return worst(frequency[inside], magnitude[inside], largest=True)
+
+
 def k_min(networks, low=WIDE_LOW, high=WIDE_HIGH):
     frequency, k, _ = merged(networks, low, high)
     return worst(frequency, k, largest=False)
@@ -144,7 +154,10 @@ def figures(wide, band, stability_high=None):
         k_wide, k_wide_hz = k_min([wide, band], WIDE_LOW, stability_high)
         result["k_wide_min"] = k_wide
         result["k_wide_min_ghz"] = k_wide_hz / 1e9
-        result["s22_max"] = float(np.max(np.abs(wide.s[in_range(wide.f, WIDE_LOW, stability_high), 1, 1])))
+        for name, port in (("s11", 0), ("s22", 1)):
+            value, hz = reflection_max([wide, band], port, WIDE_LOW, stability_high)
+            result[f"{name}_wide_max"] = value
+            result[f"{name}_wide_max_ghz"] = hz / 1e9
     return result
 
 
@@ -159,7 +172,7 @@ def measure(argv):
     parser.add_argument("--band", required=True, help="raw file of the 2.40 to 2.48 GHz sweep")
     parser.add_argument("--z0", type=float, default=Z0, help="port impedance in ohm")
     parser.add_argument("--stability-ghz", type=float,
-                        help=f"also report K and |S22| from {WIDE_LOW / 1e9:g} GHz up to this frequency")
+                        help=f"also report K, |S11| and |S22| from {WIDE_LOW / 1e9:g} GHz up to this frequency")
     args = parser.parse_args(argv)
 
     wide = network_from_raw(read_raw(args.wide), args.z0)

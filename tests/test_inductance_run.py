@@ -336,7 +336,7 @@ def test_sweep_stops_on_a_missing_figure():
 
 
 def loop_figures(k_value, s22):
-    return {"k_wide_min": k_value, "k_wide_min_ghz": 5.6, "s22_max": s22, "s21_db": 20.7}
+    return {"k_wide_min": k_value, "k_wide_min_ghz": 5.6, "s22_wide_max": s22, "s21_db": 20.7}
 
 
 def record(board_threshold):

@@ -243,7 +243,32 @@ def test_k_wide_reaches_past_the_main_range(order):
     assert figures["k_min_ghz"] == pytest.approx(0.1)
     assert figures["k_wide_min"] == pytest.approx(matched_k(0.9, 0.1), rel=1e-6)
     assert figures["k_wide_min_ghz"] == pytest.approx(20.0 if order == 1 else 30.0)
-    assert figures["s22_max"] == pytest.approx(0.1)
+    assert figures["s22_wide_max"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_reflections_to_30_ghz(order):
+    # |S11| peaks at 1.05 and |S22| at 0.98 above 10 GHz, at 15 or 30 GHz by order
+    frequency = np.array([0.1e9, 5e9, 10e9, 15e9, 30e9])
+    s11 = np.array([0.2, 0.3, 0.4] + [1.05, 0.6][::order])
+    s22 = np.array([0.5, 0.4, 0.7] + [0.98, 0.9][::-order])
+    wide = sparams.network(frequency, s11, 0.01 + 0 * s11, 0.1 + 0 * s11, s22)
+    band = flat(BAND, 0.1, 0.01, 0.1, 0.3)
+    figures = sparams.figures(wide, band, 30e9)
+    assert figures["s11_wide_max"] == pytest.approx(1.05)
+    assert figures["s11_wide_max_ghz"] == pytest.approx(15.0 if order == 1 else 30.0)
+    assert figures["s22_wide_max"] == pytest.approx(0.98)
+    assert figures["s22_wide_max_ghz"] == pytest.approx(30.0 if order == 1 else 15.0)
+
+
+def test_largest_reflection_is_not_sign_blind():
+    # a reflection of -1.2 is larger in magnitude than +0.9
+    frequency = np.array([0.1e9, 10e9, 20e9, 30e9])
+    s22 = np.array([0.1, 0.9, -1.2, 0.3])
+    wide = sparams.network(frequency, 0 * s22, 0.01 + 0 * s22, 0.1 + 0 * s22, s22)
+    figures = sparams.figures(wide, flat(BAND, 0.1, 0.01, 0.1, 0.1), 30e9)
+    assert figures["s22_wide_max"] == pytest.approx(1.2)
+    assert figures["s22_wide_max_ghz"] == pytest.approx(20.0)
 
 
 def test_k_wide_needs_the_sweep_to_reach_it(tmp_path):

@@ -41,7 +41,7 @@ LOOP_BENCH  = "drawn_loop"
 LOOP_DECK   = "benches/inductance/drawn_loop.sp"
 BOARD_BENCH = "sparams_board"
 
-LOOP_FIGURES  = ["k_wide_min", "k_wide_min_ghz", "s22_max", "s21_db"]
+LOOP_FIGURES  = ["k_wide_min", "k_wide_min_ghz", "s22_wide_max", "s21_db"]
 BOARD_FIGURES = ["k_min", "k_min_ghz", "s21_db", "s11_max_db", "s21_low_db", "s21_high_db"]
 
 
@@ -397,7 +397,7 @@ class Runner:
 # ------------------------------------------------------------------------------
 
 def loop_passes(figures):
-    return figures["k_wide_min"] >= 1 and figures["s22_max"] < 1
+    return figures["k_wide_min"] >= 1 and figures["s22_wide_max"] < 1
 
 
 def board_passes(figures):
@@ -674,7 +674,7 @@ def document(command, loop, boards, drawn, geometry):
         f"{LOOP_TOLERANCE_NH:g} nH. The results are listed in the following table.")
     rows = point_rows(points, limits, lambda figures: [
         f"{figures['k_wide_min']:.4g}", f"{figures['k_wide_min_ghz']:.3g}",
-        f"{figures['s22_max']:.4f}", f"{figures['s21_db']:.2f}", verdict(loop_passes(figures))])
+        f"{figures['s22_wide_max']:.4f}", f"{figures['s21_db']:.2f}", verdict(loop_passes(figures))])
     out += list_table(["corner", "L_loop (nH)", "K min", "at (GHz)", "\\|S22\\| max", "S21 (dB)", "result",
                        "run folder"], rows)
     worst = worst_corner(limits)
@@ -728,7 +728,7 @@ def document(command, loop, boards, drawn, geometry):
     for corner in CORNERS:
         figures = drawn["figures"][corner]
         rows.append([corner, f"{figures['k_wide_min']:.4g}", f"{figures['k_wide_min_ghz']:.3g}",
-                     f"{figures['s22_max']:.4f}", f"{figures['s21_db']:.2f}",
+                     f"{figures['s22_wide_max']:.4f}", f"{figures['s21_db']:.2f}",
                      verdict(loop_passes(figures)), f"``{figures['run']}``"])
     out += list_table(["corner", "K min", "at (GHz)", "\\|S22\\| max", "S21 (dB)", "result",
                        "run folder"], rows)
