@@ -14,6 +14,7 @@ C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vb_out}
 C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} -280 -10 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -280 50 0 0 {name=p8 lab=vss_out}
 T {vcas sink, 2 mA through the 261 ohm divider top sets vcas 0.52 V below the filtered feed, slope one} -40 450 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1
 model=npn13G2
@@ -25,8 +26,8 @@ N -20 -100 -40 -100 {lab=iref}
 C {devices/lab_pin.sym} -40 -100 0 0 {name=l2 sig_type=std_logic lab=iref}
 N 20 -70 20 -50 {lab=refc}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=refc}
-N 20 -100 60 -100 {lab=vss}
-C {devices/lab_pin.sym} 60 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
+N 20 -100 60 -100 {lab=vss_out}
+C {devices/lab_pin.sym} 60 -100 0 1 {name=l4 sig_type=std_logic lab=vss_out}
 T {diode drops the reference's Vce below
 1.6 V} -40 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 340 -100 0 0 {name=Q2
@@ -39,14 +40,14 @@ N 320 -100 300 -100 {lab=bint}
 C {devices/lab_pin.sym} 300 -100 0 0 {name=l6 sig_type=std_logic lab=bint}
 N 360 -70 360 -50 {lab=eref}
 C {devices/lab_pin.sym} 360 -50 0 1 {name=l7 sig_type=std_logic lab=eref}
-N 360 -100 400 -100 {lab=vss}
-C {devices/lab_pin.sym} 400 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
+N 360 -100 400 -100 {lab=vss_out}
+C {devices/lab_pin.sym} 400 -100 0 1 {name=l8 sig_type=std_logic lab=vss_out}
 T {reference device} 300 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 680 -100 0 0 {name=R1
 w=1u
 l=125u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -66,14 +67,14 @@ N 1000 -100 980 -100 {lab=iref}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l12 sig_type=std_logic lab=iref}
 N 1040 -70 1040 -50 {lab=bint}
 C {devices/lab_pin.sym} 1040 -50 0 1 {name=l13 sig_type=std_logic lab=bint}
-N 1040 -100 1080 -100 {lab=vss}
-C {devices/lab_pin.sym} 1080 -100 0 1 {name=l14 sig_type=std_logic lab=vss}
+N 1040 -100 1080 -100 {lab=vss_out}
+C {devices/lab_pin.sym} 1080 -100 0 1 {name=l14 sig_type=std_logic lab=vss_out}
 T {beta helper} 980 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1360 -100 0 0 {name=R2
 w=1u
 l=11.4u
 model=rppd
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -101,8 +102,8 @@ N -20 220 -40 220 {lab=en_int}
 C {devices/lab_pin.sym} -40 220 0 0 {name=l18 sig_type=std_logic lab=en_int}
 N 20 250 20 270 {lab=bline}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=bline}
-N 20 220 100 220 {lab=vss}
-C {devices/lab_pin.sym} 100 220 0 1 {name=l20 sig_type=std_logic lab=vss}
+N 20 220 100 220 {lab=vss_out}
+C {devices/lab_pin.sym} 100 220 0 1 {name=l20 sig_type=std_logic lab=vss_out}
 T {enable switch, 200 um for a small drop
 at 1.3 V of gate drive; junction areas of
 20 fingers of 10 um, 11 source and 10 drain
@@ -111,7 +112,7 @@ C {sg13g2_pr/rppd.sym} 340 220 0 0 {name=R3
 w=0.5u
 l=19u
 model=rppd
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -125,7 +126,7 @@ C {sg13g2_pr/rppd.sym} 680 220 0 0 {name=R4
 w=1u
 l=2u
 model=rppd
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -138,7 +139,7 @@ C {sg13g2_pr/rppd.sym} 1020 220 0 0 {name=R5
 w=1u
 l=4u
 model=rppd
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -156,13 +157,13 @@ N -20 540 -40 540 {lab=bline}
 C {devices/lab_pin.sym} -40 540 0 0 {name=l28 sig_type=std_logic lab=bline}
 N 20 570 20 590 {lab=ecs}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l29 sig_type=std_logic lab=ecs}
-N 20 540 60 540 {lab=vss}
-C {devices/lab_pin.sym} 60 540 0 1 {name=l30 sig_type=std_logic lab=vss}
+N 20 540 60 540 {lab=vss_out}
+C {devices/lab_pin.sym} 60 540 0 1 {name=l30 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 340 540 0 0 {name=R6
 w=4u
 l=35.2u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -174,7 +175,7 @@ C {sg13g2_pr/rppd.sym} 680 540 0 0 {name=R7
 w=6u
 l=5.78u
 model=rppd
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -186,7 +187,7 @@ C {sg13g2_pr/rppd.sym} 1020 540 0 0 {name=R8
 w=4u
 l=4.76u
 model=rppd
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -202,9 +203,10 @@ w=40u
 l=40u
 m=1
 spiceprefix=X}
-N 680 830 680 810 {lab=bline}
-C {devices/lab_pin.sym} 680 810 0 0 {name=l41 sig_type=std_logic lab=bline}
-N 680 890 680 910 {lab=vss}
-C {devices/lab_pin.sym} 680 910 0 0 {name=l42 sig_type=std_logic lab=vss}
+N 680 830 680 810 {lab=vss}
+C {devices/lab_pin.sym} 680 810 0 0 {name=l41 sig_type=std_logic lab=vss}
+N 680 890 680 910 {lab=bline}
+C {devices/lab_pin.sym} 680 910 0 0 {name=l42 sig_type=std_logic lab=bline}
 T {2.4 pF keeps RF from the base feeds
-off the bias line and the IREF pin} 640 930 0 0 0.25 0.25 {}
+off the bias line and the IREF pin;
+vss on the top plate, off the substrate} 640 930 0 0 0.25 0.25 {}

@@ -21,7 +21,8 @@ B 5 97.5 -22.5 102.5 -17.5 {name=vb_drv dir=inout sim_pinnumber=3}
 B 5 97.5 -2.5 102.5 2.5 {name=vb_out dir=inout sim_pinnumber=4}
 B 5 97.5 17.5 102.5 22.5 {name=vcas dir=inout sim_pinnumber=5}
 B 5 -2.5 -92.5 2.5 -87.5 {name=vcc dir=inout sim_pinnumber=6}
-B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout sim_pinnumber=7}
+B 5 -22.5 87.5 -17.5 92.5 {name=vss dir=inout sim_pinnumber=7}
+B 5 17.5 87.5 22.5 92.5 {name=vss_out dir=inout sim_pinnumber=8}
 L 4 -100 -10 -80 -10 {}
 T {iref} -75 -16 0 0 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
@@ -34,7 +35,9 @@ L 4 80 20 100 20 {}
 T {vcas} 75 14 0 1 0.2 0.2 {}
 L 4 0 -90 0 -70 {}
 T {vcc} -10 -67 0 0 0.2 0.2 {}
-L 4 0 70 0 90 {}
-T {vss} -10 55 0 0 0.2 0.2 {}
+L 4 -20 70 -20 90 {}
+T {vss} -30 55 0 0 0.2 0.2 {}
+L 4 20 70 20 90 {}
+T {vss_out} 10 55 0 0 0.2 0.2 {}
 T {@symname} -75 -100 0 0 0.3 0.3 {}
 T {@name} 75 -95 0 1 0.2 0.2 {}

@@ -13,8 +13,7 @@ C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vb}
 C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} -280 -10 0 0 {name=p6 lab=vcc}
-C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=vss}
-C {devices/iopin.sym} -280 50 0 0 {name=p8 lab=vss_out}
+C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C1
 model=cap_cmim
 w=30u
@@ -73,8 +72,8 @@ N -20 220 -40 220 {lab=bt1}
 C {devices/lab_pin.sym} -40 220 0 0 {name=l10 sig_type=std_logic lab=bt1}
 N 20 250 20 270 {lab=m1}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l11 sig_type=std_logic lab=m1}
-N 20 220 60 220 {lab=vss}
-C {devices/lab_pin.sym} 60 220 0 1 {name=l12 sig_type=std_logic lab=vss}
+N 20 220 60 220 {lab=vss_out}
+C {devices/lab_pin.sym} 60 220 0 1 {name=l12 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/npn13G2.sym} 0 420 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -85,13 +84,13 @@ N -20 420 -40 420 {lab=vb}
 C {devices/lab_pin.sym} -40 420 0 0 {name=l14 sig_type=std_logic lab=vb}
 N 20 450 20 470 {lab=e1}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l15 sig_type=std_logic lab=e1}
-N 20 420 60 420 {lab=vss}
-C {devices/lab_pin.sym} 60 420 0 1 {name=l16 sig_type=std_logic lab=vss}
+N 20 420 60 420 {lab=vss_out}
+C {devices/lab_pin.sym} 60 420 0 1 {name=l16 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 0 580 0 0 {name=R1
 w=12u
 l=26.6u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -103,7 +102,7 @@ C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=R5
 w=2u
 l=3.5u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -125,7 +124,7 @@ C {sg13g2_pr/rsil.sym} 0 1020 0 0 {name=R9
 w=1u
 l=10u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -153,8 +152,8 @@ N 460 220 440 220 {lab=bt2}
 C {devices/lab_pin.sym} 440 220 0 0 {name=l28 sig_type=std_logic lab=bt2}
 N 500 250 500 270 {lab=m2}
 C {devices/lab_pin.sym} 500 270 0 1 {name=l29 sig_type=std_logic lab=m2}
-N 500 220 540 220 {lab=vss}
-C {devices/lab_pin.sym} 540 220 0 1 {name=l30 sig_type=std_logic lab=vss}
+N 500 220 540 220 {lab=vss_out}
+C {devices/lab_pin.sym} 540 220 0 1 {name=l30 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/npn13G2.sym} 480 420 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
@@ -165,13 +164,13 @@ N 460 420 440 420 {lab=vb}
 C {devices/lab_pin.sym} 440 420 0 0 {name=l32 sig_type=std_logic lab=vb}
 N 500 450 500 470 {lab=e2}
 C {devices/lab_pin.sym} 500 470 0 1 {name=l33 sig_type=std_logic lab=e2}
-N 500 420 540 420 {lab=vss}
-C {devices/lab_pin.sym} 540 420 0 1 {name=l34 sig_type=std_logic lab=vss}
+N 500 420 540 420 {lab=vss_out}
+C {devices/lab_pin.sym} 540 420 0 1 {name=l34 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 480 580 0 0 {name=R2
 w=12u
 l=26.6u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -183,7 +182,7 @@ C {sg13g2_pr/rsil.sym} 480 800 0 0 {name=R6
 w=2u
 l=3.5u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -205,7 +204,7 @@ C {sg13g2_pr/rsil.sym} 480 1020 0 0 {name=R10
 w=1u
 l=10u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -233,8 +232,8 @@ N 940 220 920 220 {lab=bt3}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l46 sig_type=std_logic lab=bt3}
 N 980 250 980 270 {lab=m3}
 C {devices/lab_pin.sym} 980 270 0 1 {name=l47 sig_type=std_logic lab=m3}
-N 980 220 1020 220 {lab=vss}
-C {devices/lab_pin.sym} 1020 220 0 1 {name=l48 sig_type=std_logic lab=vss}
+N 980 220 1020 220 {lab=vss_out}
+C {devices/lab_pin.sym} 1020 220 0 1 {name=l48 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/npn13G2.sym} 960 420 0 0 {name=Q3
 model=npn13G2
 spiceprefix=X
@@ -245,13 +244,13 @@ N 940 420 920 420 {lab=vb}
 C {devices/lab_pin.sym} 920 420 0 0 {name=l50 sig_type=std_logic lab=vb}
 N 980 450 980 470 {lab=e3}
 C {devices/lab_pin.sym} 980 470 0 1 {name=l51 sig_type=std_logic lab=e3}
-N 980 420 1020 420 {lab=vss}
-C {devices/lab_pin.sym} 1020 420 0 1 {name=l52 sig_type=std_logic lab=vss}
+N 980 420 1020 420 {lab=vss_out}
+C {devices/lab_pin.sym} 1020 420 0 1 {name=l52 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 960 580 0 0 {name=R3
 w=12u
 l=26.6u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -263,7 +262,7 @@ C {sg13g2_pr/rsil.sym} 960 800 0 0 {name=R7
 w=2u
 l=3.5u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -285,7 +284,7 @@ C {sg13g2_pr/rsil.sym} 960 1020 0 0 {name=R11
 w=1u
 l=10u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -313,8 +312,8 @@ N 1420 220 1400 220 {lab=bt4}
 C {devices/lab_pin.sym} 1400 220 0 0 {name=l64 sig_type=std_logic lab=bt4}
 N 1460 250 1460 270 {lab=m4}
 C {devices/lab_pin.sym} 1460 270 0 1 {name=l65 sig_type=std_logic lab=m4}
-N 1460 220 1500 220 {lab=vss}
-C {devices/lab_pin.sym} 1500 220 0 1 {name=l66 sig_type=std_logic lab=vss}
+N 1460 220 1500 220 {lab=vss_out}
+C {devices/lab_pin.sym} 1500 220 0 1 {name=l66 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/npn13G2.sym} 1440 420 0 0 {name=Q4
 model=npn13G2
 spiceprefix=X
@@ -325,13 +324,13 @@ N 1420 420 1400 420 {lab=vb}
 C {devices/lab_pin.sym} 1400 420 0 0 {name=l68 sig_type=std_logic lab=vb}
 N 1460 450 1460 470 {lab=e4}
 C {devices/lab_pin.sym} 1460 470 0 1 {name=l69 sig_type=std_logic lab=e4}
-N 1460 420 1500 420 {lab=vss}
-C {devices/lab_pin.sym} 1500 420 0 1 {name=l70 sig_type=std_logic lab=vss}
+N 1460 420 1500 420 {lab=vss_out}
+C {devices/lab_pin.sym} 1500 420 0 1 {name=l70 sig_type=std_logic lab=vss_out}
 C {sg13g2_pr/rsil.sym} 1440 580 0 0 {name=R4
 w=12u
 l=26.6u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -343,7 +342,7 @@ C {sg13g2_pr/rsil.sym} 1440 800 0 0 {name=R8
 w=2u
 l=3.5u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -365,7 +364,7 @@ C {sg13g2_pr/rsil.sym} 1440 1020 0 0 {name=R12
 w=1u
 l=10u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}
@@ -384,8 +383,7 @@ C {devices/lab_pin.sym} 1680 970 0 0 {name=l79 sig_type=std_logic lab=sn4}
 N 1680 1050 1680 1070 {lab=vss_out}
 C {devices/lab_pin.sym} 1680 1070 0 0 {name=l80 sig_type=std_logic lab=vss_out}
 T {bottom Nx=10: 0.78 mA per emitter at 31 mA in all; rsil ballast of 16.3 ohm, 16.7 with its drawn wiring, drops 0.11 V;
-12 um wide: its heads' Metal1 carries 1.5 times the cell's compressed current at fast_hot,
-and no wider, because its body over the substrate couples vss_out to vss} -40 320 0 0 0.3 0.3 {layer=8}
+12 um wide: its heads' Metal1 carries 1.5 times the cell's compressed current at fast_hot} -40 320 0 0 0.3 0.3 {layer=8}
 T {base feed and bypass, one a cell: 17 ohm from vcas and 3 pF to the cell's own emitter return.
 The bypass loop's inductance makes the top device a negative resistance near 30 GHz, so the
 loop is drawn short and the snubber below takes the rest} -40 650 0 0 0.3 0.3 {layer=8}
@@ -395,7 +393,7 @@ C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=R13
 w=1u
 l=5.5u
 model=rppd
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}

@@ -9,17 +9,14 @@ T {supply.sch  filtered feed of the driver and bias} -300 -260 0 0 0.5 0.5 {}
 L 4 -300 -220 2100 -220 {}
 C {devices/iopin.sym} -280 -160 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -280 -130 0 0 {name=p2 lab=vccf}
-C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=vss}
-C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vss_out}
-T {no decoupling array on VCC: the plates of 100 pF over the substrate put
-0.5 pF between vss_out and vss, which resonates with the two ground bond
-wires near 8 GHz and couples RFOUT to RFIN; the package and board rows
-hold K without it, because the output stage's feedback damps the bond wires} 0 -100 0 0 0.3 0.3 {layer=8}
+C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=vss_out}
+T {no decoupling array on VCC: the output stage's feedback damps the
+VCC bond wire} 0 -100 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2
 w=14u
 l=15.45u
 model=rsil
-body=vss
+body=vss_out
 spiceprefix=X
 b=0
 m=1}

@@ -86,7 +86,7 @@ set rl [size en_r l]
 place en_r  0  2
 place en_q  6  6
 place en_q  16 6
-place tap   18 -1.1
+place tap   18 -5.5
 
 # en
 rect  metal1 0.02 {2 + $rl + 0.07} 0.98 {2 + $rl + 1.2}
@@ -115,6 +115,9 @@ rect  metal2 20    -1.2  21    6.77
 stack 1 2    20    -1.2  21    1
 rect  metal1 15.025 -1.2 21    1
 pin   vss metal1 19.5 0
+
+# substrate tie, up to Metal5 for the vss_out strap of the core
+stack 1 5    18    -5.5  19    -4.5
 
 gds write build/layout/enclamp.gds
 
@@ -234,7 +237,7 @@ rect  metal2 22.075 28.8 62.48 29.6
 rect  metal1 61.52 {14 + $rh + 0.13} 62.48 29.6
 stack 1 2    61.52 28.8  62.48 29.6
 
-# bline
+# bline, into the bottom plate of its capacitor
 rect  metal1 6.07  -0.4  32.5  0.4
 rect  metal1 31.025 16.5 38.525 20.98
 rect  metal1 31.025 -0.4 32.5  20.98
@@ -247,8 +250,7 @@ foreach x {60 63} {
 rect  metal1 66.02 -0.4  66.48 1.87
 stack 1 2    66.02 -0.4  66.48 0.4
 stack 2 5    68.6  -1.2  71.2  1.2
-stack 5 6    68.6  -1.2  71.2  1.2
-rect  metal6 68.6  -1.2  74.5  1.2
+rect  metal5 68.6  -1.2  74.0  1.2
 
 # vb_out up to Metal4 above the vb_drv route, vb_drv
 rect  metal1 60.02 4.13  60.98 10.5
@@ -257,12 +259,10 @@ pin   vb_out metal1 60.5 5.5
 rect  metal1 63.02 6.13  63.98 8.0
 pin   vb_drv metal1 63.5 7.5
 
-# vss: the sink's resistor is the largest return; it drops onto the ground
-# trunk on TopMetal1, and the small returns join it on Metal3
-rect  metal1 24.08 6.53  24.92 7.47
-stack 1 3    24.08 6.53  24.92 7.47
-rect  metal3 24.08 0.9   24.92 7.47
-rect  metal3 24.08 0.9   66.48 1.93
+# vss: the sink's resistor is the largest return; it rises onto the ground
+# trunk on TopMetal1, and the small returns join it on Metal3. The bias
+# line capacitor's top plate takes the pull-down's and the reference's returns.
+rect  metal3 44    0.9   66.48 1.93
 rect  metal1 44    -17   {44 + $rsw} {21.2 - $rs - 0.07}
 stack 1 5    44    -17   {44 + $rsw} {21.2 - $rs - 0.4}
 stack 5 6    44    -17   {44 + $rsw} {21.2 - $rs - 0.4}
@@ -270,12 +270,18 @@ rect  metal3 44    -17   {44 + $rsw} 1.93
 rect  metal1 66.02 {2 + $rv + 0.13} 66.48 23.0
 stack 1 3    66.02 22.0  66.48 23.0
 rect  metal3 66.02 0.9   66.48 23.0
-rect  metal3 66.02 22.0  75.0  23.0
-stack 3 5    73.5  22.0  75.0  23.0
+rect  metal3 66.02 22.0  70.5  23.0
+stack 3 6    67.5  21.5  70.5  24.5
+rect  metal6 67.5  21.5  74.5  24.5
 rect  metal1 {2 + $rr + 0.07} 40.02 {2 + $rr + 1.5} 40.98
 stack 1 5    {2 + $rr + 0.3} 39.9 {2 + $rr + 1.5} 41.1
-rect  metal5 {72 + $cl} 36  {2 + $rr + 1.5} 41.1
+rect  metal5 {76 + $cl} 38  {2 + $rr + 1.5} 41.1
+stack 5 6    {76 + $cl} 38  {79.5 + $cl} 41.1
+rect  metal6 {70 + $cl} 35  {79.5 + $cl} 41.1
 pin   vss metal3 50 1.4
+
+# substrate tie beside the switch, up to Metal5 for the vss_out strap of the core
+stack 1 5    24.08 6.53  24.92 7.47
 
 gds write build/layout/bias.gds
 # ======================================================================== driver
@@ -293,7 +299,8 @@ set ch  [size drv_cb l]
 # amplifier Q1 above the input clamp Q2, its emitter resistors beside them:
 # the degeneration resistor over the DC resistor, with e2 between them. The
 # base-shunt capacitors and e2's bypass capacitor stand in a column on the
-# left, and their bottom plates are the driver's ground plane.
+# left. Their top plates are the driver's ground, so that vb and e2, not
+# vss, face the substrate.
 place drv_q     4  20
 place drv_clamp 4  10
 place drv_rb   -3  20 90
@@ -303,19 +310,17 @@ place drv_rc    5.5 27
 place drv_cb   {-8 - $cw} {30 - $ch}
 place drv_cb   {-8 - $cw} {29.3 - 2 * $ch}
 place drv_ce   {-8 - $cw} 33
-place tap       36.7 -3
+place tap       36.2 -11.6
 
 # in: Q1 base, Q2 collector, base feed
 rect  metal1 3.025 11.02 17.925 18.98
 rect  metal1 {-3 + $rb + 0.13} 11.5 3.1 18.5
 pin   in metal1 10 15
 
-# vb: base feed to both capacitors' top plates
+# vb: base feed to both capacitors' bottom plates, which abut
 rect  metal1 -6.5  6.0   -3.13 19.98
 stack 1 5    -6.5  6.0   -3.5  9.0
-stack 5 6    -6.5  6.0   -3.5  9.0
-rect  metal6 -9.5  6.0   -3.5  9.0
-rect  metal6 {-8 - $cw / 2 - 5} {28 - $ch} {-8 - $cw / 2 + 5} {31.4 - $ch}
+rect  metal5 -8.0  6.0   -3.5  9.0
 pin   vb metal1 -4.5 15
 
 # int: collector plate into the load resistor; vcc (vccf) on Metal4 above it
@@ -332,28 +337,33 @@ rect  metal1 25    18.56 {25 + $rew} 21.0
 stack 1 2    25    18.56 {25 + $rew} 21.0
 
 # e2: one Metal1 plate on both resistors' heads, out to the right and up to
-# TopMetal1, which runs below the int strap and over Q1 into the top plate
-# of e2's bypass capacitor
+# TopMetal1, which runs below the int strap and over Q1, then drops to the
+# bottom plate of e2's bypass capacitor
 rect  metal1 25    14.5  {30 + $rew} 17.5
 stack 1 6    {26 + $rew} 14.5 {30 + $rew} 17.5
 rect  metal6 -2    13    {30 + $rew} 18
-rect  metal6 -2    13    3     34
+rect  metal6 -2    13    3     30.5
+stack 5 6    -2    26    3     30.5
+rect  metal5 -2    26    3     33.5
 
-# vss: the DC resistor's ground head drops to Metal5 and runs into the
-# bottom plate of the base-shunt capacitor
+# vss: the DC resistor's ground head rises to TopMetal1 and runs into the
+# top plate of the base-shunt capacitor; the three top plates are joined
 rect  metal1 25    -10   {25 + $rdw} {14.43 - $rdc - 0.07}
-stack 1 5    25    -10   {25 + $rdw} {14.43 - $rdc - 0.33}
-rect  metal5 -8    -10   {25 + $rdw} -5
-rect  metal5 {-8.6 - $cw} 30.5 -7.4 32.5
-# the clamp's emitter and base, and a substrate tap, on a Metal2 spine
+stack 1 6    25    -10   {25 + $rdw} {14.43 - $rdc - 0.33}
+rect  metal6 -10   -10   {25 + $rdw} -5
+rect  metal6 {-8 - $cw / 2 - 5} {28 - $ch} {-8 - $cw / 2 + 5} {31.4 - $ch}
+rect  metal6 {-8 - $cw / 2 - 5} 29    {-8 - $cw / 2 + 5} 34
+# the clamp's emitter and base on a Metal2 spine
 rect  metal2 21.575 9.215 38.0 10.77
 rect  metal1 3.025 4.5   21.625 8.98
 stack 1 2    18.0  4.5   21.6  6.0
 rect  metal2 18.0  4.5   38.0  6.0
 rect  metal2 36.5  -10   38.0  10.77
 rect  metal2 {25 + $rdw} -10 38.0 -5
-stack 1 2    36.78 -2.92 37.62 -2.08
 pin   vss metal2 37.25 0
+
+# substrate tie below the spine, up to Metal5 for the vss_out strap of the core
+stack 1 5    36.2  -11.6 37.2  -10.6
 
 gds write build/layout/driver.gds
 # ======================================================================== output stage
@@ -393,7 +403,7 @@ set xend  [expr {$X0 + 3 * $pitch}]
 # above it. Every level change is a via array as wide as the path. The
 # bypass capacitor lies over the ballast, and its bottom plate is part of
 # the plane; the top base reaches its top plate at the capacitor's upper
-# left corner.
+# left corner. Each cell's substrate tie rises into the plane.
 for {set k 0} {$k < 4} {incr k} {
     set x0 [expr {$X0 + $pitch * $k}]
     set xq [expr {$x0 + 5.5}]
@@ -406,6 +416,7 @@ for {set k 0} {$k < 4} {incr k} {
     place out_cs  {$x0 + 30} {$cb + 1}
     place out_rs  {$x0 + 40} $ysn
     place tap     {$x0 + 42} 20
+    stack 1 5     {$x0 + 42} 20 {$x0 + 43} 21
 
     # e: ballast's ground end up into the plane
     rect  metal1 $xb {$yg - 6} {$xb + $W} {$yg - 0.07}
@@ -541,9 +552,10 @@ stack 1 4    $xr {$yr - 7} {$xr + $rfw} {$yr - 0.33}
 rect  metal4 {$xr - 0.5} {$yr - 13.5} {$xr + $rfw} {$yr - 0.33}
 pin   vccf    metal4 {$xr + 7} {$yr - 3}
 
-# substrate tie beside it, on the driver's ground plane (vss)
-place tap    0.5  {$yr - 10}
-stack 1 5    0.5  {$yr - 10} 1.5 {$yr - 9}
+# substrate tie under the first filter capacitor, up into the joined
+# bottom plates (vss_out)
+place tap    30   30
+stack 1 5    30   30   31   31
 
 gds write build/layout/supply.gds
 # ======================================================================== core
@@ -609,18 +621,22 @@ stack 4 6    56     -26    61     -23
 rect  metal6 56     -62    61     -23
 
 # ---------------------------------------------------------------- grounds
-# vss: the driver returns through its capacitors' joined bottom plates, the
+# vss: the driver returns through its capacitors' joined top plates, the
 # bias with the enable clamp on its own TopMetal1 trunk, and the two meet
-# only on the vss pad. The substrate is vss.
-rect  metal5 -66    -55.5  -54    -46.5
-stack 5 6    -64    -55.5  -54    -46.5
+# only on the vss pad. vss runs on TopMetal1 wherever it is wide.
+rect  metal6 -67.5  -55.5  -54    -46.5
 rect  metal6 -64    -56    -54    -46
 rect  metal6 -64    -56    51     -48.5
 stack 1 6    -4.5   -51.2  -1.5   -49
 
 # vss_out: the filter row joins the cascode bypass's bottom plate, and so
-# the output cells' plane. No vss metal lies over or under vss_out.
+# the output cells' plane. The substrate is vss_out: the ties of the
+# driver, the enable clamp and the bias drop on Metal5 straps into the
+# filter row, under the vss trunk.
 rect  metal5 150    -58.5  153    -30
+rect  metal5 -21.8  -58.5  -20.3  -21.6
+rect  metal5 -2     -58.5  -0.5   -54.5
+rect  metal5 27.08  -58.5  28.58  -30.53
 
 # ---------------------------------------------------------------- labels
 tag   vcc     metal3 -45    80
