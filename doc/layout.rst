@@ -107,11 +107,10 @@ path.
 
 The ballast is an rsil 12 um wide and 26.6 um long. The Metal1 at its heads
 carries 1.5 times the busiest cell's current at P1dB at fast_hot at 91 % of
-the kit's 1 mA/um (section 3), and it is drawn no wider, because its body
-over the substrate also couples vss_out to vss. Its body (15.55 ohm of the
-16.3 ohm in the schematic, which counts its heads) and the 1.13 to 1.27 ohm
-that resistance extraction puts between each emitter and the vss_out pin,
-heads included (section 4), give each cell 16.7 to 16.8 ohm of emitter
+the kit's 1 mA/um (section 3). Its body (15.55 ohm of the 16.3 ohm in the
+schematic, which counts its heads) and the 1.13 to 1.28 ohm that resistance
+extraction puts between each emitter and the vss_out pin, heads included
+(section 4), give each cell 16.7 to 16.8 ohm of emitter
 resistance, the 16.7 ohm that the circuit was designed with. The other
 resistors that carry DC are as wide as their current needs: the driver's
 degeneration resistor (rppd 20 by 0.8 um), DC emitter resistor (rsil 10 by
@@ -132,10 +131,11 @@ capacitor's plate.
 In the driver, the emitter plate reaches the degeneration resistor's head
 through 205 Via1 cuts. One Metal1 plate joins the resistor's other head to
 the head of the DC resistor below it, and that is e2. The DC resistor's
-ground end drops to Metal5 into the driver's ground plane. e2 rises to
-TopMetal1 beside the resistors and runs below the int strap and over the
-amplifier transistor into the top plate of its bypass capacitor, which
-stands above the two base-shunt capacitors.
+ground end rises through 231 cuts on each of Via1 to Via4 and 50 TopVia1
+cuts to the TopMetal1 bar into the base-shunt capacitors' top plates
+(section 1). e2 rises to TopMetal1 beside the resistors, runs below the int
+strap and over the amplifier transistor, and drops to the bottom plate of
+its bypass capacitor, which stands above the two base-shunt capacitors.
 
 3. Current density
 ------------------
@@ -342,16 +342,16 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 2 um
      - base current of the busiest top device
-     - 0.0461
-     - 0.0691
+     - 0.046
+     - 0.069
      - 2
      - 3 %
    * - output cell: top base resistor down to the vcas bus
      - Via1
      - 16 cuts
      - base current of the busiest top device
-     - 0.0461
-     - 0.0691
+     - 0.046
+     - 0.069
      - 6.4
      - 1 %
    * - output cell: vcas bus
@@ -382,56 +382,56 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 24 cuts
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 9.6
      - 0 %
    * - vb bus
      - Metal3
      - 2 um
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 4
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal4
      - 0.96 um
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 1.92
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal2
      - 0.96 um
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 1.92
      - 1 %
    * - vb_out from Metal4 to Metal2 and onto the vb bus
      - Via2
      - 10 cuts
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 4
      - 1 %
    * - bias: vb_out up to Metal4
      - Via1
      - 6 cuts
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 2.4
      - 1 %
    * - bias: vb_out base feed resistor heads
      - Metal1
      - 1 um
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 1
      - 2 %
    * - driver: emitter fingers to the emitter bar (device's own cuts)
@@ -482,7 +482,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 7.41
      - 10
      - 74 %
-   * - driver: DC resistor ground end down to Metal5
+   * - driver: DC resistor ground end up to Metal2
      - Via1
      - 231 cuts
      - driver's emitter current
@@ -490,7 +490,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 7.41
      - 92.4
      - 8 %
-   * - driver: DC resistor ground end down to Metal5 (Via2 to Via4 alike)
+   * - driver: DC resistor ground end up to Metal5 (Via2 to Via4 alike)
      - Via4
      - 231 cuts
      - driver's emitter current
@@ -498,30 +498,38 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 7.41
      - 92.4
      - 8 %
-   * - driver: ground bar into the base-shunt capacitor's bottom plate
-     - Metal5
+   * - driver: DC resistor ground end onto TopMetal1
+     - TopVia1
+     - 50 cuts
+     - driver's emitter current
+     - 4.94
+     - 7.41
+     - 70
+     - 11 %
+   * - driver: ground bar into the base-shunt capacitor's top plate
+     - TopMetal1
      - 5 um
      - driver's emitter current
      - 4.94
      - 7.41
-     - 10
-     - 74 %
-   * - driver: ground plane out to the vss pad
-     - Metal5
+     - 75
+     - 10 %
+   * - driver: join between the base-shunt capacitors' top plates
+     - TopMetal1
+     - 10 um
+     - driver's emitter current
+     - 4.94
+     - 7.41
+     - 150
+     - 5 %
+   * - driver: top plates out to the vss pad
+     - TopMetal1
      - 9 um
      - driver's emitter current
      - 4.94
      - 7.41
-     - 18
-     - 41 %
-   * - driver: ground plane onto the vss pad
-     - TopVia1
-     - 90 cuts
-     - driver's emitter current
-     - 4.94
-     - 7.41
-     - 126
-     - 6 %
+     - 135
+     - 5 %
    * - driver: collector strip into the int plate
      - Metal1
      - 14.8 um
@@ -623,7 +631,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 6 um
      - vcas divider's top resistor current
      - 2.3
-     - 3.46
+     - 3.45
      - 6
      - 58 %
    * - bias: vcas divider's top resistor heads
@@ -631,7 +639,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 6 um
      - vcas divider's top resistor current
      - 2.3
-     - 3.46
+     - 3.45
      - 6
      - 58 %
    * - bias: vcas plate between the divider's resistors
@@ -718,15 +726,15 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal3
      - 1.03 um
      - bias returns other than the sink's
-     - 0.335
-     - 0.503
+     - 0.336
+     - 0.504
      - 2.06
      - 24 %
    * - bias: vccf strip to the helper's resistor
      - Metal1
      - 1.37 um
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 1.37
      - 16 %
@@ -734,7 +742,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 1 um
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 1
      - 22 %
@@ -742,7 +750,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal2
      - 0.8 um
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 1.6
      - 14 %
@@ -766,7 +774,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 8 cuts
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 3.2
      - 7 %
@@ -774,7 +782,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 4 cuts
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 1.6
      - 14 %
@@ -830,8 +838,8 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 2 cuts
      - bias returns other than the sink's
-     - 0.335
-     - 0.503
+     - 0.336
+     - 0.504
      - 0.8
      - 63 %
    * - IREF line
@@ -867,7 +875,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 1
      - 0 %
 
-All 87 paths are within their limits.
+All 88 paths are within their limits.
 
 .. current-density table ends
 
@@ -895,10 +903,10 @@ itself, which is to stay within 1 ohm.
      - beyond the ballast (ohm)
    * - 1
      - 0.536
-     - 0.738
-     - 1.274
+     - 0.739
+     - 1.275
      - 0.750
-     - 0.524
+     - 0.525
    * - 2
      - 0.536
      - 0.632
@@ -918,7 +926,7 @@ itself, which is to stay within 1 ohm.
      - 0.750
      - 0.491
 
-The most is 0.52 ohm.
+The most is 0.53 ohm.
 
 .. emitter-wiring table ends
 
