@@ -12,84 +12,80 @@ sections 3 and 4, outside CI.
 1. Grounds
 ----------
 
-The core has two ground pins. vss (pin GND) returns the driver and the bias
-with the enable clamp, and it is the substrate: every ptap1 and every
-device's substrate terminal is on vss. vss_out (pin GND_OUT) returns the
-output cells' ballasts, their top-base bypass and snubber capacitors, the
-vcas bypass and the supply cell's vccf filter capacitors. Magic merges every
-net that taps the substrate, so vss_out touches no tap, and no device joins
-the two grounds.
+The core has two ground pins. vss_out (pin GND_OUT) is the substrate: every
+ptap1 and every device's substrate terminal is on it. It returns the output
+cells' ballasts, their top-base bypass and snubber capacitors, the vcas
+bypass and the supply cell's vccf filter capacitors. vss (pin GND) returns
+the driver and the bias with the enable clamp. Magic merges every net that
+taps the substrate, so vss touches no tap, and no device joins the two
+grounds.
 
 vss_out is one Metal5 plane. The bottom plates of the four output cells'
 bypass capacitors, joined between the cells, carry the cells' current to the
 pin at the plane's middle. The vcas bypass capacitor hangs below the plane
 under the third and fourth cells, its bottom plate part of it. The four
 filter capacitors stand in a row under the bias, their bottom plates joined
-into one plate, which a 3 um Metal5 strap ties to the vcas bypass. No vss
-metal lies over or under vss_out. The driver returns through the joined
-bottom plates of its three capacitors, which reach the vss pad on Metal5,
-and the bias with the enable clamp has its own TopMetal1 trunk to the pad.
-The two meet only on the pad.
+into one plate, which a 3 um Metal5 strap ties to the vcas bypass. Each
+output cell's substrate tie rises into the plane above it, and the supply's
+tie into the first filter capacitor's bottom plate. The ties of the driver,
+the bias and the enable clamp drop on 1.5 um Metal5 straps into the filter
+row, passing under the vss trunk.
 
-Every square um of vss_out over the substrate is capacitance between the two
-grounds. ``signoff extract signoff/ribtankdriver.toml core`` finds 250 fF
-between vss and vss_out, against 668 fF in the previous drawing with its
-100 pF decoupling array. The following table gives each part's share,
-measured by extracting the core drawn without that part.
+Every square um of vss metal over the substrate is now capacitance between
+the two grounds, so vss runs on TopMetal1 wherever it is wide. The driver's
+two base-shunt capacitors (C1, C2), its e2 bypass capacitor (C3) and the
+bias line capacitor have vss on the top plate (TopMetal1) and the signal on
+the bottom plate (Metal5), which faces the substrate. The driver's DC
+resistor rises at its ground end to a TopMetal1 bar into the base-shunt
+capacitors' top plates, which are joined on TopMetal1 to each other and to
+the e2 bypass capacitor's, and the plates reach the vss pad on TopMetal1.
+The bias with the enable clamp has its own TopMetal1 trunk to the pad, and
+the two meet only on the pad.
+
+``signoff extract signoff/ribtankdriver.toml core`` finds 68.7 fF between
+vss and vss_out, against 250 fF when the substrate was vss. The following
+table gives each part's share, measured by extracting the core drawn
+without the link that joins that part to vss. The driver's capacitors are
+the driver's share less that of its DC return, and the pad with the trunk
+is what remains with the driver, the bias and the enable clamp all cut off.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - Metal5 over the substrate (um2)
+     - vss metal
      - vss to vss_out (fF)
-   * - filter row, four 64 um capacitors
-     - 17,200
-     - 144
-   * - vcas bypass, 45 um
-     - 2,130
-     - 18
-   * - output cells' plane, with the snubbers' plates and the ballasts' ground ends
-     - 9,330
-     - 88
+   * - driver: the three capacitors' top plates, their joins and the link to the pad
+     - TopMetal1
+     - 19.4
+   * - driver: DC resistor's ground end and TopMetal1 bar, input clamp's emitter and base
+     - Metal1 to TopMetal1
+     - 16.0
+   * - bias: returns on Metal3, sink resistor's ground stack, bias line capacitor's top plate
+     - Metal1 to TopMetal1
+     - 15.8
+   * - enable clamp
+     - Metal1, Metal2
+     - 3.4
+   * - vss pad and trunk
+     - TopMetal1
+     - 14.1
    * - core
-     - 28,700
-     - 250
+     -
+     - 68.7
 
-The plates that the schematic asks for on vss_out cover 27,700 um2, which at
-the kit's 7.1 aF/um2 is 198 fF before their edges are counted, so no
-placement of them over the bare substrate brings the core much below 200 fF.
-Shielding the filter row with a vccf plane would only move its share onto
-vccf, which the filter ties to vss_out: with 140 fF moved from vss_out to
-vccf in the extracted netlist, K in the package stays at -0.80 at tt.
+The three tie straps under the trunk account for 2.2 fF of the total (the
+core drawn without them). The vss_out plates, 28,700 um2 of Metal5 over the
+substrate, add nothing now.
 
-The package and board rows turn on this capacitance. With the extracted core
-at tt in the package, K falls below 1 near 9 to 10 GHz unless the
-capacitance between the grounds is far below what the plates give, as the
-following table shows. Each run sets the one extracted capacitor from vss
-to vss_out and keeps every other parasitic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - vss to vss_out (fF)
-     - K min, package, tt
-     - at (GHz)
-   * - 0
-     - 1.06
-     - 10
-   * - 50
-     - 0.82
-     - 10
-   * - 100
-     - -0.52
-     - 10
-   * - 150
-     - -0.70
-     - 10
-   * - 250 (as drawn)
-     - -0.80
-     - 8.9
+The kit's models of the four resistors with one end on vss (the driver's DC
+resistor, the bias's sink and reference resistors and its pull-down) add
+25.9 fF from that end to the substrate, found by an AC run of each resistor
+alone at 1 GHz with the typical resistor models. A simulation of the
+extracted core therefore has about 95 fF between the grounds. With the
+extracted core at tt in the package (``signoff sim signoff/ribtankdriver.toml
+sparams_package --corner tt --samples 0 -j 1``), K min was 0.46 at 10 GHz,
+against -0.80 at 8.9 GHz when the substrate was vss.
 
 2. The output cells
 -------------------

@@ -45,8 +45,8 @@ and the choke stay outside it as lumped coils with a Q of 10 at 2.45 GHz.
   VCC o------------->| supply: vccf filter, 8.4 ohm and 24.6 pF |--> vccf (driver, bias)
                      +-----------------------------------------+
 
-  GND (vss):      tank, driver, bias, enable clamp, substrate
-  GND_OUT (vss_out): output cells, bypasses, snubbers, feedback, supply filter
+  GND (vss):      tank, driver, bias, enable clamp
+  GND_OUT (vss_out): output cells, bypasses, snubbers, feedback, supply filter, substrate
 ```
 
 ## 2. Pins
@@ -59,8 +59,8 @@ level from logic on the same supply.
 | RFIN    | RF input  | 50 ohm, up to -10 dBm           | signal input and HBM zap pin                   |
 | RFOUT   | RF output | 50 ohm load                     | amplified signal, DC blocked                   |
 | VCC     | supply    | 2.3 to 2.7 V                    | both stages, bias and clamp                    |
-| GND     | ground    | 0 V, netlist name vss           | input tank, driver, bias, enable clamp, substrate |
-| GND_OUT | ground    | 0 V, netlist name vss_out       | output stage and supply filter                 |
+| GND     | ground    | 0 V, netlist name vss           | input tank, driver, bias, enable clamp         |
+| GND_OUT | ground    | 0 V, netlist name vss_out       | output stage, supply filter, substrate         |
 | EN      | input     | 0 or VCC, static                | high enables the amplifier                     |
 | IREF    | input     | 200 uA into the pin, at ≤ 2.0 V | reference current                              |
 
@@ -68,7 +68,7 @@ The reference that drives IREF must deliver its 200 uA up to 2.0 V on the pin.
 Every testbench feeds IREF from a source with exactly that compliance and
 1 Mohm beside it. The ground nets are named vss and vss_out in every netlist,
 because ngspice joins every node named gnd to its global ground. No device
-joins vss and vss_out on chip, and the substrate is vss alone, so GND and
+joins vss and vss_out on chip, and the substrate is vss_out alone, so GND and
 GND_OUT must be joined on the package's paddle. The junctions and plates that
 link the two grounds through the substrate are in the extracted netlist, on
 which the package and board rows are judged.
@@ -156,19 +156,22 @@ signoff/core.toml`. Density and antenna rules were not run.
 
 ![Core layout](doc/img/layout.png)
 
-The core has two grounds. vss is the input side's ground and the substrate:
-every ptap1 and every device's substrate terminal is on it. vss_out returns
-the output cells, their bypass and snubber capacitors, the vcas bypass and
-the supply's filter capacitors, and touches no tap. It is one Metal5 plane:
-the output cells' bypass capacitors' bottom plates joined under the cells,
-with the vcas bypass below them and the row of filter capacitors under the
-bias. The driver returns through the joined bottom plates of its
-capacitors, the bias with the enable clamp on its own TopMetal1 trunk, and
-the two meet only on the vss pad. The plates on vss_out put 250 fF between
-the two grounds in the extracted core (668 fF with the former decoupling
-array), and with it K in the package falls below 1 near 9 to 10 GHz at every
-corner. doc/layout.rst gives each plate's share and K against that
-capacitance.
+The core has two grounds. vss_out is the output side's ground and the
+substrate: every ptap1 and every device's substrate terminal is on it. It
+returns the output cells, their bypass and snubber capacitors, the vcas
+bypass and the supply's filter capacitors, and it is one Metal5 plane: the
+output cells' bypass capacitors' bottom plates joined under the cells, with
+the vcas bypass below them and the row of filter capacitors under the bias.
+vss returns the driver, the bias and the enable clamp, and touches no tap.
+Its metal over the substrate couples the two grounds, so it runs on
+TopMetal1 wherever it is wide. The driver's base-shunt and e2 bypass
+capacitors and the bias line capacitor have vss on the top plate and the
+signal on the bottom plate. The driver returns through the joined top
+plates of its capacitors, the bias with the enable clamp on its own
+TopMetal1 trunk, and the two meet only on the vss pad. The extracted core
+has 68.7 fF between the two grounds, against 250 fF when the substrate was
+vss, and the models of the resistors with one end on vss add 25.9 fF.
+doc/layout.rst gives each part's share.
 
 The four output cells stand in a row at a 50 um pitch, and the bias
 reference device stands beside the first cell at the height of the bottom
@@ -176,7 +179,7 @@ transistors. Each cell carries its current in a straight column from the
 TopMetal1 collector bus down through wide plates and via arrays to the
 bottom emitter and a 12 um wide rsil ballast under the cell's bypass
 capacitor, whose ground end rises through a via stack into the vss_out plane
-right above it. With the 1.13 to 1.27 ohm that resistance extraction finds
+right above it. With the 1.13 to 1.28 ohm that resistance extraction finds
 from each emitter to the vss_out pin, heads included, each cell has 16.7 to
 16.8 ohm of emitter resistance. Every DC path is within the kit's
 current-density limits at 1.5 times its current at P1dB at fast_hot; the
