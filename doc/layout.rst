@@ -12,84 +12,80 @@ sections 3 and 4, outside CI.
 1. Grounds
 ----------
 
-The core has two ground pins. vss (pin GND) returns the driver and the bias
-with the enable clamp, and it is the substrate: every ptap1 and every
-device's substrate terminal is on vss. vss_out (pin GND_OUT) returns the
-output cells' ballasts, their top-base bypass and snubber capacitors, the
-vcas bypass and the supply cell's vccf filter capacitors. Magic merges every
-net that taps the substrate, so vss_out touches no tap, and no device joins
-the two grounds.
+The core has two ground pins. vss_out (pin GND_OUT) is the substrate: every
+ptap1 and every device's substrate terminal is on it. It returns the output
+cells' ballasts, their top-base bypass and snubber capacitors, the vcas
+bypass and the supply cell's vccf filter capacitors. vss (pin GND) returns
+the driver and the bias with the enable clamp. Magic merges every net that
+taps the substrate, so vss touches no tap, and no device joins the two
+grounds.
 
 vss_out is one Metal5 plane. The bottom plates of the four output cells'
 bypass capacitors, joined between the cells, carry the cells' current to the
 pin at the plane's middle. The vcas bypass capacitor hangs below the plane
 under the third and fourth cells, its bottom plate part of it. The four
 filter capacitors stand in a row under the bias, their bottom plates joined
-into one plate, which a 3 um Metal5 strap ties to the vcas bypass. No vss
-metal lies over or under vss_out. The driver returns through the joined
-bottom plates of its three capacitors, which reach the vss pad on Metal5,
-and the bias with the enable clamp has its own TopMetal1 trunk to the pad.
-The two meet only on the pad.
+into one plate, which a 3 um Metal5 strap ties to the vcas bypass. Each
+output cell's substrate tie rises into the plane above it, and the supply's
+tie into the first filter capacitor's bottom plate. The ties of the driver,
+the bias and the enable clamp drop on 1.5 um Metal5 straps into the filter
+row, passing under the vss trunk.
 
-Every square um of vss_out over the substrate is capacitance between the two
-grounds. ``signoff extract signoff/ribtankdriver.toml core`` finds 250 fF
-between vss and vss_out, against 668 fF in the previous drawing with its
-100 pF decoupling array. The following table gives each part's share,
-measured by extracting the core drawn without that part.
+Every square um of vss metal over the substrate is now capacitance between
+the two grounds, so vss runs on TopMetal1 wherever it is wide. The driver's
+two base-shunt capacitors (C1, C2), its e2 bypass capacitor (C3) and the
+bias line capacitor have vss on the top plate (TopMetal1) and the signal on
+the bottom plate (Metal5), which faces the substrate. The driver's DC
+resistor rises at its ground end to a TopMetal1 bar into the base-shunt
+capacitors' top plates, which are joined on TopMetal1 to each other and to
+the e2 bypass capacitor's, and the plates reach the vss pad on TopMetal1.
+The bias with the enable clamp has its own TopMetal1 trunk to the pad, and
+the two meet only on the pad.
+
+``signoff extract signoff/ribtankdriver.toml core`` finds 68.7 fF between
+vss and vss_out, against 250 fF when the substrate was vss. The following
+table gives each part's share, measured by extracting the core drawn
+without the link that joins that part to vss. The driver's capacitors are
+the driver's share less that of its DC return, and the pad with the trunk
+is what remains with the driver, the bias and the enable clamp all cut off.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - Metal5 over the substrate (um2)
+     - vss metal
      - vss to vss_out (fF)
-   * - filter row, four 64 um capacitors
-     - 17,200
-     - 144
-   * - vcas bypass, 45 um
-     - 2,130
-     - 18
-   * - output cells' plane, with the snubbers' plates and the ballasts' ground ends
-     - 9,330
-     - 88
+   * - driver: the three capacitors' top plates, their joins and the link to the pad
+     - TopMetal1
+     - 19.4
+   * - driver: DC resistor's ground end and TopMetal1 bar, input clamp's emitter and base
+     - Metal1 to TopMetal1
+     - 16.0
+   * - bias: returns on Metal3, sink resistor's ground stack, bias line capacitor's top plate
+     - Metal1 to TopMetal1
+     - 15.8
+   * - enable clamp
+     - Metal1, Metal2
+     - 3.4
+   * - vss pad and trunk
+     - TopMetal1
+     - 14.1
    * - core
-     - 28,700
-     - 250
+     -
+     - 68.7
 
-The plates that the schematic asks for on vss_out cover 27,700 um2, which at
-the kit's 7.1 aF/um2 is 198 fF before their edges are counted, so no
-placement of them over the bare substrate brings the core much below 200 fF.
-Shielding the filter row with a vccf plane would only move its share onto
-vccf, which the filter ties to vss_out: with 140 fF moved from vss_out to
-vccf in the extracted netlist, K in the package stays at -0.80 at tt.
+The three tie straps under the trunk account for 2.2 fF of the total (the
+core drawn without them). The vss_out plates, 28,700 um2 of Metal5 over the
+substrate, add nothing now.
 
-The package and board rows turn on this capacitance. With the extracted core
-at tt in the package, K falls below 1 near 9 to 10 GHz unless the
-capacitance between the grounds is far below what the plates give, as the
-following table shows. Each run sets the one extracted capacitor from vss
-to vss_out and keeps every other parasitic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - vss to vss_out (fF)
-     - K min, package, tt
-     - at (GHz)
-   * - 0
-     - 1.06
-     - 10
-   * - 50
-     - 0.82
-     - 10
-   * - 100
-     - -0.52
-     - 10
-   * - 150
-     - -0.70
-     - 10
-   * - 250 (as drawn)
-     - -0.80
-     - 8.9
+The kit's models of the four resistors with one end on vss (the driver's DC
+resistor, the bias's sink and reference resistors and its pull-down) add
+25.9 fF from that end to the substrate, found by an AC run of each resistor
+alone at 1 GHz with the typical resistor models. A simulation of the
+extracted core therefore has about 95 fF between the grounds. With the
+extracted core at tt in the package (``signoff sim signoff/ribtankdriver.toml
+sparams_package --corner tt --samples 0 -j 1``), K min was 0.46 at 10 GHz,
+against -0.80 at 8.9 GHz when the substrate was vss.
 
 2. The output cells
 -------------------
@@ -107,11 +103,10 @@ path.
 
 The ballast is an rsil 12 um wide and 26.6 um long. The Metal1 at its heads
 carries 1.5 times the busiest cell's current at P1dB at fast_hot at 91 % of
-the kit's 1 mA/um (section 3), and it is drawn no wider, because its body
-over the substrate also couples vss_out to vss. Its body (15.55 ohm of the
-16.3 ohm in the schematic, which counts its heads) and the 1.13 to 1.27 ohm
-that resistance extraction puts between each emitter and the vss_out pin,
-heads included (section 4), give each cell 16.7 to 16.8 ohm of emitter
+the kit's 1 mA/um (section 3). Its body (15.55 ohm of the 16.3 ohm in the
+schematic, which counts its heads) and the 1.13 to 1.28 ohm that resistance
+extraction puts between each emitter and the vss_out pin, heads included
+(section 4), give each cell 16.7 to 16.8 ohm of emitter
 resistance, the 16.7 ohm that the circuit was designed with. The other
 resistors that carry DC are as wide as their current needs: the driver's
 degeneration resistor (rppd 20 by 0.8 um), DC emitter resistor (rsil 10 by
@@ -132,10 +127,11 @@ capacitor's plate.
 In the driver, the emitter plate reaches the degeneration resistor's head
 through 205 Via1 cuts. One Metal1 plate joins the resistor's other head to
 the head of the DC resistor below it, and that is e2. The DC resistor's
-ground end drops to Metal5 into the driver's ground plane. e2 rises to
-TopMetal1 beside the resistors and runs below the int strap and over the
-amplifier transistor into the top plate of its bypass capacitor, which
-stands above the two base-shunt capacitors.
+ground end rises through 231 cuts on each of Via1 to Via4 and 50 TopVia1
+cuts to the TopMetal1 bar into the base-shunt capacitors' top plates
+(section 1). e2 rises to TopMetal1 beside the resistors, runs below the int
+strap and over the amplifier transistor, and drops to the bottom plate of
+its bypass capacitor, which stands above the two base-shunt capacitors.
 
 3. Current density
 ------------------
@@ -342,16 +338,16 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 2 um
      - base current of the busiest top device
-     - 0.0461
-     - 0.0691
+     - 0.046
+     - 0.069
      - 2
      - 3 %
    * - output cell: top base resistor down to the vcas bus
      - Via1
      - 16 cuts
      - base current of the busiest top device
-     - 0.0461
-     - 0.0691
+     - 0.046
+     - 0.069
      - 6.4
      - 1 %
    * - output cell: vcas bus
@@ -382,56 +378,56 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 24 cuts
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 9.6
      - 0 %
    * - vb bus
      - Metal3
      - 2 um
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 4
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal4
      - 0.96 um
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 1.92
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal2
      - 0.96 um
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 1.92
      - 1 %
    * - vb_out from Metal4 to Metal2 and onto the vb bus
      - Via2
      - 10 cuts
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 4
      - 1 %
    * - bias: vb_out up to Metal4
      - Via1
      - 6 cuts
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 2.4
      - 1 %
    * - bias: vb_out base feed resistor heads
      - Metal1
      - 1 um
      - the four bottom bases' current
-     - 0.0135
-     - 0.0203
+     - 0.0142
+     - 0.0213
      - 1
      - 2 %
    * - driver: emitter fingers to the emitter bar (device's own cuts)
@@ -482,7 +478,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 7.41
      - 10
      - 74 %
-   * - driver: DC resistor ground end down to Metal5
+   * - driver: DC resistor ground end up to Metal2
      - Via1
      - 231 cuts
      - driver's emitter current
@@ -490,7 +486,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 7.41
      - 92.4
      - 8 %
-   * - driver: DC resistor ground end down to Metal5 (Via2 to Via4 alike)
+   * - driver: DC resistor ground end up to Metal5 (Via2 to Via4 alike)
      - Via4
      - 231 cuts
      - driver's emitter current
@@ -498,30 +494,38 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 7.41
      - 92.4
      - 8 %
-   * - driver: ground bar into the base-shunt capacitor's bottom plate
-     - Metal5
+   * - driver: DC resistor ground end onto TopMetal1
+     - TopVia1
+     - 50 cuts
+     - driver's emitter current
+     - 4.94
+     - 7.41
+     - 70
+     - 11 %
+   * - driver: ground bar into the base-shunt capacitor's top plate
+     - TopMetal1
      - 5 um
      - driver's emitter current
      - 4.94
      - 7.41
-     - 10
-     - 74 %
-   * - driver: ground plane out to the vss pad
-     - Metal5
+     - 75
+     - 10 %
+   * - driver: join between the base-shunt capacitors' top plates
+     - TopMetal1
+     - 10 um
+     - driver's emitter current
+     - 4.94
+     - 7.41
+     - 150
+     - 5 %
+   * - driver: top plates out to the vss pad
+     - TopMetal1
      - 9 um
      - driver's emitter current
      - 4.94
      - 7.41
-     - 18
-     - 41 %
-   * - driver: ground plane onto the vss pad
-     - TopVia1
-     - 90 cuts
-     - driver's emitter current
-     - 4.94
-     - 7.41
-     - 126
-     - 6 %
+     - 135
+     - 5 %
    * - driver: collector strip into the int plate
      - Metal1
      - 14.8 um
@@ -623,7 +627,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 6 um
      - vcas divider's top resistor current
      - 2.3
-     - 3.46
+     - 3.45
      - 6
      - 58 %
    * - bias: vcas divider's top resistor heads
@@ -631,7 +635,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 6 um
      - vcas divider's top resistor current
      - 2.3
-     - 3.46
+     - 3.45
      - 6
      - 58 %
    * - bias: vcas plate between the divider's resistors
@@ -718,15 +722,15 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal3
      - 1.03 um
      - bias returns other than the sink's
-     - 0.335
-     - 0.503
+     - 0.336
+     - 0.504
      - 2.06
      - 24 %
    * - bias: vccf strip to the helper's resistor
      - Metal1
      - 1.37 um
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 1.37
      - 16 %
@@ -734,7 +738,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 1 um
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 1
      - 22 %
@@ -742,7 +746,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal2
      - 0.8 um
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 1.6
      - 14 %
@@ -766,7 +770,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 8 cuts
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 3.2
      - 7 %
@@ -774,7 +778,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 4 cuts
      - beta helper's collector current
-     - 0.149
+     - 0.15
      - 0.224
      - 1.6
      - 14 %
@@ -830,8 +834,8 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 2 cuts
      - bias returns other than the sink's
-     - 0.335
-     - 0.503
+     - 0.336
+     - 0.504
      - 0.8
      - 63 %
    * - IREF line
@@ -867,7 +871,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 1
      - 0 %
 
-All 87 paths are within their limits.
+All 88 paths are within their limits.
 
 .. current-density table ends
 
@@ -895,10 +899,10 @@ itself, which is to stay within 1 ohm.
      - beyond the ballast (ohm)
    * - 1
      - 0.536
-     - 0.738
-     - 1.274
+     - 0.739
+     - 1.275
      - 0.750
-     - 0.524
+     - 0.525
    * - 2
      - 0.536
      - 0.632
@@ -918,7 +922,7 @@ itself, which is to stay within 1 ohm.
      - 0.750
      - 0.491
 
-The most is 0.52 ohm.
+The most is 0.53 ohm.
 
 .. emitter-wiring table ends
 
