@@ -175,6 +175,7 @@ def test_drawn_loop_deck_is_the_package_to_40_ghz():
     deck = (REPO / inductance_run.LOOP_DECK).read_text()
     assert "Xdut" not in deck
     assert ".include benches/package.inc" in deck
+    assert ".include design/pad.spice" in deck
     assert "Vpaddle paddle 0 0" in deck
     assert "sp dec 40 0.1e9 40e9" in deck
     package = (REPO / "benches/package.inc").read_text()

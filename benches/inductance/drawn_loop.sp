@@ -2,6 +2,7 @@
 
 .include design/core.spice
 .include design/ribtankdriver.spice
+.include design/pad.spice
 .include benches/reference.inc
 
 * the paddle is the bench ground, as in sparams_package.sp
