@@ -205,26 +205,41 @@ def test_project_board_deck_holds_the_board_condition():
     parameters = inductance_run.deck_parameters(REPO / "benches/sparams_board.sp")
     assert parameters["l_board"] == pytest.approx(10e-12)
     assert parameters["k_ground"] == pytest.approx(0.1)
+    assert inductance_run.coupled_wires(REPO / "benches/sparams_board.sp", "k_ground") == [
+        {"lgnd3", "lgnd_out1"}]
 
 
-def board_config(tmp_path, params):
+NEAREST = "Kground Lgnd3 Lgnd_out1 {k_ground}"
+
+
+def board_config(tmp_path, params, couplings=(NEAREST,)):
     deck = tmp_path / "board.sp"
     deck.write_text("* board.sp  test deck\n" + "".join(f".param {line}\n" for line in params)
-                    + "Lboard paddle 0 {l_board}\n.end\n")
+                    + "Lboard paddle 0 {l_board}\n" + "".join(f"{line}\n" for line in couplings)
+                    + ".end\n")
     config = tmp_path / "board.toml"
     config.write_text(f'[[bench]]\nname = "sparams_board"\ndeck = "{deck}"\n')
     return config
 
 
-@pytest.mark.parametrize("params, message", [
-    (["l_board = 10p"], "sets no .param k_ground"),
-    (["l_board = 20p", "k_ground = 0.1"], "sets l_board = 2e-11, the board condition is 1e-11"),
-    (["l_board = 10p", "k_ground = 0.2"], "sets k_ground = 0.2, the board condition is 0.1"),
-    (["l_board = 10p", "k_ground = tenth"], "k_ground = tenth is not a number"),
+def test_board_deck_with_the_wires_in_either_order(tmp_path):
+    config = board_config(tmp_path, ["l_board = 10p", "k_ground = 0.1"], ["kground lgnd_out1 LGND3 {K_GROUND}"])
+    assert inductance_run.check_board_deck(config) == str(tmp_path / "board.sp")
+
+
+@pytest.mark.parametrize("params, couplings, message", [
+    (["l_board = 10p"], [NEAREST], "sets no .param k_ground"),
+    (["l_board = 20p", "k_ground = 0.1"], [NEAREST], "sets l_board = 2e-11, the board condition is 1e-11"),
+    (["l_board = 10p", "k_ground = 0.2"], [NEAREST], "sets k_ground = 0.2, the board condition is 0.1"),
+    (["l_board = 10p", "k_ground = tenth"], [NEAREST], "k_ground = tenth is not a number"),
+    (["l_board = 10p", "k_ground = 0.1"], [], "does not couple Lgnd3 and Lgnd_out1"),
+    (["l_board = 10p", "k_ground = 0.1"], ["Kground Lgnd Lgnd_out {k_ground}"], "does not couple"),
+    (["l_board = 10p", "k_ground = 0.1"], ["Kground Lgnd1 Lgnd_out1 {k_ground}"], "does not couple"),
+    (["l_board = 10p", "k_ground = 0.1"], [NEAREST, "Kother Lgnd2 Lgnd_out2 {k_ground}"], "them alone"),
 ])
-def test_board_deck_off_the_board_condition(tmp_path, params, message):
+def test_board_deck_off_the_board_condition(tmp_path, params, couplings, message):
     with pytest.raises(SimulationError, match=message):
-        inductance_run.check_board_deck(board_config(tmp_path, params))
+        inductance_run.check_board_deck(board_config(tmp_path, params, couplings))
 
 
 def test_board_deck_that_is_missing(tmp_path):

@@ -66,7 +66,8 @@ BOARD_SWEEPS = [
 
 # Each board sweep holds the other parameter at the board condition, which
 # the deck must set as its own default.
-BOARD_HELD = {"l_board": 10e-12, "k_ground": 0.1}
+BOARD_HELD    = {"l_board": 10e-12, "k_ground": 0.1}
+BOARD_COUPLED = ("Lgnd3", "Lgnd_out1")
 
 # Conductor thickness in um, from the kit's sg13g2_typ.itf
 THICKNESS_UM = {
@@ -283,6 +284,13 @@ def deck_parameters(path):
     return parameters
 
 
+def coupled_wires(path, parameter):
+    """Inductor pairs that the deck's K lines couple by {parameter}, in lower case."""
+    pattern = rf"^\s*k\w*\s+(\w+)\s+(\w+)\s+\{{{parameter}\}}\s*$"
+    return [frozenset(match.groups()) for match in
+            re.finditer(pattern, Path(path).read_text().lower(), re.MULTILINE)]
+
+
 def check_board_deck(source=CONFIG):
     """The board deck must hold the board condition that each sweep keeps."""
     with open(ROOT / source, "rb") as handle:
@@ -297,6 +305,9 @@ def check_board_deck(source=CONFIG):
         if not math.isclose(parameters[name], value, rel_tol=1e-9):
             raise SimulationError(f"{deck} sets {name} = {parameters[name]:g}, "
                                   f"the board condition is {value:g}")
+    if coupled_wires(path, "k_ground") != [frozenset(wire.lower() for wire in BOARD_COUPLED)]:
+        raise SimulationError(f"{deck} does not couple {' and '.join(BOARD_COUPLED)}, and them alone, "
+                              "by {k_ground}")
     return deck
 
 
