@@ -298,6 +298,37 @@ def test_post_figures(tmp_path):
 # Sweeps and record
 # ------------------------------------------------------------------------------
 
+def write_run(folder, figures):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return folder
+
+
+def test_read_run(tmp_path):
+    folder = write_run(tmp_path / "run", {"k_min": 1.25, "k_min_ghz": 10})
+    figures = inductance_run.read_run(folder, ["k_min", "k_min_ghz"])
+    assert (figures["k_min"], figures["k_min_ghz"]) == (1.25, 10)
+    assert figures["run"].endswith("/run")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("k_min = 1.25\n", "printed no k_min_ghz"),
+    ("k_min = nan\nk_min_ghz = 10\n", "k_min without a finite value"),
+    ("k_min = inf\nk_min_ghz = 10\n", "k_min without a finite value"),
+    ("k_min = 1.2.5\nk_min_ghz = 10\n", "k_min is not a number"),
+    ("", "printed no k_min, k_min_ghz"),
+])
+def test_read_run_refuses_missing_or_garbled_figures(tmp_path, text, message):
+    (tmp_path / "post.log").write_text(text)
+    with pytest.raises(SimulationError, match=message):
+        inductance_run.read_run(tmp_path, ["k_min", "k_min_ghz"])
+
+
+def test_read_run_without_a_post_log(tmp_path):
+    with pytest.raises(SimulationError, match="holds no post.log"):
+        inductance_run.read_run(tmp_path, ["k_min"])
+
+
 def board_figures(k_value):
     return {"k_min": k_value, "k_min_ghz": 5.3, "s21_db": 21.0, "s11_max_db": -14.2,
             "s21_low_db": 17.4, "s21_high_db": 20.5}
@@ -317,8 +348,8 @@ def test_board_sweep_finds_a_known_limit():
     sweep = inductance_run.BOARD_SWEEPS[0]
     calls = []
     points, limits = inductance_run.sweep_and_search(
-        fake_sweep(13.3, calls), list(sweep.values), inductance_run.board_passes, sweep.tolerance,
-        inductance_run.CORNERS, inductance_run.BOARD_FIGURES)
+        fake_sweep(13.3, calls), list(sweep.values), inductance_run.k_passes, sweep.tolerance,
+        inductance_run.CORNERS)
     assert sorted(points) == sorted(sweep.values)
     for corner in inductance_run.CORNERS:
         limit = limits[corner]
@@ -335,20 +366,12 @@ def test_board_sweep_finds_a_known_limit():
 def test_board_sweep_that_fails_at_its_lowest_value():
     sweep = inductance_run.BOARD_SWEEPS[1]
     points, limits = inductance_run.sweep_and_search(
-        fake_sweep(0), list(sweep.values), inductance_run.board_passes, sweep.tolerance,
-        inductance_run.CORNERS, inductance_run.BOARD_FIGURES)
+        fake_sweep(0), list(sweep.values), inductance_run.k_passes, sweep.tolerance,
+        inductance_run.CORNERS)
     for corner in inductance_run.CORNERS:
         assert limits[corner] == {"largest": None, "first_fail": 0, "bisection": {}}
     assert not inductance_run.goal_reached(limits, sweep)
     assert inductance_run.sweep_limit_text(limits["tt"], sweep) == "none (fails at 0, the lowest value)"
-
-
-def test_sweep_stops_on_a_missing_figure():
-    def evaluate(value, corners):
-        return {corner: {"k_min": 2.0, "run": f"runs/{value}/{corner}"} for corner in corners}
-    with pytest.raises(SimulationError, match="printed no k_min_ghz"):
-        inductance_run.sweep_and_search(evaluate, [0, 5], inductance_run.board_passes, 1,
-                                        inductance_run.CORNERS, inductance_run.BOARD_FIGURES)
 
 
 def loop_figures(k_value, s22):
@@ -361,8 +384,8 @@ def record(board_threshold):
                            for corner in corners} for value in inductance_run.LOOP_SWEEP_NH}
     loop = (loop_points, {corner: {"largest": None, "first_fail": 0, "bisection": {}} for corner in corners})
     boards = [inductance_run.sweep_and_search(
-        fake_sweep(board_threshold * sweep.goal), list(sweep.values), inductance_run.board_passes,
-        sweep.tolerance, corners, inductance_run.BOARD_FIGURES) for sweep in inductance_run.BOARD_SWEEPS]
+        fake_sweep(board_threshold * sweep.goal), list(sweep.values), inductance_run.k_passes,
+        sweep.tolerance, corners) for sweep in inductance_run.BOARD_SWEEPS]
     loops = inductance_run.read_loops(CASES / "loops.csv")
     drawn = {"loops": loops, "estimates": {name: 20e-12 for name in loops}, "loop_nh": 0.04,
              "figures": {corner: {**loop_figures(-0.77, 1.5), "run": f"drawn/{corner}"} for corner in corners}}

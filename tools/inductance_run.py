@@ -19,6 +19,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+sys.path.insert(0, str(ROOT / "tools"))
+from corner_table import list_table, title  # noqa: E402
+
 CONFIG      = "signoff/ribtankdriver.toml"
 NETLIST     = "build/xschem/output.spice"
 PATCH       = "tests/cases/bypass_loop.patch"
@@ -341,6 +344,33 @@ def post_figures(path):
     return values
 
 
+def relative(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
+
+
+def log_tail(out, lines=8):
+    log = Path(out).with_name(Path(out).name + ".log")
+    if not log.is_file():
+        return f" ({relative(log)} is missing)"
+    return f" ({relative(log)}):\n" + "".join(log.read_text(errors="replace").splitlines(True)[-lines:])
+
+
+def read_run(folder, needed):
+    """Figures of one run folder; each needed one must be there and finite."""
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        raise SimulationError(f"{relative(folder)} holds no post.log")
+    values = post_figures(path)
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise SimulationError(f"{relative(folder)} printed no {', '.join(missing)}")
+    unread = [name for name in needed if not math.isfinite(values[name])]
+    if unread:
+        raise SimulationError(f"{relative(folder)} printed {', '.join(unread)} without a finite value")
+    return {**values, "run": relative(folder)}
+
+
 class Runner:
     def __init__(self, run_dir, patch=PATCH, netlist=NETLIST, config=CONFIG):
         self.run_dir = Path(run_dir)
@@ -349,10 +379,6 @@ class Runner:
         self.config = config
         self.lock = threading.Lock()
         self.variants = {}
-
-    def relative(self, path):
-        path = Path(path).resolve()
-        return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
 
     def variant(self, folder, loop_nh):
         """Folder holding a patched output cell with L_loop set, and its configuration."""
@@ -365,41 +391,37 @@ class Runner:
             result = subprocess.run(["patch", "--fuzz", "0", "--no-backup-if-mismatch", "-s",
                                      str(netlist), str(self.patch)], capture_output=True, text=True)
             if result.returncode != 0:
-                raise SimulationError(f"{self.relative(self.patch)} does not apply to "
-                                      f"{self.relative(self.netlist)}: {result.stdout}{result.stderr}")
+                raise SimulationError(f"{relative(self.patch)} does not apply to "
+                                      f"{relative(self.netlist)}: {result.stdout}{result.stderr}")
             text = netlist.read_text()
             text, count = re.subn(r"^\.param L_loop=.*$", f".param L_loop={loop_nh:.6g}n", text, flags=re.M)
             if count != 1:
-                raise SimulationError(f"{self.relative(self.patch)} leaves {count} .param L_loop lines")
+                raise SimulationError(f"{relative(self.patch)} leaves {count} .param L_loop lines")
             netlist.write_text(text)
             config = folder / "inductance.toml"
-            write_config(config, self.relative(netlist), self.config)
+            write_config(config, relative(netlist), self.config)
             self.variants[folder] = config
             return config
 
-    def simulate(self, config, bench, out, corners, at=None):
+    def simulate(self, config, bench, out, corners, needed, at=None):
         """Figures of one bench at each corner, from the post.log of each run."""
         out = Path(out)
-        command = ["signoff", "sim", self.relative(config), bench, "--corner", ",".join(corners),
-                   "--samples", "0", "-j", "1", "--out", self.relative(out)]
+        command = ["signoff", "sim", relative(config), bench, "--corner", ",".join(corners),
+                   "--samples", "0", "-j", "1", "--out", relative(out)]
         if at:
             command += ["--at", at]
         out.parent.mkdir(parents=True, exist_ok=True)
-        log = out.with_name(out.name + ".log")
-        with open(log, "w") as handle:
+        with open(out.with_name(out.name + ".log"), "w") as handle:
             status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
 
         # signoff exits 1 when a limits row misses, so success is judged by the figures
         figures = {}
         for corner in corners:
             folder = run_folder(out, bench, corner, at.partition("=")[0] if at else None)
-            if folder is None or not (folder / "post.log").is_file():
-                tail = "".join(log.read_text().splitlines(True)[-8:])
-                raise SimulationError(f"{bench} at {corner} left no figures (exit {status}, "
-                                      f"{self.relative(log)}):\n{tail}")
-            values = post_figures(folder / "post.log")
-            values["run"] = self.relative(folder)
-            figures[corner] = values
+            if folder is None:
+                raise SimulationError(f"{bench} at {corner} left no run folder (exit {status}"
+                                      f"{log_tail(out)}")
+            figures[corner] = read_run(folder, needed)
         return figures
 
 
@@ -411,22 +433,14 @@ def loop_passes(figures):
     return figures["k_wide_min"] >= 1 and figures["s22_wide_max"] < 1
 
 
-def board_passes(figures):
+def k_passes(figures):
     return figures["k_min"] >= 1
 
 
-def sweep_and_search(evaluate, values, passes, tolerance, corners, needed):
+def sweep_and_search(evaluate, values, passes, tolerance, corners):
     """Sweep points for every corner, then each corner's largest passing value."""
-    def checked_evaluate(value, corners):
-        figures = evaluate(value, corners)
-        for corner in corners:
-            missing = [name for name in needed if name not in figures[corner]]
-            if missing:
-                raise SimulationError(f"{figures[corner]['run']} printed no {', '.join(missing)}")
-        return figures
-
     with ThreadPoolExecutor(JOBS) as pool:
-        points = dict(zip(values, pool.map(lambda value: checked_evaluate(value, corners), values)))
+        points = dict(zip(values, pool.map(lambda value: evaluate(value, corners), values)))
 
     def search(corner):
         checked = {}
@@ -435,7 +449,7 @@ def sweep_and_search(evaluate, values, passes, tolerance, corners, needed):
             if value in points:
                 return passes(points[value][corner])
             if value not in checked:
-                checked[value] = checked_evaluate(value, [corner])[corner]
+                checked[value] = evaluate(value, [corner])[corner]
             return passes(checked[value])
 
         good, bad = bracket(values, corner_passes)
@@ -460,9 +474,9 @@ def loop_run(runner):
         variant = folder / label(loop_nh, "nH")
         config = runner.variant(variant, loop_nh)
         out = variant / ("run" if len(corners) > 1 else f"run.{corners[0]}")
-        return runner.simulate(config, LOOP_BENCH, out, corners)
+        return runner.simulate(config, LOOP_BENCH, out, corners, LOOP_FIGURES)
 
-    return sweep_and_search(evaluate, LOOP_SWEEP_NH, loop_passes, LOOP_TOLERANCE_NH, CORNERS, LOOP_FIGURES)
+    return sweep_and_search(evaluate, LOOP_SWEEP_NH, loop_passes, LOOP_TOLERANCE_NH, CORNERS)
 
 
 def board_run(runner, sweep):
@@ -472,11 +486,10 @@ def board_run(runner, sweep):
 
     def evaluate(value, corners):
         out = folder / (label(value, sweep.unit) + ("" if len(corners) > 1 else f".{corners[0]}"))
-        return runner.simulate(config, BOARD_BENCH, out, corners,
+        return runner.simulate(config, BOARD_BENCH, out, corners, BOARD_FIGURES,
                                at=f"{sweep.parameter}={value:.6g}{sweep.scale}")
 
-    return sweep_and_search(evaluate, list(sweep.values), board_passes, sweep.tolerance, CORNERS,
-                            BOARD_FIGURES)
+    return sweep_and_search(evaluate, list(sweep.values), k_passes, sweep.tolerance, CORNERS)
 
 
 def drawn_run(runner, loops):
@@ -484,11 +497,7 @@ def drawn_run(runner, loops):
     loop_nh = LOOP_MARGIN * max(estimates.values()) * 1e9
     variant = runner.run_dir / "drawn"
     config = runner.variant(variant, loop_nh)
-    figures = runner.simulate(config, LOOP_BENCH, variant / "run", CORNERS)
-    for corner in CORNERS:
-        missing = [name for name in LOOP_FIGURES if name not in figures[corner]]
-        if missing:
-            raise SimulationError(f"{figures[corner]['run']} printed no {', '.join(missing)}")
+    figures = runner.simulate(config, LOOP_BENCH, variant / "run", CORNERS, LOOP_FIGURES)
     return {"loops": loops, "estimates": estimates, "loop_nh": loop_nh, "figures": figures}
 
 
@@ -496,20 +505,8 @@ def drawn_run(runner, loops):
 # Document
 # ------------------------------------------------------------------------------
 
-def title(text, rule):
-    return [text, rule * len(text), ""]
-
-
 def para(text):
     return textwrap.wrap(text, 88, break_on_hyphens=False, break_long_words=False) + [""]
-
-
-def list_table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        out.append(f"   * - {row[0]}")
-        out += [f"     - {cell}" if cell != "" else "     -" for cell in row[1:]]
-    return out + [""]
 
 
 def corner_rows(config=CONFIG):
@@ -590,7 +587,7 @@ def board_section(number_text, sweep, result, held_text):
     rows = point_rows(points, limits, lambda figures: [
         f"{figures['k_min']:.4g}", f"{figures['k_min_ghz']:.3g}", f"{figures['s21_db']:.2f}",
         f"{figures['s11_max_db']:.2f}", f"{figures['s21_low_db']:.2f}", f"{figures['s21_high_db']:.2f}",
-        verdict(board_passes(figures))])
+        verdict(k_passes(figures))])
     out += list_table(["corner", f"{sweep.parameter}{unit}", "K min", "at (GHz)", "S21 (dB)",
                        "S11 max (dB)", "S21 1.2 GHz (dB)", "S21 max 5 to 10 GHz (dB)", "result",
                        "run folder"], rows)
