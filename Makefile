@@ -89,15 +89,35 @@ crossings: venv netlists
 	cp $(CROSS_DIR)/crossings.rst doc/crossings.rst
 
 # ---------------------------------------------------------------- inductance
-# bypass loop inductance in the package, paddle inductance and ground-wire
-# coupling on the board, and the drawn loops of layout/loops.csv, outside CI;
-# doc/inductance.rst records them
+# K to 30 GHz in the package and on the board at every corner, capacitance
+# added between the pins in the package, bypass loop inductance, paddle
+# inductance and ground-wire coupling on the board, and the drawn loops of
+# layout/loops.csv, outside CI; doc/inductance.rst records them
 INDUCTANCE_GEOMETRY := layout/loops.csv
+INDUCTANCE_DIR      := build/inductance
+INDUCTANCE_JOBS     := 3
+COUPLING_CONFIG     := benches/inductance/coupling.toml
+COUPLING_NAMES      := c_ground c_vcc_vss c_vcc_out
+COUPLING_CORNERS    := tt fast_cold
+COUPLING_AT         := 0p,0.01p,0.02p,0.05p,0.1p,0.2p,0.3p,0.5p,1p,2p,5p,10p
 
 .PHONY: inductance
 
+# signoff exits 1 when a row misses, so the runs are judged by
+# inductance_run.py from the figures that they leave.
 inductance: venv netlists
-	$(PYTHON) tools/inductance_run.py --geometry $(INDUCTANCE_GEOMETRY) --doc doc/inductance.rst
+	@rm -rf $(INDUCTANCE_DIR); mkdir -p $(INDUCTANCE_DIR)/wide $(INDUCTANCE_DIR)/coupling
+	@for corner in $(CORNERS); do for bench in sparams_package sparams_board; do \
+	  echo "signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1" \
+	    "--out $(INDUCTANCE_DIR)/wide/$$bench.$$corner > $(INDUCTANCE_DIR)/wide/$$bench.$$corner.log 2>&1"; \
+	done; done > $(INDUCTANCE_DIR)/runs.txt
+	@for corner in $(COUPLING_CORNERS); do for name in $(COUPLING_NAMES); do \
+	  echo "signoff sim $(COUPLING_CONFIG) coupling --corner $$corner --samples 0 -j 1 --at $$name=$(COUPLING_AT)" \
+	    "--out $(INDUCTANCE_DIR)/coupling/$$name.$$corner > $(INDUCTANCE_DIR)/coupling/$$name.$$corner.log 2>&1"; \
+	done; done >> $(INDUCTANCE_DIR)/runs.txt
+	@xargs -d '\n' -P $(INDUCTANCE_JOBS) -I RUN sh -c 'RUN || true' < $(INDUCTANCE_DIR)/runs.txt
+	$(PYTHON) tools/inductance_run.py --geometry $(INDUCTANCE_GEOMETRY) --run-dir $(INDUCTANCE_DIR) \
+	  --coupling-at $(COUPLING_AT) --doc doc/inductance.rst
 
 # ---------------------------------------------------------------- rated input
 # compression at 2.7 V at every corner, outside CI; doc/rated_input.rst

@@ -95,7 +95,7 @@ def test_empty_geometry(tmp_path):
 
 def test_garbled_geometry_stops_the_run(tmp_path, capsys):
     status = inductance_run.main(["--geometry", str(CASES / "loops_garbled.csv"),
-                                  "--run-dir", str(tmp_path / "run")])
+                                  "--run-dir", str(tmp_path / "run"), "--coupling-at", "0p,1p"])
     assert status == 1
     assert "length or width is not a number" in capsys.readouterr().err
     assert not (tmp_path / "run").exists()
@@ -103,7 +103,7 @@ def test_garbled_geometry_stops_the_run(tmp_path, capsys):
 
 def test_missing_geometry_stops_the_run(tmp_path, capsys):
     status = inductance_run.main(["--geometry", str(tmp_path / "loops.csv"),
-                                  "--run-dir", str(tmp_path / "run")])
+                                  "--run-dir", str(tmp_path / "run"), "--coupling-at", "0p,1p"])
     assert status == 1
     assert "no such loop geometry file" in capsys.readouterr().err
 
@@ -285,6 +285,19 @@ def test_run_folder_of_a_swept_parameter(tmp_path):
     assert inductance_run.run_folder(tmp_path, "drawn_loop", "tt") is None
 
 
+def test_swept_run_folders(tmp_path):
+    base = tmp_path / "spec" / "coupling"
+    for name in ("tt_c_ground_0.0", "tt_c_ground_0.05p", "tt_c_ground_1e-13", "fast_cold_c_ground_0p",
+                 "tt_c_vcc_vss_0p"):
+        (base / name).mkdir(parents=True)
+    runs = inductance_run.swept_runs(tmp_path, "coupling", "tt", "c_ground")
+    assert sorted(runs) == pytest.approx([0, 0.05e-12, 1e-13])
+    assert runs[0].name == "tt_c_ground_0.0"
+    (base / "tt_c_ground_x").mkdir()
+    with pytest.raises(SimulationError, match="no value of c_ground"):
+        inductance_run.swept_runs(tmp_path, "coupling", "tt", "c_ground")
+
+
 def test_post_figures(tmp_path):
     path = tmp_path / "post.log"
     path.write_text("k_min = -0.748677\nk_min_ghz = 5.30884\nwarning: slow\n")
@@ -378,7 +391,157 @@ def loop_figures(k_value, s22):
     return {"k_wide_min": k_value, "k_wide_min_ghz": 5.6, "s22_wide_max": s22, "s21_db": 20.7}
 
 
-def record(board_threshold):
+# ------------------------------------------------------------------------------
+# Records run by make
+# ------------------------------------------------------------------------------
+
+EVERY_CORNER = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+COUPLING_AT  = "0p,0.05p,0.1p,0.3p,1p,5p,10p"
+
+
+def wide_runs(folder, k_of, skip=()):
+    for bench in inductance_run.WIDE_BENCHES:
+        for corner in EVERY_CORNER:
+            if (bench, corner) not in skip:
+                write_run(folder / f"{bench}.{corner}" / "spec" / bench / corner, {
+                    "k_wide_min": k_of(bench, corner), "k_wide_min_ghz": 11.2, "s11_wide_max": 0.85,
+                    "s11_wide_max_ghz": 0.1, "s22_wide_max": 1.07, "s22_wide_max_ghz": 11.9})
+    return folder
+
+
+def test_wide_record_known_answer(tmp_path):
+    passing = {("sparams_package", "slow_hot"), ("sparams_board", "tt")}
+    folder = wide_runs(tmp_path, lambda bench, corner: 1.2 if (bench, corner) in passing else -0.4)
+    wide = inductance_run.wide_record(folder, EVERY_CORNER)
+    assert len(wide) == 10
+    assert wide["sparams_board", "fast_hot"]["k_wide_min"] == -0.4
+    assert wide["sparams_board", "tt"]["s22_wide_max_ghz"] == 11.9
+    assert inductance_run.wide_misses(wide, "sparams_package") == ["tt", "slow_cold", "fast_cold", "fast_hot"]
+    assert inductance_run.wide_misses(wide, "sparams_board") == ["slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+    assert inductance_run.wide_summary(wide, EVERY_CORNER) == (
+        "K from 0.1 to 30 GHz does not reach 1 in the package at tt, slow_cold, fast_cold and fast_hot. "
+        "K from 0.1 to 30 GHz does not reach 1 on the board at slow_cold, slow_hot, fast_cold and fast_hot.")
+
+
+@pytest.mark.parametrize("good, bad", [("tt", "fast_cold"), ("fast_cold", "tt")])
+def test_wide_record_names_the_corner_that_misses(tmp_path, good, bad):
+    values = {good: 1.01, bad: 0.99}
+    folder = wide_runs(tmp_path, lambda bench, corner: values.get(corner, 1.2))
+    wide = inductance_run.wide_record(folder, ["tt", "fast_cold"])
+    assert inductance_run.wide_misses(wide, "sparams_package") == [bad]
+    assert f"in the package at {bad}." in inductance_run.wide_summary(wide, ["tt", "fast_cold"])
+
+
+@pytest.mark.parametrize("k_value, text", [
+    (1.0, "K stays at or above 1 from 0.1 to 30 GHz in the package at every corner."),
+    (0.5, "K from 0.1 to 30 GHz does not reach 1 in the package at any corner."),
+])
+def test_wide_summary_of_all_or_none(tmp_path, k_value, text):
+    wide = inductance_run.wide_record(wide_runs(tmp_path, lambda bench, corner: k_value), EVERY_CORNER)
+    assert inductance_run.wide_summary(wide, EVERY_CORNER).startswith(text)
+
+
+def test_wide_record_with_a_run_missing(tmp_path):
+    folder = wide_runs(tmp_path, lambda bench, corner: 1.2, skip=[("sparams_board", "fast_hot")])
+    with pytest.raises(SimulationError, match="holds no run of sparams_board at fast_hot"):
+        inductance_run.wide_record(folder, EVERY_CORNER)
+
+
+def test_wide_record_with_a_garbled_figure(tmp_path):
+    folder = wide_runs(tmp_path, lambda bench, corner: 1.2)
+    post = folder / "sparams_package.slow_cold" / "spec" / "sparams_package" / "slow_cold" / "post.log"
+    post.write_text(post.read_text().replace("s22_wide_max = 1.07", "s22_wide_max = 1,07"))
+    with pytest.raises(SimulationError, match="s22_wide_max is not a number"):
+        inductance_run.wide_record(folder, EVERY_CORNER)
+
+
+def coupling_runs(folder, k_of, texts=COUPLING_AT.split(",")):
+    for name, _, _ in inductance_run.COUPLINGS:
+        for corner in inductance_run.CORNERS:
+            for text in texts:
+                value_pf = inductance_run.spice_number(text) * 1e12
+                write_run(folder / f"{name}.{corner}" / "spec" / "coupling" / f"{corner}_{name}_{text}",
+                          {"k_min": k_of(name, corner, value_pf), "k_min_ghz": 10})
+    return folder
+
+
+def test_sweep_values():
+    assert inductance_run.sweep_values("0p,0.05p,1e-13") == pytest.approx([0, 0.05e-12, 1e-13])
+    for text in ("0.1p,0.05p", "0p,0p", "-1p,0p", "0p,x", "0p,,1p"):
+        with pytest.raises(ValueError):
+            inductance_run.sweep_values(text)
+
+
+def test_coupling_record_known_answer(tmp_path):
+    # K falls through 1 at 0.2 pF for c_ground, 0.07 pF for c_vcc_vss and 7 pF for c_vcc_out
+    limits = {"c_ground": 0.2, "c_vcc_vss": 0.07, "c_vcc_out": 7}
+    folder = coupling_runs(tmp_path, lambda name, corner, value: 1 + (limits[name] - value) / 10)
+    values = inductance_run.sweep_values(COUPLING_AT)
+    record = inductance_run.coupling_record(folder, values)
+    assert (record["c_ground", "tt"]["largest"], record["c_ground", "tt"]["first_fail"]) == (0.1e-12, 0.3e-12)
+    assert (record["c_vcc_vss", "tt"]["largest"], record["c_vcc_vss", "tt"]["first_fail"]) == (0.05e-12, 0.1e-12)
+    assert (record["c_vcc_out", "fast_cold"]["largest"], record["c_vcc_out", "fast_cold"]["first_fail"]) == (5e-12, 10e-12)
+    assert record["c_ground", "tt"]["points"][0.3e-12]["k_min"] == pytest.approx(0.99)
+    assert inductance_run.coupling_limit_text(record["c_ground", "tt"], values) == \
+        "0.1 pF (fails at 0.3 pF)"
+    assert not inductance_run.coupling_goal_reached(record["c_ground", "tt"], 0.3)
+    assert inductance_run.coupling_goal_reached(record["c_vcc_out", "tt"], 5)
+
+
+@pytest.mark.parametrize("good, bad", [("tt", "fast_cold"), ("fast_cold", "tt")])
+def test_coupling_record_keeps_each_corner_apart(tmp_path, good, bad):
+    limits = {good: 1, bad: 0.03}
+    folder = coupling_runs(tmp_path, lambda name, corner, value: 1.1 if value <= limits[corner] else 0.9)
+    record = inductance_run.coupling_record(folder, inductance_run.sweep_values(COUPLING_AT))
+    assert record["c_ground", good]["largest"] == 1e-12
+    assert record["c_ground", bad]["largest"] == 0
+
+
+def test_coupling_record_stops_at_the_first_failure(tmp_path):
+    # K recovers above 1 at 1 pF and more, but the sweep has already failed at 0.1 pF
+    folder = coupling_runs(tmp_path, lambda name, corner, value: 0.9 if 0.1 <= value <= 0.3 else 1.1)
+    record = inductance_run.coupling_record(folder, inductance_run.sweep_values(COUPLING_AT))
+    assert (record["c_vcc_vss", "tt"]["largest"], record["c_vcc_vss", "tt"]["first_fail"]) == (0.05e-12, 0.1e-12)
+
+
+@pytest.mark.parametrize("k_value, text, reached", [
+    (1.1, "10 pF or more (no failure in the sweep)", True),
+    (0.9, "none (fails at 0 pF, the lowest value)", False),
+])
+def test_coupling_record_at_the_ends_of_the_sweep(tmp_path, k_value, text, reached):
+    values = inductance_run.sweep_values(COUPLING_AT)
+    record = inductance_run.coupling_record(coupling_runs(tmp_path, lambda *_: k_value), values)
+    limit = record["c_vcc_out", "tt"]
+    assert inductance_run.coupling_limit_text(limit, values) == text
+    assert inductance_run.coupling_goal_reached(limit, 5) is reached
+
+
+@pytest.mark.parametrize("texts", [COUPLING_AT.split(",")[:-1], COUPLING_AT.split(",") + ["20p"]])
+def test_coupling_record_with_runs_missing_or_extra(tmp_path, texts):
+    folder = coupling_runs(tmp_path, lambda *_: 1.1, texts)
+    with pytest.raises(SimulationError, match="not at the 7 values of the sweep"):
+        inductance_run.coupling_record(folder, inductance_run.sweep_values(COUPLING_AT))
+
+
+def test_coupling_record_with_a_garbled_figure(tmp_path):
+    folder = coupling_runs(tmp_path, lambda *_: 1.1)
+    (folder / "c_vcc_vss.fast_cold" / "spec" / "coupling" / "fast_cold_c_vcc_vss_1p" / "post.log").write_text(
+        "k_min = nan\nk_min_ghz = 10\n")
+    with pytest.raises(SimulationError, match="k_min without a finite value"):
+        inductance_run.coupling_record(folder, inductance_run.sweep_values(COUPLING_AT))
+
+
+def test_coupling_goal_reached():
+    assert inductance_run.coupling_goal_reached({"largest": 0.3e-12}, 0.3)
+    assert not inductance_run.coupling_goal_reached({"largest": 0.2e-12}, 0.3)
+    assert not inductance_run.coupling_goal_reached({"largest": None}, 0.3)
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def record(board_threshold, tmp_path):
     corners = inductance_run.CORNERS
     loop_points = {value: {corner: {**loop_figures(-0.77, 1.5), "run": f"loop/{value}/{corner}"}
                            for corner in corners} for value in inductance_run.LOOP_SWEEP_NH}
@@ -389,7 +552,15 @@ def record(board_threshold):
     loops = inductance_run.read_loops(CASES / "loops.csv")
     drawn = {"loops": loops, "estimates": {name: 20e-12 for name in loops}, "loop_nh": 0.04,
              "figures": {corner: {**loop_figures(-0.77, 1.5), "run": f"drawn/{corner}"} for corner in corners}}
-    return inductance_run.document("tools/inductance_run.py", loop, boards, drawn, "loops.csv")
+    every = inductance_run.load_config(REPO / inductance_run.CONFIG)["every_corner"]
+    wide = inductance_run.wide_record(wide_runs(tmp_path / "wide", lambda bench, corner: (
+        1.2 if board_threshold and corner != "fast_hot" else -0.4)), EVERY_CORNER)
+    values = inductance_run.sweep_values(COUPLING_AT)
+    coupling = inductance_run.coupling_record(coupling_runs(
+        tmp_path / "coupling", lambda name, corner, value: 1 + (board_threshold * 6 - value) / 10
+        if board_threshold else 0.9), values)
+    return inductance_run.document("tools/inductance_run.py", loop, boards, drawn, "loops.csv", wide,
+                                   coupling, values, every)
 
 
 def summary_rows(text):
@@ -397,8 +568,8 @@ def summary_rows(text):
     return list_table_rows(table.splitlines())
 
 
-def test_record_of_a_circuit_that_fails_everywhere():
-    text = record(0)
+def test_record_of_a_circuit_that_fails_everywhere(tmp_path):
+    text = record(0, tmp_path)
     rows = summary_rows(text)
     assert rows[0] == ["quantity", "corner", "condition", "largest value met", "goal", "runs"]
     loop = [row for row in rows if row[0].startswith("bypass loop")]
@@ -413,12 +584,22 @@ def test_record_of_a_circuit_that_fails_everywhere():
     assert "pass" not in " ".join(row[3] for row in rows[1:])
     assert "K is below 1 at tt and fast_cold already at the lowest value of l_board, 0 pH" in " ".join(text.split())
     assert "The goal of 20 pH at fast_cold is not reached." in " ".join(text.split())
+    coupling = [row for row in rows if row[0].startswith("capacitance")]
+    assert len(coupling) == 6
+    assert {row[3] for row in coupling} == {"none (fails at 0 pF, the lowest value)"}
+    assert [row[4] for row in coupling] == ["0.3 pF: **not reached**"] * 4 + ["5 pF: **not reached**"] * 2
+    assert "K from 0.1 to 30 GHz does not reach 1 in the package at any corner." in " ".join(text.split())
+    assert "K from 0.1 to 30 GHz does not reach 1 on the board at any corner." in " ".join(text.split())
 
 
-def test_record_of_a_circuit_that_meets_the_goals():
-    rows = summary_rows(record(1.6))
+def test_record_of_a_circuit_that_meets_the_goals(tmp_path):
+    text = record(1.6, tmp_path)
+    rows = summary_rows(text)
     goals = [row[4] for row in rows[1:] if row[4]]
-    assert goals == ["20 pH: reached", "0.2: reached"]
+    assert goals == ["0.3 pF: reached"] * 4 + ["5 pF: reached"] * 2 + ["20 pH: reached", "0.2: reached"]
+    # K reaches 1 at 1.6 x 6 = 9.6 pF, between 5 and 10 pF
+    assert [row[3] for row in rows if row[0].startswith("capacitance")] == ["5 pF (fails at 10 pF)"] * 6
+    assert "on the board at fast_hot." in " ".join(text.split())
     board = [row for row in rows if row[0].startswith("paddle")]
     # K reaches 1 at 1.6 x 20 = 32 pH, bisected from 30 and 50 pH to within 1 pH
     assert board[0][3] == "31.88 pH (fails at 32.5 pH)"

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# inductance_run.py  bypass loop, paddle and ground-wire coupling runs
+# inductance_run.py  inductance and pin coupling records, package and board
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 sys.path.insert(0, str(ROOT / "tools"))
-from corner_table import list_table, title  # noqa: E402
+from corner_table import TableError, list_table, load_config, title  # noqa: E402
 
 CONFIG      = "signoff/ribtankdriver.toml"
 NETLIST     = "build/xschem/output.spice"
@@ -40,12 +40,18 @@ PACKAGE_VCC_NH    = 1.0
 # other, keep to three simulations on the shared machine.
 JOBS = 3
 
-LOOP_BENCH  = "drawn_loop"
-LOOP_DECK   = "benches/inductance/drawn_loop.sp"
-BOARD_BENCH = "sparams_board"
+LOOP_BENCH     = "drawn_loop"
+LOOP_DECK      = "benches/inductance/drawn_loop.sp"
+BOARD_BENCH    = "sparams_board"
+WIDE_BENCHES   = ["sparams_package", "sparams_board"]
+COUPLING_BENCH = "coupling"
+COUPLING_DECK  = "benches/inductance/coupling.sp"
 
-LOOP_FIGURES  = ["k_wide_min", "k_wide_min_ghz", "s22_wide_max", "s21_db"]
-BOARD_FIGURES = ["k_min", "k_min_ghz", "s21_db", "s11_max_db", "s21_low_db", "s21_high_db"]
+LOOP_FIGURES     = ["k_wide_min", "k_wide_min_ghz", "s22_wide_max", "s21_db"]
+BOARD_FIGURES    = ["k_min", "k_min_ghz", "s21_db", "s11_max_db", "s21_low_db", "s21_high_db"]
+WIDE_FIGURES     = ["k_wide_min", "k_wide_min_ghz", "s11_wide_max", "s11_wide_max_ghz",
+                    "s22_wide_max", "s22_wide_max_ghz"]
+COUPLING_FIGURES = ["k_min", "k_min_ghz"]
 
 
 @dataclass(frozen=True)
@@ -71,6 +77,13 @@ BOARD_SWEEPS = [
 # the deck must set as its own default.
 BOARD_HELD    = {"l_board": 10e-12, "k_ground": 0.1}
 BOARD_COUPLED = ("Lgnd3", "Lgnd_out1")
+
+# capacitance added in the package: parameter, between, goal (pF)
+COUPLINGS = [
+    ("c_ground",  "vss and vss_out", 0.3),
+    ("c_vcc_vss", "VCC and vss",     0.3),
+    ("c_vcc_out", "VCC and vss_out", 5.0),
+]
 
 # Conductor thickness in um, from the kit's sg13g2_typ.itf
 THICKNESS_UM = {
@@ -330,6 +343,18 @@ def run_folder(out, bench, corner, parameter=None):
     return folders[0] if len(folders) == 1 else None
 
 
+def swept_runs(out, bench, corner, parameter):
+    """Folders that signoff sim --at left for a corner, by swept value."""
+    prefix = f"{corner}_{parameter.lower()}_"
+    runs = {}
+    for path in (Path(out) / "spec" / bench).glob(prefix + "*"):
+        try:
+            runs[spice_number(path.name[len(prefix):])] = path
+        except ValueError:
+            raise SimulationError(f"{relative(path)}: no value of {parameter} in its name") from None
+    return runs
+
+
 def post_figures(path):
     """NAME = NUMBER lines of a post.log; a value that is not a number stops the run."""
     values = {}
@@ -502,6 +527,40 @@ def drawn_run(runner, loops):
 
 
 # ------------------------------------------------------------------------------
+# Records run by make
+# ------------------------------------------------------------------------------
+
+def wide_record(folder, corners):
+    """K, |S11| and |S22| to 30 GHz of the package and board benches, by bench and corner."""
+    record = {}
+    for bench in WIDE_BENCHES:
+        for corner in corners:
+            out = Path(folder) / f"{bench}.{corner}"
+            run = run_folder(out, bench, corner)
+            if run is None:
+                raise SimulationError(f"{relative(out)} holds no run of {bench} at {corner}{log_tail(out)}")
+            record[bench, corner] = read_run(run, WIDE_FIGURES)
+    return record
+
+
+def coupling_record(folder, values):
+    """K in the package at each added capacitance (values rising), and the largest that keeps K >= 1."""
+    record = {}
+    for name, _, _ in COUPLINGS:
+        for corner in CORNERS:
+            out = Path(folder) / f"{name}.{corner}"
+            runs = swept_runs(out, COUPLING_BENCH, corner, name)
+            if sorted(runs) != values:
+                found = ", ".join(f"{value:g}" for value in sorted(runs)) or "none"
+                raise SimulationError(f"{relative(out)} holds runs at {found} F, not at the "
+                                      f"{len(values)} values of the sweep{log_tail(out)}")
+            points = {value: read_run(runs[value], COUPLING_FIGURES) for value in values}
+            largest, first_fail = bracket(values, lambda value: k_passes(points[value]))
+            record[name, corner] = {"points": points, "largest": largest, "first_fail": first_fail}
+    return record
+
+
+# ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
 
@@ -509,15 +568,9 @@ def para(text):
     return textwrap.wrap(text, 88, break_on_hyphens=False, break_long_words=False) + [""]
 
 
-def corner_rows(config=CONFIG):
-    with open(ROOT / config, "rb") as handle:
-        project = tomllib.load(handle)
-    with open(ROOT / project["include"], "rb") as handle:
-        limits = tomllib.load(handle)
-    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
-    return [[name, corners[name]["process"], corners[name].get("res", "typ"),
-             corners[name].get("cap", "typ"), corners[name].get("hbt", "typ"),
-             f"{corners[name]['vdd']:g}", f"{corners[name]['temp']:g}"] for name in CORNERS]
+def corner_rows(corners):
+    return [[corner["name"], corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"),
+             corner.get("hbt", "typ"), f"{corner['vdd']:g}", f"{corner['temp']:g}"] for corner in corners]
 
 
 def verdict(passed):
@@ -552,8 +605,21 @@ def goal_text(limits, sweep):
     return f"{goal}: reached" if goal_reached(limits, sweep) else f"{goal}: **not reached**"
 
 
-def corners_text(corners):
-    return " and ".join(corners)
+def coupling_limit_text(limit, values):
+    scaled = {key: None if limit[key] is None else limit[key] * 1e12 for key in ("largest", "first_fail")}
+    return limit_text(scaled, "pF", [value * 1e12 for value in values], 3)
+
+
+def coupling_goal_reached(limit, goal_pf):
+    return limit["largest"] is not None and limit["largest"] * 1e12 >= goal_pf * (1 - 1e-9)
+
+
+def coupling_goal_text(limit, goal_pf):
+    return f"{goal_pf:g} pF: {'reached' if coupling_goal_reached(limit, goal_pf) else '**not reached**'}"
+
+
+def series_text(items):
+    return " and ".join(items) if len(items) < 3 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def missed_at_lowest(limits):
@@ -563,6 +629,11 @@ def missed_at_lowest(limits):
 def worst_corner(limits):
     return min(CORNERS, key=lambda corner: (limits[corner]["largest"] is not None,
                                             limits[corner]["largest"] or 0))
+
+
+def wide_misses(wide, bench):
+    return [corner for (name, corner), figures in wide.items()
+            if name == bench and figures["k_wide_min"] < 1]
 
 
 def point_rows(points, limits, figures_of):
@@ -594,7 +665,7 @@ def board_section(number_text, sweep, result, held_text):
     worst = worst_corner(limits)
     missed = missed_at_lowest(limits)
     if missed:
-        out += para(f"K is below 1 at {corners_text(missed)} already at the lowest value of "
+        out += para(f"K is below 1 at {series_text(missed)} already at the lowest value of "
                     f"{sweep.parameter}, {quantity(sweep.values[0], sweep.unit, sweep.decimals)}, so "
                     "the sweep sets no largest value there.")
     else:
@@ -608,11 +679,95 @@ def board_section(number_text, sweep, result, held_text):
     return out
 
 
-def document(command, loop, boards, drawn, geometry):
+def wide_section(wide, corners):
+    out = title("3. K to 30 GHz in the package and on the board", "-")
+    out += para(
+        "The package condition is that of benches/sparams_package.sp. VCC is fed through "
+        f"{PACKAGE_VCC_NH:g} nH, and each ground pin is a group of three pads, each with its own "
+        f"{PACKAGE_GROUND_NH:g} nH and 50 mohm bond wire to the paddle, the three wires of a group "
+        "coupled by 0.3. Every pad carries its capacitance to the substrate, extracted from the "
+        "kit's bondpad (cell pad). The paddle is the bench ground, to which the RF ports return. "
+        "The board condition is described in section 6.")
+    out += para(
+        f"The {' and '.join(WIDE_BENCHES)} testbenches of {CONFIG} are run at every corner by "
+        f"``signoff sim {CONFIG} BENCH --corner CORNER --samples 0 -j 1 --out "
+        f"{RUN_DIR}/wide/BENCH.CORNER``. K is Rollett's factor from 0.1 to 30 GHz, given by its "
+        "lowest value and that value's frequency, and \\|S11\\| and \\|S22\\| are their largest "
+        "magnitudes over the same range. The goal is K >= 1. These figures are a record and gate "
+        "nothing, and the k_package and k_board rows take K from 0.1 to 10 GHz only. The results "
+        "are listed in the following table.")
+    rows = []
+    for bench in WIDE_BENCHES:
+        for corner in corners:
+            figures = wide[bench, corner]
+            rows.append([bench, corner, f"{figures['k_wide_min']:.4g}", f"{figures['k_wide_min_ghz']:.3g}",
+                         f"{figures['s11_wide_max']:.4f}", f"{figures['s11_wide_max_ghz']:.3g}",
+                         f"{figures['s22_wide_max']:.4f}", f"{figures['s22_wide_max_ghz']:.3g}",
+                         "reached" if figures["k_wide_min"] >= 1 else "**not reached**",
+                         f"``{figures['run']}``"])
+    out += list_table(["testbench", "corner", "K min", "at (GHz)", "\\|S11\\| max", "at (GHz)",
+                       "\\|S22\\| max", "at (GHz)", "K >= 1", "run folder"], rows)
+    out += para(wide_summary(wide, corners))
+    return out
+
+
+def wide_summary(wide, corners):
+    sentences = []
+    for bench, place in zip(WIDE_BENCHES, ("in the package", "on the board")):
+        missed = wide_misses(wide, bench)
+        if not missed:
+            sentences.append(f"K stays at or above 1 from 0.1 to 30 GHz {place} at every corner.")
+        elif len(missed) == len(corners):
+            sentences.append(f"K from 0.1 to 30 GHz does not reach 1 {place} at any corner.")
+        else:
+            sentences.append(f"K from 0.1 to 30 GHz does not reach 1 {place} at {series_text(missed)}.")
+    return " ".join(sentences)
+
+
+def coupling_section(coupling, values):
+    out = title("4. Capacitance between the pins", "-")
+    added = series_text([f"{name} between {between}" for name, between, _ in COUPLINGS])
+    out += para(
+        f"The {COUPLING_BENCH} testbench ({COUPLING_DECK}, bench {COUPLING_BENCH} of "
+        "benches/inductance/coupling.toml) is sparams_package.sp with three capacitors added on "
+        f"the die's side of the bond wires, each set by its own parameter: {added}. "
+        "ngspice accepts a 0 F capacitor, so each is swept alone from 0 with the other two at 0, by "
+        f"``signoff sim benches/inductance/coupling.toml {COUPLING_BENCH} --corner CORNER --samples 0 "
+        "-j 1 --at NAME=VALUES``. K is k_min, the figure of the k_package row, from 0.1 to 10 GHz. "
+        "The largest value met is the last value below the first at which K falls below 1, so it is "
+        "no finer than the sweep's steps.")
+    out += para(
+        "K and the frequency of its lowest value are listed in the following table, with values below "
+        f"1 in bold. Each run is in {RUN_DIR}/coupling/NAME.CORNER/spec/{COUPLING_BENCH}/CORNER_NAME_VALUE.")
+    header = ["added (pF)"] + [f"{name}, {corner}" for name, _, _ in COUPLINGS for corner in CORNERS]
+    rows = []
+    for value in values:
+        cells = [number(value * 1e12, 3)]
+        for name, _, _ in COUPLINGS:
+            for corner in CORNERS:
+                figures = coupling[name, corner]["points"][value]
+                k_text = f"{figures['k_min']:.4g}" if k_passes(figures) else f"**{figures['k_min']:.4g}**"
+                cells.append(f"{k_text} ({figures['k_min_ghz']:.3g} GHz)")
+        rows.append(cells)
+    out += list_table(header, rows)
+    missed = [f"{name} at {corner}" for name, _, goal in COUPLINGS for corner in CORNERS
+              if not coupling_goal_reached(coupling[name, corner], goal)]
+    goals = series_text([f"{goal:g} pF for {name}" for name, _, goal in COUPLINGS])
+    if missed:
+        out += para(f"The goals are {goals}, at each corner. They are not reached for "
+                    f"{series_text(missed)}.")
+    else:
+        out += para(f"The goals are {goals}, at each corner. Every goal is reached.")
+    return out
+
+
+def document(command, loop, boards, drawn, geometry, wide, coupling, coupling_values, corners):
     points, limits = loop
     l_board, k_ground = BOARD_SWEEPS
     held = {"l_board": f"{BOARD_HELD['l_board'] * 1e12:g} pH", "k_ground": f"{BOARD_HELD['k_ground']:g}"}
-    heading = "ribtankdriver: inductance in the bypass loops and the board ground"
+    wires = " and ".join(BOARD_COUPLED)
+    corner_names = [corner["name"] for corner in corners]
+    heading = "ribtankdriver: inductance and coupling in the package and on the board"
     out = ["..", "   This file is generated by make inductance. Do not edit it.", "",
            "=" * len(heading), heading, "=" * len(heading), ""]
     out += para(
@@ -622,33 +777,45 @@ def document(command, loop, boards, drawn, geometry):
         "top device into a negative resistance at high frequency.")
     out += para(
         "The amplifier has two ground pins, GND (vss) for the input side and the substrate and "
-        "GND_OUT (vss_out) for the output stage and the decoupling, each bonded to the package's "
-        "paddle. On the board the paddle reaches the board ground through l_board, to which the "
-        "RF source and load return, so l_board is common to the input and the output. The two "
-        "ground bond wires run side by side and are coupled by k_ground, which carries the output's "
-        "return current into the input's ground. Magic extracts no inductance, so the extracted core "
-        "cannot show any of these effects, and they are set here as lumped inductors.")
+        "GND_OUT (vss_out) for the output stage and the supply filter. Each is a group of three "
+        "pads, and each pad is bonded to the package's paddle by its own wire. Capacitance "
+        "between vss and vss_out, or from VCC to either ground, closes a loop through these wires "
+        "that can make the amplifier unstable. On the board the paddle reaches the board ground "
+        "through l_board, to which the RF source and load return, so l_board is common to the "
+        "input and the output. The nearest wires of the two groups "
+        f"({wires}) run side by side and are coupled by k_ground, which carries the output's "
+        "return current into the input's ground. Magic extracts no inductance, so the extracted "
+        "core cannot show any of these effects, and they are set here as lumped elements.")
     out += para(
         f"This file is generated by ``make inductance`` (``{command}``), outside CI. Every figure "
         "is simulated in ngspice by ``signoff sim --samples 0 -j 1`` with the models, corners and "
-        "options of signoff/ribtankdriver.toml. The board sweeps run on the core extracted from its "
-        "layout (capacitance only), as the board rows are judged, so every on-chip link between "
-        "vss and vss_out is included. The loop sweeps and the drawn-loop check run on the "
-        "schematic netlists (build/xschem), because the loop is patched into the output cell: a "
-        f"copy of {NETLIST} patched by {PATCH}, which returns each bypass capacitor to vss_out "
-        f"through an inductor of L_loop. Each figure names the run folder under {RUN_DIR} that "
-        "made it.")
+        f"options of {CONFIG}. The make recipe runs the records of sections 3 and 4, and the tool "
+        "reads them and runs the sweeps of the other sections. The records and the board sweeps run "
+        "on the core extracted from its layout (capacitance only), as the package and board rows "
+        "are judged, so every on-chip link between vss and vss_out is included. The loop sweeps "
+        "and the drawn-loop check run on the schematic netlists (build/xschem), because the loop "
+        f"is patched into the output cell: a copy of {NETLIST} patched by {PATCH}, which returns "
+        "each bypass capacitor to vss_out through an inductor of L_loop. Each figure names the run "
+        f"folder under {RUN_DIR} that made it.")
 
     # summary
     out += title("1. Summary", "-")
+    out += para(wide_summary(wide, corner_names) + " The goal is K >= 1 (section 3).")
     out += para("The largest value that keeps each condition met is listed in the following "
-                f"table, at each corner, with the goal at {GOAL_CORNER}.")
+                "table, at each corner, with its goal.")
     loop_condition = "K >= 1 and \\|S22\\| < 1, 0.1 to 30 GHz, in the package"
+    package_condition = "K >= 1, 0.1 to 10 GHz, in the package"
     board_condition = "K >= 1, 0.1 to 10 GHz, on the board"
     summary = []
     for corner in CORNERS:
         summary.append(["bypass loop L_loop, each of four", corner, loop_condition,
                         limit_text(limits[corner], "nH", LOOP_SWEEP_NH), "", f"{RUN_DIR}/loop"])
+    for name, between, goal in COUPLINGS:
+        for corner in CORNERS:
+            limit = coupling[name, corner]
+            summary.append([f"capacitance {name} between {between}", corner, package_condition,
+                            coupling_limit_text(limit, coupling_values),
+                            coupling_goal_text(limit, goal), f"{RUN_DIR}/coupling"])
     for sweep, (_, sweep_limits) in zip(BOARD_SWEEPS, boards):
         other = "k_ground" if sweep.parameter == "l_board" else "l_board"
         for corner in CORNERS:
@@ -665,20 +832,21 @@ def document(command, loop, boards, drawn, geometry):
 
     # corners
     out += title("2. Corners", "-")
-    out += para("Every run is made at the typical corner and at fast_cold, where the gain is "
-                "highest. The corners are those of signoff/ribtankdriver.limits.toml, listed in the "
-                "following table.")
-    out += list_table(["corner", "process", "res", "cap", "hbt", "vdd (V)", "temp (C)"], corner_rows())
+    out += para(f"The records of K to 30 GHz run at every corner, and the sweeps at "
+                f"{series_text(CORNERS)}, where the gain is highest. The corners are those of "
+                "signoff/ribtankdriver.limits.toml, listed in the following table.")
+    out += list_table(["corner", "process", "res", "cap", "hbt", "vdd (V)", "temp (C)"], corner_rows(corners))
+
+    out += wide_section(wide, corner_names)
+    out += coupling_section(coupling, coupling_values)
 
     # bypass loop
-    out += title("3. Bypass loop inductance", "-")
+    out += title("5. Bypass loop inductance", "-")
     out += para(
-        f"The {LOOP_BENCH} testbench ({LOOP_DECK}) is sparams_package.sp swept to 40 GHz. VCC is "
-        f"fed through {PACKAGE_VCC_NH:g} nH, each ground pin reaches the paddle through "
-        f"{PACKAGE_GROUND_NH:g} nH, and the paddle is the bench ground, to which the RF ports "
-        "return. It is run with the same L_loop in all four bypass loops. K is Rollett's factor "
-        "from 0.1 to 30 GHz and \\|S22\\| is its largest magnitude over that range. The sweep "
-        "points are followed by the bisection points of each corner, which stop within "
+        f"The {LOOP_BENCH} testbench ({LOOP_DECK}) is a copy of sparams_package.sp, the package of "
+        "section 3, run with the same L_loop in all four bypass loops. K is Rollett's factor from "
+        "0.1 to 30 GHz and \\|S22\\| is its largest magnitude over that range. The sweep points are "
+        "followed by the bisection points of each corner, which stop within "
         f"{LOOP_TOLERANCE_NH:g} nH. The results are listed in the following table.")
     rows = point_rows(points, limits, lambda figures: [
         f"{figures['k_wide_min']:.4g}", f"{figures['k_wide_min_ghz']:.3g}",
@@ -688,7 +856,7 @@ def document(command, loop, boards, drawn, geometry):
     worst = worst_corner(limits)
     missed = missed_at_lowest(limits)
     if missed:
-        out += para(f"The condition is missed at {corners_text(missed)} already with L_loop = "
+        out += para(f"The condition is missed at {series_text(missed)} already with L_loop = "
                     f"{LOOP_SWEEP_NH[0]:g}, so the sweep sets no largest loop inductance there. "
                     "That miss comes from the circuit in the package, not from the loops.")
     else:
@@ -699,20 +867,22 @@ def document(command, loop, boards, drawn, geometry):
                     "limit is no finer than that grid.")
 
     # board
-    out += title("4. Board condition", "-")
+    out += title("6. Board condition", "-")
     out += para(
         f"The {BOARD_BENCH} testbench (benches/sparams_board.sp) is the package of section 3 on "
         "the board. The paddle reaches the board ground through l_board, the RF ports return to "
-        "the board ground, and the two ground bond wires are coupled by k_ground. Its default "
-        f"board condition is l_board = {held['l_board']} and k_ground = {held['k_ground']}, which "
-        "the run checks in the deck. The bypass loops are at 0. K is taken from 0.1 to 10 GHz, "
-        "S21 at 2.45 GHz, S11 as its largest value from 2.40 to 2.48 GHz, and the out-of-band "
-        "gain as S21 at 1.2 GHz and its highest value from 5 to 10 GHz.")
-    out += board_section("5", l_board, boards[0], f"k_ground held at {held['k_ground']}")
-    out += board_section("6", k_ground, boards[1], f"l_board held at {held['l_board']}")
+        "the board ground, and k_ground couples the nearest wires of the two ground groups, "
+        f"{BOARD_COUPLED[0]} of GND and {BOARD_COUPLED[1]} of GND_OUT. The other wires are coupled "
+        "only within their own group. Its default board condition is "
+        f"l_board = {held['l_board']} and k_ground = {held['k_ground']}, which the run checks in "
+        "the deck together with the two coupled wires. The bypass loops are at 0. K is taken from "
+        "0.1 to 10 GHz, S21 at 2.45 GHz, S11 as its largest value from 2.40 to 2.48 GHz, and the "
+        "out-of-band gain as S21 at 1.2 GHz and its highest value from 5 to 10 GHz.")
+    out += board_section("7", l_board, boards[0], f"k_ground held at {held['k_ground']}")
+    out += board_section("8", k_ground, boards[1], f"l_board held at {held['l_board']}")
 
     # drawn loops
-    out += title("7. Drawn loop estimate", "-")
+    out += title("9. Drawn loop estimate", "-")
     out += para(
         "A straight segment of length l, width w and thickness t (in m) is taken as a flat strip "
         "of partial self-inductance L = 2e-7 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) H "
@@ -730,7 +900,7 @@ def document(command, loop, boards, drawn, geometry):
                      f"{drawn['estimates'][name] * 1e12:.1f}"])
     out += list_table(["loop", "segments", "path length (um)", "estimate (pH)"], rows)
     out += para(
-        f"The {LOOP_BENCH} testbench of section 3 is run with {drawn['loop_nh']:.3g} nH in every "
+        f"The {LOOP_BENCH} testbench of section 5 is run with {drawn['loop_nh']:.3g} nH in every "
         "loop. The results are listed in the following table.")
     rows = []
     for corner in CORNERS:
@@ -747,11 +917,21 @@ def document(command, loop, boards, drawn, geometry):
 # CLI
 # ------------------------------------------------------------------------------
 
+def sweep_values(text):
+    """Values of an --at list (0p,0.1p), which must rise from 0 or more."""
+    values = [spice_number(item) for item in text.split(",")]
+    if values[0] < 0 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError(f"{text} does not rise from 0 or more")
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="inductance_run.py",
-                                     description="bypass loop, paddle and ground-wire coupling runs")
+                                     description="bypass loop, pin coupling, paddle and ground-wire runs")
     parser.add_argument("--geometry", default=GEOMETRY, help="drawn loop segments (CSV)")
-    parser.add_argument("--run-dir", default=RUN_DIR, help="run folder")
+    parser.add_argument("--run-dir", default=RUN_DIR, help="run folder, holding the records in wide and coupling")
+    parser.add_argument("--coupling-at", type=sweep_values, required=True,
+                        help="the --at values of the coupling record (0p,0.1p,...)")
     parser.add_argument("--doc", help="write the RST document here")
     args = parser.parse_args(argv)
 
@@ -761,22 +941,31 @@ def main(argv=None):
         geometry = Path(args.geometry)
         loops = read_loops(geometry if geometry.exists() else ROOT / geometry)
         check_board_deck()
-        if runner.run_dir.exists():
-            shutil.rmtree(runner.run_dir)
-        runner.run_dir.mkdir(parents=True)
+        corners = load_config(ROOT / CONFIG)["every_corner"]
+        wide = wide_record(runner.run_dir / "wide", [corner["name"] for corner in corners])
+        coupling = coupling_record(runner.run_dir / "coupling", args.coupling_at)
+
+        for name in ["drawn", "loop"] + [sweep.parameter for sweep in BOARD_SWEEPS]:
+            shutil.rmtree(runner.run_dir / name, ignore_errors=True)
         drawn = drawn_run(runner, loops)
         loop = loop_run(runner)
         boards = [board_run(runner, sweep) for sweep in BOARD_SWEEPS]
-    except (GeometryError, SimulationError) as error:
+    except (GeometryError, SimulationError, TableError) as error:
         print(f"inductance_run.py: {error}", file=sys.stderr)
         return 1
 
-    text = document(command.strip(), loop, boards, drawn, args.geometry)
+    text = document(command.strip(), loop, boards, drawn, args.geometry, wide, coupling,
+                    args.coupling_at, corners)
     (runner.run_dir / "inductance.rst").write_text(text)
     if args.doc:
         Path(args.doc).write_text(text)
+    print(wide_summary(wide, [corner["name"] for corner in corners]))
     for corner in CORNERS:
         print(f"{corner}: bypass loop {limit_text(loop[1][corner], 'nH', LOOP_SWEEP_NH)}")
+        for name, _, goal in COUPLINGS:
+            limit = coupling[name, corner]
+            print(f"{corner}: {name} {coupling_limit_text(limit, args.coupling_at)}, "
+                  f"goal {coupling_goal_text(limit, goal).replace('**', '')}")
         for sweep, (_, limits) in zip(BOARD_SWEEPS, boards):
             print(f"{corner}: {sweep.parameter} {sweep_limit_text(limits[corner], sweep)}")
         print(f"{corner}: drawn loops at {drawn['loop_nh']:.3g} nH "
