@@ -387,6 +387,15 @@ def test_board_sweep_that_fails_at_its_lowest_value():
     assert inductance_run.sweep_limit_text(limits["tt"], sweep) == "none (fails at 0, the lowest value)"
 
 
+def test_board_section_of_a_sweep_without_a_failure():
+    sweep = inductance_run.BOARD_SWEEPS[1]
+    result = inductance_run.sweep_and_search(fake_sweep(1000), list(sweep.values), inductance_run.k_passes,
+                                             sweep.tolerance, inductance_run.CORNERS)
+    text = " ".join(inductance_run.board_section("8", sweep, result, "l_board held at 10 pH"))
+    assert "K stays at or above 1 at both corners over the whole sweep, up to 0.5." in text
+    assert "The goal of 0.2 at fast_cold is reached." in text
+
+
 def loop_figures(k_value, s22):
     return {"k_wide_min": k_value, "k_wide_min_ghz": 5.6, "s22_wide_max": s22, "s21_db": 20.7}
 
@@ -419,8 +428,8 @@ def test_wide_record_known_answer(tmp_path):
     assert inductance_run.wide_misses(wide, "sparams_package") == ["tt", "slow_cold", "fast_cold", "fast_hot"]
     assert inductance_run.wide_misses(wide, "sparams_board") == ["slow_cold", "slow_hot", "fast_cold", "fast_hot"]
     assert inductance_run.wide_summary(wide, EVERY_CORNER) == (
-        "K from 0.1 to 30 GHz does not reach 1 in the package at tt, slow_cold, fast_cold and fast_hot. "
-        "K from 0.1 to 30 GHz does not reach 1 on the board at slow_cold, slow_hot, fast_cold and fast_hot.")
+        "The goal of K >= 1 from 0.1 to 30 GHz is not reached in the package at tt, slow_cold, fast_cold "
+        "and fast_hot and on the board at slow_cold, slow_hot, fast_cold and fast_hot.")
 
 
 @pytest.mark.parametrize("good, bad", [("tt", "fast_cold"), ("fast_cold", "tt")])
@@ -429,16 +438,25 @@ def test_wide_record_names_the_corner_that_misses(tmp_path, good, bad):
     folder = wide_runs(tmp_path, lambda bench, corner: values.get(corner, 1.2))
     wide = inductance_run.wide_record(folder, ["tt", "fast_cold"])
     assert inductance_run.wide_misses(wide, "sparams_package") == [bad]
-    assert f"in the package at {bad}." in inductance_run.wide_summary(wide, ["tt", "fast_cold"])
+    assert inductance_run.wide_summary(wide, ["tt", "fast_cold"]) == (
+        f"The goal of K >= 1 from 0.1 to 30 GHz is not reached in the package and on the board at {bad}.")
+
+
+def test_wide_summary_of_one_condition_that_meets_the_goal(tmp_path):
+    folder = wide_runs(tmp_path, lambda bench, corner: 1.1 if bench == "sparams_board" or corner == "tt" else 0.9)
+    wide = inductance_run.wide_record(folder, EVERY_CORNER)
+    assert inductance_run.wide_summary(wide, EVERY_CORNER) == (
+        "The goal of K >= 1 from 0.1 to 30 GHz is not reached in the package at slow_cold, slow_hot, "
+        "fast_cold and fast_hot. It is reached on the board at every corner.")
 
 
 @pytest.mark.parametrize("k_value, text", [
-    (1.0, "K stays at or above 1 from 0.1 to 30 GHz in the package at every corner."),
-    (0.5, "K from 0.1 to 30 GHz does not reach 1 in the package at any corner."),
+    (1.0, "The goal of K >= 1 from 0.1 to 30 GHz is reached in the package and on the board at every corner."),
+    (0.5, "The goal of K >= 1 from 0.1 to 30 GHz is not reached in the package and on the board at every corner."),
 ])
 def test_wide_summary_of_all_or_none(tmp_path, k_value, text):
     wide = inductance_run.wide_record(wide_runs(tmp_path, lambda bench, corner: k_value), EVERY_CORNER)
-    assert inductance_run.wide_summary(wide, EVERY_CORNER).startswith(text)
+    assert inductance_run.wide_summary(wide, EVERY_CORNER) == text
 
 
 def test_wide_record_with_a_run_missing(tmp_path):
@@ -588,8 +606,9 @@ def test_record_of_a_circuit_that_fails_everywhere(tmp_path):
     assert len(coupling) == 6
     assert {row[3] for row in coupling} == {"none (fails at 0 pF, the lowest value)"}
     assert [row[4] for row in coupling] == ["0.3 pF: **not reached**"] * 4 + ["5 pF: **not reached**"] * 2
-    assert "K from 0.1 to 30 GHz does not reach 1 in the package at any corner." in " ".join(text.split())
-    assert "K from 0.1 to 30 GHz does not reach 1 on the board at any corner." in " ".join(text.split())
+    assert ("The goal of K >= 1 from 0.1 to 30 GHz is not reached in the package and on the board at "
+            "every corner.") in " ".join(text.split())
+    assert "The goal of 5 pF for c_vcc_out is not reached at tt and fast_cold." in " ".join(text.split())
 
 
 def test_record_of_a_circuit_that_meets_the_goals(tmp_path):
@@ -599,7 +618,9 @@ def test_record_of_a_circuit_that_meets_the_goals(tmp_path):
     assert goals == ["0.3 pF: reached"] * 4 + ["5 pF: reached"] * 2 + ["20 pH: reached", "0.2: reached"]
     # K reaches 1 at 1.6 x 6 = 9.6 pF, between 5 and 10 pF
     assert [row[3] for row in rows if row[0].startswith("capacitance")] == ["5 pF (fails at 10 pF)"] * 6
-    assert "on the board at fast_hot." in " ".join(text.split())
+    assert "is not reached in the package and on the board at fast_hot." in " ".join(text.split())
+    assert "The goal of 0.3 pF for c_ground is reached at tt and fast_cold." in " ".join(text.split())
+    assert "K stays at or above 1 at both corners over the whole sweep" not in text
     board = [row for row in rows if row[0].startswith("paddle")]
     # K reaches 1 at 1.6 x 20 = 32 pH, bisected from 30 and 50 pH to within 1 pH
     assert board[0][3] == "31.88 pH (fails at 32.5 pH)"

@@ -668,6 +668,9 @@ def board_section(number_text, sweep, result, held_text):
         out += para(f"K is below 1 at {series_text(missed)} already at the lowest value of "
                     f"{sweep.parameter}, {quantity(sweep.values[0], sweep.unit, sweep.decimals)}, so "
                     "the sweep sets no largest value there.")
+    elif limits[worst]["first_fail"] is None:
+        out += para(f"K stays at or above 1 at both corners over the whole sweep, up to "
+                    f"{quantity(sweep.values[-1], sweep.unit, sweep.decimals)}.")
     else:
         out += para(f"Both corners keep K at or above 1 up to {sweep_limit_text(limits[worst], sweep)}, "
                     f"a value set by {worst}.")
@@ -712,16 +715,24 @@ def wide_section(wide, corners):
 
 
 def wide_summary(wide, corners):
-    sentences = []
-    for bench, place in zip(WIDE_BENCHES, ("in the package", "on the board")):
-        missed = wide_misses(wide, bench)
-        if not missed:
-            sentences.append(f"K stays at or above 1 from 0.1 to 30 GHz {place} at every corner.")
-        elif len(missed) == len(corners):
-            sentences.append(f"K from 0.1 to 30 GHz does not reach 1 {place} at any corner.")
-        else:
-            sentences.append(f"K from 0.1 to 30 GHz does not reach 1 {place} at {series_text(missed)}.")
-    return " ".join(sentences)
+    places = dict(zip(WIDE_BENCHES, ("in the package", "on the board")))
+    missed = {bench: wide_misses(wide, bench) for bench in WIDE_BENCHES}
+    reached = [places[bench] for bench in WIDE_BENCHES if not missed[bench]]
+    if len(reached) == len(WIDE_BENCHES):
+        return "The goal of K >= 1 from 0.1 to 30 GHz is reached in the package and on the board at every corner."
+
+    def at(corners_missed):
+        return "every corner" if len(corners_missed) == len(corners) else series_text(corners_missed)
+
+    package, board = (missed[bench] for bench in WIDE_BENCHES)
+    if package == board:
+        where = f"in the package and on the board at {at(package)}"
+    else:
+        where = " and ".join(f"{places[bench]} at {at(missed[bench])}" for bench in WIDE_BENCHES if missed[bench])
+    text = f"The goal of K >= 1 from 0.1 to 30 GHz is not reached {where}."
+    if reached:
+        text += f" It is reached {reached[0]} at every corner."
+    return text
 
 
 def coupling_section(coupling, values):
@@ -750,14 +761,14 @@ def coupling_section(coupling, values):
                 cells.append(f"{k_text} ({figures['k_min_ghz']:.3g} GHz)")
         rows.append(cells)
     out += list_table(header, rows)
-    missed = [f"{name} at {corner}" for name, _, goal in COUPLINGS for corner in CORNERS
-              if not coupling_goal_reached(coupling[name, corner], goal)]
-    goals = series_text([f"{goal:g} pF for {name}" for name, _, goal in COUPLINGS])
-    if missed:
-        out += para(f"The goals are {goals}, at each corner. They are not reached for "
-                    f"{series_text(missed)}.")
-    else:
-        out += para(f"The goals are {goals}, at each corner. Every goal is reached.")
+    sentences = []
+    for name, _, goal in COUPLINGS:
+        missed = [corner for corner in CORNERS if not coupling_goal_reached(coupling[name, corner], goal)]
+        if missed:
+            sentences.append(f"The goal of {goal:g} pF for {name} is not reached at {series_text(missed)}.")
+        else:
+            sentences.append(f"The goal of {goal:g} pF for {name} is reached at {series_text(CORNERS)}.")
+    out += para(" ".join(sentences))
     return out
 
 
