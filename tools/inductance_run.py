@@ -811,7 +811,7 @@ def document(command, loop, boards, drawn, geometry, wide, coupling, coupling_va
 
     # summary
     out += title("1. Summary", "-")
-    out += para(wide_summary(wide, corner_names) + " The goal is K >= 1 (section 3).")
+    out += para(wide_summary(wide, corner_names) + " Section 3 gives the figures at each corner.")
     out += para("The largest value that keeps each condition met is listed in the following "
                 "table, at each corner, with its goal.")
     loop_condition = "K >= 1 and \\|S22\\| < 1, 0.1 to 30 GHz, in the package"
