@@ -94,12 +94,17 @@ near 10 GHz at every corner, because the on-chip capacitance between vss and
 vss_out (243 fF, mostly the plates of the capacitors returned to vss_out)
 resonates with the two ground bond wires. k_package and k_board therefore
 stand in signoff/pending with their best figures, and doc/attempts
-records the three designs tried. `make inductance` sweeps the paddle
-inductance and the ground-wire coupling on the board condition
-(doc/inductance.rst). No paddle inductance and no coupling keeps K above 1,
-because K is below 1 on the board at tt and fast_cold even with none, so the
-record's goals of 20 pH and a coupling of 0.2 at fast_cold are not reached.
-The ports must still return to the paddle, as the two conditions state.
+records the three designs tried. `make inductance` (doc/inductance.rst)
+records K from 0.1 to 30 GHz under both conditions at every corner, where it
+falls below 1 near 11 GHz at every corner. At tt and fast_cold it also sweeps
+the capacitance between the pins that K in the package tolerates, the paddle
+inductance and the ground-wire coupling. K in the package tolerates less
+than 0.01 pF added between vss and vss_out or from VCC to vss at tt (0.05 and
+0.02 pF at fast_cold), against goals of 0.3 pF, and 2 pF from VCC to vss_out
+at tt, against 5 pF. On the board K at tt and fast_cold stays at or above 1
+up to 39 pH of paddle inductance and over the whole coupling sweep, up to
+0.5, so the goals of 20 pH and 0.2 at fast_cold are reached. The ports must
+still return to the paddle, as the two conditions state.
 
 ## 3. Circuit
 
@@ -291,8 +296,9 @@ loses 0.86 dB of gain and 0.17 dB of output P1dB. The runs outside CI are
 recorded as follows: the core extracted with resistance in doc/core_rc.rst,
 where every row of the table above that it runs is met, the crossing corners
 in doc/crossings.rst, where P1dB is lowest (10.57 dBm) with fast resistors
-and slow HBTs at 105 C and 2.3 V and the misses of section 8 are listed, the
-bypass-loop inductance, the paddle inductance and the ground-wire coupling in
+and slow HBTs at 105 C and 2.3 V and the misses of section 8 are listed, K to
+30 GHz at every corner, the capacitance between the pins, the bypass-loop
+inductance, the paddle inductance and the ground-wire coupling in
 doc/inductance.rst, and the current density of every DC path in
 doc/layout.rst. doc/corner_runs.rst and doc/rated_input.rst are from the
 circuit before the two ground pins (section 8).
@@ -319,7 +325,7 @@ run outside CI, and each writes its record into doc/.
 | `make layout`           | draws the core into build/layout/core.gds                                           |
 | `make corners`          | every testbench at every corner, doc/corner_runs.rst                                |
 | `make crossings`        | the short testbenches at the crossing corners, doc/crossings.rst                    |
-| `make inductance`       | bypass-loop, paddle and ground-wire coupling limits, doc/inductance.rst             |
+| `make inductance`       | K to 30 GHz at every corner, pin coupling, bypass-loop, paddle and ground-wire limits, doc/inductance.rst |
 | `make rated-input`      | compression at 2.7 V at every corner against the avalanche bound, doc/rated_input.rst |
 | `make avalanche`        | the avalanche bound from the model card and from ngspice (doc/avalanche.rst)        |
 | `make core-compression` | compression at tt on the schematic and on the extracted core, doc/core_compression.rst |
