@@ -8,7 +8,7 @@
 
 * signal path
 Xdriver  in  int  vb_drv vccf vss vss_out         driver
-Xoutput  int coll out    vb_out vcas vcc vss_out  output
+Xoutput  int coll out    vb_out vcas vss_out      output
 
 * bias and enable
 Xbias    iref en_int vb_drv vb_out vcas vccf vss vss_out  bias

@@ -12,7 +12,6 @@ C {devices/iopin.sym} -280 -130 0 0 {name=p2 lab=coll}
 C {devices/iopin.sym} -280 -100 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -280 -70 0 0 {name=p4 lab=vb}
 C {devices/iopin.sym} -280 -40 0 0 {name=p5 lab=vcas}
-C {devices/iopin.sym} -280 -10 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -280 20 0 0 {name=p7 lab=vss_out}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C1
 model=cap_cmim
@@ -39,16 +38,29 @@ T {vcas line bypass, 3 pF, keeps the avalanche
 ripple of the four bases off the bias} 440 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=C3
 model=cap_cmim
-w=15u
-l=15u
+w=18.2u
+l=18.2u
 m=1
 spiceprefix=X}
-N 960 -130 960 -150 {lab=coll}
-C {devices/lab_pin.sym} 960 -150 0 0 {name=l5 sig_type=std_logic lab=coll}
-N 960 -70 960 -50 {lab=vcc}
-C {devices/lab_pin.sym} 960 -50 0 0 {name=l6 sig_type=std_logic lab=vcc}
-T {tunes the choke with the collector
-capacitance} 920 -30 0 0 0.25 0.25 {}
+N 960 -130 960 -150 {lab=snub}
+C {devices/lab_pin.sym} 960 -150 0 0 {name=l5 sig_type=std_logic lab=snub}
+N 960 -70 960 -50 {lab=vss_out}
+C {devices/lab_pin.sym} 960 -50 0 0 {name=l6 sig_type=std_logic lab=vss_out}
+C {sg13g2_pr/rsil.sym} 1200 -100 0 0 {name=R14
+w=4u
+l=13u
+model=rsil
+body=vss_out
+spiceprefix=X
+b=0
+m=1}
+N 1200 -130 1200 -150 {lab=out}
+C {devices/lab_pin.sym} 1200 -150 0 0 {name=l104 sig_type=std_logic lab=out}
+N 1200 -70 1200 -50 {lab=snub}
+C {devices/lab_pin.sym} 1200 -50 0 0 {name=l105 sig_type=std_logic lab=snub}
+T {output snubber, 25 ohm and 0.5 pF: damps the
+ground-wire resonance near 14 GHz in the package, and
+its in-band susceptance tunes the choke} 920 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 -100 0 0 {name=C4
 model=cap_cmim
 w=75u

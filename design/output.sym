@@ -20,8 +20,7 @@ B 5 97.5 -12.5 102.5 -7.5 {name=coll dir=inout sim_pinnumber=2}
 B 5 97.5 7.5 102.5 12.5 {name=out dir=inout sim_pinnumber=3}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vb dir=inout sim_pinnumber=4}
 B 5 -102.5 17.5 -97.5 22.5 {name=vcas dir=inout sim_pinnumber=5}
-B 5 -2.5 -92.5 2.5 -87.5 {name=vcc dir=inout sim_pinnumber=6}
-B 5 -2.5 87.5 2.5 92.5 {name=vss_out dir=inout sim_pinnumber=7}
+B 5 -2.5 87.5 2.5 92.5 {name=vss_out dir=inout sim_pinnumber=6}
 L 4 -100 -20 -80 -20 {}
 T {int} -75 -26 0 0 0.2 0.2 {}
 L 4 80 -10 100 -10 {}
@@ -32,8 +31,6 @@ L 4 -100 0 -80 0 {}
 T {vb} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
 T {vcas} -75 14 0 0 0.2 0.2 {}
-L 4 0 -90 0 -70 {}
-T {vcc} -10 -67 0 0 0.2 0.2 {}
 L 4 0 70 0 90 {}
 T {vss_out} -10 55 0 0 0.2 0.2 {}
 T {@symname} -75 -100 0 0 0.3 0.3 {}

@@ -376,7 +376,8 @@ set rsl   [size out_rs l]
 set pitch [expr {$cb + 5}]
 set cin   [size out_cin w]
 set ccas  [size out_ccas w]
-set cvcc  [size out_cvcc w]
+set csn   [size out_csn w]
+set rsn   [size out_rsn l]
 set cout  [size out_cout w]
 set cfv   [size out_cfbase w]
 
@@ -501,13 +502,28 @@ rect  metal1 8.02 {$yc1 + 6.8} 8.98 {$yc1 + 11.1}
 stack 1 5    7.5  {$yc1 + 8.1} 9.5  {$yc1 + 11.1}
 rect  metal5 5.0  {$yc1 + 8.1} 9.5  {$yc1 + 11.1}
 
-# ---------------------------------------------------------------- output coupling, collector decoupling
-# The collector bus runs into the top plates of both capacitors.
+# ---------------------------------------------------------------- output coupling and snubber
+# The collector bus runs into the DC block's top plate. The snubber hangs
+# below the fourth cell: its resistor rises from the capacitor's top plate
+# into the DC block's bottom plate (out), and the capacitor's bottom plate
+# joins the vss_out plane above it.
 place out_cout {$xend + 52} -5
 pin   out  metal5 {$xend + 52 + $cout / 2} -5.3
-place out_cvcc {$xend + 31} {$yc1 + 1}
-rect  metal6 {$xend + 30.94} {$yc1 - 1} {$xend + 31.06 + $cvcc} {$yc1 + 2}
-pin   vcc  metal5 {$xend + 35} {$yc1 + 8}
+
+set xs [expr {$xend + 25}]
+set ys -27
+place out_csn {$xs} {$ys}
+rect  metal5 {$xs} {$ys + $csn} {$xs + $csn} 0
+
+set xr [expr {$xend + 46.5}]
+set yr [expr {-6.8 - $rsn}]
+place out_rsn {$xr} {$yr}
+rect  metal1 {$xr} {$yr + $rsn + 0.07} {$xr + 4} -4.5
+stack 1 5    {$xr} {$yr + $rsn + 0.33} {$xr + 4} -4.5
+rect  metal5 {$xr} -6.5 {$xend + 52.5} -4.5
+rect  metal1 {$xr} {$yr - 3.5} {$xr + 4} {$yr - 0.07}
+stack 1 6    {$xr} {$yr - 3.5} {$xr + 4} {$yr - 0.33}
+rect  metal6 {$xs + $csn - 3} {$yr - 3.5} {$xr + 4} {$yr - 0.33}
 
 # ---------------------------------------------------------------- cascode bypass
 # under the third and fourth cells, its bottom plate part of the plane; its
@@ -604,11 +620,9 @@ rect  metal1 7.0    -40.6  8.0    -39.4
 stack 1 2    7.0    -40.5  8.0    -39.5
 
 # ---------------------------------------------------------------- supplies
-# vcc: from the pin over the top of the core to the collector decoupling,
-# and down to the enable clamp; it carries DC only from the pin into the
-# vccf resistor
-rect  metal3 -52    95     204    99
-stack 3 5    198    95     202    98.5
+# vcc: from the pin down to the enable clamp; it carries DC only from the
+# pin into the vccf resistor
+rect  metal3 -52    95     -18    99
 rect  metal3 -20    -40.2  -18    99
 rect  metal3 -20    -40.2  -13.1  -39.2
 stack 1 3    -14.9  -40.2  -13.1  -39.2

@@ -33,7 +33,8 @@ SIZES = {
     # output stage, shared
     "out_cin":     ("cmim",    {"w": 30,   "l": 30}),
     "out_ccas":    ("cmim",    {"w": 45,   "l": 45}),
-    "out_cvcc":    ("cmim",    {"w": 15,   "l": 15}),
+    "out_csn":     ("cmim",    {"w": 18.2, "l": 18.2}),
+    "out_rsn":     ("rsil",    {"w": 4,    "l": 13}),
     "out_cout":    ("cmim",    {"w": 75,   "l": 75}),
     "out_rfb":     ("rppd",    {"w": 1,    "l": 5.5}),
     "out_cfb":     ("cmim",    {"w": 4.4,  "l": 4.4}),

@@ -7,12 +7,13 @@
 import os
 import pya
 
-# The kit's bondpad PCell, 80 um octagon, TopMetal2 only. The stack of rings
-# down to Metal3 triples the pad's capacitance to the substrate (about 95 fF
-# against 25 fF), and a GND pad's capacitance is coupling between the grounds.
-PAD = {"diameter": "80u", "shape": "octagon", "stack": "nil"}
+# The kit's bondpad PCell, 60 um octagon, TopMetal2 only. A GND pad's
+# capacitance to the substrate is coupling between the grounds: the default
+# 80 um pad with rings down to Metal3 extracts 95 fF, 80 um of TopMetal2
+# alone 25 fF and 60 um 16 fF.
+PAD = {"diameter": "60u", "shape": "octagon", "stack": "nil"}
 TAP = {"w": "1u", "l": "1u"}
-TAP_X = 50
+TAP_X = 40
 
 # text layers of TopMetal2 and Metal1
 PAD_TEXT = (134, 25)

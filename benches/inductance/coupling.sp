@@ -25,7 +25,7 @@ V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 .control
 sp lin 81 2.40e9 2.48e9
 write sp_band.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
-sp dec 40 0.1e9 40e9
+sp dec 100 0.1e9 40e9
 write sp_wide.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end
