@@ -47,12 +47,12 @@ The amplifier has the seven pins given in the following table.
      - 2.3 to 2.7 V for both stages, the bias and the clamp
    * - GND
      - ground
-     - input tank, driver, bias, enable clamp and substrate, named vss in every
-       netlist
+     - input tank, driver, bias and enable clamp, three pads, named vss in
+       every netlist
    * - GND_OUT
      - ground
-     - output stage and supply filter, named vss_out in every
-       netlist
+     - output stage, supply filter and substrate, three pads, named vss_out
+       in every netlist
    * - EN
      - input
      - static level, high (VCC) enables the amplifier, low (0 V) turns it off
@@ -60,9 +60,14 @@ The amplifier has the seven pins given in the following table.
      - input
      - 200 uA into the pin from a reference with 2.0 V of compliance
 
-No device joins GND and GND_OUT on chip, and the substrate is tied to GND
-alone. The two pins must be joined on the package's paddle, and a discharge
-treats them as one ground pin group.
+No device joins GND and GND_OUT on chip, and the substrate is tied to
+GND_OUT alone. The two pins must be joined on the package's paddle, and a
+discharge treats them as one ground pin group. Each ground pin is a group of
+three pads, each bonded to the paddle by its own wire, in the order GND1,
+GND2, GND3, GND_OUT1, GND_OUT2, GND_OUT3 along one die edge. Every pad is the
+kit's bondpad, a 60 um octagon of TopMetal2 without lower metals, whose
+extracted capacitance to the substrate is 15.8 fF. The figures of sections 4
+and 5 under the package and board conditions assume this pad.
 
 3. Absolute maximum ratings
 ===========================
@@ -144,18 +149,18 @@ judged under the first and its board rows under the second.
      - RF source and load, supply, IREF
    * - package
      - from the supply through 1 nH
-     - each through its own 0.3 nH to the paddle
+     - three pads each, every wire 0.3 nH and 50 mohm to the paddle, the
+       wires of a group coupled by 0.3
      - returned to the paddle
    * - board
      - as the package
-     - as the package, the two bond wires coupled by k = 0.1
+     - as the package, with GND3 and GND_OUT1 coupled by 0.1
      - RF ports on the board ground, 10 pH from the paddle; supply and IREF
        on the paddle
 
-S21 and S11 are met under both conditions. K is not: the on-chip capacitance
-between vss and vss_out resonates with the two ground bond wires, and K falls
-below 1 near 10 GHz at every corner (doc/attempts/k_package_board.rst). The
-rows k_package and k_board are open.
+Under both conditions every pad's capacitance to the substrate is in the
+testbench. K from 0.1 to 10 GHz, S21, S11 and the largest |S11| and |S22|
+from 0.1 to 30 GHz are met at every corner (section 5).
 
 5. Electrical characteristics
 =============================

@@ -348,15 +348,8 @@ the figures of the review.
        corners on the schematic (17.9 to 21.9 dB extracted) instead of 20.4
        to 30.7 dB.
      - k_package, s21_package, s11_package, k_board, s21_board and s11_board
-       (project rows) at every corner on the extracted core. S21 is at least
-       18.48 dB and S11 at most -11.9 dB in the package, 18.54 dB and -13.2 dB
-       on the board. K is missed, -0.90 in the package and -0.91 on the board
-       at fast_cold near 10 GHz, and both K rows are pending after three
-       attempts (doc/attempts/k_package_board.rst).
-       ``make inductance`` gives the largest paddle inductance and ground-wire
-       coupling (doc/inductance.rst): none, because K on the board is
-       below 1 at tt and fast_cold even with no paddle inductance and no
-       coupling, so the goals of 20 pH and 0.2 are not reached.
+       (project rows) at every corner on the extracted core, now with three
+       wires a ground pin (finding 35): all met.
    * - 26
      - Capacitance-only extraction hid 4.9 ohm of vias between each bottom
        emitter and its ballast and 6.8 ohm from the ballast to the ground pin.
@@ -411,10 +404,10 @@ the figures of the review.
      - No device joins vss and vss_out. The 100 pF decoupling array was
        removed too, because its plates over the substrate alone put 0.67 pF
        between the grounds and gave K of about -1 near 8 GHz (failure 19),
-       and the ballasts were narrowed. The extracted core now has 250 fF
-       between vss and vss_out, which still resonates with the ground wires
-       near 10 GHz (finding 25).
-     - k_package and k_board on the extracted core.
+       and the ballasts were narrowed. The substrate is now vss_out
+       (finding 36), and the remaining coupling is damped by the output
+       snubber (finding 38).
+     - k_package and k_board on the extracted core, met at every corner.
    * - 32
      - A timer of 0.3 us lets the supply clamp go while the tester still holds
        250 V.

@@ -223,3 +223,31 @@ at fast_cold, with the worst |S22| above 1. Lowering the gain out of band did
 not move it. No fix within the plan was found, and k_package and k_board
 stand in signoff/pending after the three attempts of
 doc/attempts/k_package_board.rst.
+
+21. The turned capacitors still couple the grounds
+---------------------------------------------------
+
+With the substrate moved to vss_out, the driver's base-shunt and e2 bypass
+capacitors and the bias line capacitor were turned so that vss is their top
+plate, and the extracted capacitance between vss and vss_out fell from
+250 fF to 68.7 fF. K in the package at fast_cold still stayed at 0.96 near
+10 GHz and |S22| reached 1.14 at 13.8 GHz, because the turned capacitors'
+bottom plates face the substrate on vb_drv, e2 and the bias line, and the
+capacitors hold those nodes at vss at RF. Above a few GHz the core couples
+the grounds through about 264 fF (doc/layout.rst, section 1). Cutting the
+plates was not an option, because they are the HBM charge sink and the
+driver's in-band emitter bypass. The resonance is damped instead (case 22).
+
+22. An RFOUT snubber costs P1dB unless it replaces the tuning capacitor
+-----------------------------------------------------------------------
+
+An RC snubber of 50 ohm and 0.3 pF from RFOUT to vss_out, added beside the
+choke's 0.34 pF tuning capacitor, held |S22| at 0.99 but left K at fast_cold
+at 1.07, and its in-band susceptance detuned the choke. The tuning
+capacitor, which returned to VCC, also coupled the collectors to the
+supply's bond wire. It was removed, and the snubber was made 25 ohm and
+0.5 pF so that its capacitance tunes the choke in its place. Drawn with
+60 um pads, K at fast_cold is 1.22 in the package and |S22| 0.94 above
+5 GHz, and P1dB at slow_hot is 10.44 dBm, against 11.01 dBm without the
+snubber. A snubber at RFIN or at the driver's input lowered K, and a second
+snubber at the collectors cost another 0.3 dB of P1dB.

@@ -81,11 +81,42 @@ substrate, add nothing now.
 The kit's models of the four resistors with one end on vss (the driver's DC
 resistor, the bias's sink and reference resistors and its pull-down) add
 25.9 fF from that end to the substrate, found by an AC run of each resistor
-alone at 1 GHz with the typical resistor models. A simulation of the
-extracted core therefore has about 95 fF between the grounds. With the
-extracted core at tt in the package (``signoff sim signoff/ribtankdriver.toml
-sparams_package --corner tt --samples 0 -j 1``), K min was 0.46 at 10 GHz,
-against -0.80 at 8.9 GHz when the substrate was vss.
+alone at 1 GHz with the typical resistor models.
+
+Turning the input side's capacitors moves their coupling rather than
+removing it. Their bottom plates now face the substrate on signal nodes,
+and the capacitors themselves hold those nodes at vss at RF: vb_drv
+(83 fF to vss_out, behind 12.3 pF to vss), the driver's e2 (58 fF, behind
+8.4 pF) and the bias line (28 fF, behind 2.4 pF). Above a few GHz the core
+therefore couples the grounds through about 264 fF, and the three GND pads
+(15.8 fF each, README section 2) add 47.5 fF. The following table gives the
+shares as they act in the package near 10 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path between vss and vss_out
+     - fF
+   * - vss metal over the substrate (table above)
+     - 68.7
+   * - resistor models, one end on vss
+     - 25.9
+   * - vb_drv plates (base shunt)
+     - 83.4
+   * - e2 plate (emitter bypass)
+     - 58.3
+   * - bias line plate
+     - 28.0
+   * - three GND pads
+     - 47.5
+   * - total
+     - 312
+
+The package rows hold with this coupling because the output snubber
+(section 2) damps the resonance that it forms with the two wire groups near
+14 GHz. With the extracted core in the package at fast_cold, the worst
+corner, K from 0.1 to 10 GHz is 1.22 and the largest |S22| above 5 GHz is
+0.94, against 0.96 and 1.14 without the snubber (doc/attempts/k_package_board.rst).
 
 2. The output cells
 -------------------
@@ -123,6 +154,14 @@ resistor. That capacitor's top plate lies on the end of the collector bus,
 and the rppd (1 by 5.5 um) stands beside it, one end stacked onto the bus
 and the other onto the island, so fb reaches no more than 12 um beyond the
 capacitor's plate.
+
+The output snubber hangs below the fourth cell, beside the DC block. Its
+capacitor (18.2 um, 0.5 pF) has its bottom plate joined to the vss_out plane
+above it by a Metal5 strap, and its resistor (rsil 4 by 13 um, 25 ohm)
+stands between the capacitor and the DC block. The resistor's lower head
+rises to a TopMetal1 strap onto the capacitor's top plate, and its upper
+head rises on Metal5 into the DC block's bottom plate, which is out. The
+snubber carries RF only.
 
 In the driver, the emitter plate reaches the degeneration resistor's head
 through 205 Via1 cuts. One Metal1 plate joins the resistor's other head to

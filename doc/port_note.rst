@@ -82,27 +82,33 @@ are the specification's unless a row is the project's own.
      - iq 32.56 mA at tt, iq_off (project) 0.70 uA and iref_pin (project)
        1.90 V at worst (signoff, extracted core).
    * - Ground
-     - A ground pad per stage and an ESD_Gnd pad, later all joined to the
-       paddle (4.1, 5.3).
-     - Two ground pins, GND (vss) for the input tank, driver, bias, enable
-       clamp and substrate, and GND_OUT (vss_out) for the output stage and
-       the vccf filter, joined only on the paddle. No ground is named gnd.
+     - A ground pad per stage and an ESD_Gnd pad, all joined on the paddle
+       (4.2, 5.3).
+     - Two ground pins, GND (vss) for the input tank, driver, bias and enable
+       clamp, and GND_OUT (vss_out) for the output stage, the vccf filter
+       and the substrate, joined only on the paddle. Each is a group of
+       three pads of 60 um with a wire each. No ground is named gnd.
      - One 0.3 nH ground pin shared by both stages gave K = -0.78 in a
-       package (doc/design_review.rst, case 25), and ngspice joins every node
-       named gnd to its global ground.
-     - s21_package and s11_package met, k_package and k_board missed near
-       10 GHz and pending (doc/attempts/k_package_board.rst, extracted core).
+       package, and two single wires K = -0.90 near 10 GHz
+       (doc/design_review.rst, findings 25 and 35). With the substrate on
+       vss the supply clamp's junctions would couple the grounds (finding
+       36). ngspice joins every node named gnd to its global ground.
+     - k_package and k_board met at every corner, worst 1.22 and 1.27 at
+       fast_cold (signoff, extracted core with the pads).
    * - Decoupling
      - A supply pin per stage, guarded by Zeners (4.1, 5.4.1). No on-chip
        decoupling is described.
      - No decoupling array on VCC. A vccf feed to the driver and bias through
-       8.4 ohm rsil with 24.6 pF returned to vss_out, and shunt feedback
-       around the output stage.
+       8.4 ohm rsil with 24.6 pF returned to vss_out, shunt feedback around
+       the output stage, and a 25 ohm, 0.5 pF snubber at RFOUT that also
+       tunes the choke.
      - A 100 pF array's plates over the substrate joined vss_out to vss by
        0.67 pF, which resonated with the two ground wires near 8 GHz
-       (doc/failures.rst, case 19). The feedback holds K with 1 nH in VCC
-       below that resonance.
-     - k_package and k_board pending, see the ground row.
+       (doc/failures.rst, case 19). The remaining coupling of about 310 fF
+       resonates with the wire groups near 14 GHz, where the snubber damps
+       it (cases 21 and 22).
+     - s22_wide_package and s22_wide_board met, largest \|S22\| above
+       5 GHz 0.94 at fast_cold (signoff, extracted core).
    * - Input tank
      - 2 nH on-chip L_esd with a 2 pF external capacitor, loss under 1 dB
        (4.2.4).

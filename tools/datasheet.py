@@ -374,17 +374,23 @@ def en_leak(corners):
 
 
 def stability(corners):
-    runs = every_corner("sparams")
     rows = []
-    for run in runs:
-        _, values = only(run)
-        rows.append([run.corner, f"{value(run, values, 'k_min'):.4g}", f"{value(run, values, 'k_min_ghz'):.3g}",
-                     f"{value(run, values, 'delta_max'):.3f}", f"{value(run, values, 'delta_max_ghz'):.3g}",
-                     f"{value(run, values, 'k_wide_min'):.4g}"])
-    text = ("The following table gives the least Rollett K and the largest magnitude of delta from 0.1 to 10 GHz "
-            "with the frequencies where they occur, and the least K from 0.1 to 30 GHz. "
+    for bench, condition in (("sparams", "ideal grounds"), ("sparams_package", "package"),
+                             ("sparams_board", "board")):
+        runs = every_corner(bench)
+        for run in runs:
+            _, values = only(run)
+            rows.append([condition, run.corner,
+                         f"{value(run, values, 'k_min'):.4g}", f"{value(run, values, 'k_min_ghz'):.3g}",
+                         f"{value(run, values, 'delta_max'):.3f}",
+                         f"{value(run, values, 'k_wide_min'):.4g}", f"{value(run, values, 'k_wide_min_ghz'):.3g}",
+                         f"{value(run, values, 's11_wide_max'):.3f}", f"{value(run, values, 's22_wide_max'):.3f}"])
+    text = ("The following table gives the least Rollett K and the largest magnitude of delta from 0.1 to 10 GHz, "
+            "and the least K and the largest \\|S11\\| and \\|S22\\| from 0.1 to 30 GHz, with ideal grounds and under the "
+            "package and board conditions of section 4. "
             f"The figures were made by {per_corner(runs[0])}, on the extracted core.")
-    header = ["Corner", "K least", "at (GHz)", "delta largest", "at (GHz)", "K least to 30 GHz"]
+    header = ["Condition", "Corner", "K least", "at (GHz)", "delta largest", "K least to 30 GHz", "at (GHz)",
+              "\\|S11\\| largest", "\\|S22\\| largest"]
     return block(text, header, rows)
 
 

@@ -4,9 +4,11 @@ ribtankdriver: attempts at K in the package and board
 
 The rows k_package and k_board hold Rollett K at or above 1 from 0.1 to
 10 GHz under the package and board conditions of README section 2, at every
-corner on the extracted core. Three designs were tried and recorded. Each
-missed, so both rows stand in signoff/pending with the best figure. The rows
-s21_package, s11_package, s21_board and s11_board are met.
+corner on the extracted core. The first three designs, with one bond wire a
+ground pin, missed (sections 1 and 2). With three wires a ground, the
+substrate on vss_out and an output snubber, the seventh meets both rows at
+every corner (sections 3 and 4), together with s21_package, s11_package,
+s21_board, s11_board and the largest |S11| and |S22| to 30 GHz.
 
 1. Attempts
 -----------
@@ -93,3 +95,119 @@ ports passively. The rows need the coupling between the grounds below about
 between the grounds that finding 31 of the design review rules out. The
 runs of this section were made on copies outside the project and are not
 part of CI.
+
+3. Three wires a ground and the substrate on GND_OUT
+----------------------------------------------------
+
+Each ground pin then became a group of three pads, each with its own 0.3 nH
+and 50 mohm wire, the wires of a group coupled by 0.3, and every pad's
+capacitance to the substrate entered the package and board testbenches from
+the kit's bondpad as extracted (README section 2). The substrate moved to
+vss_out, and the input side's capacitors were turned so that vss is their
+top plate. The following attempts were run on the extracted core with
+``signoff sim`` of the sparams_package and sparams_board testbenches, swept
+to 40 GHz. K is from 0.1 to 10 GHz, the rows' range, and |S22| is the
+largest above 5 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40
+
+   * - No.
+     - Design
+     - Result
+   * - 4
+     - Attempt 3 with three wires a ground and 80 um pads of TopMetal2 alone
+       (25.4 fF each), the substrate still on vss.
+     - K = 1.03 at 10 GHz in the package at tt, and |S22| = 1.07 at 11.9 GHz.
+   * - 5
+     - Attempt 4 with the substrate on vss_out and the input side's
+       capacitors turned: 68.7 fF of vss metal over the substrate.
+     - K = 0.96 in the package and 0.99 on the board at fast_cold, both at
+       10 GHz, and |S22| = 1.14 at 13.8 GHz. K is met at the other four
+       corners (1.04 to 1.29 in the package).
+   * - 6
+     - Attempt 5 with an output snubber of 25 ohm and 0.5 pF from RFOUT to
+       vss_out, drawn, in place of the choke's 0.34 pF tuning capacitor.
+     - K = 1.14 in the package and 1.18 on the board at fast_cold, |S22| =
+       0.97 at 14.5 GHz. P1dB at slow_hot 10.44 dBm, against 11.01 dBm
+       before.
+   * - 7
+     - Attempt 6 with 60 um pads (15.8 fF each).
+     - K = 1.22 in the package and 1.27 on the board at fast_cold, the worst
+       corner, and |S22| = 0.94 at 14.8 GHz. Both K rows and the four
+       reflection rows are met at every corner.
+
+4. Analysis of the last attempts
+--------------------------------
+
+With the substrate on vss_out the vss metal over the substrate is small, but
+the turned capacitors' bottom plates couple their signal nodes to vss_out,
+and the capacitors hold those nodes at vss at RF, so the core still couples
+the grounds through about 264 fF above a few GHz (doc/layout.rst, section
+1). Together with the GND pads this resonates with the two wire groups near
+14 GHz, where the ports couple through the grounds: at fast_cold S12 rises
+from -41 dB at 5 GHz to -7 dB at 14 GHz while S21 falls to 1.3 dB, and K
+below 10 GHz is the tail of that resonance. The following what-if runs were
+made on copies of the extracted netlist of attempt 5 with 80 um pads, at
+fast_cold in the package, outside the project. P1dB is from the compression
+testbench at slow_hot on the same copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14
+
+   * - Change to the extracted netlist of attempt 5
+     - K to 10 GHz
+     - \|S22\| above 5 GHz
+     - P1dB at slow_hot (dBm)
+   * - none
+     - 0.96
+     - 1.14
+     -
+   * - RFOUT snubber 50 ohm and 0.3 pF, tuning capacitor kept
+     - 1.07
+     - 0.99
+     -
+   * - RFOUT snubber 30 ohm and 0.25 pF, tuning capacitor kept
+     - 0.97
+     - 1.00
+     -
+   * - RFOUT and collector snubbers, each 50 ohm and 0.3 pF, tuning capacitor kept
+     - 1.13
+     - 0.92
+     -
+   * - RFOUT snubber 50 ohm and 0.3 pF, and 50 ohm and 0.3 pF from RFIN to vss
+     - 1.01
+     - 0.91
+     -
+   * - tuning capacitor removed, RFOUT snubber 50 ohm and 0.3 pF
+     - 1.29
+     - 1.02
+     -
+   * - tuning capacitor removed, RFOUT and collector snubbers of 50 ohm and 0.3 pF
+     - 1.31
+     - 0.93
+     - 10.34
+   * - tuning capacitor removed, RFOUT snubber 50 ohm and 0.4 pF
+     - 1.35
+     - 0.99
+     - 10.64
+   * - tuning capacitor removed, RFOUT snubber 30 ohm and 0.4 pF
+     - 1.25
+     - 0.98
+     - 10.84
+   * - tuning capacitor removed, RFOUT snubber 25 ohm and 0.5 pF (drawn as attempt 6)
+     - 1.26
+     - 0.95
+     - 10.74
+   * - RFOUT snubber 50 ohm and 0.3 pF with the turned plates' coupling to vss_out removed
+     - 1.39
+     - 0.83
+     -
+
+The tuning capacitor from the collectors to VCC couples the collectors to
+the supply's bond wire, and removing it raised K below 10 GHz by about 0.2,
+while the snubber's own capacitance takes over its tuning. A snubber at the
+input lowers K. The snubber costs more P1dB drawn (10.44 dBm) than on the
+copy, and retuning the choke (3.4 and 3.7 nH) recovered less than 0.02 dB.

@@ -117,7 +117,7 @@ written beside the device in the schematic.
 |---------|------------------------------------------------------------------------------------------------|
 | tank    | 2.6 nH shunt coil, 3.2 pF series cap_cmim                                                      |
 | driver  | npn13G2 Nx = 8 at 4.4 mA, 14 ohm rppd degeneration, 14 ohm rsil with 8.4 pF below it, 250 ohm rppd load, 20 ohm rppd base shunt with 12.3 pF, CB diode at the base |
-| output  | four cascode cells of npn13G2 Nx = 10, each with a 16.3 ohm rsil ballast (16.7 ohm with its drawn wiring), a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 1.5 kohm rppd shunt feedback with 30 fF across it and a 2 pF DC block; 3 pF vcas bypass, 0.34 pF choke tuning, 8.4 pF DC block |
+| output  | four cascode cells of npn13G2 Nx = 10, each with a 16.3 ohm rsil ballast (16.7 ohm with its drawn wiring), a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 1.5 kohm rppd shunt feedback with 30 fF across it and a 2 pF DC block; 3 pF vcas bypass, 8.4 pF DC block, a 25 ohm and 0.5 pF snubber from RFOUT to vss_out that also tunes the choke |
 | bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 2.4 pF bias-line bypass, 2 mA vcas sink with 261 ohm rppd |
 | supply  | 8.4 ohm rsil and 24.6 pF of cap_cmim feeding vccf to the driver and bias, returned to vss_out |
 | enclamp | 200 ohm rsil, CB diodes EN to VCC and GND to EN                                                |
@@ -130,9 +130,9 @@ and is bypassed in band, so the driver's DC current follows the mirror and
 rises only slightly with temperature. The output stage's shunt feedback sets
 its gain and its output resistance near 50 ohm in band, which keeps |S22| low
 and halves the gain spread that the ballast's temperature coefficient gives.
-S21 spans 17.9 to 21.9 dB over the five corners on the extracted core (18.9 to
-22.5 dB on the schematic), against 20.4 to 30.7 dB on the schematic without the
-feedback. The plan's window of 19 to 25 dB is missed at slow_hot.
+S21 spans 17.4 to 21.7 dB over the five corners on the extracted core,
+against 20.4 to 30.7 dB on the schematic without the feedback. The plan's
+window of 19 to 25 dB is missed at slow_hot.
 
 Each top base has its own bypass with the shortest loop to its cell's emitter
 return, and the collector snubbers keep K above 1 up to 30 GHz. The vccf
@@ -140,13 +140,19 @@ filter returns to vss_out, the output stage's emitter return, so the driver's
 output is referred to the same ground as the output stage's input, and the
 voltage across the GND_OUT bond wire does not drive the output stage.
 
-The core carries no decoupling array on VCC. Its cap_cmim plates over the
-substrate would join vss_out to vss through about 0.5 pF, and that capacitance
-resonates with the two ground bond wires near 8 GHz, where it couples RFOUT to
-RFIN at about -9 dB and drives K to -1. The bond wire of VCC is damped instead
+In the package the core still couples the two grounds through about
+310 fF above a few GHz, mostly the plates of the input side's capacitors and
+the GND pads (doc/layout.rst, section 1). With the two wire groups this
+capacitance resonates near 14 GHz, where the ports couple through the
+grounds and the output would turn active. The output snubber, 25 ohm and
+0.5 pF from RFOUT to vss_out, damps that resonance, and its in-band
+susceptance tunes the choke in place of a tuning capacitor from the
+collectors to VCC, which also coupled the collectors to the supply's bond
+wire. It costs about 0.6 dB of P1dB at slow_hot.
+
+The core carries no decoupling array on VCC. The bond wire of VCC is damped
 by the output stage's feedback, and the package and board rows hold with it.
-Every area tied to vss_out is kept small for the same reason, the ballasts
-included. The output stage's interstage capacitor sits in the output cell,
+The output stage's interstage capacitor sits in the output cell,
 where the base feed from the bias meets it. The driver's bias enters at the
 bottom of its base-shunt capacitor, which is the RF ground of the feed.
 
@@ -175,8 +181,11 @@ signal on the bottom plate. The driver returns through the joined top
 plates of its capacitors, the bias with the enable clamp on its own
 TopMetal1 trunk, and the two meet only on the vss pad. The extracted core
 has 68.7 fF between the two grounds, against 250 fF when the substrate was
-vss, and the models of the resistors with one end on vss add 25.9 fF.
-doc/layout.rst gives each part's share.
+vss, and the models of the resistors with one end on vss add 25.9 fF. The
+turned capacitors' bottom plates still face the substrate on nodes that
+their capacitors hold at vss at RF, and they add about 170 fF.
+doc/layout.rst gives each part's share. The output snubber hangs below the
+fourth cell, beside the DC block.
 
 The four output cells stand in a row at a 50 um pitch, and the bias
 reference device stands beside the first cell at the height of the bottom
@@ -198,9 +207,8 @@ from the top base through the capacitor to the cell's emitter return, the
 ballast's ground end, stays over the cell. Its inductance, estimated from
 the drawn geometry in layout/loops.csv and doubled, is 0.019 nH. The
 bypass-loop sweep of `make inductance` runs in the package, where K is below 1
-within 30 GHz even with no loop inductance, so it now gives no tolerance
-(doc/inductance.rst).
-The output stage's shunt feedback sits at the left end of the row, between
+within 30 GHz even with no loop inductance, so it gives no tolerance
+(doc/inductance.rst). The output stage's shunt feedback sits at the left end of the row, between
 the collector bus and the input coupling capacitor, whose bottom plate
 (vb_out) its 2 pF capacitor shares. Every port and every inner net that a
 testbench probes is labelled in the top cell.
