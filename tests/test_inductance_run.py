@@ -163,21 +163,19 @@ def test_config_swaps_only_the_output_cell(tmp_path):
         if cell["name"] not in ("core", "output"):
             assert cells[cell["name"]] == cell
     benches = {bench["name"]: bench for bench in written["bench"]}
-    assert set(benches) == {"sparams_board", "drawn_loop"}
+    assert set(benches) == {"sparams_package"}
     project_benches = {bench["name"]: bench for bench in project["bench"]}
-    assert benches["sparams_board"] == project_benches["sparams_board"]
-    assert benches["drawn_loop"]["deck"] == "benches/inductance/drawn_loop.sp"
-    assert benches["drawn_loop"]["post"] == project_benches["sparams"]["post"]
-    assert "--stability-ghz 30" in benches["drawn_loop"]["post"]
+    assert benches["sparams_package"] == project_benches["sparams_package"]
+    assert "--stability-ghz 30" in benches["sparams_package"]["post"]
 
 
-def test_drawn_loop_deck_is_the_package_to_40_ghz():
-    deck = (REPO / inductance_run.LOOP_DECK).read_text()
+def test_loop_bench_is_the_package_to_40_ghz():
+    deck = (REPO / "benches/sparams_package.sp").read_text()
     assert "Xdut" not in deck
     assert ".include benches/package.inc" in deck
     assert ".include design/pad.spice" in deck
     assert "Vpaddle paddle 0 0" in deck
-    assert "sp dec 40 0.1e9 40e9" in deck
+    assert "sp dec 100 0.1e9 40e9" in deck
     package = (REPO / "benches/package.inc").read_text()
     assert "Xdut rfin rfout vcc vss vss_out en iref ribtankdriver" in package
 
@@ -282,7 +280,7 @@ def test_run_folder_of_a_swept_parameter(tmp_path):
     assert found.name == "tt_k_ground_0.0"
     assert inductance_run.run_folder(tmp_path, "sparams_board", "tt", "l_board") is None
     assert inductance_run.run_folder(tmp_path, "sparams_board", "tt") is None
-    assert inductance_run.run_folder(tmp_path, "drawn_loop", "tt") is None
+    assert inductance_run.run_folder(tmp_path, "sparams_package", "tt") is None
 
 
 def test_swept_run_folders(tmp_path):

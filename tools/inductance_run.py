@@ -40,8 +40,7 @@ PACKAGE_VCC_NH    = 1.0
 # other, keep to three simulations on the shared machine.
 JOBS = 3
 
-LOOP_BENCH     = "drawn_loop"
-LOOP_DECK      = "benches/inductance/drawn_loop.sp"
+LOOP_BENCH     = "sparams_package"
 BOARD_BENCH    = "sparams_board"
 WIDE_BENCHES   = ["sparams_package", "sparams_board"]
 COUPLING_BENCH = "coupling"
@@ -243,7 +242,7 @@ def project_bench(project, name, source=CONFIG):
 
 
 def write_config(path, output_netlist, source=CONFIG):
-    """Configuration with the project's cells, options and board bench, output swapped."""
+    """Configuration with the project's cells, options and package bench, output swapped."""
     with open(ROOT / source, "rb") as handle:
         project = tomllib.load(handle)
     # A drawn core is replaced by its schematic leaves, because the loops are
@@ -257,10 +256,8 @@ def write_config(path, output_netlist, source=CONFIG):
         raise SimulationError(f"{source} lists no schematic-only output cell to patch")
     output[0]["schematic"] = output_netlist
 
-    # the loop bench reads K to 30 GHz with the post of the project's sparams bench
-    sparams = project_bench(project, "sparams", source)
-    benches = [project_bench(project, BOARD_BENCH, source),
-               {"name": LOOP_BENCH, "deck": LOOP_DECK, "post": sparams["post"]}]
+    # the loops run in the project's own package bench, which reads K to 30 GHz
+    benches = [project_bench(project, LOOP_BENCH, source)]
 
     lines = [f"# {Path(path).name}  {source} with the patched output cell, written by",
              "# tools/inductance_run.py", "",
@@ -854,8 +851,8 @@ def document(command, loop, boards, drawn, geometry, wide, coupling, coupling_va
     # bypass loop
     out += title("5. Bypass loop inductance", "-")
     out += para(
-        f"The {LOOP_BENCH} testbench ({LOOP_DECK}) is a copy of sparams_package.sp, the package of "
-        "section 3, run with the same L_loop in all four bypass loops. K is Rollett's factor from "
+        f"The {LOOP_BENCH} testbench, the package of section 3, is run with the same L_loop in all "
+        "four bypass loops. K is Rollett's factor from "
         "0.1 to 30 GHz and \\|S22\\| is its largest magnitude over that range. The sweep points are "
         "followed by the bisection points of each corner, which stop within "
         f"{LOOP_TOLERANCE_NH:g} nH. The results are listed in the following table.")

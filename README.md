@@ -258,44 +258,51 @@ its section 5.
 
 | Row | Figure | Limit | tt | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| s21 | sparams.s21_db | ≥ 16 dB | 20.17 | 17.87 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| s11 | sparams.s11_max_db | ≤ -8 dB | -32.52 | -22.08 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k | sparams.k_min | ≥ 1 | 93.71 | 86.7 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| delta | sparams.delta_max | ≤ 1 | 0.8391 | 0.8419 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| p1db | compression.p1db_dbm | ≥ 10 dBm | 12.79 | 11.01 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| pae | compression.pae_pct | ≥ 10 % | 21.36 | 17.37 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| hbm_high | hbm.vbase_max_v | ≤ 1.2 V | – | 0.4206 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
-| hbm_low | hbm.vbase_min_v | ≥ -0.8 V | – | -0.42 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
+| s21 | sparams.s21_db | ≥ 16 dB | 19.88 | 17.38 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11 | sparams.s11_max_db | ≤ -8 dB | -32.45 | -22.05 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k | sparams.k_min | ≥ 1 | 123.1 | 108.5 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| delta | sparams.delta_max | ≤ 1 | 0.839 | 0.8419 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| p1db | compression.p1db_dbm | ≥ 10 dBm | 12.42 | 10.44 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| pae | compression.pae_pct | ≥ 10 % | 19.63 | 15.17 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| hbm_high | hbm.vbase_max_v | ≤ 1.2 V | – | 0.4193 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| hbm_low | hbm.vbase_min_v | ≥ -0.8 V | – | -0.4187 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
 | iq | iq.iq_ma | ≤ 60 mA | 32.48 | 32.48 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
-| iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 33.6 | tt sample 16 | extracted core | signoff run signoff/ribtankdriver.toml |
-| function_tt | function.gain_db | ≥ 16 dB | 20.13 | 20.13 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
-| function | function.gain_db | ≥ 16 dB | 20.13 | 17.82 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| model | model.p1db_error_db | ≤ 0.5 dB | 0.04531 | 0.04531 | tt | model against the extracted core | signoff run signoff/ribtankdriver.toml |
-| p1db_model | model.p1db_dbm | ≥ 10 dBm | 12.84 | 10.97 | slow_hot | model fitted to the extracted core | signoff run signoff/ribtankdriver.toml |
+| iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 33.54 | tt sample 4 | extracted core | signoff run signoff/ribtankdriver.toml |
+| function_tt | function.gain_db | ≥ 16 dB | 19.83 | 19.83 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| function | function.gain_db | ≥ 16 dB | 19.83 | 17.31 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| model | model.p1db_error_db | ≤ 0.5 dB | 0.05515 | 0.05515 | tt | model against the extracted core | signoff run signoff/ribtankdriver.toml |
+| p1db_model | model.p1db_dbm | ≥ 10 dBm | 12.47 | 10.41 | slow_hot | model fitted to the extracted core | signoff run signoff/ribtankdriver.toml |
 | en_leak | enleak.leak_ua | ≤ 1 uA (stretch) | – | 2.207e-05 | fast_cold temp=105 vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
-| oip3 | twotone.oip3_dbm | ≥ 19 dBm (stretch) | 24.93 | 24.93 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| oip3 | twotone.oip3_dbm | ≥ 19 dBm (stretch) | 24.65 | 24.65 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
 | iq_off (project) | offstate.iq_off_ua | ≤ 10 uA | 0.2506 | 0.6956 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
 | bias_vce (project) | iq.bias_vce_max_v | ≤ 1.6 V | 1.052 | 1.443 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | iref_pin (project) | iq.iref_pin_v | ≤ 2 V | 1.785 | 1.903 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k_wide (project) | sparams.k_wide_min | ≥ 1 | 93.71 | 86.7 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k_package (project) | sparams_package.k_min | ≥ 1 | -0.8041 | -0.901 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s21_package (project) | sparams_package.s21_db | ≥ 16 dB | 21.29 | 18.48 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| s11_package (project) | sparams_package.s11_max_db | ≤ -8 dB | -14.9 | -11.9 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k_board (project) | sparams_board.k_min | ≥ 1 | -0.7501 | -0.9057 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s21_board (project) | sparams_board.s21_db | ≥ 16 dB | 21.21 | 18.54 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| s11_board (project) | sparams_board.s11_max_db | ≤ -8 dB | -17.12 | -13.19 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| cell_sharing (project) | iq.cell_share_max | ≤ 1.1 | – | 1.048 | tt sample 14 | extracted core | signoff run signoff/ribtankdriver.toml |
-| top_vcb (project) | compression.top_vcb_pk_v | ≤ 2.12 V | 1.861 | 1.937 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| vcas_ripple (project) | compression.vcas_pp_v | ≤ 0.1 V | 0.03574 | 0.07976 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s21 | sparams.s21_db | ≥ 16 dB | 20.17 | 17.87 | slow_hot | extracted core | signoff run signoff/core.toml |
+| k_wide (project) | sparams.k_wide_min | ≥ 1 | 123.1 | 108.5 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_package (project) | sparams_package.k_min | ≥ 1 | 1.519 | 1.221 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s21_package (project) | sparams_package.s21_db | ≥ 16 dB | 19.95 | 17.12 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11_package (project) | sparams_package.s11_max_db | ≤ -8 dB | -24.14 | -19.29 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_board (project) | sparams_board.k_min | ≥ 1 | 1.614 | 1.274 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s21_board (project) | sparams_board.s21_db | ≥ 16 dB | 19.92 | 17.13 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11_board (project) | sparams_board.s11_max_db | ≤ -8 dB | -26.87 | -20.44 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11_wide_package (project) | sparams_package.s11_wide_max | ≤ 1 | 0.8507 | 0.8508 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s22_wide_package (project) | sparams_package.s22_wide_max | ≤ 1 | 0.9851 | 0.9884 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11_wide_board (project) | sparams_board.s11_wide_max | ≤ 1 | 0.8507 | 0.8508 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s22_wide_board (project) | sparams_board.s22_wide_max | ≤ 1 | 0.9851 | 0.9884 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| cell_sharing (project) | iq.cell_share_max | ≤ 1.1 | – | 1.056 | tt sample 15 | extracted core | signoff run signoff/ribtankdriver.toml |
+| top_vcb (project) | compression.top_vcb_pk_v | ≤ 2.12 V | 1.889 | 2.001 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| vcas_ripple (project) | compression.vcas_pp_v | ≤ 0.1 V | 0.03927 | 0.09077 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s21 | sparams.s21_db | ≥ 16 dB | 19.88 | 17.38 | slow_hot | extracted core | signoff run signoff/core.toml |
 
 The project's own rows hold what the specification leaves open. iq_off holds
 the supply current with EN low to 10 uA, so that an amplifier that never turns
 off cannot pass. bias_vce holds every bias HBT to its 1.6 V rating, and
 iref_pin holds the IREF pin to the 2.0 V of section 2. k_wide carries K to
 30 GHz, where the bypass loops would make the output active. The package and
-board rows are judged under the two conditions of section 2, and k_package
-and k_board are the two rows that are missed (section 8). cell_sharing holds
+board rows are judged under the two conditions of section 2, with every pad's
+capacitance, and the four wide rows hold the largest |S11| and |S22| from 0.1
+to 30 GHz at or below 1 there. The largest |S22| is the DC block's passive
+reflection at 0.1 GHz (0.988 at fast_cold), and above 5 GHz it is 0.94 at
+14.8 GHz. cell_sharing holds
 the highest output cell's current to 1.1 times the mean over 20 fixed
 mismatch seeds. top_vcb holds the top devices' peak Vcb at P1dB under
 2.12 V, the avalanche bound at 105 C, and vcas_ripple holds the cascode bias
@@ -348,10 +355,12 @@ run outside CI, and each writes its record into doc/.
 
 CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
 missing and calls `make test`. On a fresh clone with an empty HOME it took
-22 minutes (1,325 s) on this machine's 8 cores. The specification's rows took
-12 minutes of it, where the two-tone testbench on the extracted core is the
-longest run, and the two circuit faults 8.5 minutes, most of it the model
-testbench at five corners under the ballast fault.
+21 minutes (1,267 s) on this machine's 8 cores and 96 minutes of CPU time
+(user and system), so a machine with 2 cores needs about 50 minutes. The
+specification's rows took 12 minutes of it, where the two-tone testbench on
+the extracted core is the longest run, and the two circuit faults 7.3
+minutes, most of it the model testbench at five corners under the ballast
+fault.
 
 ## 8. Status
 
