@@ -784,8 +784,8 @@ def document(command, loop, boards, drawn, geometry, wide, coupling, coupling_va
         "from the base through that capacitor to the cell's emitter return turns the common-base "
         "top device into a negative resistance at high frequency.")
     out += para(
-        "The amplifier has two ground pins, GND (vss) for the input side and the substrate and "
-        "GND_OUT (vss_out) for the output stage and the supply filter. Each is a group of three "
+        "The amplifier has two ground pins, GND (vss) for the input side and GND_OUT (vss_out) "
+        "for the output stage, the supply filter and the substrate. Each is a group of three "
         "pads, and each pad is bonded to the package's paddle by its own wire. Capacitance "
         "between vss and vss_out, or from VCC to either ground, closes a loop through these wires "
         "that can make the amplifier unstable. On the board the paddle reaches the board ground "
