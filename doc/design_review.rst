@@ -430,3 +430,79 @@ the figures of the review.
      - serious
      - Open. A limit on the collector's swing relative to vcas.
      - The ruggedness work.
+
+6. Findings on the package with ground pin groups
+=================================================
+
+The review of the package worked from the extracted core of the drawing
+before the substrate moved, in copies of the landed package testbench. The
+findings are given in the following table, with the rows and runs that now
+cover them. K is from 0.1 to 10 GHz unless a range is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Two single 0.3 nH ground wires gave K = -0.80 at tt and -0.90 at
+       fast_cold near 9 to 10 GHz, and the input side's wire alone broke K
+       (0.11 at 6.7 GHz with GND_OUT ideal).
+     - serious
+     - GND and GND_OUT are each a group of three pads, every wire 0.3 nH and
+       50 mohm, the wires of a group coupled by 0.3. The package and board
+       testbenches model every wire, and the netlists keep one net a ground.
+     - k_package and k_board on the extracted core at every corner: worst
+       1.22 in the package and 1.27 on the board, both at fast_cold.
+   * - 36
+     - With the substrate on vss, 0.3 pF from VCC to vss or between the grounds
+       took K back to -0.51 and -0.80 at tt even with three wires a ground,
+       and the planned clamp's junctions add 1 to 2 pF of each.
+     - serious
+     - The substrate is vss_out: every ptap1 and every device's substrate
+       terminal, in the schematics, the layout and the extraction. The input
+       side's capacitors have vss on their top plate. The extracted vss metal
+       over the substrate is 68.7 fF, but the turned capacitors' bottom
+       plates still couple the grounds through about 170 fF at RF
+       (doc/failures.rst, case 21).
+     - k_package and k_board as above, and the coupling sweep of ``make
+       inductance``: K in the package holds with 10 pF added from VCC to
+       vss_out at tt and fast_cold (goal 5 pF reached), but only with
+       0.2 pF (tt) and 0.1 pF (fast_cold) added between the grounds or from
+       VCC to vss, against a goal of 0.3 pF. The clamp's junctions are on
+       vss_out, where they are tolerated.
+   * - 37
+     - The clamp's trial assumed the 100 pF of decoupling that the layout no
+       longer has.
+     - moderate
+     - Open. The clamp's trigger and main device are to be designed for VCC's
+       first peak.
+     - vcc_zap_high and zap_driver_vcb of the supply-clamp work.
+   * - 38
+     - In the package K fell below 1 above 10 GHz, where no row looked, and
+       |S22| reached 1.13, so a reactive load at RFOUT could oscillate.
+     - serious
+     - The package and board testbenches sweep to 40 GHz. An RC snubber of
+       25 ohm and 0.5 pF from RFOUT to vss_out damps the ground-wire
+       resonance near 14 GHz and tunes the choke in place of the 0.34 pF
+       capacitor from the collectors to VCC (case 22). It costs 0.57 dB of
+       P1dB at slow_hot.
+     - s11_wide_package, s22_wide_package, s11_wide_board and
+       s22_wide_board: the largest |S22| is 0.988 at fast_cold, the DC block's
+       reflection at 0.1 GHz, and 0.94 above 5 GHz. K to 30 GHz is recorded
+       by ``make inductance``: its goal of 1 is reached only at slow_hot, and
+       K is 0.30 at 15.5 GHz at fast_cold in the package.
+   * - 39
+     - The ground pads add 30 to 50 fF each between the grounds, which no
+       budget counted.
+     - serious
+     - The package and board testbenches place each pin's pad, the kit's
+       bondpad extracted through ``signoff extract`` (cell pad). The pad is a
+       60 um octagon of TopMetal2 without lower metals, 15.8 fF against
+       95 fF for the kit's default with rings down to Metal3.
+     - k_package and k_board with the pads in place, and the coupling sweep
+       of ``make inductance``.

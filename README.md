@@ -369,19 +369,18 @@ DRC-clean, matches its schematic with both ground pins, meets S21 at every
 corner on its extracted netlist, and its planted layout fault (the third
 cell's ballast via array dropped) is caught by LVS.
 
-`signoff run signoff/ribtankdriver.toml` ends in SIGNOFF OPEN. Every row of
-the specification is met on the extracted core at every corner, and so are
-the project's rows but two: k_package and k_board. K in the package and on
-the board falls below 1 near 10 GHz at every corner, because the 250 fF
-between vss and vss_out resonates with the two ground bond wires. Both rows
-stand in signoff/pending after three recorded attempts
-(doc/attempts/k_package_board.rst), beside the specification's later work,
-which is not built yet: the Zener-free supply clamp (supply_clamp) and the
-protection of RFOUT (output_protection). Both planted circuit faults are
-caught at every corner: the tank's series cap_cmim entered 4.6 um wide in
-place of 46 um fails S11, and the output cells' ballast entered 3 um wide in
-place of 12 um, in the layout and the schematic alike, drops the fitted
-model's P1dB below 10 dBm.
+`signoff run signoff/ribtankdriver.toml` ends in SIGNOFF PASS. Every row of
+the specification and every project row is met on the extracted core at
+every corner, the package and board rows included, with three wires a
+ground pin and every pad's capacitance. signoff/pending holds only the
+specification's later work, which is not built yet: the Zener-free supply
+clamp (supply_clamp) and the protection of RFOUT (output_protection). Both
+planted circuit faults are caught at every corner: the tank's series
+cap_cmim entered 4.6 um wide in place of 46 um fails S11, and the output
+cells' ballast entered 3 um wide in place of 12 um, in the layout and the
+schematic alike, drops the fitted model's P1dB below 10 dBm. The closest
+margins are P1dB at slow_hot (10.44 dBm), the model's P1dB at slow_hot
+(10.41 dBm) and vcas_ripple at fast_cold (0.091 V against 0.1 V).
 
 The records outside CI were rerun on this circuit as follows. doc/core_rc.rst
 (`make core-rc`), doc/layout.rst (`make layout-doc`), doc/inductance.rst
