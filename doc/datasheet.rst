@@ -15,7 +15,9 @@ human-body-model discharge by an L-C tank, a shunt coil to ground and a
 series cap_cmim, which is also the input match. A current mirror sets both
 stages from a 200 uA reference, and EN switches the mirror. The EN pin has a
 clamp of an rsil resistor and collector-base diodes to both rails. The input
-side and the output side return to their own ground pins, GND and GND_OUT.
+side and the output side return to their own ground pins, GND and GND_OUT,
+each a group of three pads, and an RC snubber at RFOUT keeps the amplifier
+stable with the bond wires of a QFN package.
 
 The core (both stages, the bias, the enable clamp and the supply network) is
 drawn in the PDK. Every transistor figure from section 5 on is from its

@@ -107,8 +107,9 @@ are the specification's unless a row is the project's own.
        (doc/failures.rst, case 19). The remaining coupling of about 310 fF
        resonates with the wire groups near 14 GHz, where the snubber damps
        it (cases 21 and 22).
-     - s22_wide_package and s22_wide_board met, largest \|S22\| above
-       5 GHz 0.94 at fast_cold (signoff, extracted core).
+     - s22_wide_package and s22_wide_board met at every corner: largest
+       \|S22\| 0.988 at 0.1 GHz, the DC block's reflection, and 0.94 near
+       15 GHz, both at fast_cold (signoff, extracted core).
    * - Input tank
      - 2 nH on-chip L_esd with a 2 pF external capacitor, loss under 1 dB
        (4.2.4).
