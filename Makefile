@@ -148,10 +148,10 @@ core-compression: venv netlists layout
 	  > doc/core_compression.rst
 
 # ---------------------------------------------------------------- core rc
-# the sparams, compression and function benches at every corner with the core
-# extracted with resistance, outside CI; doc/core_rc.rst records them
+# the sparams, package, board, compression and function benches at every
+# corner with the core extracted with resistance, outside CI; doc/core_rc.rst records them
 RC_CONFIG  := rc/core_rc.toml
-RC_BENCHES := sparams compression function
+RC_BENCHES := sparams sparams_package sparams_board compression function
 RC_JOBS    := 3
 RC_DIR     := build/core-rc
 

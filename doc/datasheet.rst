@@ -190,31 +190,31 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s21
      - sparams.s21_db
      - ≥ 16 dB
-     - 20.17
-     - 17.87
+     - 19.88
+     - 17.38
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s11
      - sparams.s11_max_db
      - ≤ -8 dB
-     - -32.52
-     - -22.08
+     - -32.45
+     - -22.05
      - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - k
      - sparams.k_min
      - ≥ 1
-     - 93.71
-     - 86.7
-     - slow_cold
+     - 123.1
+     - 108.5
+     - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - delta
      - sparams.delta_max
      - ≤ 1
-     - 0.8391
+     - 0.839
      - 0.8419
      - fast_cold
      - extracted core
@@ -222,16 +222,16 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - p1db
      - compression.p1db_dbm
      - ≥ 10 dBm
-     - 12.79
-     - 11.01
+     - 12.42
+     - 10.44
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - pae
      - compression.pae_pct
      - ≥ 10 %
-     - 21.36
-     - 17.37
+     - 19.63
+     - 15.17
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -239,7 +239,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm.vbase_max_v
      - ≤ 1.2 V
      - –
-     - 0.4206
+     - 0.4193
      - tt temp=105
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -247,7 +247,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm.vbase_min_v
      - ≥ -0.8 V
      - –
-     - -0.42
+     - -0.4187
      - tt temp=-40
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -263,39 +263,39 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - iq.iq_ma
      - ≤ 60 mA
      - –
-     - 33.6
-     - tt sample 16
+     - 33.54
+     - tt sample 4
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - function_tt
      - function.gain_db
      - ≥ 16 dB
-     - 20.13
-     - 20.13
+     - 19.83
+     - 19.83
      - tt
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - function
      - function.gain_db
      - ≥ 16 dB
-     - 20.13
-     - 17.82
+     - 19.83
+     - 17.31
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - model
      - model.p1db_error_db
      - ≤ 0.5 dB
-     - 0.04531
-     - 0.04531
+     - 0.05515
+     - 0.05515
      - tt
      - model against the extracted core
      - signoff run signoff/ribtankdriver.toml
    * - p1db_model
      - model.p1db_dbm
      - ≥ 10 dBm
-     - 12.84
-     - 10.97
+     - 12.47
+     - 10.41
      - slow_hot
      - model fitted to the extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -310,8 +310,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - oip3
      - twotone.oip3_dbm
      - ≥ 19 dBm (stretch)
-     - 24.93
-     - 24.93
+     - 24.65
+     - 24.65
      - tt
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -342,88 +342,120 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - k_wide (project)
      - sparams.k_wide_min
      - ≥ 1
-     - 93.71
-     - 86.7
-     - slow_cold
+     - 123.1
+     - 108.5
+     - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - k_package (project)
      - sparams_package.k_min
      - ≥ 1
-     - -0.8041
-     - -0.901
+     - 1.519
+     - 1.221
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s21_package (project)
      - sparams_package.s21_db
      - ≥ 16 dB
-     - 21.29
-     - 18.48
+     - 19.95
+     - 17.12
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s11_package (project)
      - sparams_package.s11_max_db
      - ≤ -8 dB
-     - -14.9
-     - -11.9
+     - -24.14
+     - -19.29
      - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - k_board (project)
      - sparams_board.k_min
      - ≥ 1
-     - -0.7501
-     - -0.9057
+     - 1.614
+     - 1.274
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s21_board (project)
      - sparams_board.s21_db
      - ≥ 16 dB
-     - 21.21
-     - 18.54
+     - 19.92
+     - 17.13
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s11_board (project)
      - sparams_board.s11_max_db
      - ≤ -8 dB
-     - -17.12
-     - -13.19
+     - -26.87
+     - -20.44
      - slow_cold
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - s11_wide_package (project)
+     - sparams_package.s11_wide_max
+     - ≤ 1
+     - 0.8507
+     - 0.8508
+     - fast_cold
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - s22_wide_package (project)
+     - sparams_package.s22_wide_max
+     - ≤ 1
+     - 0.9851
+     - 0.9884
+     - fast_cold
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - s11_wide_board (project)
+     - sparams_board.s11_wide_max
+     - ≤ 1
+     - 0.8507
+     - 0.8508
+     - fast_cold
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - s22_wide_board (project)
+     - sparams_board.s22_wide_max
+     - ≤ 1
+     - 0.9851
+     - 0.9884
+     - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - cell_sharing (project)
      - iq.cell_share_max
      - ≤ 1.1
      - –
-     - 1.048
-     - tt sample 14
+     - 1.056
+     - tt sample 15
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - top_vcb (project)
      - compression.top_vcb_pk_v
      - ≤ 2.12 V
-     - 1.861
-     - 1.937
+     - 1.889
+     - 2.001
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - vcas_ripple (project)
      - compression.vcas_pp_v
      - ≤ 0.1 V
-     - 0.03574
-     - 0.07976
+     - 0.03927
+     - 0.09077
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s21
      - sparams.s21_db
      - ≥ 16 dB
-     - 20.17
-     - 17.87
+     - 19.88
+     - 17.38
      - slow_hot
      - extracted core
      - signoff run signoff/core.toml
@@ -435,49 +467,158 @@ cells. Rows marked (project) are the project's own, not the specification's.
 .. generated by tools/datasheet.py from the runs in build/datasheet, do not edit by hand
 
 The following table gives the least Rollett K and the largest magnitude of delta from
-0.1 to 10 GHz with the frequencies where they occur, and the least K from 0.1 to 30 GHz.
-The figures were made by ``signoff run signoff/ribtankdriver.toml`` (``make test``) at
-each corner, on the extracted core.
+0.1 to 10 GHz, and the least K and the largest \|S11\| and \|S22\| from 0.1 to 30 GHz,
+with ideal grounds and under the package and board conditions of section 4. The figures
+were made by ``signoff run signoff/ribtankdriver.toml`` (``make test``) at each corner,
+on the extracted core.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Condition
+     - Corner
      - K least
      - at (GHz)
      - delta largest
-     - at (GHz)
      - K least to 30 GHz
-   * - tt
-     - 93.71
-     - 5.96
+     - at (GHz)
+     - \|S11\| largest
+     - \|S22\| largest
+   * - ideal grounds
+     - tt
+     - 123.1
+     - 4.22
      - 0.839
-     - 0.1
-     - 93.71
-   * - slow_cold
-     - 86.7
-     - 5.62
+     - 123.1
+     - 4.22
+     - 0.851
+     - 0.986
+   * - ideal grounds
+     - slow_cold
+     - 111.6
+     - 3.98
      - 0.837
-     - 0.1
-     - 86.7
-   * - slow_hot
-     - 100.9
-     - 4.73
+     - 111.6
+     - 3.98
+     - 0.851
+     - 0.983
+   * - ideal grounds
+     - slow_hot
+     - 141.4
+     - 3.35
      - 0.836
-     - 0.1
-     - 100.9
-   * - fast_cold
-     - 87.25
-     - 7.94
+     - 141.4
+     - 3.35
+     - 0.851
+     - 0.982
+   * - ideal grounds
+     - fast_cold
+     - 108.5
+     - 5.62
      - 0.842
-     - 0.1
-     - 87.25
-   * - fast_hot
-     - 105.4
-     - 6.31
+     - 108.5
+     - 5.62
+     - 0.851
+     - 0.989
+   * - ideal grounds
+     - fast_hot
+     - 140.6
+     - 4.47
      - 0.841
-     - 0.1
-     - 105.4
+     - 140.6
+     - 4.47
+     - 0.851
+     - 0.988
+   * - package
+     - tt
+     - 1.519
+     - 10
+     - 0.838
+     - 0.9034
+     - 15.1
+     - 0.851
+     - 0.985
+   * - package
+     - slow_cold
+     - 1.518
+     - 10
+     - 0.836
+     - 0.9744
+     - 14.8
+     - 0.851
+     - 0.983
+   * - package
+     - slow_hot
+     - 2.021
+     - 10
+     - 0.835
+     - 1.34
+     - 13.5
+     - 0.851
+     - 0.981
+   * - package
+     - fast_cold
+     - 1.221
+     - 10
+     - 0.841
+     - 0.3012
+     - 15.5
+     - 0.851
+     - 0.988
+   * - package
+     - fast_hot
+     - 1.545
+     - 10
+     - 0.840
+     - 0.8426
+     - 15.5
+     - 0.851
+     - 0.988
+   * - board
+     - tt
+     - 1.614
+     - 10
+     - 0.838
+     - 0.9099
+     - 15.5
+     - 0.851
+     - 0.985
+   * - board
+     - slow_cold
+     - 1.614
+     - 10
+     - 0.836
+     - 0.9771
+     - 15.1
+     - 0.851
+     - 0.983
+   * - board
+     - slow_hot
+     - 2.185
+     - 10
+     - 0.835
+     - 1.324
+     - 13.8
+     - 0.851
+     - 0.981
+   * - board
+     - fast_cold
+     - 1.274
+     - 10
+     - 0.841
+     - 0.3354
+     - 15.8
+     - 0.851
+     - 0.988
+   * - board
+     - fast_hot
+     - 1.647
+     - 10
+     - 0.840
+     - 0.8545
+     - 15.8
+     - 0.851
+     - 0.988
 
 .. end generated: stability
 
@@ -551,31 +692,31 @@ extracted core.
      - 27
      - 0.564
      - 19.53
-     - -5.77
+     - -5.75
    * - slow_cold
      - 2.3
      - -40
-     - 0.504
-     - 21.06
-     - -5.41
+     - 0.503
+     - 21.07
+     - -5.40
    * - slow_hot
      - 2.3
      - 105
      - 0.507
-     - 20.36
-     - -5.45
+     - 20.37
+     - -5.43
    * - fast_cold
      - 2.7
      - -40
-     - 0.647
-     - 18.65
-     - -6.21
+     - 0.646
+     - 18.66
+     - -6.18
    * - fast_hot
      - 2.7
      - 105
-     - 0.657
-     - 17.97
-     - -6.23
+     - 0.656
+     - 17.98
+     - -6.21
 
 .. end generated: tank_loss
 
@@ -594,7 +735,7 @@ Vcb under 2.12 V at every corner, the avalanche bound at 105 C
 .. generated by tools/datasheet.py from the runs in build/datasheet, do not edit by hand
 
 The following table gives the collector voltages of every HBT at the power step nearest
-the output P1dB (13.6 dBm at fast_cold and 12.8 dBm at fast_hot), at 2.7 V. Vce DC is
+the output P1dB (13.3 dBm at fast_cold and 12.4 dBm at fast_hot), at 2.7 V. Vce DC is
 the mean over the step, and the peaks are the highest instantaneous values within it.
 The figures were made by ``signoff run signoff/ribtankdriver.toml`` (``make test``) at
 fast_cold and fast_hot, on the extracted core.
@@ -611,67 +752,67 @@ fast_cold and fast_hot, on the extracted core.
      - fast_hot Vcb peak (V)
    * - drv
      - 1.541
-     - 1.863
-     - 1.003
+     - 1.859
+     - 0.999
      - 1.286
-     - 1.640
-     - 0.902
+     - 1.636
+     - 0.898
    * - bottom1
-     - 1.130
-     - 1.346
-     - 0.560
-     - 1.176
-     - 1.424
-     - 0.768
+     - 1.122
+     - 1.341
+     - 0.550
+     - 1.165
+     - 1.415
+     - 0.758
    * - bottom2
-     - 1.130
-     - 1.346
-     - 0.560
-     - 1.176
-     - 1.424
-     - 0.768
+     - 1.122
+     - 1.341
+     - 0.550
+     - 1.165
+     - 1.415
+     - 0.758
    * - bottom3
-     - 1.130
-     - 1.346
-     - 0.560
-     - 1.176
-     - 1.424
-     - 0.768
+     - 1.122
+     - 1.341
+     - 0.550
+     - 1.165
+     - 1.415
+     - 0.758
    * - bottom4
-     - 1.130
-     - 1.346
-     - 0.560
-     - 1.176
-     - 1.425
-     - 0.768
+     - 1.122
+     - 1.341
+     - 0.550
+     - 1.165
+     - 1.415
+     - 0.758
    * - top1
-     - 1.292
-     - 2.741
-     - 1.937
-     - 1.220
-     - 2.418
-     - 1.751
+     - 1.301
+     - 2.802
+     - 2.001
+     - 1.231
+     - 2.461
+     - 1.798
    * - top2
-     - 1.292
-     - 2.741
-     - 1.937
-     - 1.220
-     - 2.418
-     - 1.751
+     - 1.301
+     - 2.802
+     - 2.001
+     - 1.231
+     - 2.461
+     - 1.798
    * - top3
-     - 1.292
-     - 2.741
-     - 1.937
-     - 1.220
-     - 2.418
-     - 1.751
+     - 1.301
+     - 2.802
+     - 2.001
+     - 1.231
+     - 2.461
+     - 1.798
    * - top4
-     - 1.292
-     - 2.741
-     - 1.937
-     - 1.220
-     - 2.418
-     - 1.751
+     - 1.301
+     - 2.802
+     - 2.001
+     - 1.231
+     - 2.461
+     - 1.798
 
 .. end generated: hbt_stress
 
@@ -704,14 +845,14 @@ and 105 C at typical process, on the extracted core.
      - Rise time (ns)
      - Decay time (ns)
    * - -40
-     - 0.420
-     - -0.420
+     - 0.419
+     - -0.419
      - 0.636
      - 6.35
      - 148.1
    * - 105
-     - 0.421
-     - -0.418
+     - 0.419
+     - -0.416
      - 0.636
      - 6.35
      - 148.1
@@ -751,33 +892,33 @@ extracted core.
    * - tt
      - 2.5
      - 27
-     - 20.13
-     - -65.22
-     - 64.9
+     - 19.83
+     - -65.46
+     - 65.1
    * - slow_cold
      - 2.3
      - -40
-     - 20.58
-     - -64.16
-     - 82.4
+     - 20.24
+     - -64.48
+     - 82.6
    * - slow_hot
      - 2.3
      - 105
-     - 17.82
-     - -64.32
-     - 78.1
+     - 17.31
+     - -64.90
+     - 78.3
    * - fast_cold
      - 2.7
      - -40
-     - 21.83
-     - -66.27
-     - 54.5
+     - 21.63
+     - -66.24
+     - 54.6
    * - fast_hot
      - 2.7
      - 105
-     - 19.30
-     - -66.43
-     - 49.0
+     - 19.06
+     - -66.58
+     - 49.1
 
 .. end generated: enable
 
@@ -958,50 +1099,50 @@ model in the same stepped-power testbench.
      - P1dB, transistors (dBm)
      - Error (dB)
    * - tt
-     - 20.17
-     - 48.2
-     - 55
-     - 3.503
-     - 1.719
-     - 12.84
-     - 12.79
-     - 0.045
+     - 19.88
+     - 48.1
+     - 44
+     - 2.967
+     - 1.783
+     - 12.47
+     - 12.42
+     - 0.055
    * - slow_cold
-     - 20.63
-     - 42.9
-     - 51
-     - 2.949
-     - 2.279
-     - 12.73
-     - 12.70
-     - 0.033
+     - 20.30
+     - 42.8
+     - 42
+     - 2.527
+     - 2.382
+     - 12.35
+     - 12.31
+     - 0.039
    * - slow_hot
-     - 17.87
-     - 43.5
-     - 70
-     - 3.122
-     - 1.846
-     - 10.97
-     - 11.01
-     - 0.037
+     - 17.38
+     - 43.4
+     - 57
+     - 2.598
+     - 1.849
+     - 10.41
+     - 10.44
+     - 0.025
    * - fast_cold
-     - 21.86
-     - 55.0
-     - 36
-     - 3.188
-     - 1.680
-     - 13.56
-     - 13.56
+     - 21.67
+     - 54.9
+     - 33
+     - 2.886
+     - 1.750
+     - 13.26
+     - 13.26
      - 0.003
    * - fast_hot
-     - 19.33
-     - 55.7
-     - 59
-     - 4.019
-     - 1.451
-     - 12.77
-     - 12.77
-     - 0.002
+     - 19.09
+     - 55.6
+     - 44
+     - 3.305
+     - 1.482
+     - 12.43
+     - 12.41
+     - 0.017
 
 .. end generated: model_fit
 

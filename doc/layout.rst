@@ -187,7 +187,7 @@ fails when a path is over its limit. The limits are the kit's
 
 The following table sets each DC path of the core against the kit's limit at 1.5 times
 its current. The currents are the means over the step at -6 dBm of available power, the
-step that the compression testbench takes as P1dB (input P1dB -5.56 dBm), of ``signoff
+step that the compression testbench takes as P1dB (input P1dB -5.67 dBm), of ``signoff
 sim signoff/ribtankdriver.toml compression --corner fast_hot --samples 0 -j 1 --out
 build/current-density``, read from its raw file by tools/current_density.py. A path
 whose current the testbench cannot give is marked so and carries the value of
@@ -209,7 +209,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 80 cuts
      - emitter current of the busiest output cell
-     - 7.28
+     - 7.26
      - 10.9
      - 32
      - 34 %
@@ -217,15 +217,15 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal2
      - 18.5 um
      - emitter current of the busiest output cell
-     - 7.28
+     - 7.26
      - 10.9
      - 37
-     - 30 %
+     - 29 %
    * - output cell: emitter plate to the ballast's head
      - Via1
      - 150 cuts
      - emitter current of the busiest output cell
-     - 7.28
+     - 7.26
      - 10.9
      - 60
      - 18 %
@@ -233,7 +233,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 12 um
      - emitter current of the busiest output cell
-     - 7.28
+     - 7.26
      - 10.9
      - 12
      - 91 %
@@ -241,7 +241,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 300 cuts
      - emitter current of the busiest output cell
-     - 7.28
+     - 7.26
      - 10.9
      - 120
      - 9 %
@@ -249,7 +249,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via2
      - 300 cuts
      - emitter current of the busiest output cell
-     - 7.28
+     - 7.26
      - 10.9
      - 120
      - 9 %
@@ -257,7 +257,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via3
      - 300 cuts
      - emitter current of the busiest output cell
-     - 7.28
+     - 7.26
      - 10.9
      - 120
      - 9 %
@@ -265,7 +265,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via4
      - 300 cuts
      - emitter current of the busiest output cell
-     - 7.28
+     - 7.26
      - 10.9
      - 120
      - 9 %
@@ -274,14 +274,14 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 46.2 um
      - the four cells' emitter current
      - 29.1
-     - 43.7
+     - 43.6
      - 92.4
      - 47 %
    * - output cell: top emitter fingers to the emitter bar (device's own cuts)
      - Via1
      - 80 cuts
      - top emitter current of the busiest output cell
-     - 7.28
+     - 7.27
      - 10.9
      - 32
      - 34 %
@@ -289,15 +289,15 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal2
      - 18.5 um
      - top emitter current of the busiest output cell
-     - 7.28
+     - 7.27
      - 10.9
      - 37
-     - 30 %
+     - 29 %
    * - output cell: m plate onto the bottom collector plate
      - Via1
      - 266 cuts
      - top emitter current of the busiest output cell
-     - 7.28
+     - 7.27
      - 10.9
      - 106
      - 10 %
@@ -305,7 +305,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 18.5 um
      - top emitter current of the busiest output cell
-     - 7.28
+     - 7.27
      - 10.9
      - 18.5
      - 59 %
@@ -313,56 +313,56 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 18.5 um
      - collector current of the busiest output cell
-     - 7.24
-     - 10.9
+     - 7.21
+     - 10.8
      - 18.5
-     - 59 %
+     - 58 %
    * - output cell: top collector plate up to Metal2
      - Via1
      - 228 cuts
      - collector current of the busiest output cell
-     - 7.24
-     - 10.9
+     - 7.21
+     - 10.8
      - 91.2
      - 12 %
    * - output cell: collector column Metal2 to Metal3
      - Via2
      - 836 cuts
      - collector current of the busiest output cell
-     - 7.24
-     - 10.9
+     - 7.21
+     - 10.8
      - 334
      - 3 %
    * - output cell: collector column Metal3 to Metal4
      - Via3
      - 836 cuts
      - collector current of the busiest output cell
-     - 7.24
-     - 10.9
+     - 7.21
+     - 10.8
      - 334
      - 3 %
    * - output cell: collector column (Metal2 to Metal4 in parallel; one counted)
      - Metal4
      - 18.5 um
      - collector current of the busiest output cell
-     - 7.24
-     - 10.9
+     - 7.21
+     - 10.8
      - 37
      - 29 %
    * - output cell: collector column onto Metal5
      - Via4
      - 798 cuts
      - collector current of the busiest output cell
-     - 7.24
-     - 10.9
+     - 7.21
+     - 10.8
      - 319
      - 3 %
    * - output cell: collector column onto the collector bus
      - TopVia1
      - 210 cuts
      - collector current of the busiest output cell
-     - 7.24
-     - 10.9
+     - 7.21
+     - 10.8
      - 294
      - 4 %
    * - collector bus
@@ -370,105 +370,105 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 10 um
      - the four cells' collector current
      - 28.9
-     - 43.4
+     - 43.3
      - 150
      - 29 %
    * - output cell: top base resistor heads
      - Metal1
      - 2 um
      - base current of the busiest top device
-     - 0.046
-     - 0.069
+     - 0.0576
+     - 0.0863
      - 2
-     - 3 %
+     - 4 %
    * - output cell: top base resistor down to the vcas bus
      - Via1
      - 16 cuts
      - base current of the busiest top device
-     - 0.046
-     - 0.069
+     - 0.0576
+     - 0.0863
      - 6.4
      - 1 %
    * - output cell: vcas bus
      - Metal4
      - 2 um
      - the four top bases' current from vcas
-     - 0.184
-     - 0.276
+     - 0.23
+     - 0.345
      - 4
-     - 7 %
+     - 9 %
    * - vcas from the bias up to the cells
      - Metal4
      - 1.5 um
      - the four top bases' current from vcas
-     - 0.184
-     - 0.276
+     - 0.23
+     - 0.345
      - 3
-     - 9 %
+     - 12 %
    * - bias: vcas plate up to Metal4
      - Via1
      - 40 cuts
      - the four top bases' current from vcas
-     - 0.184
-     - 0.276
+     - 0.23
+     - 0.345
      - 16
      - 2 %
    * - output cell: vb plate to the vb bus
      - Via1
      - 24 cuts
      - the four bottom bases' current
-     - 0.0142
-     - 0.0213
+     - 0.0231
+     - 0.0346
      - 9.6
      - 0 %
    * - vb bus
      - Metal3
      - 2 um
      - the four bottom bases' current
-     - 0.0142
-     - 0.0213
+     - 0.0231
+     - 0.0346
      - 4
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal4
      - 0.96 um
      - the four bottom bases' current
-     - 0.0142
-     - 0.0213
+     - 0.0231
+     - 0.0346
      - 1.92
-     - 1 %
+     - 2 %
    * - vb_out from the bias up to the vb bus
      - Metal2
      - 0.96 um
      - the four bottom bases' current
-     - 0.0142
-     - 0.0213
+     - 0.0231
+     - 0.0346
      - 1.92
-     - 1 %
+     - 2 %
    * - vb_out from Metal4 to Metal2 and onto the vb bus
      - Via2
      - 10 cuts
      - the four bottom bases' current
-     - 0.0142
-     - 0.0213
+     - 0.0231
+     - 0.0346
      - 4
      - 1 %
    * - bias: vb_out up to Metal4
      - Via1
      - 6 cuts
      - the four bottom bases' current
-     - 0.0142
-     - 0.0213
+     - 0.0231
+     - 0.0346
      - 2.4
      - 1 %
    * - bias: vb_out base feed resistor heads
      - Metal1
      - 1 um
      - the four bottom bases' current
-     - 0.0142
-     - 0.0213
+     - 0.0231
+     - 0.0346
      - 1
-     - 2 %
+     - 3 %
    * - driver: emitter fingers to the emitter bar (device's own cuts)
      - Via1
      - 64 cuts
@@ -570,7 +570,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 14.8 um
      - driver's collector current
      - 4.94
-     - 7.41
+     - 7.4
      - 14.8
      - 50 %
    * - driver: load resistor heads
@@ -578,7 +578,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 10 um
      - driver's collector current
      - 4.94
-     - 7.41
+     - 7.4
      - 10
      - 74 %
    * - driver: load resistor up to vccf on Metal4 (Via1 to Via3 alike)
@@ -586,38 +586,38 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 147 cuts
      - driver's collector current
      - 4.94
-     - 7.41
+     - 7.4
      - 58.8
      - 13 %
    * - driver: base feed resistor heads
      - Metal1
      - 1 um
      - driver's base current
-     - 0.00512
-     - 0.00768
+     - 0.00515
+     - 0.00772
      - 1
      - 1 %
    * - driver: vb_drv route
      - Metal4
      - 1 um
      - driver's base current
-     - 0.00512
-     - 0.00768
+     - 0.00515
+     - 0.00772
      - 2
      - 0 %
    * - VCC bus at the vccf resistor
      - Metal3
      - 14 um
      - VCC pin current (driver and bias)
-     - 7.37
+     - 7.41
      - 11.1
      - 28
-     - 39 %
+     - 40 %
    * - supply: vccf resistor heads
      - Metal1
      - 14 um
      - VCC pin current (driver and bias)
-     - 7.37
+     - 7.41
      - 11.1
      - 14
      - 79 %
@@ -625,7 +625,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 319 cuts
      - VCC pin current (driver and bias)
-     - 7.37
+     - 7.41
      - 11.1
      - 128
      - 9 %
@@ -633,7 +633,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 406 cuts
      - VCC pin current (driver and bias)
-     - 7.37
+     - 7.41
      - 11.1
      - 162
      - 7 %
@@ -641,7 +641,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal4
      - 14.5 um
      - VCC pin current (driver and bias)
-     - 7.37
+     - 7.41
      - 11.1
      - 29
      - 38 %
@@ -649,34 +649,34 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal4
      - 3 um
      - vccf current into the bias
-     - 2.43
-     - 3.65
+     - 2.47
+     - 3.71
      - 6
-     - 61 %
+     - 62 %
    * - bias: vccf down from Metal4 (Via1 to Via3 alike)
      - Via1
      - 84 cuts
      - vccf current into the bias
-     - 2.43
-     - 3.65
+     - 2.47
+     - 3.71
      - 33.6
      - 11 %
    * - bias: vccf plate under the vcas divider
      - Metal1
      - 6 um
      - vcas divider's top resistor current
-     - 2.3
-     - 3.45
+     - 2.35
+     - 3.52
      - 6
-     - 58 %
+     - 59 %
    * - bias: vcas divider's top resistor heads
      - Metal1
      - 6 um
      - vcas divider's top resistor current
-     - 2.3
-     - 3.45
+     - 2.35
+     - 3.52
      - 6
-     - 58 %
+     - 59 %
    * - bias: vcas plate between the divider's resistors
      - Metal1
      - 4.61 um
@@ -761,15 +761,15 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal3
      - 1.03 um
      - bias returns other than the sink's
-     - 0.336
-     - 0.504
+     - 0.34
+     - 0.509
      - 2.06
-     - 24 %
+     - 25 %
    * - bias: vccf strip to the helper's resistor
      - Metal1
      - 1.37 um
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 1.37
      - 16 %
@@ -777,7 +777,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 1 um
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 1
      - 22 %
@@ -785,7 +785,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal2
      - 0.8 um
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 1.6
      - 14 %
@@ -809,7 +809,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 8 cuts
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 3.2
      - 7 %
@@ -817,7 +817,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 4 cuts
      - beta helper's collector current
-     - 0.15
+     - 0.149
      - 0.224
      - 1.6
      - 14 %
@@ -873,10 +873,10 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 2 cuts
      - bias returns other than the sink's
-     - 0.336
-     - 0.504
+     - 0.34
+     - 0.509
      - 0.8
-     - 63 %
+     - 64 %
    * - IREF line
      - Metal2
      - 0.8 um

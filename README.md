@@ -206,9 +206,12 @@ Each cell's 3 pF bypass capacitor lies over its own cell, so that the loop
 from the top base through the capacitor to the cell's emitter return, the
 ballast's ground end, stays over the cell. Its inductance, estimated from
 the drawn geometry in layout/loops.csv and doubled, is 0.019 nH. The
-bypass-loop sweep of `make inductance` runs in the package, where K is below 1
-within 30 GHz even with no loop inductance, so it gives no tolerance
-(doc/inductance.rst). The output stage's shunt feedback sits at the left end of the row, between
+bypass-loop sweep of `make inductance` runs in the package on the schematic
+leaves, because the loops are patched into the output cell, and K stays at
+or above 1 with |S22| below 1 to 30 GHz up to the sweep's end, 2 nH, at tt
+and fast_cold. The extracted core, whose coupling between the grounds the
+schematic leaves lack, has K below 1 near 15 GHz in the package even with no
+loop inductance (doc/inductance.rst). The output stage's shunt feedback sits at the left end of the row, between
 the collector bus and the input coupling capacitor, whose bottom plate
 (vb_out) its 2 pF capacitor shares. Every port and every inner net that a
 testbench probes is labelled in the top cell.
@@ -310,10 +313,10 @@ still at P1dB.
 
 The compression of the extracted core at tt is compared with the schematic's
 in doc/core_compression.rst (`make core-compression`). The extracted core
-loses 0.86 dB of gain and 0.17 dB of output P1dB. The runs outside CI are
+loses 0.85 dB of gain and 0.25 dB of output P1dB. The runs outside CI are
 recorded as follows: the core extracted with resistance in doc/core_rc.rst,
 where every row of the table above that it runs is met, the crossing corners
-in doc/crossings.rst, where P1dB is lowest (10.57 dBm) with fast resistors
+in doc/crossings.rst, where P1dB is lowest (10.35 dBm) with fast resistors
 and slow HBTs at 105 C and 2.3 V and the misses of section 8 are listed, K to
 30 GHz at every corner, the capacitance between the pins, the bypass-loop
 inductance, the paddle inductance and the ground-wire coupling in
@@ -386,11 +389,17 @@ The records outside CI were rerun on this circuit as follows. doc/core_rc.rst
 (`make core-rc`), doc/layout.rst (`make layout-doc`), doc/inductance.rst
 (`make inductance`), doc/crossings.rst (`make crossings`) and
 doc/core_compression.rst (`make core-compression`) are from this circuit.
-At the crossing corners, K in the package and on the board misses as at the
-five corners, and top_vcb misses by 15 mV at rc_slow_hbt_fast_cold (2.135 V
-at -40 C and 2.7 V, against the row's 2.12 V, which is the avalanche bound at
-105 C; the bound at -40 C is 2.50 V). That case is listed here and not
-mended. The model's fitted cards and AM-AM plot (`make model-curves`) and the
+At the crossing corners every row is met, the package and board rows
+included, but top_vcb, which misses by 25 mV at rc_slow_hbt_fast_cold
+(2.145 V at -40 C and 2.7 V, against the row's 2.12 V, which is the
+avalanche bound at 105 C; the bound at -40 C is 2.50 V). That case is
+listed here and not mended. In doc/inductance.rst, K from 0.1 to 30 GHz
+reaches its goal of 1 only at slow_hot and falls to 0.30 near 15.5 GHz at
+fast_cold in the package. K in the package tolerates 0.2 pF added between
+the grounds or from VCC to vss at tt and 0.1 pF at fast_cold, short of the
+goal of 0.3 pF, and at least 10 pF from VCC to vss_out (goal 5 pF); on the
+board it tolerates 52 pH from the paddle to the board and a coupling of 0.5
+at fast_cold (goals 20 pH and 0.2). The model's fitted cards and AM-AM plot (`make model-curves`) and the
 datasheet (`make datasheet`) were made on this circuit after the clean-clone
 CI run. doc/corner_runs.rst and doc/rated_input.rst were made on the circuit
 before the two ground pins and were not rerun.
