@@ -195,6 +195,17 @@ def test_core_rc_judges_every_corner_of_the_chain(capsys):
     assert "12 runs, 7 failed" in err
 
 
+def test_core_rc_lists_benches_that_no_row_judges(capsys):
+    status, out, _ = run(capsys, "--config", CROSSINGS / "rc.toml", "--record", "core-rc",
+                         "--benches", BENCHES, LOGS)
+    assert status == 0
+    assert "\n2. offstate\n" in out and "\n3. Failed runs\n" in out
+    assert "\n2. sparams\n" not in out and "\n2. iq\n" not in out
+    rows = table_rows(out, "2. offstate\n-----------")
+    assert [row[0] for row in rows[1:]] == ["hot_low", "cold_high", "tt"]
+    assert all(row[3].startswith("failed:") for row in rows[1:])
+
+
 def test_core_rc_needs_a_cell_extracted_with_resistance(capsys):
     status, out, err = run(capsys, "--config", CONFIG, "--record", "core-rc", LOGS)
     assert status == 2 and out == ""

@@ -411,8 +411,21 @@ def core_rc(folder, config_path, benches):
             "information.", ""]
     out += table
 
+    # benches whose figures the configuration judges in no row, such as the
+    # project's own package rows, which live beside the core's cell
+    judged = {row["figure"].split(".", 1)[0] for row in config["rows"]}
+    section = 2
+    for bench in benches:
+        if bench in judged:
+            continue
+        out += title(f"{section}. {bench}", "-")
+        out += [f"No row of {config_path} judges the {bench} testbench. It printed the following",
+                "figures.", ""]
+        out += bench_table(bench, corners, runs)
+        section += 1
+
     if failed:
-        out += title("2. Failed runs", "-")
+        out += title(f"{section}. Failed runs", "-")
         out += ["The following runs printed no figure. Each names signoff's reason.", ""]
         out += list_table(["run", "reason"], [[runs[key]["run"], runs[key]["failure"]]
                                               for key in failed])
