@@ -350,7 +350,7 @@ run outside CI, and each writes its record into doc/.
 | `make rated-input`      | compression at 2.7 V at every corner against the avalanche bound, doc/rated_input.rst |
 | `make avalanche`        | the avalanche bound from the model card and from ngspice (doc/avalanche.rst)        |
 | `make core-compression` | compression at tt on the schematic and on the extracted core, doc/core_compression.rst |
-| `make core-rc`          | sparams, compression and function at every corner, core extracted with resistance, doc/core_rc.rst |
+| `make core-rc`          | sparams, package, board, compression and function at every corner, core extracted with resistance, doc/core_rc.rst |
 | `make layout-doc`       | current density of every DC path and the emitters' extracted wiring, doc/layout.rst |
 | `make model`            | compiles the Verilog-A model with OpenVAF (also part of `make test`)                |
 | `make model-curves`     | the model testbench at every corner, model/cards.spice and doc/img/model_amam.png   |
@@ -385,10 +385,15 @@ schematic alike, drops the fitted model's P1dB below 10 dBm. The closest
 margins are P1dB at slow_hot (10.44 dBm), the model's P1dB at slow_hot
 (10.41 dBm) and vcas_ripple at fast_cold (0.091 V against 0.1 V).
 
-The records outside CI were rerun on this circuit as follows. doc/core_rc.rst
+The records outside CI were rerun on the final drawing: doc/core_rc.rst
 (`make core-rc`), doc/layout.rst (`make layout-doc`), doc/inductance.rst
 (`make inductance`), doc/crossings.rst (`make crossings`) and
-doc/core_compression.rst (`make core-compression`) are from this circuit.
+doc/core_compression.rst (`make core-compression`). With the core extracted
+with resistance every row of the specification is met at every corner
+(P1dB 10.35 dBm at slow_hot), and in the package and on the board K is at
+least 1.31, S21 at least 16.59 dB (slow_hot) and S11 at most -17.5 dB, which
+meets the package and board rows, although the core-rc configuration holds
+only the specification's rows and lists these figures without judging them.
 At the crossing corners every row is met, the package and board rows
 included, but top_vcb, which misses by 25 mV at rc_slow_hbt_fast_cold
 (2.145 V at -40 C and 2.7 V, against the row's 2.12 V, which is the
@@ -399,7 +404,9 @@ fast_cold in the package. K in the package tolerates 0.2 pF added between
 the grounds or from VCC to vss at tt and 0.1 pF at fast_cold, short of the
 goal of 0.3 pF, and at least 10 pF from VCC to vss_out (goal 5 pF); on the
 board it tolerates 52 pH from the paddle to the board and a coupling of 0.5
-at fast_cold (goals 20 pH and 0.2). The model's fitted cards and AM-AM plot (`make model-curves`) and the
+at fast_cold (goals 20 pH and 0.2).
+
+The model's fitted cards and AM-AM plot (`make model-curves`) and the
 datasheet (`make datasheet`) were made on this circuit after the clean-clone
 CI run. doc/corner_runs.rst and doc/rated_input.rst were made on the circuit
 before the two ground pins and were not rerun.
