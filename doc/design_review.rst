@@ -24,8 +24,9 @@ now.
        choke drops 0.24 V at 31 mA and loads the output with 770 ohm, giving
        about 9 dBm at slow_cold.
      - serious
-     - A 4 nH choke, resonated at 2.45 GHz by a 0.34 pF cap_cmim with the
-       collector capacitance. Its DC drop and loss are in every compression run.
+     - A 4 nH choke, resonated at 2.45 GHz with the collector capacitance,
+       first by a 0.34 pF cap_cmim and now by the output snubber's 0.5 pF
+       (finding 38). Its DC drop and loss are in every compression run.
      - p1db and pae rows at every corner (compression bench).
    * - 2
      - CB diodes alone cannot hold the driver base above -0.8 V at -40 C.
