@@ -86,7 +86,8 @@ GND_OUT1, GND_OUT2, GND_OUT3 along one die edge, so GND3 and GND_OUT1 are the
 nearest wires of the two groups. Every pad is the kit's bondpad, a 60 um
 octagon of TopMetal2 alone, whose capacitance to the substrate (vss_out) is
 taken from its extracted layout: 15.8 fF. The three GND pads therefore add
-47.5 fF between vss and vss_out. The project's package rows (k_package,
+47.5 fF between vss and vss_out. The pad is drawn by layout/pad.py only for
+its extraction. It is not part of the core, and no DRC was run on it. The project's package rows (k_package,
 s21_package, s11_package, s11_wide_package, s22_wide_package) are judged
 under the first condition and its board rows (k_board, s21_board, s11_board,
 s11_wide_board, s22_wide_board) under the second, at every corner on the
