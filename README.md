@@ -31,9 +31,9 @@ and the choke stay outside it as lumped coils with a Q of 10 at 2.45 GHz.
            |           | driver   |-------->| output        |------------+
           GND          | CE npn   |    +--->| cascode npn   |---+
                        +----------+    |    | rsil ballast  |   |---||---+-o RFOUT
-                          ^ vb_drv     |    +---------------+   |  C_dc    |  (50 ohm)
-                          |            +---- 1.5 kohm feedback -+     25 ohm, 0.5 pF
-                          |                                            to GND_OUT
+                          ^ vb_drv     |    +---------------+   |  C_dc  |  (50 ohm)
+                          |            +---- 1.5 kohm feedback -+   25 ohm, 0.5 pF
+                          |                                          to GND_OUT
                           |                    ^ vb_out   ^ vcas (bypassed)
                      +----+--------------------+----------+--+
   IREF o------------>| bias: npn mirror, beta helper, enable |
