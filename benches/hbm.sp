@@ -2,21 +2,16 @@
 
 .include design/core.spice
 .include design/ribtankdriver.spice
+.include benches/zap.inc
 
-* standard network: 100 pF at 1 kV, 1500 ohm with 1 pF across, 7.5 uH, 10 pF at the pin
-.subckt hbm_network pin gnd vzap=1000
-Chbm  hv    gnd 100p ic={vzap}
-Rhbm  hv    mid 1500
-Cpar  hv    mid 1p
-Lhbm  mid   pin 7.5u
-Cpin  pin   gnd 10p
-.ends
-
-* positive and negative zap, GND grounded and every other pin open
-Xpos  rf_pos 0 hbm_network vzap=1000
-Xdutp rf_pos out_pos vcc_pos 0 0 en_pos iref_pos ribtankdriver
-Xneg  rf_neg 0 hbm_network vzap=-1000
-Xdutn rf_neg out_neg vcc_neg 0 0 en_neg iref_neg ribtankdriver
+* positive and negative zap against the ground pins, which reach the
+* grounded paddle through their wires, every other pin open
+Xpos    rf_pos 0 hbm_network vzap=1000
+Xgndp   vss_p  vss_out_p 0 ground_wires
+Xdutp   rf_pos out_pos vcc_pos vss_p vss_out_p en_pos iref_pos ribtankdriver
+Xneg    rf_neg 0 hbm_network vzap=-1000
+Xgndn   vss_n  vss_out_n 0 ground_wires
+Xdutn   rf_neg out_neg vcc_neg vss_n vss_out_n en_neg iref_neg ribtankdriver
 
 * same network into a short for the waveform check
 Xcal  short 0 hbm_network vzap=1000

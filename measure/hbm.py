@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# hbm.py  driver base excursion and HBM waveform check
+# hbm.py  zap extremes and HBM waveform check
 # ------------------------------------------------------------------------------
 
 import sys
@@ -30,20 +30,42 @@ def waveform(time, current):
     return peak, (t90 - t10) * 1e9, (t37 - t_peak) * 1e9
 
 
+def figure_spec(text):
+    """NAME=VEC[,VEC...] as a figure name and its vectors."""
+    name, _, vectors = text.partition("=")
+    names = [vector.strip() for vector in vectors.split(",") if vector.strip()]
+    if not name.strip() or not names:
+        raise MeasureError(f"figure '{text}' is not NAME=VEC[,VEC...]")
+    return name.strip(), names
+
+
+def extreme(vectors, names, largest):
+    values = []
+    for name in names:
+        if name not in vectors:
+            raise MeasureError(f"raw file has no vector {name}")
+        values.append(float(np.max(vectors[name]) if largest else np.min(vectors[name])))
+    return max(values) if largest else min(values)
+
+
 def measure(argv):
-    parser = Parser(prog="measure.hbm", description="HBM driver-base excursion and network waveform")
-    parser.add_argument("raw", help="transient raw file of the hbm bench")
+    parser = Parser(prog="measure.hbm", description="HBM zap extremes and network waveform")
+    parser.add_argument("raw", help="transient raw file of a zap bench")
     parser.add_argument("--base", action="append", default=[], metavar="VEC",
-                        help="driver base voltage vector, one per zapped copy")
+                        help="driver base voltage vector, one per zapped copy (vbase_max_v, vbase_min_v)")
+    parser.add_argument("--max", action="append", default=[], metavar="NAME=VEC[,VEC]",
+                        help="figure NAME, the highest value of the vectors")
+    parser.add_argument("--min", action="append", default=[], metavar="NAME=VEC[,VEC]",
+                        help="figure NAME, the lowest value of the vectors")
     parser.add_argument("--short", required=True, metavar="VEC", help="current of the network into a short")
     args = parser.parse_args(argv)
-    if not args.base:
-        raise MeasureError("at least one --base vector is needed")
+    if not (args.base or args.max or args.min):
+        raise MeasureError("no figure asked for: give --base, --max or --min")
 
     vectors = read_raw(args.raw)
     time = vectors["time"]
-    highs = [float(np.max(vectors[name])) for name in args.base]
-    lows = [float(np.min(vectors[name])) for name in args.base]
+    if args.short not in vectors:
+        raise MeasureError(f"raw file has no vector {args.short}")
     peak, rise, decay = waveform(time, vectors[args.short])
 
     # network out of the standard's window voids the run
@@ -52,8 +74,17 @@ def measure(argv):
         if not low <= value <= high:
             raise MeasureError(f"HBM network {name} = {value:.4g} lies outside {low} to {high}")
 
-    return {"vbase_max_v": max(highs), "vbase_min_v": min(lows),
-            "ipeak_a": peak, "rise_ns": rise, "decay_ns": decay}
+    figures = {}
+    if args.base:
+        figures["vbase_max_v"] = extreme(vectors, args.base, largest=True)
+        figures["vbase_min_v"] = extreme(vectors, args.base, largest=False)
+    for text, largest in [(text, True) for text in args.max] + [(text, False) for text in args.min]:
+        name, names = figure_spec(text)
+        if name in figures:
+            raise MeasureError(f"figure {name} is asked for twice")
+        figures[name] = extreme(vectors, names, largest)
+    figures.update({"ipeak_a": peak, "rise_ns": rise, "decay_ns": decay})
+    return figures
 
 
 def main(argv=None):

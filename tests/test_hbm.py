@@ -85,3 +85,24 @@ def test_garbled_file_fails(tmp_path, capsys):
     raw.write_bytes(b"Title: x\nPlotname: y\nNo. Variables: two\n\x00\x01")
     assert hbm.main([str(raw)] + ARGS) != 0
     assert capsys.readouterr().out == ""
+
+
+def test_named_extremes(tmp_path):
+    raw = bench_raw(tmp_path / "hbm.raw")
+    figures = hbm.measure([str(raw), "--max", "pin_max_v=v(xdutp.in),v(xdutn.in)",
+                           "--min", "pin_min_v=v(xdutn.in)", "--short", "i(vshort)"])
+    assert figures["pin_min_v"] == pytest.approx(-0.55, rel=1e-3)
+    assert figures["pin_max_v"] > 0
+    assert "vbase_max_v" not in figures
+
+
+def test_unknown_vector_fails(tmp_path):
+    raw = bench_raw(tmp_path / "hbm.raw")
+    with pytest.raises(MeasureError, match="no vector"):
+        hbm.measure([str(raw), "--max", "pin_max_v=v(nowhere)", "--short", "i(vshort)"])
+
+
+def test_malformed_figure_fails(tmp_path):
+    raw = bench_raw(tmp_path / "hbm.raw")
+    with pytest.raises(MeasureError, match="NAME=VEC"):
+        hbm.measure([str(raw), "--max", "pin_max_v", "--short", "i(vshort)"])
