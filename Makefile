@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 CONFIG   := signoff/ribtankdriver.toml
-CELLS    := coil tank driver output bias enclamp supply
+CELLS    := coil tank driver output bias enclamp supply clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAIN     := sparams compression function iq
 BENCHES  := sparams sparams_package sparams_board compression function hbm iq offstate enleak twotone
@@ -252,7 +252,7 @@ clean:
 # core layout  devices, Magic script and the core's netlist for LVS
 # ------------------------------------------------------------------------
 
-CORE_LEAVES  := driver output bias enclamp supply
+CORE_LEAVES  := driver output bias enclamp supply clamp
 CORE_NETLIST := build/core/core.spice
 KLAYOUT_ENV  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

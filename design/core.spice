@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* core.spice  driver, output stage, bias, enable clamp and supply
+* core.spice  driver, output stage, bias, clamps and supply
 * ------------------------------------------------------------------------
 
 * Input side on vss, output side on vss_out. The two grounds meet only on
@@ -16,5 +16,8 @@ Xenclamp en   en_int vcc vss vss_out              enclamp
 
 * decoupling, and the filtered feed of the driver and bias
 Xsupply  vcc  vccf vss_out                        supply
+
+* supply clamp, on GND_OUT only
+Xclamp   vcc  vss_out                             clamp
 
 .ends core

@@ -58,3 +58,22 @@ def test_garbled_netlist_fails(tmp_path, capsys):
 def test_missing_subcircuit_fails(tmp_path, capsys):
     assert flatten_core.main([str(CASES / "leaves.spice"), str(CASES / "leaves.spice")]) == 1
     assert "holds no .subckt core" in capsys.readouterr().err
+
+
+def test_mos_leaf_keeps_bulk_and_inner_nets(tmp_path, capsys):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt core vcc vss_out\nXclamp vcc vss_out clamp\n.ends core\n")
+    leaf = tmp_path / "clamp.spice"
+    leaf.write_text(".subckt clamp vcc vss_out\n*.PININFO vcc:B vss_out:B\n"
+                    "XM2 gate rc vcc vcc sg13_hv_pmos w=76u l=0.4u ng=2 m=1\n"
+                    "XM1 vcc gate vss_out vss_out sg13_hv_nmos w=1596u l=0.45u ng=42 m=1\n"
+                    "XQ1 vcc vss_out vss_out vss_out npn13G2 Nx=10\n.ends\n")
+    assert flatten_core.main([str(top), str(leaf)]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("*")]
+    assert lines == [
+        ".subckt core vcc vss_out",
+        "Xclamp_XM2 xclamp_gate xclamp_rc vcc vcc sg13_hv_pmos w=76u l=0.4u ng=2 m=1",
+        "Xclamp_XM1 vcc xclamp_gate vss_out vss_out sg13_hv_nmos w=1596u l=0.45u ng=42 m=1",
+        "Xclamp_XQ1 vcc vss_out vss_out vss_out npn13G2 Nx=10",
+        ".ends core",
+    ]

@@ -157,7 +157,7 @@ def test_config_swaps_only_the_output_cell(tmp_path):
     cells = {cell["name"]: cell for cell in written["cell"]}
     assert "core" not in cells
     assert cells["output"] == {"name": "output", "schematic": "build/inductance/loop/0nH/output.spice"}
-    for leaf in ("driver", "bias", "enclamp", "supply"):
+    for leaf in ("driver", "bias", "enclamp", "supply", "clamp"):
         assert cells[leaf] == {"name": leaf, "schematic": f"build/xschem/{leaf}.spice"}
     for cell in project["cell"]:
         if cell["name"] not in ("core", "output"):

@@ -231,7 +231,7 @@ def toml_table(header, table):
     return [header] + [f"{key:<{width}} = {toml_value(value)}" for key, value in table.items()] + [""]
 
 
-CORE_LEAVES = ("driver", "output", "bias", "enclamp", "supply")
+CORE_LEAVES = ("driver", "output", "bias", "enclamp", "supply", "clamp")
 
 
 def project_bench(project, name, source=CONFIG):
