@@ -39,7 +39,7 @@ proc stack {low high x1 y1 x2 y2} {
         paint metal$level
     }
     for {set level $low} {$level < $high} {incr level} {
-        set inset [expr {$level == 5 ? 0.5 : 0.07}]
+        set inset [expr {$level == 6 ? 1.0 : $level == 5 ? 0.5 : 0.07}]
         box [expr {$x1 + $inset}]um [expr {$y1 + $inset}]um [expr {$x2 - $inset}]um [expr {$y2 - $inset}]um
         paint via$level
     }
@@ -77,6 +77,7 @@ set at(bias)    {3 -38}
 set at(enclamp) {-20 -50}
 set at(driver)  {-58 -11}
 set at(supply)  {-56 -122.5}
+set at(clamp)   {212 -133}
 set out_yB      [expr {[size out_cb w] + 1.87}]
 
 # ======================================================================== enable clamp
@@ -574,9 +575,158 @@ place tap    30   30
 stack 1 5    30   30   31   31
 
 gds write build/layout/supply.gds
+# ======================================================================== supply clamp
+load clamp
+set ng  [size clamp_m ng]
+set fw  [expr {[size clamp_m w] / $ng}]
+set c1  [size clamp_c w]
+
+# Timer capacitor in the corner beside the filter row: its bottom plate
+# (vss_out) is joined to the row's plate in the core, its top plate (rc)
+# rises on TopMetal1 to the inverter and the timer resistor.
+place clamp_c 0 0
+
+# ---------------------------------------------------------------- main device
+# xm, ym: the device's origin. Every source and drain strip is widened to
+# the whole gap between its gates and carries Via1 and Metal2 over its
+# length. Metal3 bars across the strips alternate source and drain and end
+# in the source spine (left, vss_out) and the drain spine (right, vcc), so
+# that no strip carries the discharge further than half a bar pitch.
+set xm  12
+set ym  84
+set xmr [expr {$xm + 0.83 * $ng + 0.3}]
+place clamp_m $xm $ym
+for {set k 0} {$k <= $ng} {incr k} {
+    set c [expr {$xm + 0.15 + 0.83 * $k}]
+    rect metal1 {$c - 0.19} $ym {$c + 0.19} {$ym + $fw}
+    rect metal2 {$c - 0.19} {$ym + 0.1} {$c + 0.19} {$ym + $fw - 0.1}
+    box [expr {$c - 0.12}]um [expr {$ym + 0.2}]um [expr {$c + 0.12}]um [expr {$ym + $fw - 0.2}]um
+    paint via1
+}
+set nbar 12
+set bp   [expr {$fw / $nbar}]
+for {set j 0} {$j < $nbar} {incr j} {
+    set yb [expr {$ym + 0.3 + $bp * $j}]
+    set yt [expr {$yb + $bp - 0.65}]
+    if {$j % 2} {
+        rect metal3 {$xm - 0.5} $yb {$xmr + 7.7} $yt
+    } else {
+        rect metal3 {$xm - 8} $yb {$xmr + 0.1} $yt
+    }
+    for {set k [expr {$j % 2}]} {$k <= $ng} {incr k 2} {
+        set c [expr {$xm + 0.15 + 0.83 * $k}]
+        box [expr {$c - 0.12}]um [expr {$yb + 0.25}]um [expr {$c + 0.12}]um [expr {$yt - 0.25}]um
+        paint via2
+    }
+}
+rect  metal3 {$xm - 8} {$ym - 3.5} {$xm - 1} {$ym + $fw + 3.5}
+stack 3 5    {$xm - 8} $ym {$xm - 1} {$ym + $fw}
+rect  metal5 {$xm - 8} 74 {$xm - 1} {$ym + $fw}
+rect  metal3 {$xmr + 0.8} $ym {$xmr + 7.8} {$ym + $fw}
+stack 3 6    {$xmr + 0.8} $ym {$xmr + 7.8} {$ym + $fw}
+
+# gates joined by a poly bar along their upper ends, contacted over its
+# length into the gate bus
+rect  poly   {$xm + 0.34} {$ym + $fw + 0.18} {$xm + 0.83 * $ng - 0.04} {$ym + $fw + 0.9}
+rect  polycont {$xm + 0.5} {$ym + $fw + 0.3} {$xmr - 0.75} {$ym + $fw + 0.78}
+rect  metal1 {$xm + 0.3} {$ym + $fw + 0.25} 67.1 {$ym + $fw + 0.85}
+
+# substrate ties below and above the fingers, into the source spine
+place clamp_tap $xm {$ym - 3}
+place clamp_tap $xm {$ym + $fw + 2}
+rect  metal1 {$xm - 8} {$ym - 2.92} {$xm + 1} {$ym - 2.08}
+stack 1 3    {$xm - 8} {$ym - 3.4} {$xm - 1} {$ym - 1.6}
+rect  metal1 {$xm - 8} {$ym + $fw + 2.08} {$xm + 1} {$ym + $fw + 2.92}
+stack 1 3    {$xm - 8} {$ym + $fw + 1.6} {$xm - 1} {$ym + $fw + 3.4}
+
+# ---------------------------------------------------------------- inverter
+# nMOS at xn, pMOS at xp; their gates are joined by a poly bar along the
+# lower ends (rc), their drains by the gate bus along the upper ends
+set xn 60
+set xp 66
+place clamp_n $xn $ym
+place clamp_p $xp $ym
+place clamp_ntap 70 {$ym + 8}
+rect  nwell  {$xp - 0.62} {$ym - 0.62} 71.24 {$ym + $fw + 0.62}
+
+rect  poly   {$xn + 0.34} {$ym - 0.9} {$xp + 1.52} {$ym - 0.18}
+rect  polycont 62.5 {$ym - 0.8} 65 {$ym - 0.28}
+rect  metal1 62.4 80 65.1 {$ym - 0.2}
+stack 1 6    62.4 80 65.1 83.3
+
+# drains up into the gate bus
+rect  metal1 {$xn + 0.9}  {$ym + $fw} {$xn + 1.06} {$ym + $fw + 0.85}
+rect  metal1 {$xp + 0.85} {$ym + $fw} {$xp + 1.01} {$ym + $fw + 0.85}
+
+# nMOS source down into the capacitor's bottom plate (vss_out)
+rect  metal1 {$xn + 0.07} 78 {$xn + 0.23} $ym
+rect  metal1 57 76.2 {$xn + 0.23} 79
+stack 1 4    57 76.2 {$xn + 0.23} 79
+rect  metal5 57 74 {$xn + 0.23} 79
+box   57.07um 76.27um 60.16um 78.93um
+paint via4
+
+# pMOS sources and the well tie (vcc), up on Metal2 into the vcc plate
+rect  metal1 {$xp + 0.07} 79 {$xp + 0.23} $ym
+rect  metal1 {$xp + 1.63} 79 {$xp + 1.79} $ym
+rect  metal1 {$xp + 0.07} 79 {$xp + 1.79} 80.6
+rect  metal1 {$xp + 1.63} {$ym + 20} 70.92 {$ym + 21}
+stack 1 2    {$xp + 0.07} 79 {$xp + 1.79} 80.6
+rect  metal2 {$xp + 0.07} 79 {$xp + 1.79} 90
+stack 2 6    {$xp - 0.5} 87 {$xp + 2.3} 90
+
+# ---------------------------------------------------------------- timer
+# resistor folded upright beside the inverter, both ends at its foot: rc
+# on the left into the capacitor's plate, vcc on the right into the
+# diodes' column
+set xr 76
+set yr 80
+place clamp_r $xr $yr
+rect  metal1 70 76.5 {$xr + 0.6} 79.3
+rect  metal1 {$xr - 0.1} 78.5 {$xr + 0.6} {$yr - 0.13}
+stack 1 6    70 76.5 74.6 79.3
+rect  metal6 60 70 75.6 84.5
+rect  metal1 {$xr + 3.3} 76.5 83 79.3
+rect  metal1 {$xr + 3.3} 78.5 {$xr + 4} {$yr - 0.13}
+stack 1 6    {$xr + 3.3} 76.5 83 79.3
+
+# ---------------------------------------------------------------- diodes
+# six npn13G2 collector-base diodes: collector strip up into the vcc
+# column on TopMetal1, base (from below) and emitter bar (through Metal3)
+# into vss_out, which runs on Metal5 into the capacitor's bottom plate
+set xq 84
+for {set i 0} {$i < 6} {incr i} {
+    set yq [expr {6 + 9 * $i}]
+    place clamp_q $xq $yq
+    rect  metal1 {$xq - 0.975} {$yq - 3} {$xq + 17.625} {$yq - 1.02}
+    rect  metal3 {$xq - 0.925} {$yq - 3} 107 {$yq + 0.77}
+    box   [expr {$xq - 0.85}]um [expr {$yq - 0.7}]um [expr {$xq + 17.5}]um [expr {$yq + 0.7}]um
+    paint via2
+    stack 1 3    {$xq - 0.975} {$yq - 3} {$xq + 17.625} {$yq - 1.5}
+    stack 3 5    {$xq - 0.925} {$yq - 3} {$xq + 6} {$yq - 1.5}
+    rect  metal5 74 {$yq - 3} {$xq + 6} {$yq - 1.5}
+    rect  metal1 {$xq - 0.925} {$yq + 1.02} {$xq + 17.575} {$yq + 4.4}
+    stack 1 6    {$xq - 0.925} {$yq + 2} {$xq + 17.575} {$yq + 4.4}
+}
+place clamp_qtap 106 2
+stack 1 3    106.08 2.5 106.92 55.5
+
+# ---------------------------------------------------------------- vcc
+# TopMetal1 band over the drain spine, the inverter and the timer, and down
+# over the diodes' column, each arm under 30 um wide so that it needs no
+# slits
+rect  metal6 {$xmr + 0.8} 86.2 110 110
+rect  metal6 79.3 2 104 90
+
+pin   vcc     metal6 95 110
+pin   vss_out metal5 30 30
+pin   rc      metal6 68 78
+pin   gate    metal1 40 {$ym + $fw + 0.55}
+
+gds write build/layout/clamp.gds
 # ======================================================================== core
 load core
-foreach block {output bias enclamp driver supply} {
+foreach block {output bias enclamp driver supply clamp} {
     lassign $at($block) x y
     getcell $block child 0 0 parent ${x}um ${y}um
 }
@@ -647,10 +797,18 @@ stack 1 6    -4.5   -51.2  -1.5   -49
 # the output cells' plane. The substrate is vss_out: the ties of the
 # driver, the enable clamp and the bias drop on Metal5 straps into the
 # filter row, under the vss trunk.
-rect  metal5 150    -58.5  153    -30
+rect  metal5 150    -58.5  176    -30
 rect  metal5 -21.8  -58.5  -20.3  -21.6
 rect  metal5 -2     -58.5  -0.5   -54.5
 rect  metal5 27.08  -58.5  28.58  -30.53
+
+# supply clamp: vcc from the enable clamp's feed on TopMetal2 into the
+# clamp's plate; the clamp's capacitor plate (vss_out) joins the filter row
+rect  metal3 -20    -46.5  -14    -40.2
+stack 3 7    -20    -46.5  -14    -40.5
+rect  metal7 -20    -47.5  270    -42.5
+stack 6 7    260    -47.5  270    -42.5
+rect  metal5 206    -122.5 212.5  -70
 
 # ---------------------------------------------------------------- labels
 tag   vcc     metal3 -45    80
@@ -682,6 +840,8 @@ tag   xbias_hc   metal2 40   -8.8
 tag   xbias_bint metal1 20   -24.6
 tag   xbias_csc  metal1 45   -11.5
 tag   xbias_ecs  metal2 44   -16
+tag   xclamp_rc   metal6 280 -60
+tag   xclamp_gate metal1 250 -10.5
 
 gds write build/layout/core.gds
 

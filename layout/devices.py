@@ -58,6 +58,16 @@ SIZES = {
     # supply feed and filter
     "sup_rf":      ("rsil",    {"w": 14,   "l": 15.45}),
     "sup_cf":      ("cmim",    {"w": 64,   "l": 64}),
+    # supply clamp
+    "clamp_r":     ("rppd",    {"w": 0.5,  "l": 56.4, "b": 5}),
+    "clamp_c":     ("cmim",    {"w": 75,   "l": 75}),
+    "clamp_p":     ("pmosHV",  {"w": 76,   "l": 0.4,  "ng": 2}),
+    "clamp_n":     ("nmosHV",  {"w": 38,   "l": 0.45, "ng": 1}),
+    "clamp_m":     ("nmosHV",  {"w": 1596, "l": 0.45, "ng": 42}),
+    "clamp_q":     ("npn13G2", {"Nx": 10}),
+    "clamp_tap":   ("ptap1",   {"w": 35,   "l": 1}),
+    "clamp_qtap":  ("ptap1",   {"w": 1,    "l": 54}),
+    "clamp_ntap":  ("ntap1",   {"w": 1,    "l": 20}),
     # substrate tie
     "tap":         ("ptap1",   {"w": 1,    "l": 1}),
 }
@@ -71,13 +81,14 @@ def number(value):
 def cell_name(pcell, params):
     if pcell == "npn13G2":
         return f"npn13G2_nx{params['Nx']}"
-    words = [pcell.lower()] + [f"{key}{number(params[key])}" for key in ("w", "l", "ng") if key in params]
+    words = [pcell.lower()] + [f"{key}{number(params[key])}" for key in ("w", "l", "ng", "b") if key in params]
     return "_".join(words)
 
 
 def pcell_params(params):
     """Lengths go to the PCells as strings in um, counts as they are."""
-    return {key: value if key == "Nx" else str(value) if key == "ng" else f"{value:g}u" for key, value in params.items()}
+    return {key: value if key == "Nx" else str(value) if key in ("ng", "b") else f"{value:g}u"
+            for key, value in params.items()}
 
 
 # ---------------------------------------------------------------- write
