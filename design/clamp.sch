@@ -77,8 +77,8 @@ holds M1 off once rc follows
 VCC, so a 20 us ramp draws nA} 980 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=M1
 l=0.45u
-w=1596u
-ng=42
+w=1600u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -90,11 +90,11 @@ N 1380 30 1380 50 {lab=vss_out}
 C {devices/lab_pin.sym} 1380 50 0 1 {name=l15 sig_type=std_logic lab=vss_out}
 N 1380 0 1420 0 {lab=vss_out}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l16 sig_type=std_logic lab=vss_out}
-T {clamp, 42 fingers of 38 um, each one extracted
-device: 3.0 V at 0.67 A at 105 C with the gate
-at VCC. 38 um is the widest finger that LU.b
-(20 um to a substrate tie) allows with ties
-at both ends} 1320 70 0 0 0.25 0.25 {}
+T {clamp, 3.0 V at 0.67 A at 105 C with the gate
+at VCC. Eight fingers of 200 um, because each
+finger is one extracted device in every
+transient testbench; the tie along the side
+keeps every finger within LU.b's 20 um} 1320 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X

@@ -587,13 +587,15 @@ set c1  [size clamp_c w]
 place clamp_c 0 0
 
 # ---------------------------------------------------------------- main device
-# xm, ym: the device's origin. Every source and drain strip is widened to
-# the whole gap between its gates and carries Via1 and Metal2 over its
-# length. Metal3 bars across the strips alternate source and drain and end
-# in the source spine (left, vss_out) and the drain spine (right, vcc), so
-# that no strip carries the discharge further than half a bar pitch.
-set xm  12
-set ym  84
+# Eight fingers of 200 um upright at the block's right edge, with the
+# substrate tie along their left side. Every source and drain strip is
+# widened to the whole gap between its gates and carries Via1 and Metal2
+# over its length. Metal3 bars across the strips alternate source and
+# drain and end in the source spine (left, vss_out) and the drain spine
+# (right, vcc), so that no strip carries the discharge further than half a
+# bar pitch.
+set xm  114
+set ym  4
 set xmr [expr {$xm + 0.83 * $ng + 0.3}]
 place clamp_m $xm $ym
 for {set k 0} {$k <= $ng} {incr k} {
@@ -603,7 +605,7 @@ for {set k 0} {$k <= $ng} {incr k} {
     box [expr {$c - 0.12}]um [expr {$ym + 0.2}]um [expr {$c + 0.12}]um [expr {$ym + $fw - 0.2}]um
     paint via1
 }
-set nbar 12
+set nbar [expr {2 * int($fw / 6.4)}]
 set bp   [expr {$fw / $nbar}]
 for {set j 0} {$j < $nbar} {incr j} {
     set yb [expr {$ym + 0.3 + $bp * $j}]
@@ -619,47 +621,62 @@ for {set j 0} {$j < $nbar} {incr j} {
         paint via2
     }
 }
-rect  metal3 {$xm - 8} {$ym - 3.5} {$xm - 1} {$ym + $fw + 3.5}
-stack 3 5    {$xm - 8} $ym {$xm - 1} {$ym + $fw}
-rect  metal5 {$xm - 8} 74 {$xm - 1} {$ym + $fw}
+
+# spines: source up to TopMetal1 and down on Metal5 into the capacitor's
+# bottom plate, drain up to TopMetal1 and the vcc feed on TopMetal2
+rect  metal3 {$xm - 8} -0.5 {$xm - 1} {$ym + $fw}
+stack 3 6    {$xm - 8} $ym {$xm - 1} {$ym + $fw}
+stack 3 5    {$xm - 8} -0.5 {$xm - 1} $ym
+rect  metal5 74 -0.5 {$xm - 1} 1.5
 rect  metal3 {$xmr + 0.8} $ym {$xmr + 7.8} {$ym + $fw}
 stack 3 6    {$xmr + 0.8} $ym {$xmr + 7.8} {$ym + $fw}
 
-# gates joined by a poly bar along their upper ends, contacted over its
-# length into the gate bus
-rect  poly   {$xm + 0.34} {$ym + $fw + 0.18} {$xm + 0.83 * $ng - 0.04} {$ym + $fw + 0.9}
-rect  polycont {$xm + 0.5} {$ym + $fw + 0.3} {$xmr - 0.75} {$ym + $fw + 0.78}
-rect  metal1 {$xm + 0.3} {$ym + $fw + 0.25} 67.1 {$ym + $fw + 0.85}
+# substrate tie under the source spine
+place clamp_tap {$xm - 3} $ym
+stack 1 3    {$xm - 2.92} {$ym + 0.5} {$xm - 2.08} {$ym + $fw - 0.5}
 
-# substrate ties below and above the fingers, into the source spine
-place clamp_tap $xm {$ym - 3}
-place clamp_tap $xm {$ym + $fw + 2}
-rect  metal1 {$xm - 8} {$ym - 2.92} {$xm + 1} {$ym - 2.08}
-stack 1 3    {$xm - 8} {$ym - 3.4} {$xm - 1} {$ym - 1.6}
-rect  metal1 {$xm - 8} {$ym + $fw + 2.08} {$xm + 1} {$ym + $fw + 2.92}
-stack 1 3    {$xm - 8} {$ym + $fw + 1.6} {$xm - 1} {$ym + $fw + 3.4}
+# gates joined by poly bars along both ends, contacted over their length;
+# the upper gate bus is fed from the inverter
+foreach {yp yc y1 y2} [list \
+        [expr {$ym + $fw + 0.18}] [expr {$ym + $fw + 0.3}] [expr {$ym + $fw + 0.25}] [expr {$ym + $fw + 0.85}] \
+        [expr {$ym - 0.9}]        [expr {$ym - 0.8}]        [expr {$ym - 0.85}]        [expr {$ym - 0.25}]] {
+    rect  poly     {$xm + 0.34} $yp {$xm + 0.83 * $ng - 0.04} [expr {$yp + 0.72}]
+    rect  polycont {$xm + 0.5}  $yc {$xmr - 0.75} [expr {$yc + 0.48}]
+    rect  metal1   {$xm + 0.3}  $y1 {$xmr - 0.55} $y2
+}
+rect  metal1 {$xm + 0.3} {$ym + $fw + 0.25} {$xmr - 0.55} {$ym + $fw + 3}
+rect  metal2 99 {$ym + $fw + 1.8} {$xmr - 0.55} {$ym + $fw + 3}
+stack 1 2    {$xm + 0.3} {$ym + $fw + 1.8} {$xmr - 0.55} {$ym + $fw + 3}
+rect  metal2 99 122.25 100.2 {$ym + $fw + 3}
 
 # ---------------------------------------------------------------- inverter
 # nMOS at xn, pMOS at xp; their gates are joined by a poly bar along the
 # lower ends (rc), their drains by the gate bus along the upper ends
 set xn 60
 set xp 66
-place clamp_n $xn $ym
-place clamp_p $xp $ym
-place clamp_ntap 70 {$ym + 8}
-rect  nwell  {$xp - 0.62} {$ym - 0.62} 71.24 {$ym + $fw + 0.62}
+set yi 84
+place clamp_n $xn $yi
+place clamp_p $xp $yi
+place clamp_ntap 70 {$yi + 8}
+place clamp_ptap 57.5 {$yi + 8}
+rect  metal1 57.58 78 58.42 {$yi + 9}
+rect  nwell  {$xp - 0.62} {$yi - 0.62} 71.24 {$yi + 38 + 0.62}
 
-rect  poly   {$xn + 0.34} {$ym - 0.9} {$xp + 1.52} {$ym - 0.18}
-rect  polycont 62.5 {$ym - 0.8} 65 {$ym - 0.28}
-rect  metal1 62.4 80 65.1 {$ym - 0.2}
+rect  poly   {$xn + 0.34} {$yi - 0.9} {$xp + 1.52} {$yi - 0.18}
+rect  polycont 62.5 {$yi - 0.8} 65 {$yi - 0.28}
+rect  metal1 62.4 80 65.1 {$yi - 0.2}
 stack 1 6    62.4 80 65.1 83.3
 
-# drains up into the gate bus
-rect  metal1 {$xn + 0.9}  {$ym + $fw} {$xn + 1.06} {$ym + $fw + 0.85}
-rect  metal1 {$xp + 0.85} {$ym + $fw} {$xp + 1.01} {$ym + $fw + 0.85}
+# drains up into the gate bus, which runs on Metal2 past the timer to the
+# main device's upper end
+rect  metal1 {$xn + 0.9}  {$yi + 38} {$xn + 1.06} {$yi + 38.85}
+rect  metal1 {$xp + 0.85} {$yi + 38} {$xp + 1.01} {$yi + 38.85}
+rect  metal1 {$xn + 0.5}  {$yi + 38.25} 70.5 {$yi + 38.85}
+stack 1 2    69.5 {$yi + 38.25} 70.5 {$yi + 38.85}
+rect  metal2 69.5 {$yi + 38.25} 100.2 {$yi + 39.25}
 
 # nMOS source down into the capacitor's bottom plate (vss_out)
-rect  metal1 {$xn + 0.07} 78 {$xn + 0.23} $ym
+rect  metal1 {$xn + 0.07} 78 {$xn + 0.23} $yi
 rect  metal1 57 76.2 {$xn + 0.23} 79
 stack 1 4    57 76.2 {$xn + 0.23} 79
 rect  metal5 57 74 {$xn + 0.23} 79
@@ -667,10 +684,10 @@ box   57.07um 76.27um 60.16um 78.93um
 paint via4
 
 # pMOS sources and the well tie (vcc), up on Metal2 into the vcc plate
-rect  metal1 {$xp + 0.07} 79 {$xp + 0.23} $ym
-rect  metal1 {$xp + 1.63} 79 {$xp + 1.79} $ym
+rect  metal1 {$xp + 0.07} 79 {$xp + 0.23} $yi
+rect  metal1 {$xp + 1.63} 79 {$xp + 1.79} $yi
 rect  metal1 {$xp + 0.07} 79 {$xp + 1.79} 80.6
-rect  metal1 {$xp + 1.63} {$ym + 20} 70.92 {$ym + 21}
+rect  metal1 {$xp + 1.63} {$yi + 20} 70.92 {$yi + 21}
 stack 1 2    {$xp + 0.07} 79 {$xp + 1.79} 80.6
 rect  metal2 {$xp + 0.07} 79 {$xp + 1.79} 90
 stack 2 6    {$xp - 0.5} 87 {$xp + 2.3} 90
@@ -715,13 +732,13 @@ stack 1 3    106.08 2.5 106.92 55.5
 # TopMetal1 band over the drain spine, the inverter and the timer, and down
 # over the diodes' column, each arm under 30 um wide so that it needs no
 # slits
-rect  metal6 {$xmr + 0.8} 86.2 110 110
+rect  metal6 48 86.2 104 110
 rect  metal6 79.3 2 104 90
 
 pin   vcc     metal6 95 110
 pin   vss_out metal5 30 30
 pin   rc      metal6 68 78
-pin   gate    metal1 40 {$ym + $fw + 0.55}
+pin   gate    metal2 85 {$yi + 38.75}
 
 gds write build/layout/clamp.gds
 # ======================================================================== core
@@ -806,8 +823,9 @@ rect  metal5 27.08  -58.5  28.58  -30.53
 # clamp's plate; the clamp's capacitor plate (vss_out) joins the filter row
 rect  metal3 -20    -46.5  -14    -40.2
 stack 3 7    -20    -46.5  -14    -40.5
-rect  metal7 -20    -47.5  270    -42.5
+rect  metal7 -20    -47.5  340.7  -42.5
 stack 6 7    260    -47.5  270    -42.5
+stack 6 7    333.8  -47.5  340.7  -42.5
 rect  metal5 206    -122.5 212.5  -70
 
 # ---------------------------------------------------------------- labels
@@ -841,7 +859,7 @@ tag   xbias_bint metal1 20   -24.6
 tag   xbias_csc  metal1 45   -11.5
 tag   xbias_ecs  metal2 44   -16
 tag   xclamp_rc   metal6 280 -60
-tag   xclamp_gate metal1 250 -10.5
+tag   xclamp_gate metal2 297 -10.4
 
 gds write build/layout/core.gds
 

@@ -63,11 +63,12 @@ SIZES = {
     "clamp_c":     ("cmim",    {"w": 75,   "l": 75}),
     "clamp_p":     ("pmosHV",  {"w": 76,   "l": 0.4,  "ng": 2}),
     "clamp_n":     ("nmosHV",  {"w": 38,   "l": 0.45, "ng": 1}),
-    "clamp_m":     ("nmosHV",  {"w": 1596, "l": 0.45, "ng": 42}),
+    "clamp_m":     ("nmosHV",  {"w": 1600, "l": 0.45, "ng": 8}),
     "clamp_q":     ("npn13G2", {"Nx": 10}),
-    "clamp_tap":   ("ptap1",   {"w": 35,   "l": 1}),
+    "clamp_tap":   ("ptap1",   {"w": 1,    "l": 200}),
     "clamp_qtap":  ("ptap1",   {"w": 1,    "l": 54}),
     "clamp_ntap":  ("ntap1",   {"w": 1,    "l": 20}),
+    "clamp_ptap":  ("ptap1",   {"w": 1,    "l": 20}),
     # substrate tie
     "tap":         ("ptap1",   {"w": 1,    "l": 1}),
 }
