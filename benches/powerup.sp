@@ -26,7 +26,7 @@ Xdut2  rfin2 rfout2 vcc2 0 0 en2 iref2 ribtankdriver
 .control
 * Magic numbers the extracted MOS devices in no fixed order, so the clamp's
 * devices are looked up by their nets in this run's cells: clamp_probes
-* writes the save list of every MOS terminal on vcc (only the clamp's are)
+* writes the save list of every MOS with its channel on vcc (only the clamp's)
 * into a command file. Its source also loads an empty circuit, so setcirc 2
 * returns to this one.
 shell PYTHONPATH=$ROOT python3 -m measure.clamp_probes cells.spice xdut1.xcore xdut2.xcore --out clamp_probes.cir

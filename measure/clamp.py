@@ -28,13 +28,13 @@ def targets(text, option):
 
 
 def clamp_current(vectors, prefix):
-    """Magnitude of the sum of the clamp's terminal currents at vcc that
-    clamp_probes saved under one core copy. An off clamp's leakage is as
-    small as the solver's noise, which must not make it negative."""
+    """Magnitude of the sum of the clamp's device currents that clamp_probes
+    saved under one core copy. An off clamp's leakage is as small as the
+    solver's noise, which must not make it negative."""
     # ngspice writes a saved device quantity as i(@n.path.device[ide])
     start = f"@n.{prefix.lower()}."
     names = [name for name in vectors
-             if name.removeprefix("i(").startswith(start) and name.removesuffix(")").endswith(("[ide]", "[ise]", "[ibe]"))]
+             if name.removeprefix("i(").startswith(start) and name.removesuffix(")").endswith("[ide]")]
     if not names:
         raise MeasureError(f"raw file holds no clamp current under {prefix}")
     return np.abs(np.sum([vectors[name] for name in names], axis=0))

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# clamp_probes.py  ngspice save list of the supply clamp's channel
+# clamp_probes.py  ngspice save list of the supply clamp's currents
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -8,14 +8,14 @@ from pathlib import Path
 
 # Magic numbers the MOS devices of an extracted core X0, X1... in no fixed
 # order, so a bench cannot name the clamp's devices in advance. The clamp's
-# MOS devices are the only ones on VCC itself (the amplifier is fed from
-# vccf), in the schematic core and in the extracted one alike. The clamp's
-# current is the sum of their PSP terminal currents at vcc: [ide], [ise] or
-# [ibe] for a drain, source or bulk on vcc, whichever end Magic made the
-# drain.
+# MOS devices are the only ones with a drain or source on VCC itself (the
+# amplifier is fed from vccf), in the schematic core and the extracted one
+# alike. PSP swaps drain and source internally to suit the bias and reports
+# [ide] with an nMOS's sign for both types, so [ide] is the current that each
+# of them draws from VCC, whichever end Magic called the drain, as long as
+# VCC is its highest terminal.
 
-DEVICES   = ("sg13_hv_nmos", "sg13_hv_pmos")
-TERMINALS = {0: "ide", 2: "ise", 3: "ibe"}
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
 class ProbeError(Exception):
@@ -68,7 +68,7 @@ def instance(line):
 
 
 def probes(cells, cell, path, supply):
-    """ngspice vectors of every MOS terminal on the supply under the instance path of cell."""
+    """ngspice vectors of every MOS with its channel on the supply under the instance path of cell."""
     if cell not in cells:
         raise ProbeError(f"the netlist holds no .subckt {cell}")
     if supply not in cells[cell][0]:
@@ -86,8 +86,8 @@ def _walk(cells, cell, path, mapping, supply):
         name, nodes, model = parsed
         outer = [mapping.get(node) for node in nodes]
         if model in DEVICES and len(nodes) == 4:
-            found += [f"@n.{path}.{name}.n{model}[{terminal}]"
-                      for index, terminal in TERMINALS.items() if outer[index] == supply]
+            if supply in (outer[0], outer[2]):
+                found.append(f"@n.{path}.{name}.n{model}[ide]")
         elif model in cells:
             inner_ports = cells[model][0]
             if len(inner_ports) != len(nodes):

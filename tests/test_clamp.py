@@ -9,8 +9,8 @@ from measure import clamp, clamp_probes
 from measure.common import MeasureError
 from helpers import time_grid, write_raw
 
-SLOW_MAIN = "i(@n.xdut1.xcore.x7.nsg13_hv_nmos[ise])"
-SLOW_PULL = "i(@n.xdut1.xcore.x3.nsg13_hv_pmos[ise])"
+SLOW_MAIN = "i(@n.xdut1.xcore.x7.nsg13_hv_nmos[ide])"
+SLOW_PULL = "i(@n.xdut1.xcore.x3.nsg13_hv_pmos[ide])"
 FAST_MAIN = "i(@n.xdut2.xcore.x7.nsg13_hv_nmos[ide])"
 
 
@@ -147,19 +147,17 @@ def test_schematic_probes_follow_the_hierarchy(tmp_path):
     assert status == 0
     assert out.read_text().startswith("* clamp probes\n.control\n")
     assert saved(out) == [
-        "@n.xdut1.xcore.xclamp.xm2.nsg13_hv_pmos[ise]",
-        "@n.xdut1.xcore.xclamp.xm2.nsg13_hv_pmos[ibe]",
+        "@n.xdut1.xcore.xclamp.xm2.nsg13_hv_pmos[ide]",
         "@n.xdut1.xcore.xclamp.xm1.nsg13_hv_nmos[ide]",
-        "@n.xdut2.xcore.xclamp.xm2.nsg13_hv_pmos[ise]",
-        "@n.xdut2.xcore.xclamp.xm2.nsg13_hv_pmos[ibe]",
+        "@n.xdut2.xcore.xclamp.xm2.nsg13_hv_pmos[ide]",
         "@n.xdut2.xcore.xclamp.xm1.nsg13_hv_nmos[ide]",
     ]
 
 
-def test_extracted_probes_take_the_end_on_vcc(tmp_path):
+def test_extracted_probes_take_either_end_on_vcc(tmp_path):
     status, out = probe_file(tmp_path, EXTRACTED, "xdut.xcore")
     assert status == 0
-    assert saved(out) == ["@n.xdut.xcore.x1.nsg13_hv_nmos[ise]", "@n.xdut.xcore.x2.nsg13_hv_nmos[ide]"]
+    assert saved(out) == ["@n.xdut.xcore.x1.nsg13_hv_nmos[ide]", "@n.xdut.xcore.x2.nsg13_hv_nmos[ide]"]
 
 
 def test_core_without_clamp_fails(tmp_path, capsys):
