@@ -581,10 +581,15 @@ set ng  [size clamp_m ng]
 set fw  [expr {[size clamp_m w] / $ng}]
 set c1  [size clamp_c w]
 
-# Timer capacitor in the corner beside the filter row: its bottom plate
-# (vss_out) is joined to the row's plate in the core, its top plate (rc)
-# rises on TopMetal1 to the inverter and the timer resistor.
+# Timer capacitor in the corner beside the filter row. A Metal5 plate of
+# the full 75 um square under it (vss_out) is the block's ground and is
+# joined to the row's plate in the core; its top plate (rc) rises on
+# TopMetal1 from its upper corner to the inverter and the timer resistor.
 place clamp_c 0 0
+rect  metal5 -0.6 -0.6 75.6 75.6
+set ct [expr {min($c1, 70)}]
+rect  metal6 {$ct - 3} {$ct - 3} $ct 72
+rect  metal6 {$ct - 3} 70 75.6 72
 
 # ---------------------------------------------------------------- main device
 # Eight fingers of 200 um upright at the block's right edge, with the
