@@ -251,3 +251,36 @@ supply's bond wire. It was removed, and the snubber was made 25 ohm and
 5 GHz, and P1dB at slow_hot is 10.44 dBm, against 11.01 dBm without the
 snubber. A snubber at RFIN or at the driver's input lowered K, and a second
 snubber at the collectors cost another 0.3 dB of P1dB.
+
+23. The supply clamp's first peak rode above its plateau
+--------------------------------------------------------
+
+With a 38 um pull-up in the clamp's inverter, the main device's gate rose
+too slowly for a VCC that has no decoupling array, and VCC's first peak
+during +1 kV on VCC reached 2.64 V at -40 C and 2.87 V at 105 C, above the
+clamped plateau. The pull-up was doubled to 76 um, which charges the gate
+within about 1 ns, and the first peak fell to 2.05 and 2.18 V on the
+schematic clamp. No decoupling was added.
+
+24. A negative VCC zap with the main device's drain junction alone
+------------------------------------------------------------------
+
+Without collector-base diodes from vss_out to VCC, the main device's
+drain junction alone let VCC fall to -2.25 V during -1 kV on VCC, below the
+-2.0 V of vcc_zap_low. Four npn13G2 Nx = 10 diodes gave -1.71 to -1.78 V and
+six give -1.39 V on the drawn clamp. They still carry about 9 mA per
+emitter at the peak, above the 3 mA to which the model is valid, so the
+figure rests on an extrapolation of the kit's model.
+
+25. Forty-two clamp fingers nearly doubled every transient testbench
+---------------------------------------------------------------------
+
+The clamp's main device was first drawn as 42 fingers of 38 um, the widest
+that the latch-up rule LU.b allows with substrate ties at both ends of the
+fingers. Magic extracts each finger as a device, and the function
+testbench at tt took 125 s against 68 s without the clamp. The device was
+redrawn as eight fingers of 200 um with one substrate tie along its side,
+which keeps every finger within LU.b's 20 um, and the testbench took 95 s
+on the same loaded machine, against 61 s without the clamp. Of the 34 s
+that remain, the six CB diodes take about 14 s and the eleven MOS fingers
+about 22 s.
