@@ -1,23 +1,27 @@
 # ------------------------------------------------------------------------------
-# fit.py  Rapp AM-AM fit of a stepped-power compression table
+# fit.py  two-stage gain and AM-AM model, fit and composition
 # ------------------------------------------------------------------------------
 
 import csv
 import math
-import sys
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import lsq_linear
 
-R_REF            = 50.0
-SMALL_STEPS      = 3
-COMPRESSION_DB   = 1.0
-FIT_LIMIT_DB     = 3.0
-MIN_POINTS       = 5
-KNEE_MIN         = 0.5
-KNEE_MAX         = 20.0
-PHASES           = 512
+R_REF          = 50.0
+SMALL_STEPS    = 3
+KNOTS          = 8
+PHASES         = 512
+MIN_POINTS     = 5
+
+# The table spans from the drive at which a stage is KNEE_DB compressed, or
+# at least a factor MIN_SPAN below the top, to the last step before
+# FIT_LIMIT_DB. A stage that never reaches KNEE_DB gets LINEAR_SPAN.
+KNEE_DB        = 0.03
+FIT_LIMIT_DB   = 4.0
+MIN_SPAN       = 2.0
+LINEAR_SPAN    = 4.0
 
 
 class FitError(Exception):
@@ -25,57 +29,186 @@ class FitError(Exception):
 
 
 @dataclass
-class Ports:
-    gain_db: float
-    input_resistance: float = R_REF
-    output_resistance: float = R_REF
-    reference_resistance: float = R_REF
+class Table:
+    """Odd, piecewise-linear AM-AM of an open-circuit source.
+
+    Through the origin and (drives[k], sources[k]), with the last segment's
+    slope beyond the last knot.
+    """
+    drives: np.ndarray
+    sources: np.ndarray
+    rms_error_db: float = 0.0
+    points: int = 0
+
+    def __post_init__(self):
+        self.drives = np.asarray(self.drives, dtype=float)
+        self.sources = np.asarray(self.sources, dtype=float)
+        if self.drives.shape != (KNOTS,) or self.sources.shape != (KNOTS,):
+            raise FitError(f"an AM-AM table has {KNOTS} knots")
+        if not (np.all(np.diff(self.drives) > 0) and self.drives[0] > 0):
+            raise FitError("AM-AM knots do not rise from a positive drive")
+
+    def __call__(self, drive):
+        drive = np.asarray(drive, dtype=float)
+        magnitude = np.abs(drive)
+        level = np.interp(magnitude, np.concatenate(([0.0], self.drives)),
+                          np.concatenate(([0.0], self.sources)))
+        slope = (self.sources[-1] - self.sources[-2]) / (self.drives[-1] - self.drives[-2])
+        level = np.where(magnitude > self.drives[-1], self.sources[-1] + slope * (magnitude - self.drives[-1]),
+                         level)
+        return np.sign(drive) * level
 
 
 @dataclass
-class Fit:
-    saturation_voltage: float
-    knee: float
-    rms_error_db: float
-    points: int
+class Model:
+    """Small-signal parameters of both stages, and their AM-AM tables.
+
+    driver_gain_db is the driver's available gain from a reference source,
+    and cascode_gain_db the cascode's gain from the driver's available power
+    to the load, so the amplifier's |S21| is their sum in dB.
+    """
+    input_resistance: float
+    driver_gain_db: float
+    driver_output_resistance: float
+    cascode_input_resistance: float
+    cascode_gain_db: float
+    output_resistance: float
+    driver: Table = None
+    cascode: Table = None
+    reference_resistance: float = R_REF
+
+    @property
+    def gain_db(self):
+        return self.driver_gain_db + self.cascode_gain_db
+
+
+# ------------------------------------------------------------------------------
+# Linear composition
+# ------------------------------------------------------------------------------
+
+def impedance(reflection, z0=R_REF):
+    return z0 * (1 + reflection) / (1 - reflection)
+
+
+def port_resistance(reflection, z0=R_REF):
+    """Resistance with the port's return loss, on the side of z0 that its real part lies."""
+    magnitude = abs(reflection)
+    if magnitude >= 1.0:
+        raise FitError(f"port reflection {magnitude:.4g} is not below 1, the port is active")
+    ratio = (1.0 + magnitude) / (1.0 - magnitude)
+    return z0 * ratio if np.real(reflection) >= 0 else z0 / ratio
+
+
+@dataclass
+class Interstage:
+    driver_output: complex
+    cascode_input: complex
+
+
+def check_two_ports(driver_s, cascode_s):
+    for name, s in (("driver", driver_s), ("cascode", cascode_s)):
+        if np.shape(s) != (2, 2) or not np.all(np.isfinite(s)):
+            raise FitError(f"{name} two-port is not a finite 2 by 2 matrix")
+    for name, reflection in (("driver output", driver_s[1, 1]), ("cascode input", cascode_s[0, 0])):
+        if abs(reflection) >= 1.0:
+            raise FitError(f"{name} reflection {abs(reflection):.4g} is not below 1, the port is active")
+
+
+def interstage(driver_s, cascode_s, z0=R_REF):
+    """The driver's output impedance from a z0 source, the cascode's input impedance into a z0 load."""
+    check_two_ports(driver_s, cascode_s)
+    return Interstage(driver_output=complex(impedance(driver_s[1, 1], z0)),
+                      cascode_input=complex(impedance(cascode_s[0, 0], z0)))
+
+
+def linear_model(driver_s, cascode_s, z0=R_REF):
+    """Small-signal model of the two stages from their two-ports at one frequency.
+
+    driver_s runs from the amplifier's input to the interstage, cascode_s from
+    the interstage to the amplifier's output, both in z0.
+    """
+    stages = interstage(driver_s, cascode_s, z0)
+    for name, value in (("driver output", stages.driver_output), ("cascode input", stages.cascode_input)):
+        if value.real <= 0:
+            raise FitError(f"{name} impedance {value:.4g} ohm has no positive real part")
+    source, load = driver_s[1, 1], cascode_s[0, 0]
+
+    driver_available = abs(driver_s[1, 0]) ** 2 / (1 - abs(source) ** 2)
+    cascode_transducer = ((1 - abs(source) ** 2) * abs(cascode_s[1, 0]) ** 2
+                          / abs(1 - cascode_s[0, 0] * source) ** 2)
+    amplifier_input = driver_s[0, 0] + driver_s[0, 1] * driver_s[1, 0] * load / (1 - driver_s[1, 1] * load)
+    amplifier_output = (cascode_s[1, 1] + cascode_s[0, 1] * cascode_s[1, 0] * source
+                        / (1 - cascode_s[0, 0] * source))
+    return Model(input_resistance=float(port_resistance(amplifier_input, z0)),
+                 driver_gain_db=float(10 * np.log10(driver_available)),
+                 driver_output_resistance=stages.driver_output.real,
+                 cascode_input_resistance=stages.cascode_input.real,
+                 cascode_gain_db=float(10 * np.log10(cascode_transducer)),
+                 output_resistance=float(port_resistance(amplifier_output, z0)),
+                 reference_resistance=z0)
 
 
 # ------------------------------------------------------------------------------
 # Model equations
 # ------------------------------------------------------------------------------
 
-def source_gain(ports):
-    """Open-circuit voltage gain that gives |S21| = gain_db between the ports."""
-    r_in, r_out, r_ref = ports.input_resistance, ports.output_resistance, ports.reference_resistance
-    return 10.0 ** (ports.gain_db / 20.0) * (r_in + r_ref) * (r_out + r_ref) / (2.0 * r_in * r_ref)
+def watts(pav_dbm):
+    return 1e-3 * 10.0 ** (np.asarray(pav_dbm, dtype=float) / 10.0)
 
 
-def rapp(drive, saturation, knee):
-    drive = np.asarray(drive, dtype=float)
-    return drive / (1.0 + (np.abs(drive) / saturation) ** (2.0 * knee)) ** (0.5 / knee)
+def driver_drive(pav_dbm, model):
+    """Peak drive of the driver's open-circuit source for a sine of available power pav_dbm."""
+    available = 10.0 ** (model.driver_gain_db / 10.0)
+    return np.sqrt(8.0 * model.driver_output_resistance * available * watts(pav_dbm))
 
 
-def drive_amplitude(pav_dbm, ports):
-    """Peak drive of the output source for a sine of available power pav_dbm."""
-    r_in, r_ref = ports.input_resistance, ports.reference_resistance
-    source_peak = np.sqrt(8.0 * r_ref * 1e-3 * 10.0 ** (np.asarray(pav_dbm, dtype=float) / 10.0))
-    return source_gain(ports) * source_peak * r_in / (r_in + r_ref)
+def cascode_drive(pav_dbm, model):
+    """Peak drive of the cascode's open-circuit source for pav_dbm available from the driver."""
+    r_out, r_ref = model.output_resistance, model.reference_resistance
+    transducer = 10.0 ** (model.cascode_gain_db / 10.0)
+    return np.sqrt(2.0 * r_ref * transducer * watts(pav_dbm)) * (r_out + r_ref) / r_ref
 
 
-def compression_db(drive, saturation, knee):
-    """Fundamental gain of the memoryless Rapp source against its small-signal gain."""
+def voltage_gains(model):
+    """Open-circuit voltage gains of the two sources, as the Verilog-A module computes them."""
+    r_in, r_ref = model.input_resistance, model.reference_resistance
+    r_driver, r_cascode, r_out = (model.driver_output_resistance, model.cascode_input_resistance,
+                                  model.output_resistance)
+    driver = (math.sqrt(10.0 ** (model.driver_gain_db / 10.0) * r_driver / r_ref)
+              * (r_in + r_ref) / r_in)
+    cascode = (math.sqrt(10.0 ** (model.cascode_gain_db / 10.0) / (4.0 * r_driver * r_ref))
+               * (r_driver + r_cascode) * (r_out + r_ref) / r_cascode)
+    return driver, cascode
+
+
+def sine():
+    return np.sin(2.0 * np.pi * (np.arange(PHASES) + 0.5) / PHASES)
+
+
+def fundamental(waveforms):
+    return 2.0 * np.mean(waveforms * sine(), axis=-1)
+
+
+def compression_db(drive, curve):
+    """Fundamental gain of a memoryless AM-AM curve against its small-signal gain."""
     drive = np.atleast_1d(np.asarray(drive, dtype=float))
-    phase = 2.0 * np.pi * (np.arange(PHASES) + 0.5) / PHASES
-    sine = np.sin(phase)
-    output = rapp(np.outer(drive, sine), saturation, knee)
-    fundamental = 2.0 * np.mean(output * sine, axis=1)
-    return 20.0 * np.log10(fundamental / drive)
+    return 20.0 * np.log10(fundamental(curve(np.outer(drive, sine()))) / drive)
 
 
-def output_dbm(pav_dbm, ports, saturation, knee):
-    """Fundamental output power into the reference load."""
-    pav_dbm = np.asarray(pav_dbm, dtype=float)
-    return pav_dbm + ports.gain_db + compression_db(drive_amplitude(pav_dbm, ports), saturation, knee)
+def output_dbm(pav_dbm, model):
+    """Fundamental output power of the cascaded stages into the reference load.
+
+    The driver's whole waveform, harmonics included, drives the cascode, as
+    in the Verilog-A module.
+    """
+    pav_dbm = np.atleast_1d(np.asarray(pav_dbm, dtype=float))
+    driver_source = model.driver(np.outer(driver_drive(pav_dbm, model), sine()))
+    # cascode drive volts per open-circuit volt of the driver
+    ratio = cascode_drive(0.0, model) / math.sqrt(8.0 * model.driver_output_resistance * 1e-3)
+    cascode_source = model.cascode(ratio * driver_source)
+    r_out, r_ref = model.output_resistance, model.reference_resistance
+    load_peak = fundamental(cascode_source) * r_ref / (r_out + r_ref)
+    return 10.0 * np.log10(load_peak ** 2 / (2.0 * r_ref) / 1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -99,10 +232,6 @@ def check_curve(pav_dbm, gain_db):
 def fitted_range(pav, gain):
     """Steps up to the first one compressed by FIT_LIMIT_DB, and the measured compression."""
     compression = gain - np.mean(gain[:SMALL_STEPS])
-    if np.min(compression) > -COMPRESSION_DB:
-        raise FitError(
-            f"the curve never compresses by {COMPRESSION_DB:g} dB up to {pav[-1]:.4g} dBm "
-            f"(least gain {np.min(compression):+.3g} dB from small signal), so it sets no saturation")
     beyond = np.flatnonzero(compression <= -FIT_LIMIT_DB)
     stop = len(pav) if len(beyond) == 0 else int(beyond[0]) + 1
     if stop < MIN_POINTS:
@@ -110,40 +239,117 @@ def fitted_range(pav, gain):
     return pav[:stop], compression[:stop]
 
 
-def fit_rapp(pav_dbm, gain_db, ports):
-    """Saturation voltage and knee of the Rapp source that fit a compression curve.
+def knots(drives, compression):
+    """Geometric knots from the drive at KNEE_DB of compression to the last drive."""
+    top = drives[-1]
+    reached = np.flatnonzero(compression <= -KNEE_DB)
+    if len(reached) == 0 or reached[0] == 0:
+        low = top / LINEAR_SPAN
+    else:
+        index = int(reached[0])
+        fraction = (KNEE_DB + compression[index - 1]) / (compression[index - 1] - compression[index])
+        low = min(drives[index - 1] * (drives[index] / drives[index - 1]) ** fraction, top / MIN_SPAN)
+    return np.geomspace(low, top, KNOTS)
 
-    Only the curve's shape is fitted. Its own small-signal gain is a free
-    parameter, because its first steps are already slightly compressed, and
-    the model takes its gain from the ports' gain_db.
+
+def segment_responses(drives, edges):
+    """Fundamental, per unit drive, of each unit-slope segment of an odd piecewise-linear curve."""
+    wave = np.abs(np.outer(drives, sine()))
+    sign = np.sign(np.outer(drives, sine()))
+    lower = np.concatenate(([0.0], edges[:-1]))
+    columns = []
+    for number, (low, high) in enumerate(zip(lower, edges)):
+        span = np.inf if number == len(edges) - 1 else high - low
+        columns.append(fundamental(sign * np.clip(wave - low, 0.0, span)) / drives)
+    return np.array(columns).T
+
+
+def fit_table(pav_dbm, gain_db, drive):
+    """AM-AM table whose describing function follows a measured compression curve.
+
+    drive maps available power in dBm to the source's small-signal peak
+    drive. The first segment keeps unit slope, so that the small-signal gain
+    stays the two-ports', and every segment's slope is non-negative.
     """
     pav, gain = check_curve(pav_dbm, gain_db)
     pav, compression = fitted_range(pav, gain)
-    drive = drive_amplitude(pav, ports)
+    drives = np.asarray(drive(pav), dtype=float)
+    if not (np.all(np.isfinite(drives)) and np.all(drives > 0)):
+        raise FitError("the drive of a step is not a positive number")
 
-    def residual(vector):
-        return compression_db(drive, math.exp(vector[0]), vector[1]) + vector[2] - compression
+    edges = knots(drives, compression)
+    responses = segment_responses(drives, edges)
+    target = 10.0 ** (compression / 20.0) - responses[:, 0]
+    result = lsq_linear(responses[:, 1:], target, bounds=(0.0, np.inf), method="bvls")
+    if not result.success:
+        raise FitError(f"the AM-AM table did not converge: {result.message}")
 
-    # start from the drive at which the curve is 1 dB down, at several knees
-    one_db = drive[int(np.argmin(np.abs(compression + COMPRESSION_DB)))]
-    best = None
-    for knee in (0.6, 1.0, 2.0, 4.0):
-        start = np.array([math.log(one_db), knee, 0.0])
-        result = least_squares(residual, start, bounds=([-20.0, KNEE_MIN, -3.0], [20.0, KNEE_MAX, 3.0]),
-                               xtol=1e-12, ftol=1e-12, gtol=1e-12)
-        if best is None or result.cost < best.cost:
-            best = result
-    if not best.success:
-        raise FitError(f"least squares did not converge: {best.message}")
+    slopes = np.concatenate(([1.0], result.x))
+    sources = np.cumsum(slopes * np.diff(np.concatenate(([0.0], edges))))
+    error = 20.0 * np.log10(responses @ slopes) - compression
+    return Table(drives=edges, sources=sources, rms_error_db=float(np.sqrt(np.mean(error ** 2))),
+                 points=len(pav))
 
-    rms = float(np.sqrt(np.mean(best.fun ** 2)))
-    return Fit(saturation_voltage=float(math.exp(best.x[0])), knee=float(best.x[1]),
-               rms_error_db=rms, points=len(pav))
+
+def fit_stages(model, driver_table, cascode_table):
+    """The model with both stages' AM-AM fitted to their block runs."""
+    driver = fit_table(driver_table["pav"], driver_table["gain"], lambda pav: driver_drive(pav, model))
+    cascode = fit_table(cascode_table["pav"], cascode_table["gain"], lambda pav: cascode_drive(pav, model))
+    return replace(model, driver=driver, cascode=cascode)
 
 
 # ------------------------------------------------------------------------------
-# Tables and cards
+# Cards and tables
 # ------------------------------------------------------------------------------
+
+SCALARS = ("reference_resistance", "input_resistance", "output_resistance", "driver_gain_db",
+           "driver_output_resistance", "cascode_input_resistance", "cascode_gain_db")
+STAGES  = ("driver", "cascode")
+
+
+def table_names(stage):
+    return ([f"{stage}_drive{number}" for number in range(1, KNOTS + 1)]
+            + [f"{stage}_source{number}" for number in range(1, KNOTS + 1)])
+
+
+CARD_PARAMETERS = SCALARS + tuple(name for stage in STAGES for name in table_names(stage))
+
+
+def model_card(name, model):
+    lines = [f".model {name} ribtankdriver_model"]
+    lines.append("+ " + " ".join(f"{key}={float(getattr(model, key)):.6g}" for key in SCALARS))
+    for stage in STAGES:
+        table = getattr(model, stage)
+        lines.append("+ " + " ".join(f"{stage}_drive{number}={value:.6g}"
+                                     for number, value in enumerate(table.drives, start=1)))
+        lines.append("+ " + " ".join(f"{stage}_source{number}={value:.6g}"
+                                     for number, value in enumerate(table.sources, start=1)))
+    return "\n".join(lines) + "\n"
+
+
+def model_from_card(values):
+    missing = [name for name in CARD_PARAMETERS if name not in values]
+    if missing:
+        raise FitError(f"card lacks {', '.join(missing)}")
+    tables = {stage: Table([values[f"{stage}_drive{number}"] for number in range(1, KNOTS + 1)],
+                           [values[f"{stage}_source{number}"] for number in range(1, KNOTS + 1)])
+              for stage in STAGES}
+    return Model(**{key: values[key] for key in SCALARS}, **tables)
+
+
+def model_figures(model):
+    return {
+        "gain_db":                      model.gain_db,
+        "input_resistance_ohm":         model.input_resistance,
+        "output_resistance_ohm":        model.output_resistance,
+        "driver_gain_db":               model.driver_gain_db,
+        "driver_output_resistance_ohm": model.driver_output_resistance,
+        "driver_fit_rms_db":            model.driver.rms_error_db,
+        "cascode_input_resistance_ohm": model.cascode_input_resistance,
+        "cascode_gain_db":              model.cascode_gain_db,
+        "cascode_fit_rms_db":           model.cascode.rms_error_db,
+    }
+
 
 def read_table(path):
     """Available power and gain columns of a compression CSV table."""
@@ -160,47 +366,3 @@ def read_table(path):
     except (TypeError, ValueError):
         raise FitError(f"{path}: a pav_dbm or gain_db entry is not a number") from None
     return np.array(pav), np.array(gain)
-
-
-def model_card(name, ports, fit):
-    values = asdict(ports)
-    values.update(saturation_voltage=fit.saturation_voltage, knee=fit.knee)
-    parameters = " ".join(f"{key}={value:.6g}" for key, value in values.items())
-    return f".model {name} ribtankdriver_model {parameters}\n"
-
-
-def figures(ports, fit):
-    return {
-        "gain_db":              ports.gain_db,
-        "input_resistance_ohm":  ports.input_resistance,
-        "output_resistance_ohm": ports.output_resistance,
-        "saturation_voltage_v": fit.saturation_voltage,
-        "knee":                 fit.knee,
-        "fit_rms_db":           fit.rms_error_db,
-    }
-
-
-def main(argv=None):
-    import argparse
-
-    parser = argparse.ArgumentParser(prog="model.fit",
-                                     description="Fit the Rapp knee and saturation to a compression table")
-    parser.add_argument("table", help="CSV with pav_dbm and gain_db columns")
-    parser.add_argument("--gain-db", type=float, required=True, help="small-signal |S21| in dB")
-    parser.add_argument("--input-resistance", type=float, default=R_REF)
-    parser.add_argument("--output-resistance", type=float, default=R_REF)
-    args = parser.parse_args(argv)
-
-    ports = Ports(args.gain_db, args.input_resistance, args.output_resistance)
-    try:
-        fit = fit_rapp(*read_table(args.table), ports)
-    except FitError as error:
-        print(f"model.fit: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures(ports, fit).items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
