@@ -11,7 +11,7 @@ from scipy.optimize import lsq_linear
 
 R_REF          = 50.0
 SMALL_STEPS    = 3
-KNOTS          = 8
+KNOTS          = 12
 PHASES         = 512
 MIN_POINTS     = 5
 
@@ -22,6 +22,12 @@ KNEE_DB        = 0.03
 FIT_LIMIT_DB   = 4.0
 MIN_SPAN       = 2.0
 LINEAR_SPAN    = 4.0
+
+# Weight of the slopes' second differences against the fit's residual in
+# relative amplitude. More knots than steps leave the table free between
+# steps, and a cascade of memoryless stages responds to the driver's whole
+# waveform there, so the table is kept the smoothest that follows the steps.
+SMOOTHING      = 0.01
 
 
 class FitError(Exception):
@@ -269,7 +275,8 @@ def fit_table(pav_dbm, gain_db, drive):
 
     drive maps available power in dBm to the source's small-signal peak
     drive. The first segment keeps unit slope, so that the small-signal gain
-    stays the two-ports', and every segment's slope is non-negative.
+    stays the two-ports', every segment's slope is non-negative, and the
+    slopes' curvature is held down by SMOOTHING.
     """
     pav, gain = check_curve(pav_dbm, gain_db)
     pav, compression = fitted_range(pav, gain)
@@ -279,8 +286,10 @@ def fit_table(pav_dbm, gain_db, drive):
 
     edges = knots(drives, compression)
     responses = segment_responses(drives, edges)
-    target = 10.0 ** (compression / 20.0) - responses[:, 0]
-    result = lsq_linear(responses[:, 1:], target, bounds=(0.0, np.inf), method="bvls")
+    curvature = np.diff(np.eye(KNOTS), 2, axis=0)
+    system = np.vstack([responses[:, 1:], SMOOTHING * curvature[:, 1:]])
+    target = np.concatenate([10.0 ** (compression / 20.0) - responses[:, 0], -SMOOTHING * curvature[:, 0]])
+    result = lsq_linear(system, target, bounds=(0.0, np.inf), method="bvls")
     if not result.success:
         raise FitError(f"the AM-AM table did not converge: {result.message}")
 
