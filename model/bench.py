@@ -297,6 +297,8 @@ def cascode_sp_deck(files):
 
 
 def cascode_steps_deck(files, source, levels):
+    # The Norton source sits inside the core and reads the deck's staircase,
+    # so pav is made a global node.
     resistance = 1 / (1 / source).real
     core = stand_in_core(DRIVER, [
         "* the driver as a Norton source of its output impedance at 2.45 GHz",
@@ -353,6 +355,8 @@ def step_table(vectors, node, resistance, levels):
         pav.append(step.pav_dbm)
         pout.append(tone_dbm(tone_amplitude(time, vectors[node], F0, t_start, t_stop, points), resistance))
     pav, pout = np.array(pav), np.array(pout)
+    if not np.allclose(pav, levels, atol=1e-3):
+        raise BenchError(f"the staircase ran at {pav.round(3).tolist()} dBm, not at the levels asked")
     return {"pav": pav, "pout": pout, "gain": pout - pav}
 
 

@@ -462,3 +462,30 @@ def test_staircase_holds_each_level_for_a_step():
         for time in (number * step + 2 * bench.EDGE, (number + 1) * step - 2 * bench.EDGE):
             assert np.interp(time, values[:, 0], values[:, 1]) == pytest.approx(level)
     assert f".tran 8p {len(levels) * step:.6g}" in text
+
+
+def staircase_vectors(levels, peaks):
+    from model import bench
+    step = bench.STEP_CYCLES / bench.F0
+    time = np.arange(0.0, len(levels) * step, 4e-12)
+    number = np.minimum((time / step).astype(int), len(levels) - 1)
+    wave = np.asarray(peaks)[number] * np.sin(2 * np.pi * bench.F0 * time)
+    return {"time": time, "v(pav)": np.asarray(levels)[number], "v(x)": wave}
+
+
+def test_step_table_reads_each_step():
+    from model import bench
+    levels = [-30.0, -27.0, -24.0, -10.0, 0.0]
+    peaks = [0.01, 0.02, 0.04, 0.3, 0.2]
+    table = bench.step_table(staircase_vectors(levels, peaks), "v(x)", 25.0, levels)
+    expected = 10 * np.log10(np.square(peaks) / 50.0 / 1e-3)
+    assert table["pout"] == pytest.approx(expected, abs=0.01)
+    assert table["gain"] == pytest.approx(expected - np.array(levels), abs=0.01)
+
+
+@pytest.mark.parametrize("asked", [[-30.0, -27.0, -24.0, -10.0], [-30.0, -27.0, -24.0, 0.0, -10.0]])
+def test_step_table_rejects_another_staircase(asked):
+    from model import bench
+    levels = [-30.0, -27.0, -24.0, -10.0, 0.0]
+    with pytest.raises(bench.BenchError, match="steps were simulated|not at the levels"):
+        bench.step_table(staircase_vectors(levels, [0.1] * 5), "v(x)", 50.0, asked)
