@@ -326,13 +326,13 @@ CARD_PARAMETERS = SCALARS + tuple(name for stage in STAGES for name in table_nam
 
 def model_card(name, model):
     lines = [f".model {name} ribtankdriver_model"]
-    lines.append("+ " + " ".join(f"{key}={float(getattr(model, key)):.6g}" for key in SCALARS))
+    scalars = [f"{key}={float(getattr(model, key)):.6g}" for key in SCALARS]
+    lines += ["+ " + " ".join(scalars[:3]), "+ " + " ".join(scalars[3:])]
     for stage in STAGES:
         table = getattr(model, stage)
-        lines.append("+ " + " ".join(f"{stage}_drive{number}={value:.6g}"
-                                     for number, value in enumerate(table.drives, start=1)))
-        lines.append("+ " + " ".join(f"{stage}_source{number}={value:.6g}"
-                                     for number, value in enumerate(table.sources, start=1)))
+        for kind, values in (("drive", table.drives), ("source", table.sources)):
+            words = [f"{stage}_{kind}{number}={value:.6g}" for number, value in enumerate(values, start=1)]
+            lines += ["+ " + " ".join(words[start:start + 6]) for start in range(0, KNOTS, 6)]
     return "\n".join(lines) + "\n"
 
 
