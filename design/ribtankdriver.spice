@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* ribtankdriver.spice  input tank, core and output choke
+* ribtankdriver.spice  input tank, core, choke and output tank
 * ------------------------------------------------------------------------
 
 .subckt ribtankdriver rfin rfout vcc vss vss_out en iref
@@ -9,7 +9,13 @@ Xtank  rfin in vss                              tank
 
 Xcore  vcc vss vss_out en iref in coll rfout    core
 
-* 4 nH choke tuned by the output stage's collector capacitance
-Xchoke vcc coll                                 coil l=4n
+* choke, tuned by the output stage's collector capacitance; above the 4 nH
+* that the collector alone would take, because the output tank's coil
+* loads the DC block inductively
+Xchoke vcc coll                                 coil l=4.7n
+
+* output tank: the shunt coil carries an RFOUT discharge to vss_out, and the
+* core's DC block is its series element
+Xout_tank rfout vss_out                         coil l=12n
 
 .ends ribtankdriver
