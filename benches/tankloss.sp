@@ -21,7 +21,8 @@ Vtank  rfin      tank_rfin 0
 Xtank  tank_rfin tank_in   0        tank
 Vin    tank_in   in        0
 Xcore  vcc 0 0 en iref in coll rfout  core
-Xchoke vcc coll                     coil l=4n
+Xchoke vcc coll                     coil l=4.7n
+Xout_tank rfout 0                   coil l=12n
 
 .control
 save v(rfin) v(in) i(vtank) i(vin)
