@@ -13,7 +13,9 @@ The commands are run from the repository root as Python modules.
 | `python3 -m measure.twotone twotone.raw --f1 2.4495e9 --f2 2.4505e9` | `pout_tone_dbm`, `im3_dbm`, `oip3_dbm` |
 | `python3 -m measure.envelope enable.raw --t-en T --pav-dbm P [--before]` | `gain_db`, `settle_ns`, then `gain_off_db` |
 | `python3 -m measure.residual iq.raw` | `kick_residual_mv` |
-| `python3 -m measure.hbm hbm.raw --base VEC [--base VEC] --short VEC` | `vbase_max_v`, `vbase_min_v`, `ipeak_a`, `rise_ns`, `decay_ns` |
+| `python3 -m measure.hbm hbm.raw [--base VEC] [--max NAME=VEC[,VEC]] [--min NAME=VEC[,VEC]] --short VEC` | `vbase_max_v`, `vbase_min_v` (from `--base`), each `NAME`, then `ipeak_a`, `rise_ns`, `decay_ns` |
+| `python3 -m measure.clamp run.raw [--peak-ma NAME=COPY] [--end-ua NAME=COPY@T] [--supply-ma NAME=VEC@T] [--pp-v NAME=VEC@T] [--window-ns W]` | each `NAME`: the supply clamp's peak or mean current, a supply current or a peak-to-peak voltage |
+| `python3 -m measure.clamp_probes cells.spice COPY [COPY] --out probes.cir` | none: writes the save list of the clamp's devices for the deck |
 | `python3 -m measure.tankloss tankloss.raw` | `tank_loss_db`, `zin_re_ohm`, `zin_im_ohm` |
 
 ## 2. S-parameters
@@ -47,3 +49,9 @@ The fundamental is found from linearly interpolated samples, which lowers its am
 ## 4. Two-tone, envelope and residual
 
 The two-tone window is the longest whole number of beat periods 1/(f2 − f1) within `--window-s` (1 µs by default) at the end of the run. The envelope is the fundamental power in consecutive windows of 4 cycles after the EN edge, and `settle_ns` is interpolated between window centres, so its resolution is about one window. The residual is the RMS of `v(rfout)` about its mean over the last 5 ns (`--window-ns`).
+
+## 5. Zaps and the supply clamp
+
+Every zap testbench also runs the standard HBM network into a short, and `measure.hbm` voids the run when that current's peak (0.60 to 0.74 A), 10-90 % rise (2 to 10 ns) or decay to 36.8 % (130 to 170 ns) leaves the standard's window. Each `--max` and `--min` figure is the extreme over all the vectors that it names, so one figure covers both polarities.
+
+Magic numbers the extracted MOS devices in no fixed order, so a testbench cannot name the supply clamp's devices in advance. `measure.clamp_probes` reads the cells that signoff wrote for the run, finds every MOS device of the core whose channel has one end on vcc (only the clamp's devices have one), and writes an ngspice command file that defines `$clamp_probes`, the drain current `[ide]` of each. PSP reports that current in its own orientation, so the sum over a copy's devices is the clamp's current whichever end Magic names the drain. `measure.clamp` takes the magnitude of that sum, its peak over the run or its mean over the window that ends at T, and fails when a copy has no probe.
