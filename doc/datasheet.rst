@@ -17,12 +17,16 @@ stages from a 200 uA reference, and EN switches the mirror. The EN pin has a
 clamp of an rsil resistor and collector-base diodes to both rails. The input
 side and the output side return to their own ground pins, GND and GND_OUT,
 each a group of three pads, and an RC snubber at RFOUT keeps the amplifier
-stable with the bond wires of a QFN package.
+stable with the bond wires of a QFN package. VCC is protected by an
+edge-triggered supply clamp to GND_OUT, and RFOUT by an output tank whose
+shunt coil carries a discharge to GND_OUT, with the on-chip DC block as its
+series element.
 
-The core (both stages, the bias, the enable clamp and the supply network) is
-drawn in the PDK. Every transistor figure from section 5 on is from its
-extracted layout (capacitance only), with the tank and the 4 nH output choke
-as lumped coils with a Q of 10 at 2.45 GHz, and the model's figures of
+The core (both stages, the bias, the enable clamp, the supply network and
+the supply clamp) is drawn in the PDK. Every transistor figure from section 5
+on is from its extracted layout (capacitance only), with the input tank's
+coil, the 4.7 nH output choke and the 12 nH output tank coil as lumped coils
+with a Q of 10 at 2.45 GHz, and the model's figures of
 section 11 are marked as the model's. Each table names the run that made it.
 The IP has no logic, because EN is a static level.
 
@@ -91,11 +95,25 @@ simulated. No run went beyond them, so no margin above them is claimed.
        fast_cold at 2.7 V sets it (``make rated-input``, extracted core).
    * - RFIN human-body model
      - +/-1 kV
-     - Driver base held within -0.8 to +1.2 V at -40 and 105 C, unpowered
-       (section 8).
+     - Driver base held within -0.8 to +1.2 V at -40 and 105 C, unpowered,
+       against the ground pins and against VCC (section 8).
+   * - VCC human-body model
+     - +/-1 kV
+     - VCC held within -2.0 to +3.6 V and the driver's Vcb to 3.6 V by the
+       supply clamp at -40 and 105 C, unpowered (section 8).
+   * - RFOUT human-body model
+     - +/-1 kV
+     - Top collectors held within -2.0 to +3.6 V against GND_OUT, against the
+       ground pins and against VCC, at -40 and 105 C, unpowered (section 8).
+       The DC block then carries up to about 14.5 V. The MIM capacitor's
+       rating is in the kit's process specification, which no tool here
+       reads, so the rating was not checked against that figure.
    * - VCC
      - 2.7 V
      - Highest supply of the corners.
+   * - VCC ramp
+     - 20 us or slower from 0 to 2.7 V
+     - A faster ramp fires the supply clamp while it lasts (section 8).
    * - EN
      - 0 V to VCC
      - The clamp's diodes conduct outside this range, through 200 ohm.
@@ -121,6 +139,9 @@ the pin, with 1 Mohm beside it.
    * - VCC
      - 2.3 to 2.7 V
      - slow corners at 2.3 V, fast corners at 2.7 V, tt at 2.5 V
+   * - VCC power-up
+     - ramp of 20 us or slower
+     - the supply clamp stays below 1 mA (section 8)
    * - Temperature
      - -40 to 105 C
      -
@@ -819,11 +840,14 @@ fast_cold and fast_hot, on the extracted core.
 8. ESD
 ======
 
-The human-body-model testbench discharges 100 pF charged to +1 kV and to
--1 kV through 1500 ohm with 7.5 uH in series and 1 pF and 10 pF strays into
-RFIN of the unpowered amplifier, with GND and GND_OUT grounded and every other pin open.
-The shunt coil carries the discharge to GND, and the driver base must stay
-within -0.8 to +1.2 V.
+Every zap discharges 100 pF charged to +1 kV and to -1 kV through 1500 ohm
+with 7.5 uH in series and 1 pF and 10 pF strays into a pin of the unpowered
+amplifier, from a zero state. GND and GND_OUT reach the paddle through their
+own three bond wires each, as in the package, because no device joins them
+on chip. The paddle is grounded unless the zap is against VCC, and every pin
+that the zap does not name is open. On RFIN the input tank's shunt coil
+carries the discharge to GND, and the driver base must stay within -0.8 to
++1.2 V.
 
 .. begin generated: hbm
 
@@ -861,6 +885,35 @@ and 105 C at typical process, on the extracted core.
 
 .. image:: img/hbm.png
    :alt: Driver base voltage during +/-1 kV HBM zaps at -40 and 105 C
+
+8.1 Supply clamp and output tank
+--------------------------------
+
+A zap on VCC is held by the supply clamp, from VCC to GND_OUT. An RC timer of
+174 kohm and 8.4 pF (1.5 us) lags the discharge's edge, and one sg13_hv
+inverter then drives an sg13_hv_nmos of 1600 um onto VCC. The timer holds
+the clamp on until the tester's charge is spent, and a ramp of 20 us or
+slower leaves the timer too little lag to trip the inverter. Six npn13G2
+collector-base diodes and the main device's drain junction carry a negative
+zap from GND_OUT up to VCC. During a zap on VCC the driver's collector-base
+junction sits across the clamp, because the vccf filter follows VCC and the
+base shunt holds the base at GND, so the driver's Vcb is held too. A zap on
+RFIN against VCC crosses the driver and the input tank to GND, the paddle and
+the clamp. A zap on RFOUT is carried by the 12 nH output tank coil to GND_OUT,
+and against VCC on through the clamp, while the DC block carries the pad's
+voltage.
+
+.. begin generated: zaps
+.. end generated: zaps
+
+.. image:: img/zaps.png
+   :alt: VCC, driver base and top collectors during +/-1 kV HBM zaps at 105 C
+
+The clamp must stay off in operation and after power-up, and it never holds
+itself on, because a single inverter has no feedback.
+
+.. begin generated: clamp
+.. end generated: clamp
 
 9. Enable and off state
 =======================

@@ -323,8 +323,8 @@ The review of the drawn core worked from its extracted netlists and from
 package runs on copies of the landed testbenches. The review of the plan for
 the later work (two ground pins, the supply clamp, the output tank, the zap
 testbenches) was done by hand calculation. The findings are given in the
-following table. Those that the later work covers are listed as open, with
-the figures of the review.
+following table. Findings 29, 30 and 34 belong to the ruggedness work and
+are still open, with the figures of the review.
 
 .. list-table::
    :header-rows: 1
@@ -379,9 +379,16 @@ the figures of the review.
      - The model is fitted to the whole amplifier's curve and judged against
        the same curve, so its 0.04 to 0.11 dB error measures interpolation.
      - serious
-     - Open. Each stage is to be fitted from its own block testbench and the
-       composed model compared with the whole amplifier.
-     - The model work of the specification's later work.
+     - Each stage is fitted from its own block testbench at each corner (the
+       driver into the cascode's input impedance, the cascode from the
+       driver's output impedance), each with an AM-AM table of twelve knots,
+       and the composed model is run against the whole extracted amplifier.
+       A fit with one Rapp curve a stage missed 0.5 dB (0.55 to 0.67 dB at
+       tt), because it cannot follow each stage's soft early compression.
+     - model and p1db_model at every corner: worst error MODELERR dB at
+       MODELERRAT, model P1dB MODELP1DB dBm at slow_hot. The ballast fault
+       still fails p1db_model. A pytest case recovers a known two-stage
+       composition.
    * - 29
      - The rating of -10 dBm at RFIN cannot reach P1dB at slow_hot, whose
        input P1dB was -7.04 dBm.
@@ -407,24 +414,27 @@ the figures of the review.
        between the grounds and gave K of about -1 near 8 GHz (failure 19),
        and the ballasts were narrowed. The substrate is now vss_out
        (finding 36), and the remaining coupling is damped by the output
-       snubber (finding 38).
-     - k_package and k_board on the extracted core, met at every corner.
+       snubber (finding 38). The supply clamp's junctions are all on
+       vss_out, and its negative path is CB diodes from vss_out to VCC.
+     - k_package and k_board on the extracted core with the clamp drawn, met
+       at every corner: worst KPKG in the package and KBRD on the board.
    * - 32
      - A timer of 0.3 us lets the supply clamp go while the tester still holds
        250 V.
      - serious
-     - Open. The clamp's timer is to be 1 to 2 us, with power-up rows. Note
-       that the plan's trial assumed 100 pF of decoupling on VCC, which the
-       core no longer has, so a zap on VCC now meets only the core's own
-       capacitance.
-     - The supply-clamp work.
+     - The clamp's timer is 174 kohm and 8.4 pF (1.5 us), and the supply's
+       power-up ramp is rated at 20 us or slower.
+     - clamp_powerup_peak, clamp_powerup and clamp_rf (project) at every
+       corner: worst PUPEAK mA during the 20 us ramp, PUEND uA after the
+       ramps and CLRF uA with RF in the package.
    * - 33
      - During a zap on VCC the driver's collector-base junction sits across
        the clamp.
      - serious
-     - Open. The clamp is to hold about 3 V at 0.67 A, and the zap
-       testbenches print the driver's Vcb.
-     - The supply-clamp work.
+     - The clamp's main device, 1600 um of sg13_hv_nmos, holds about 3 V at
+       0.67 A at 105 C, and the zap testbenches print the driver's Vcb.
+     - zap_driver_vcb and rfin_vcc_driver_vcb (project): ZAPVCB V on a zap on
+       VCC and RFINVCB V on RFIN against VCC, both at 105 C.
    * - 34
      - A bias that tracks temperature cannot make the rated-input rule hold,
        because slow_hot and fast_hot differ by process and supply.
@@ -436,7 +446,8 @@ the figures of the review.
 =================================================
 
 The review of the package worked from the extracted core of the drawing
-before the substrate moved, in copies of the landed package testbench. The
+before the substrate moved, in copies of the landed package testbench, and
+findings 40 and 41 from trial runs of the output tank and the clamp. The
 findings are given in the following table, with the rows and runs that now
 cover them. K is from 0.1 to 10 GHz unless a range is named.
 
@@ -480,9 +491,12 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
      - The clamp's trial assumed the 100 pF of decoupling that the layout no
        longer has.
      - moderate
-     - Open. The clamp's trigger and main device are to be designed for VCC's
-       first peak.
-     - vcc_zap_high and zap_driver_vcb of the supply-clamp work.
+     - The inverter's pull-up is 76 um, so that the main device's gate
+       follows the zap's edge within about 1 ns, and VCC's first peak stays
+       below the clamped plateau with no decoupling (doc/failures.rst,
+       case 23).
+     - vcc_zap_high and vcc_zap_low (project), which take VCC's highest and
+       lowest value with its first peak: VCCZAPHIGH V and VCCZAPLOW V.
    * - 38
      - In the package K fell below 1 above 10 GHz, where no row looked, and
        |S22| reached 1.13, so a reactive load at RFOUT could oscillate.
@@ -507,3 +521,26 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
        95 fF for the kit's default with rings down to Metal3.
      - k_package and k_board with the pads in place, and the coupling sweep
        of ``make inductance``.
+   * - 40
+     - A 5 nH output coil stepped the collector's load down to about 35 ohm
+       and took P1dB at slow_hot to 9.38 dBm.
+     - serious
+     - The output tank's coil is 12 nH, and the choke is raised to 4.7 nH
+       because the coil loads the DC block inductively. A smaller DC block,
+       which transforms the load upward, gave slightly less P1dB at slow_hot
+       (10.15 dBm at 4.5 pF against 10.21 dBm at 8.4 pF), so the DC block is
+       kept.
+     - p1db and pae with the tank in place: P1DBHOT dBm and PAEHOT % at
+       slow_hot. rfout_zap_high and rfout_zap_low: RFOUTHIGH V and RFOUTLOW V.
+       The DC block carries up to OUTMAX V during the zap, stated in the
+       datasheet against a MIM rating that was not read.
+   * - 41
+     - Every finger of the clamp's main device is one extracted device in
+       every transient testbench, and 300 fingers took the function
+       testbench from 63 to 385 s.
+     - serious
+     - The main device is eight fingers of 200 um with its substrate tie
+       along its side, after 42 fingers of 38 um had nearly doubled the
+       function testbench (doc/failures.rst, case 25).
+     - CI on a clean clone: CITIME minutes and CICPU minutes of CPU on
+       8 cores, with each testbench's CPU time in the README.

@@ -987,3 +987,44 @@ tools/inductance_run.py, which ``make inductance`` uses, gives 9.7 pH a loop
 (0.019 nH doubled) against 14 pH for the previous drawing; doc/inductance.rst
 still records an earlier drawing's loops, because ``make inductance`` was not
 run again.
+
+6. Supply clamp
+---------------
+
+The supply clamp is drawn as its own block in the core's lower right corner,
+beside the filter row, from layout/core.tcl. Its timer capacitor (75 um
+square) sits next to the filter row, and a Metal5 plate of the same size
+under it is the block's vss_out, joined to the filter row's bottom plate by a
+6.5 um Metal5 bridge over 52 um. The six CB diodes stand in a column beside
+the capacitor, the inverter and the folded timer resistor above it, and the
+main device upright at the block's right edge.
+
+The main device is eight fingers of 200 um (1600 um), each finger one
+extracted device. A single substrate tie runs along its left side under the
+source spine, so every finger lies within 9 um of it, inside the 20 um of the
+latch-up rule LU.b, and no tie is needed at the fingers' ends. Every source
+and drain strip is widened to the whole 0.38 um gap between its gates and
+carries Via1 and Metal2 over its whole length. Metal3 bars, 2.6 um tall at a
+pitch of 3.2 um, cross the strips and alternate between source and drain, so
+no strip carries the discharge further than about 1.6 um. The source bars
+end in a spine of Metal3 to TopMetal1, 7 um wide, which drops on Metal5 into
+the capacitor's plate at its foot. The drain bars end in the same stack on
+the right, which the vcc feed on TopMetal2 reaches through TopVia2 near its
+middle. The gates are joined by contacted poly bars along both ends of the
+fingers.
+
+vcc reaches the clamp on a TopMetal2 line 5 um wide from the enable clamp's
+vcc, where a via stack rises from the vcc Metal3 at the core's left. That
+line carries only the supply current of the driver, the bias and the enable
+clamp in operation. A discharge enters at the VCC pad, which is bonded to the
+clamp's TopMetal1 plate, and the GND_OUT pads take it from the vss_out plane
+through the filter row, whose strap to the vcas bypass was widened to 26 um.
+Capacitance-only extraction sees none of this wiring's resistance. The
+clamp's metal is sized for a discharge, not for DC: at the HBM peak of
+0.67 A a drain bar carries about 22 mA and a spine up to 0.67 A. No ESD
+current rule of the kit was read, so these widths are not checked against
+one.
+
+The clamp adds 11 MOS devices and 6 npn13G2 to the extracted core. In the
+function testbench at tt they cost about 22 s and 14 s of CPU time
+(doc/failures.rst, case 25).

@@ -120,6 +120,32 @@ are the specification's unless a row is the project's own.
      - s11 -32.59 dB at tt (signoff, extracted core). Dissipative loss into
        the driver's input 0.50 to 0.66 dB over the corners (``make
        datasheet``, doc/datasheet.rst section 6, extracted core).
+   * - Supply clamp
+     - One reverse-biased Zener of about 7 V from each supply and control
+       line to ground, which broke down near 7 V during a positive zap and
+       conducted forward during a negative one (5.4.1). A Zener-triggered
+       clamp with a vertical NPN was considered and not used, for its area.
+     - An RC timer of 174 kohm and 8.4 pF (1.5 us) drives one sg13_hv
+       inverter and a 1600 um sg13_hv_nmos from VCC to GND_OUT, with six
+       npn13G2 CB diodes back from GND_OUT. Every junction is on GND_OUT.
+     - The kit has no Zener, and a forward string of CB diodes that stays
+       off at 2.7 V and 105 C clamps near 6 V at the HBM current at -40 C.
+       The driver's Vcb sits across the clamp during the zap.
+     - vcc_zap_high (project) VCCZAPHIGH V, vcc_zap_low VCCZAPLOW V,
+       zap_driver_vcb ZAPVCB V, clamp_powerup_peak, clamp_powerup and
+       clamp_rf met at every corner (signoff, extracted core).
+   * - Output protection
+     - A shunt Zener pair at RFout, its capacitance absorbed into the
+       external output match. The L-C tank of the input was not carried to
+       RFout, because RFout shared its pins with Vcc3 (5.4.2).
+     - A 12 nH coil (Q = 10) from RFOUT to GND_OUT, outside the core, with
+       the on-chip 8.4 pF DC block as its series element, and the choke
+       raised from 4 to 4.7 nH.
+     - RFOUT has its own pin. A CB-diode string would see the output's
+       swing of about 1.3 V at P1dB in each direction.
+     - rfout_zap_high (project) RFOUTHIGH V, rfout_zap_low RFOUTLOW V, p1db
+       P1DBHOT dBm at slow_hot (signoff, extracted core). The DC block carries
+       up to OUTMAX V during the zap (section 8 of the datasheet).
    * - Rated RFIN
      - Operating drive near -10 dBm (3.4.2). No maximum is given.
      - -10 dBm of available power at most.

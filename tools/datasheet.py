@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 from corner_table import NUMBER, TableError, cells_view, failure, figures, list_table, printed, read_toml  # noqa: E402
-from plots import PlotError, compression_curves, envelope_curve, hbm_curves, sparams_curves  # noqa: E402
+from plots import PlotError, compression_curves, envelope_curve, hbm_curves, sparams_curves, zap_curves  # noqa: E402
 
 BUILD     = Path("build/datasheet")
 SIGNOFF   = Path("build/signoff/ribtankdriver/spec")
@@ -394,11 +394,68 @@ def stability(corners):
     return block(text, header, rows)
 
 
+# zap testbenches: what each zaps, and its figures as (name, column) pairs
+ZAPS = [
+    ("hbm_vcc",      "VCC against the ground pins",
+     [("vcc_max_v", "VCC highest"), ("vcc_min_v", "VCC lowest"), ("driver_vcb_max_v", "driver Vcb highest")]),
+    ("hbm_rfin_vcc", "RFIN against VCC, ground pins open",
+     [("vbase_max_v", "base highest"), ("vbase_min_v", "base lowest"), ("driver_vcb_max_v", "driver Vcb highest")]),
+    ("hbm_rfout",    "RFOUT against the ground pins and against VCC",
+     [("coll_max_v", "collectors highest"), ("coll_min_v", "collectors lowest"), ("out_max_v", "DC block highest")]),
+]
+
+
+def zaps(corners):
+    rows = []
+    for bench, zapped, names in ZAPS:
+        run = Record(bench, "tt")
+        found = run.conditions()
+        temperatures = {condition_values(condition).get("temp"): values for condition, values in found.items()}
+        for temperature in ("-40", "105"):
+            if temperature not in temperatures:
+                raise DatasheetError(f"{run.name}: no run at {temperature} C (found {', '.join(found)})")
+            values = temperatures[temperature]
+            figures_text = ", ".join(f"{label} {value(run, values, name):.2f} V" for name, label in names)
+            rows.append([zapped, temperature, figures_text, f"{value(run, values, 'ipeak_a'):.3f}",
+                         f"{value(run, values, 'rise_ns'):.2f}", f"{value(run, values, 'decay_ns'):.1f}"])
+    text = ("The following table gives every zap of the part, unpowered and from a zero state, each at +1 kV "
+            "and -1 kV through the standard network, with the two ground pins joined on the paddle through "
+            "their bond wires. The collectors are taken against GND_OUT. The last three columns are the "
+            "same network into a short, which checks the waveform against the standard. "
+            f"The figures were made by {Record(ZAPS[0][0], 'tt').described}, whose zap rows run at -40 and "
+            "105 C at typical process, on the extracted core.")
+    header = ["Zap", "Temperature (C)", "Figures, both polarities", "Peak current (A)", "Rise time (ns)",
+              "Decay time (ns)"]
+    return block(text, header, rows)
+
+
+def clamp(corners):
+    rows = []
+    for corner in CORNERS:
+        power, package = Record("powerup", corner), Record("rf_package", corner)
+        _, up = only(power)
+        _, rf = only(package)
+        at = corners[corner]
+        rows.append([corner, f"{at['temp']:g}", f"{value(power, up, 'clamp_peak_ma') * 1e3:.3g}",
+                     f"{value(power, up, 'clamp_end_ua') * 1e3:.3g}", f"{value(power, up, 'iq_ma'):.1f}",
+                     f"{value(package, rf, 'clamp_ua') * 1e3:.3g}", f"{value(package, rf, 'vcc_ripple_v'):.3f}"])
+    text = ("The following table gives the supply clamp's current while VCC ramps from 0 to 2.7 V in 20 us "
+            "with EN high, its current 20 us after that ramp and after a 1 us ramp (the larger of the two), the "
+            "supply current after the 20 us ramp, and the clamp's mean current and the peak-to-peak voltage "
+            "on the VCC pad with 2.45 GHz at -10 dBm available under the package condition. "
+            f"The figures were made by {per_corner(Record('powerup', 'tt'))}, on the extracted core.")
+    header = ["Corner", "Temperature (C)", "Clamp peak, 20 us ramp (uA)", "Clamp after ramps (nA)",
+              "Supply current (mA)", "Clamp with RF (nA)", "VCC ripple (V)"]
+    return block(text, header, rows)
+
+
 BLOCKS = {
     "stability":  stability,
     "tank_loss":  tank_loss,
     "hbt_stress": hbt_stress,
     "hbm":        hbm,
+    "zaps":       zaps,
+    "clamp":      clamp,
     "enable":     enable,
     "off_state":  off_state,
     "en_leak":    en_leak,
@@ -419,6 +476,8 @@ def draw(images):
     hbm_run = Record("hbm", "tt")
     hbm_curves({f"{temperature} C": hbm_run.folder_at(f"temp={temperature}") / "hbm.raw"
                 for temperature in ("-40", "105")}, images / "hbm.png", f"tt, {label}")
+    zap_curves({bench: Record(bench, "tt").folder_at("temp=105") / f"{bench}.raw" for bench, _, _ in ZAPS},
+               images / "zaps.png", f"tt at 105 C, {label}")
     envelope_curve(Record("function", "tt").folder_at() / "function.raw", images / "enable.png",
                    f"tt, {label}", T_EN, PAV_DBM)
     return [images / name for name in ("sparams.png", "compression.png", "hbm.png", "enable.png")]

@@ -51,9 +51,12 @@ def read_table(path, columns):
 def read_vectors(path, names, plot=None):
     try:
         vectors = read_raw(path, plot)
-        return [vectors[name] for name in names]
     except RawError as error:
         raise PlotError(str(error)) from None
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise PlotError(f"{path}: no vector {', '.join(missing)}")
+    return [vectors[name] for name in names]
 
 
 def finish(figure, path, title):
@@ -133,6 +136,39 @@ def hbm_curves(raws, path, label, t_stop=100e-9):
         axis.grid(alpha=0.3)
     left.legend(fontsize=7)
     finish(figure, Path(path), f"Driver base during HBM on RFIN ({label})")
+
+
+# zap panels: raw file key, title, vectors with their legends, time shown, limits
+ZAP_PANELS = [
+    ("hbm_vcc", "VCC against the ground pins",
+     [("v(vcc_pos)", "+1 kV"), ("v(vcc_neg)", "-1 kV")], "VCC (V)", 2e-6, (3.6, -2.0)),
+    ("hbm_rfin_vcc", "RFIN against VCC",
+     [("vbase_pos", "+1 kV"), ("vbase_neg", "-1 kV")], "driver base (V)", 250e-9, (1.2, -0.8)),
+    ("hbm_rfout", "RFOUT",
+     [("coll_gp", "+1 kV, grounds"), ("coll_gn", "-1 kV, grounds"), ("coll_vp", "+1 kV, VCC"),
+      ("coll_vn", "-1 kV, VCC")], "collectors to GND_OUT (V)", 250e-9, (3.6, -2.0)),
+]
+
+
+def zap_curves(raws, path, label):
+    """The protected node of each zap testbench; raws maps hbm_vcc, hbm_rfin_vcc, hbm_rfout to raw files."""
+    figure, axes = plt.subplots(1, len(ZAP_PANELS), figsize=(SIZE[0] * 1.5, SIZE[1]), dpi=DPI)
+    for axis, (key, title, vectors, ylabel, t_stop, limits) in zip(axes, ZAP_PANELS):
+        if key not in raws:
+            raise PlotError(f"no raw file for {key}")
+        values = read_vectors(raws[key], ("time",) + tuple(name for name, _ in vectors))
+        time = values[0]
+        shown = time <= t_stop
+        scale, unit = (1e6, "us") if t_stop > 1e-6 else (1e9, "ns")
+        for (_, legend), trace in zip(vectors, values[1:]):
+            axis.plot(time[shown] * scale, trace[shown], label=legend, linewidth=0.9)
+        for limit in limits:
+            axis.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
+        axis.set(xlabel=f"time ({unit})", ylabel=ylabel, title=title)
+        axis.title.set_fontsize(8)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+    finish(figure, Path(path), f"Zaps at +/-1 kV HBM ({label})")
 
 
 def envelope_curve(raw, path, label, t_en, pav_dbm):
