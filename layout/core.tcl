@@ -834,7 +834,7 @@ stack 6 7    333.8  -47.5  340.7  -42.5
 rect  metal5 206    -122.5 212.5  -70
 
 # ---------------------------------------------------------------- labels
-tag   vcc     metal3 -45    80
+tag   vcc     metal6 302    -30
 tag   vss     metal6 -59    -51
 tag   vss_out metal5 112.5  {$oy + 20}
 tag   en      metal1 -19.5  -19.3
