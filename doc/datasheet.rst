@@ -1075,61 +1075,73 @@ test``), on the extracted core at the five corners.
 =====================
 
 model/ribtankdriver.va describes the amplifier between its RF ports for
-system simulation. It contains a resistive input, a resistive output behind a
-source, and a memoryless Rapp compression of that source. For an input port
-voltage v, the open-circuit output source e is::
+system simulation as two stages in cascade, joined at an internal node
+(inter). The driver presents R_in at RFIN and drives inter from an
+open-circuit source behind R_do, and inter is loaded by the cascode's input
+resistance R_ci. The cascode drives RFOUT from its own source behind R_out.
+For the input port voltage v and the interstage voltage u, the two sources
+are::
 
-    A = 10^(gain_db / 20) (R_in + R_ref)(R_out + R_ref) / (2 R_in R_ref)
+    e_d = T_d(A_d v)        A_d = sqrt(G_d R_do / R_ref) (R_in + R_ref) / R_in
 
-    e = A v / (1 + |A v / V_sat|^(2 p))^(1 / (2 p))
+    e_c = T_c(A_c u)        A_c = sqrt(G_c / (4 R_do R_ref)) (R_do + R_ci)(R_out + R_ref) / R_ci
 
-so that the magnitude of S21 between R_ref ports equals gain_db at small
-signal. Its
-parameters are given in the following table.
+where G_d is the driver's available gain from an R_ref source
+(driver_gain_db) and G_c the cascode's gain from the driver's available
+power into R_ref (cascode_gain_db), so that the magnitude of S21 in dB is
+driver_gain_db + cascode_gain_db at small signal. T_d and T_c are each
+stage's AM-AM table: an odd, piecewise-linear curve through twelve knots
+(driver_drive1 to driver_drive12 against driver_source1 to driver_source12,
+and the same for the cascode), of unit slope below its first knot, which
+continues its last slope beyond the last knot. Its other parameters are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 10 50
+   :widths: 28 10 50
 
    * - Parameter
      - Symbol
      - Meaning
-   * - gain_db
-     - 
-     - small-signal magnitude of S21 between reference_resistance ports, in dB
    * - input_resistance
      - R_in
      - input resistance, with the RFIN port's return loss at 2.45 GHz
    * - output_resistance
      - R_out
      - output resistance, with the RFOUT port's return loss at 2.45 GHz
+   * - driver_output_resistance
+     - R_do
+     - real part of the driver's output impedance at 2.45 GHz
+   * - cascode_input_resistance
+     - R_ci
+     - real part of the cascode's input impedance at 2.45 GHz
    * - reference_resistance
      - R_ref
      - port reference, 50 ohm
-   * - saturation_voltage
-     - V_sat
-     - peak open-circuit swing at which the source saturates, in V
-   * - knee
-     - p
-     - Rapp smoothness, 0.5 soft and large values sharp
 
 The model is compiled by OpenVAF (``make model`` writes
 build/model/ribtankdriver.osdi). In ngspice it is loaded by ``osdi`` in
 .spiceinit, or ``pre_osdi``, and placed as ``Namp rfin rfout vss
 ribtankdriver_tt`` with a card of model/cards.spice. It has no memory, so it
-makes no AM-PM, and because it compresses the instantaneous voltage, its
-output holds harmonics that the real amplifier's output network filters. It
-holds at 2.45 GHz between 50 ohm ports, one card for each corner.
+makes no AM-PM, and because each stage compresses the instantaneous voltage,
+its output holds harmonics that the real amplifier's output network filters.
+It holds at 2.45 GHz between 50 ohm ports, one card for each corner.
 
-Each card is fitted by the model testbench (``python3 -m model.bench``,
-the bench model of signoff/ribtankdriver.toml) at its corner. An S-parameter
-run of the whole amplifier gives gain_db and the port resistances at
-2.45 GHz, and a short stepped-power run from -28 to 0 dBm in 2 dB steps
-gives the shape of the compression curve. saturation_voltage and knee are
-fitted by least squares to that shape up to 3 dB of compression. The compiled
-model and the transistors are then run in one stepped-power testbench, from
--30 to +6 dBm in 1 dB steps, and the row model holds their P1dB within
-0.5 dB of each other.
+Each card is fitted by the model testbench (``python3 -m model.bench``, the
+bench model of signoff/ribtankdriver.toml) at its corner, from testbenches of
+the two stages and never from the whole amplifier. Each stage runs from the
+flat schematic core inside the real top level, with the extracted wiring
+capacitance of its own nets added, while the other stage stays in place,
+idle, with its interstage terminal cut and ended in 50 ohm, so that the
+shared bias lines carry their real load. Two-port runs of the two stages
+give the gains and the interstage impedances. The driver's stepped-power run
+(16 steps from -30 to +6 dBm) is loaded by the cascode's input impedance,
+and the cascode's (14 steps) is fed from a source with the driver's output
+impedance. Each stage's table is fitted to its own compression curve up to
+4 dB of compression, with a small penalty on its curvature. The composed
+model and the whole extracted amplifier then run in one stepped-power
+testbench (-30 to 0 dBm), and the row model holds their P1dB within 0.5 dB
+of each other.
 
 .. begin generated: model_fit
 
@@ -1211,7 +1223,7 @@ RFIN of section 3.
 12. Layout
 ==========
 
-The core, drawn by ``make layout``, measures 423.2 by 222.1 um, 93,993 um2
+The core, drawn by ``make layout``, measures 471.3 by 232.6 um, 109,634 um2
 (core.area_um2 of ``signoff run signoff/core.toml``). It is DRC-clean in the
 PDK's KLayout deck and matches its schematic in LVS, both in the same run.
 Density and antenna rules were not run.

@@ -4,7 +4,9 @@ ribtankdriver is a 2.45 GHz two-stage power-amplifier driver in IHP SG13G2 for
 the transmitter of an industrial wireless sensor chip. It delivers at least
 10 dBm output P1dB into 50 ohm from -40 to 105 C on a 2.3 to 2.7 V supply. Its
 RF input is protected against a +/-1 kV human-body-model discharge by an L-C
-tank whose shunt coil carries the discharge to ground.
+tank whose shunt coil carries the discharge to ground, VCC by an
+edge-triggered supply clamp, and RFOUT by an output tank whose shunt coil
+carries a discharge to GND_OUT.
 
 A common-emitter npn13G2 driver feeds a cascode output stage of four npn13G2
 cells with rsil emitter ballast. Each cell's top device has its base bypassed
@@ -15,25 +17,29 @@ through a choke and a cap_cmim DC block. A current mirror with a beta helper
 sets both stages from a 200 uA reference current, and an sg13_hv_nmos switch
 in the mirror turns the amplifier off when EN is low. The EN pin has a clamp of
 an rsil resistor and npn13G2 collector-base diodes. The core feeds the driver
-and the bias from VCC through their own RC filter. The input side returns to GND and the output side to GND_OUT, two
-ground pins that meet only on the package's paddle.
+and the bias from VCC through their own RC filter. An RC timer, one sg13_hv
+inverter and a wide sg13_hv_nmos clamp VCC to GND_OUT during a discharge,
+and collector-base diodes carry a negative one. The input side returns to
+GND and the output side to GND_OUT, two ground pins that meet only on the
+package's paddle.
 
 ## 1. Block diagram
 
-The core holds the driver, the output stage, the bias, the enable clamp and
-the supply network, and it is the part that is drawn and extracted. The tank
-and the choke stay outside it as lumped coils with a Q of 10 at 2.45 GHz.
+The core holds the driver, the output stage, the bias, the enable clamp, the
+supply network and the supply clamp, and it is the part that is drawn and
+extracted. The input tank's coil, the choke and the output tank's coil stay
+outside it as lumped coils with a Q of 10 at 2.45 GHz.
 
 ```
-  RFIN o---+-----||-----+ in                                      VCC o----+
-           |    C_in    |                                                  |
-        L_esd (coil)   +----------+   int   +---------------+  coll     choke (coil)
-           |           | driver   |-------->| output        |------------+
-          GND          | CE npn   |    +--->| cascode npn   |---+
-                       +----------+    |    | rsil ballast  |   |---||---+-o RFOUT
+  RFIN o---+-----||-----+ in                                      VCC o----+-----------+
+           |    C_in    |                                                  |           |
+        L_esd (coil)   +----------+   int   +---------------+  coll     choke (coil)  clamp: RC timer,
+           |           | driver   |-------->| output        |------------+           |  inverter, nMOS,
+          GND          | CE npn   |    +--->| cascode npn   |---+                    |  CB diodes back
+                       +----------+    |    | rsil ballast  |   |---||---+-o RFOUT  GND_OUT
                           ^ vb_drv     |    +---------------+   |  C_dc  |  (50 ohm)
-                          |            +---- 1.5 kohm feedback -+   25 ohm, 0.5 pF
-                          |                                          to GND_OUT
+                          |            +---- 1.5 kohm feedback -+   25 ohm, 0.5 pF to GND_OUT,
+                          |                                          L_out (12 nH coil) to GND_OUT
                           |                    ^ vb_out   ^ vcas (bypassed)
                      +----+--------------------+----------+--+
   IREF o------------>| bias: npn mirror, beta helper, enable |
@@ -47,7 +53,8 @@ and the choke stay outside it as lumped coils with a Q of 10 at 2.45 GHz.
                      +-----------------------------------------+
 
   GND (vss):      tank, driver, bias, enable clamp
-  GND_OUT (vss_out): output cells, bypasses, snubbers, feedback, supply filter, substrate
+  GND_OUT (vss_out): output cells, bypasses, snubbers, feedback, supply filter,
+                     supply clamp, output tank, substrate
 ```
 
 ## 2. Pins
@@ -58,10 +65,10 @@ level from logic on the same supply.
 | Pin     | Kind      | Level                           | Function                                       |
 |---------|-----------|---------------------------------|------------------------------------------------|
 | RFIN    | RF input  | 50 ohm, up to -10 dBm           | signal input and HBM zap pin                   |
-| RFOUT   | RF output | 50 ohm load                     | amplified signal, DC blocked                   |
-| VCC     | supply    | 2.3 to 2.7 V                    | both stages, bias and clamp                    |
+| RFOUT   | RF output | 50 ohm load                     | amplified signal, DC blocked, output tank      |
+| VCC     | supply    | 2.3 to 2.7 V, ramp ≥ 20 us      | both stages, bias, enable and supply clamps    |
 | GND     | ground    | 0 V, net vss, three pads        | input tank, driver, bias, enable clamp         |
-| GND_OUT | ground    | 0 V, net vss_out, three pads    | output stage, supply filter, substrate         |
+| GND_OUT | ground    | 0 V, net vss_out, three pads    | output stage, supply filter and clamp, substrate |
 | EN      | input     | 0 or VCC, static                | high enables the amplifier                     |
 | IREF    | input     | 200 uA into the pin, at ≤ 2.0 V | reference current                              |
 
@@ -73,6 +80,12 @@ joins vss and vss_out on chip, and the substrate is vss_out alone, so GND and
 GND_OUT must be joined on the package's paddle. The junctions and plates that
 link the two grounds through the substrate are in the extracted netlist, on
 which the package and board rows are judged.
+
+VCC must ramp from 0 to 2.7 V in 20 us or slower. A faster ramp fires the
+supply clamp while it lasts (about 1.6 times the timer's 1.5 us after the
+ramp starts), and the clamp lets go afterwards. RFIN, RFOUT and VCC each
+withstand +/-1 kV HBM against the ground pins, and RFIN and RFOUT also
+against VCC (section 6 and the datasheet, section 8).
 
 The maximum at RFIN is -10 dBm of available power. Above it the cascode top
 devices' peak Vcb leaves the range in which the kit's avalanche model holds
@@ -123,7 +136,9 @@ written beside the device in the schematic.
 | bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 2.4 pF bias-line bypass, 2 mA vcas sink with 261 ohm rppd |
 | supply  | 8.4 ohm rsil and 24.6 pF of cap_cmim feeding vccf to the driver and bias, returned to vss_out |
 | enclamp | 200 ohm rsil, CB diodes EN to VCC and GND to EN                                                |
-| choke   | 4 nH coil between VCC and the collectors                                                       |
+| clamp   | 174 kohm rppd and 8.4 pF cap_cmim timer (1.5 us), inverter of a 76 um sg13_hv_pmos and a 38 um sg13_hv_nmos, 1600 um sg13_hv_nmos in eight fingers from VCC to vss_out, six npn13G2 Nx = 10 CB diodes from vss_out to VCC |
+| choke   | 4.7 nH coil between VCC and the collectors                                                     |
+| outtank | 12 nH coil from RFOUT to vss_out, with the 8.4 pF DC block as its series element                 |
 
 The driver's gain is set by rppd in its load and in the unbypassed part of its
 emitter resistor, so it holds over temperature and the resistor corners. The
@@ -152,6 +167,26 @@ susceptance tunes the choke in place of a tuning capacitor from the
 collectors to VCC, which also coupled the collectors to the supply's bond
 wire. It costs about 0.6 dB of P1dB at slow_hot.
 
+The supply clamp holds VCC during a discharge on it. Its timer lags the
+discharge's edge, and its single inverter then drives the main device's
+gate to VCC within about 1 ns, so VCC's first peak stays below the clamped
+plateau without decoupling. The timer holds the clamp on for about 1.5 us,
+until the tester's charge is spent, while a ramp of 20 us lags the timer by
+only 0.2 V, far below the inverter's trip. The main device is sized for
+about 3 V at the HBM peak of 0.67 A at 105 C, because during a zap on VCC
+the driver's collector-base junction sits across the clamp (the vccf
+filter follows VCC and the base shunt holds the base at GND). Every junction
+of the clamp is on vss_out, where its capacitance from VCC does not couple
+the grounds. A single inverter has no feedback, so the clamp cannot hold
+itself on.
+
+The output tank's 12 nH coil carries an RFOUT discharge to GND_OUT, and
+against VCC on through the supply clamp. With the DC block it forms an
+L-match that steps the collector's load down, and a 5 nH coil took P1dB at
+slow_hot below 10 dBm. At 12 nH the loss is mostly the coil's own, and the
+choke is raised to 4.7 nH because the coil loads the DC block inductively.
+The DC block carries the pad's voltage during a zap, up to OUTMAX V.
+
 The core carries no decoupling array on VCC. The bond wire of VCC is damped
 by the output stage's feedback, and the package and board rows hold with it.
 The output stage's interstage capacitor sits in the output cell,
@@ -162,8 +197,8 @@ bottom of its base-shunt capacitor, which is the RF ground of the feed.
 
 The core is drawn by one Magic Tcl script, layout/core.tcl, from KLayout's
 SG13_dev PCells written by layout/devices.py, which holds every device size.
-`make layout` builds build/layout/core.gds. The core measures 423.2 by
-222.1 um (94,000 um2). It is DRC-clean in the kit's KLayout deck and matches
+`make layout` builds build/layout/core.gds. The core measures 471.3 by
+232.6 um (109,600 um2). It is DRC-clean in the kit's KLayout deck and matches
 its schematic, with both ground pins, in LVS, both in `signoff run
 signoff/core.toml`. Density and antenna rules were not run.
 
@@ -226,24 +261,30 @@ node on the schematic and on the extracted core.
 ## 5. Model
 
 model/ribtankdriver.va is a Verilog-A model of the amplifier between its
-50 ohm ports for system simulation: a resistive input, and a resistive output
-behind a source with memoryless Rapp compression. Its parameters are the
-small-signal |S21| (gain_db), the two port resistances, the saturation voltage
-of the output source and the Rapp knee. `make model` compiles it with OpenVAF
-into build/model/ribtankdriver.osdi, which signoff loads for every run. The
-compiled file is not committed.
+50 ohm ports for system simulation. It holds the two stages in cascade: the
+driver, a resistive input and a source with its own AM-AM table behind its
+output resistance, loaded by the cascode's input resistance, then the
+cascode, a source with its own table behind the output resistance. Each
+table is an odd, piecewise-linear curve of twelve knots. `make model`
+compiles it with OpenVAF into build/model/ribtankdriver.osdi, which signoff
+loads for every run. The compiled file is not committed.
 
 The model testbench (model/bench.py, the bench model of
-signoff/ribtankdriver.toml) fits one card at each corner from the extracted
-core. An S-parameter run gives gain_db and the port resistances at 2.45 GHz,
-a short stepped-power run gives the shape of the compression curve, and
-model/fit.py fits the saturation voltage and the knee to it by least squares
-(scipy). The compiled model and the transistors then run in one stepped-power
-testbench, and the rows model (P1dB within 0.5 dB) and p1db_model (model P1dB
-of at least 10 dBm) are judged on them. `make model-curves` runs the
-testbench at every corner, draws the model's AM-AM curves and writes the
-fitted cards into model/cards.spice. The model, its equations and its fits
-are described in the datasheet, doc/datasheet.rst, section 11.
+signoff/ribtankdriver.toml) fits one card at each corner from testbenches of
+the two stages, never from the whole amplifier. Each stage runs from the
+flat schematic core inside the real top level, with the extracted wiring
+capacitance of its own nets, and with the other stage idle and its
+interstage terminal cut. Two-port runs give each stage's gain and the
+interstage impedances, the driver's stepped-power run is loaded by the
+cascode's input impedance and the cascode's is fed from the driver's output
+impedance, and model/fit.py fits each stage's table to its own compression
+curve. The composed model and the whole extracted amplifier then run in one
+stepped-power testbench, and the rows model (P1dB within 0.5 dB) and
+p1db_model (model P1dB of at least 10 dBm) are judged on them. `make
+model-curves` runs the testbench at every corner, draws the model's AM-AM
+curves and writes the fitted cards into model/cards.spice. The model, its
+equations and its fits are described in the datasheet, doc/datasheet.rst,
+section 11.
 
 ## 6. Results
 
