@@ -6,6 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from measure.netlist import NetlistError, subcircuits
+
 # Magic numbers the MOS devices of an extracted core X0, X1... in no fixed
 # order, so a bench cannot name the clamp's devices in advance. The clamp's
 # MOS devices are the only ones with a drain or source on VCC itself (the
@@ -16,47 +18,6 @@ from pathlib import Path
 # VCC is its highest terminal.
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
-
-
-class ProbeError(Exception):
-    pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line[0] in "*$":
-            continue
-        if line[0] == "+":
-            if not lines:
-                raise ProbeError(f"continuation without a line: {raw}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """Name (lower case) -> (ports, body lines); ngspice keeps the first definition."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise ProbeError(f"nested .subckt {words[1]}")
-            current = (words[1].lower(), [word.lower() for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            if current is None:
-                raise ProbeError(".ends without .subckt")
-            found.setdefault(current[0], current[1:])
-            current = None
-        elif current is not None:
-            current[2].append(line)
-    if current is not None:
-        raise ProbeError(f".subckt {current[0]} has no .ends")
-    return found
 
 
 def instance(line):
@@ -70,9 +31,9 @@ def instance(line):
 def probes(cells, cell, path, supply):
     """ngspice vectors of every MOS with its channel on the supply under the instance path of cell."""
     if cell not in cells:
-        raise ProbeError(f"the netlist holds no .subckt {cell}")
+        raise NetlistError(f"the netlist holds no .subckt {cell}")
     if supply not in cells[cell][0]:
-        raise ProbeError(f".subckt {cell} has no port {supply}")
+        raise NetlistError(f".subckt {cell} has no port {supply}")
     return _walk(cells, cell, path, {supply: supply}, supply)
 
 
@@ -91,7 +52,7 @@ def _walk(cells, cell, path, mapping, supply):
         elif model in cells:
             inner_ports = cells[model][0]
             if len(inner_ports) != len(nodes):
-                raise ProbeError(f"{name} gives {len(nodes)} nodes to {model}, which has {len(inner_ports)}")
+                raise NetlistError(f"{name} gives {len(nodes)} nodes to {model}, which has {len(inner_ports)}")
             inner = {port: node for port, node in zip(inner_ports, outer) if node is not None}
             found += _walk(cells, model, f"{path}.{name}", inner, supply)
     return found
@@ -116,9 +77,9 @@ def main(argv=None):
         for path in args.instances:
             found = probes(cells, args.cell.lower(), path.lower(), args.supply.lower())
             if not any(vector.startswith(f"@n.{path.lower()}.") and "sg13_hv_nmos" in vector for vector in found):
-                raise ProbeError(f"no sg13_hv_nmos of {args.cell} sits on {args.supply}")
+                raise NetlistError(f"no sg13_hv_nmos of {args.cell} sits on {args.supply}")
             vectors += found
-    except (ProbeError, OSError) as error:
+    except (NetlistError, OSError) as error:
         print(f"measure.clamp_probes: error: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(command_file(vectors))

@@ -14,6 +14,7 @@ import numpy as np
 
 from measure.common import MeasureError, tone_amplitude, tone_dbm, window_points
 from measure.compression import compression_point, find_steps, step_windows, write_table
+from measure.netlist import logical_lines
 from measure.raw import RawError, read_raw
 from model.fit import FitError, fit_stages, interstage, linear_model, model_card, model_figures
 
@@ -56,19 +57,6 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 # Stand-in cores
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def core_body(path):
     """Port line and element lines of the core subcircuit in a netlist."""

@@ -7,53 +7,13 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.netlist import NetlistError, subcircuits  # noqa: E402
+
 # Magic names an inner net of instance Xbias "xbias_refc" and its device XQ2
 # "Xbias_XQ2". The flat schematic uses the same names, so that a probe such as
 # v(xcore.xbias_refc) or @q.xcore.xoutput_xq5.qnpn13g2[ib] reads the same
 # node or device on the schematic and on the extracted core.
-
-
-class NetlistError(Exception):
-    pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"continuation without a line: {raw}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """Name -> (ports, body lines) of every .subckt in a netlist."""
-    found = {}
-    current = None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current:
-                raise NetlistError(f"nested .subckt {words[1]} in {current}")
-            current = words[1]
-            ports = [word for word in words[2:] if "=" not in word]
-            found[current] = (ports, [])
-        elif keyword == ".ends":
-            if not current:
-                raise NetlistError(".ends without .subckt")
-            current = None
-        elif current:
-            found[current][1].append(line)
-    if current:
-        raise NetlistError(f".subckt {current} has no .ends")
-    return found
 
 
 def split_instance(line):
@@ -70,9 +30,9 @@ def flatten(top, cells, name="core"):
     lines = [f".subckt {name} {' '.join(ports)}"]
     for line in body:
         instance, nodes, model, parameters = split_instance(line)
-        if model not in cells:
+        if model.lower() not in cells:
             raise NetlistError(f"{instance}: no netlist for {model}")
-        leaf_ports, leaf_body = cells[model]
+        leaf_ports, leaf_body = cells[model.lower()]
         if len(leaf_ports) != len(nodes):
             raise NetlistError(f"{instance} gives {len(nodes)} nodes to {model}, which has {len(leaf_ports)}")
         mapping = dict(zip(leaf_ports, nodes))
