@@ -284,3 +284,31 @@ which keeps every finger within LU.b's 20 um, and the testbench took 95 s
 on the same loaded machine, against 61 s without the clamp. Of the 34 s
 that remain, the six CB diodes take about 14 s and the eleven MOS fingers
 about 22 s.
+
+26. The output tank's coil detuned the choke
+--------------------------------------------
+
+With the 12 nH output tank coil in place, the choke's 4 nH and a trial at
+3.0 nH left the collector detuned inductive, because the coil loads the DC
+block inductively, and P1dB at slow_hot fell to 9.78 dBm at 3.0 nH. The
+choke was raised to 4.7 nH, where P1dB at slow_hot is 10.25 dBm. A smaller
+DC block, which transforms the collector's load upward, gave slightly less
+(10.15 dBm at 4.5 pF and 10.13 dBm at 3.5 pF), because the cost at 12 nH is
+mostly the coil's own loss, so the 8.4 pF DC block was kept.
+
+27. A Rapp curve a stage could not carry the composed model
+-----------------------------------------------------------
+
+The first model fitted from the two stages' testbenches gave each stage a
+Rapp curve, and the composition missed the whole amplifier's P1dB by 0.55 to
+0.67 dB at tt, because a Rapp curve cannot follow a stage's soft early
+compression, and near P1dB an error of 0.1 dB in compression moves P1dB by
+about 0.3 dB. The first blocks also lacked the extracted wiring capacitance
+(the composed gain was 0.85 dB high) and dropped the other stage's share of
+the bias current. Each stage now has an AM-AM table of twelve knots with a
+small curvature penalty, the blocks carry the extracted capacitance of their
+own nets, and the idle stage stays in place. Eight knots without the penalty
+moved P1dB by 0.15 to 0.3 dB with their placement. The whole-amplifier run
+at fast_hot stopped with a time step too small at +1 dBm, so the model's
+staircase ends at 0 dBm, above every corner's input P1dB (-7.4 to -5.8 dBm).
+That failure's cause was not found.
