@@ -7,7 +7,7 @@ CELLS    := coil tank driver output bias enclamp supply clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAIN     := sparams compression function iq
 BENCHES  := sparams sparams_package sparams_board compression function hbm iq offstate enleak twotone \
-            hbm_vcc hbm_rfin_vcc hbm_rfout powerup rf_package
+            hbm_vcc hbm_rfin_vcc hbm_rfout powerup powerup_fast rf_package
 CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python3

@@ -4,11 +4,13 @@
 .include design/ribtankdriver.spice
 .include benches/reference.inc
 
-* supply, enable and reference, all on from t = 0
-Vvcc  vcc    0  pwl(0 0 1n {vdd})
-Ven   en_src 0  pwl(0 0 1n {vdd})
+* Supply, enable and reference on from the operating point. A supply that
+* steps up from zero fires the supply clamp, which then draws far more than
+* the amplifier for about 2 us (the powerup testbench runs the rated ramp).
+Vvcc  vcc    0  {vdd}
+Ven   en_src 0  {vdd}
 Ren   en_src en 1k
-Xiref iref 0 iref_source ramp=1n
+Xiref iref 0 iref_source
 
 * RF ports, no signal
 Rin   rfin  0 50
@@ -25,7 +27,7 @@ save time v(rfout) i(vvcc) v(iref)
 + v(xdut.xcore.xbias_csc) v(xdut.xcore.xbias_ecs)
 + @q.xdut.xcore.xoutput_xq1.qnpn13g2[ic] @q.xdut.xcore.xoutput_xq2.qnpn13g2[ic]
 + @q.xdut.xcore.xoutput_xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput_xq4.qnpn13g2[ic]
-tran 10p 200n uic
+tran 10p 200n
 
 * settled bias, before the kick
 let supply = -i(vvcc)

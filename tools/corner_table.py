@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 BENCHES = ["sparams", "sparams_package", "sparams_board", "compression", "function", "hbm", "iq", "offstate", "enleak", "twotone",
-           "hbm_vcc", "hbm_rfin_vcc", "hbm_rfout", "powerup", "rf_package"]
+           "hbm_vcc", "hbm_rfin_vcc", "hbm_rfout", "powerup", "powerup_fast", "rf_package"]
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 NOTES   = {
     "hbm": "Each corner runs at -40 and 105 C, the temperatures of the HBM rows.",

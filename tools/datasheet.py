@@ -432,20 +432,22 @@ def zaps(corners):
 def clamp(corners):
     rows = []
     for corner in CORNERS:
-        power, package = Record("powerup", corner), Record("rf_package", corner)
+        power, fast, package = Record("powerup", corner), Record("powerup_fast", corner), Record("rf_package", corner)
         _, up = only(power)
+        _, quick = only(fast)
         _, rf = only(package)
         at = corners[corner]
         rows.append([corner, f"{at['temp']:g}", f"{value(power, up, 'clamp_peak_ma') * 1e3:.3g}",
-                     f"{value(power, up, 'clamp_end_ua') * 1e3:.3g}", f"{value(power, up, 'iq_ma'):.1f}",
+                     f"{value(power, up, 'clamp_end_ua') * 1e3:.3g}", f"{value(fast, quick, 'clamp_end_ua') * 1e3:.3g}",
+                     f"{value(power, up, 'iq_ma'):.1f}",
                      f"{value(package, rf, 'clamp_ua') * 1e3:.3g}", f"{value(package, rf, 'vcc_ripple_v'):.3f}"])
     text = ("The following table gives the supply clamp's current while VCC ramps from 0 to 2.7 V in 20 us "
-            "with EN high, its current 20 us after that ramp and after a 1 us ramp (the larger of the two), the "
+            "with EN high, its current 20 us after that ramp and after a 1 us ramp, which fires it, the "
             "supply current after the 20 us ramp, and the clamp's mean current and the peak-to-peak voltage "
             "on the VCC pad with 2.45 GHz at -10 dBm available under the package condition. "
             f"The figures were made by {per_corner(Record('powerup', 'tt'))}, on the extracted core.")
-    header = ["Corner", "Temperature (C)", "Clamp peak, 20 us ramp (uA)", "Clamp after ramps (nA)",
-              "Supply current (mA)", "Clamp with RF (nA)", "VCC ripple (V)"]
+    header = ["Corner", "Temperature (C)", "Clamp peak, 20 us ramp (uA)", "Clamp after 20 us ramp (nA)",
+              "Clamp after 1 us ramp (nA)", "Supply current (mA)", "Clamp with RF (nA)", "VCC ripple (V)"]
     return block(text, header, rows)
 
 
