@@ -87,12 +87,12 @@ T {3 kohm keeps the helper's Vce below
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M1
 l=0.45u
 w=200u
-ng=20
+ng=4
 m=1
-as=41.0p
+as=53.0p
 ad=38.0p
-ps=228.2u
-pd=207.6u
+ps=302.12u
+pd=201.52u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -105,9 +105,11 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=bline}
 N 20 220 100 220 {lab=vss_out}
 C {devices/lab_pin.sym} 100 220 0 1 {name=l20 sig_type=std_logic lab=vss_out}
 T {enable switch, 200 um for a small drop
-at 1.3 V of gate drive; junction areas of
-20 fingers of 10 um, 11 source and 10 drain
-strips (0.34 um outer, 0.38 um inner)} -40 290 0 0 0.25 0.25 {}
+at 1.3 V of gate drive, in four fingers of
+50 um because each finger is one extracted
+device in every transient testbench; junction
+areas of 3 source and 2 drain strips
+(0.34 um outer, 0.38 um inner)} -40 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 340 220 0 0 {name=R3
 w=0.5u
 l=19u

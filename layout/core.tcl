@@ -142,7 +142,6 @@ place bias_q     5  $yr
 place bias_q     14 22
 place bias_q     23 22
 place bias_qsink 32 22
-place bias_switch 6 2
 place tap        24 6.5
 place bias_rref  2  41 90
 place bias_rsink 44 {21.2 - $rs}
@@ -154,24 +153,35 @@ place bias_rdrv  63 2
 place bias_rline 66 2
 place bias_cline 73 -4
 
-# switch: gate strap below, sources down to bline, drains up to bint
+# switch: four upright fingers of 50 um left of the block, with its
+# substrate tie on the right, whose Metal5 strap drops below the vb_drv
+# route into the core's vss_out strap. The gate bar along their lower ends is
+# contacted at its left end, where en_int arrives on Metal2 below; the
+# sources run down into bline and the drains up into bint.
 set ng [size bias_switch ng]
-rect  metal1 4.2  -3   4.8  1.3
-rect  poly   4.0  0.6  5.0  1.45
-rect  poly   4.0  0.8  {6.56 + 0.83 * ($ng - 1)} 1.25
-rect  polycont 4.2 0.75 4.8 1.3
+set fs [expr {[size bias_switch w] / $ng}]
+set xs -8
+set ys 2
+place bias_switch $xs $ys
+rect  poly     -9.3 {$ys - 1} {$xs + 0.34 + 0.83 * ($ng - 1) + 0.45} {$ys - 0.18}
+rect  polycont -9.2 {$ys - 0.9} -8.72 {$ys - 0.28}
+rect  metal1   -9.3 -2.5 -8.6 {$ys - 0.2}
+stack 1 2      -9.3 -2.5 -8.3 -1.5
+pin   en_int metal1 -8.95 -1
 for {set k 0} {$k <= $ng} {incr k} {
-    set x [expr {6.07 + 0.83 * $k}]
+    set x [expr {$xs + 0.07 + 0.83 * $k}]
     if {$k % 2} {
-        rect metal1 $x 12 {$x + 0.16} 13.8
+        rect metal1 $x {$ys + $fs} {$x + 0.16} {$ys + $fs + 1.8}
     } else {
-        rect metal1 $x -0.4 {$x + 0.16} 2
-    }
-    if {$k < $ng} {
-        rect poly {$x + 0.27} 1.2 {$x + 0.72} 1.82
+        rect metal1 $x -0.4 {$x + 0.16} $ys
     }
 }
-pin   en_int metal1 4.5 -2.5
+rect  metal1 {$xs + 0.9} {$ys + $fs + 1} {$xs + 0.07 + 0.83 * ($ng - 1) + 0.16} {$ys + $fs + 1.8}
+stack 1 3    {$xs + 0.9} {$ys + $fs + 1} {$xs + 2.5} {$ys + $fs + 1.8}
+rect  metal3 {$xs + 0.9} {$ys + $fs + 1} 5.975 {$ys + $fs + 1.8}
+place bias_swtap {$xs + 0.83 * $ng + 1.3} $ys
+stack 1 5    {$xs + 0.83 * $ng + 1.38} {$ys + 0.3} {$xs + 0.83 * $ng + 2.22} {$ys + 1.9}
+rect  metal5 {$xs + 0.83 * $ng + 1.38} -16.5 {$xs + 0.83 * $ng + 2.22} {$ys + 1.9}
 
 # bint: switch drains to the helper's emitter, and up on Metal3 to the
 # reference's base, crossing the output's vb bus on Metal1
@@ -239,7 +249,7 @@ rect  metal1 61.52 {14 + $rh + 0.13} 62.48 29.6
 stack 1 2    61.52 28.8  62.48 29.6
 
 # bline, into the bottom plate of its capacitor
-rect  metal1 6.07  -0.4  32.5  0.4
+rect  metal1 -7.93 -0.4  32.5  0.4
 rect  metal1 31.025 16.5 38.525 20.98
 rect  metal1 31.025 -0.4 32.5  20.98
 stack 1 2    31.025 -0.4 32.5  0.4
@@ -788,8 +798,6 @@ rect  metal4 -64.5  -33    -61.5  -2
 # en_int: clamp to the switch gate
 rect  metal2 -10.1  -41.4  -9     -39.5
 rect  metal2 -10.1  -40.5  8.0    -39.5
-rect  metal1 7.0    -40.6  8.0    -39.4
-stack 1 2    7.0    -40.5  8.0    -39.5
 
 # ---------------------------------------------------------------- supplies
 # vcc: from the pin down to the enable clamp; it carries DC only from the
@@ -821,7 +829,7 @@ stack 1 6    -4.5   -51.2  -1.5   -49
 # filter row, under the vss trunk.
 rect  metal5 150    -58.5  176    -30
 rect  metal5 -21.8  -58.5  -20.3  -21.6
-rect  metal5 -2     -58.5  -0.5   -54.5
+rect  metal5 -2     -58.5  0.54   -54.5
 rect  metal5 27.08  -58.5  28.58  -30.53
 
 # supply clamp: vcc from the enable clamp's feed on TopMetal2 into the

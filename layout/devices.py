@@ -51,7 +51,8 @@ SIZES = {
     "bias_rcas":   ("rppd",    {"w": 6,    "l": 5.78}),
     "bias_rcsc":   ("rppd",    {"w": 4,    "l": 4.76}),
     "bias_cline":  ("cmim",    {"w": 40,   "l": 40}),
-    "bias_switch": ("nmosHV",  {"w": 200,  "l": 0.45, "ng": 20}),
+    "bias_switch": ("nmosHV",  {"w": 200,  "l": 0.45, "ng": 4}),
+    "bias_swtap":  ("ptap1",   {"w": 1,    "l": 50}),
     # enable clamp
     "en_r":        ("rsil",    {"w": 1,    "l": 28}),
     "en_q":        ("npn13G2", {"Nx": 1}),
