@@ -312,3 +312,37 @@ moved P1dB by 0.15 to 0.3 dB with their placement. The whole-amplifier run
 at fast_hot stopped with a time step too small at +1 dBm, so the model's
 staircase ends at 0 dBm, above every corner's input P1dB (-7.4 to -5.8 dBm).
 That failure's cause was not found.
+
+28. The quiescent-current testbench fired the supply clamp
+----------------------------------------------------------
+
+The iq testbench stepped VCC from zero in 1 ns, as it had since the first
+circuit. With the supply clamp in the core, that step fired the clamp, which
+was still on when the current was averaged at 130 ns, and iq read 579 mA at
+tt against its 60 mA limit. The amplifier was not at fault: the rated ramp
+is 20 us. The testbench now starts from the operating point, with VCC, EN
+and IREF on from t = 0, and iq reads 32.5 mA at tt. The powerup testbenches
+show the clamp during the ramps.
+
+29. The enable switch's twenty fingers cost a quarter of every transient
+------------------------------------------------------------------------
+
+With the supply clamp drawn, the first clean-clone CI run took 36.8 minutes
+on 8 cores and 140 minutes of CPU, against the 30 minutes aimed at. The bias
+cell's enable switch, 200 um in twenty fingers of 10 um, was twenty
+extracted devices in every transient testbench. On a copy of the extracted
+core with the switch as two devices, the function testbench at tt took 65 s
+against 87 s. The switch was redrawn as four fingers of 50 um left of the
+bias block, with its own substrate tie, and compression at slow_hot took
+293 s against 331 s, with P1dB 10.24 dBm against 10.25 dBm.
+
+30. Two power-up copies in one testbench stalled at the cold corners
+--------------------------------------------------------------------
+
+The powerup testbench first ramped two copies of the amplifier, one in 20 us
+and one in 1 us, in one run. On the drawn core at slow_cold the run stopped
+with a time step too small in a bias HBT of the copy that was still
+unpowered while the other copy's clamp fired, because HBTs with
+self-heating stall at zero current in the cold. The two ramps are now two
+testbenches of one copy each (powerup and powerup_fast), and both run at
+every corner.
