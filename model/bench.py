@@ -34,9 +34,10 @@ INTERSTAGE  = "int"
 
 # Available-power staircases in dBm, each step STEP_CYCLES long. The first
 # three steps set the small-signal gain. The transistor run has 1 dB steps
-# from well below P1dB to past it at every corner. The block runs reach
+# from well below P1dB (input P1dB lies between -7.4 and -5.8 dBm over the
+# corners, -6.5 dBm under the ballast fault) to past it. The block runs reach
 # past FIT_LIMIT_DB of compression, the cascode's referred to the input.
-AMPLIFIER_STEPS = [-30.0, -27.0, -24.0] + [float(level) for level in range(-16, 1)]
+AMPLIFIER_STEPS = [-30.0, -27.0, -24.0] + [float(level) for level in range(-12, 1)]
 DRIVER_STEPS    = [-30.0, -26.0, -22.0] + [float(level) for level in range(-18, 7, 2)]
 CASCODE_STEPS   = [-30.0, -26.0, -22.0] + [float(level) for level in range(-18, 3, 2)]
 
