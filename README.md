@@ -401,58 +401,37 @@ run outside CI, and each writes its record into doc/.
 
 CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
 missing and calls `make test`. On a fresh clone with an empty HOME it took
-21 minutes (1,267 s) on this machine's 8 cores and 96 minutes of CPU time
-(user and system), so a machine with 2 cores needs about 50 minutes. The
-specification's rows took 12 minutes of it, where the two-tone testbench on
-the extracted core is the longest run, and the two circuit faults 7.3
-minutes, most of it the model testbench at five corners under the ballast
-fault.
+CITIME minutes (CISECONDS s) on this machine's 8 cores and CICPU minutes of CPU
+time (user and system), so a machine with 2 cores needs about CITWO minutes.
+The CPU time of each testbench at one corner in that run is given in the
+following table, from the run folders' file times, which on a loaded
+machine count the run's wall time on its one thread.
+
+CPUTABLE
 
 ## 8. Status
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS: the drawn core is
-DRC-clean, matches its schematic with both ground pins, meets S21 at every
-corner on its extracted netlist, and its planted layout fault (the third
-cell's ballast via array dropped) is caught by LVS.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS: the drawn core, the
+supply clamp included, is DRC-clean, matches its schematic with both ground
+pins, meets S21 at every corner on its extracted netlist, and its planted
+layout fault (the third cell's ballast via array dropped) is caught by LVS.
 
 `signoff run signoff/ribtankdriver.toml` ends in SIGNOFF PASS. Every row of
 the specification and every project row is met on the extracted core at
-every corner, the package and board rows included, with three wires a
-ground pin and every pad's capacitance. signoff/pending holds only the
-specification's later work, which is not built yet: the Zener-free supply
-clamp (supply_clamp) and the protection of RFOUT (output_protection). Both
-planted circuit faults are caught at every corner: the tank's series
-cap_cmim entered 4.6 um wide in place of 46 um fails S11, and the output
-cells' ballast entered 3 um wide in place of 12 um, in the layout and the
-schematic alike, drops the fitted model's P1dB below 10 dBm. The closest
-margins are P1dB at slow_hot (10.44 dBm), the model's P1dB at slow_hot
-(10.41 dBm) and vcas_ripple at fast_cold (0.091 V against 0.1 V).
+every corner, with the supply clamp drawn and the output tank in place, the
+package and board rows included, with three wires a ground pin and every
+pad's capacitance. The specification's later work, the Zener-free supply
+clamp and the protection of RFOUT, is built, and signoff/pending is empty.
+The three planted circuit faults are caught: the tank's series cap_cmim
+entered 4.6 um wide in place of 46 um fails S11, the output cells' ballast
+entered 3 um wide in place of 12 um, in the layout and the schematic alike,
+drops the fitted model's P1dB below 10 dBm, and the supply clamp's timer
+capacitor entered 7.5 um square in place of 75 um lets VCC rise to FAULTVCC V
+during +1 kV on VCC, failing vcc_zap_high. The closest margins are P1dB at
+slow_hot (P1DBHOT dBm), the model's P1dB at slow_hot (MODELP1DB dBm) and
+vcas_ripple at fast_cold (RIPPLE V against 0.1 V).
 
-The records outside CI were rerun on the final drawing: doc/core_rc.rst
-(`make core-rc`), doc/layout.rst (`make layout-doc`), doc/inductance.rst
-(`make inductance`), doc/crossings.rst (`make crossings`) and
-doc/core_compression.rst (`make core-compression`). With the core extracted
-with resistance every row of the specification is met at every corner
-(P1dB 10.35 dBm at slow_hot), and in the package and on the board K is at
-least 1.31, S21 at least 16.59 dB (slow_hot) and S11 at most -17.5 dB, which
-meets the package and board rows, although the core-rc configuration holds
-only the specification's rows and lists these figures without judging them.
-At the crossing corners every row is met, the package and board rows
-included, but top_vcb, which misses by 25 mV at rc_slow_hbt_fast_cold
-(2.145 V at -40 C and 2.7 V, against the row's 2.12 V, which is the
-avalanche bound at 105 C; the bound at -40 C is 2.50 V). That case is
-listed here and not mended. In doc/inductance.rst, K from 0.1 to 30 GHz
-reaches its goal of 1 only at slow_hot and falls to 0.30 near 15.5 GHz at
-fast_cold in the package. K in the package tolerates 0.2 pF added between
-the grounds or from VCC to vss at tt and 0.1 pF at fast_cold, short of the
-goal of 0.3 pF, and at least 10 pF from VCC to vss_out (goal 5 pF); on the
-board it tolerates 52 pH from the paddle to the board and a coupling of 0.5
-at fast_cold (goals 20 pH and 0.2).
-
-The model's fitted cards and AM-AM plot (`make model-curves`) and the
-datasheet (`make datasheet`) were made on this circuit after the clean-clone
-CI run. doc/corner_runs.rst and doc/rated_input.rst were made on the circuit
-before the two ground pins and were not rerun.
+RECORDS
 
 The datasheet is doc/datasheet.rst, and doc/port_note.rst records each change
 from the reference design and its reason.
