@@ -20,8 +20,10 @@ Vshort short 0 0
 .control
 save time v(vcc_pos) v(vcc_neg) i(vshort)
 + v(xdutp.xcore.int) v(xdutp.in) v(xdutn.xcore.int) v(xdutn.in)
-* every node starts at zero, only the network's capacitor is charged
-tran 1n 2u 0 2n uic
+* every node starts at zero, only the network's capacitor is charged. The
+* step is held to 1 ns: with 2 ns a clamp that lets go too early (the
+* timer-capacitor fault) stopped the run at 105 C with a time step too small.
+tran 0.5n 2u 0 1n uic
 let vcb_pos = v(xdutp.xcore.int) - v(xdutp.in)
 let vcb_neg = v(xdutn.xcore.int) - v(xdutn.in)
 write hbm_vcc.raw time v(vcc_pos) v(vcc_neg) i(vshort) vcb_pos vcb_neg
