@@ -385,8 +385,8 @@ are still open, with the figures of the review.
        and the composed model is run against the whole extracted amplifier.
        A fit with one Rapp curve a stage missed 0.5 dB (0.55 to 0.67 dB at
        tt), because it cannot follow each stage's soft early compression.
-     - model and p1db_model at every corner: worst error MODELERR dB at
-       MODELERRAT, model P1dB MODELP1DB dBm at slow_hot. The ballast fault
+     - model and p1db_model at every corner: worst error 0.25 dB at
+       slow_hot, model P1dB 10.50 dBm at slow_hot. The ballast fault
        still fails p1db_model. A pytest case recovers a known two-stage
        composition.
    * - 29
@@ -417,7 +417,7 @@ are still open, with the figures of the review.
        snubber (finding 38). The supply clamp's junctions are all on
        vss_out, and its negative path is CB diodes from vss_out to VCC.
      - k_package and k_board on the extracted core with the clamp drawn, met
-       at every corner: worst KPKG in the package and KBRD on the board.
+       at every corner: worst 1.20 in the package and 1.25 on the board.
    * - 32
      - A timer of 0.3 us lets the supply clamp go while the tester still holds
        250 V.
@@ -425,16 +425,16 @@ are still open, with the figures of the review.
      - The clamp's timer is 174 kohm and 8.4 pF (1.5 us), and the supply's
        power-up ramp is rated at 20 us or slower.
      - clamp_powerup_peak, clamp_powerup and clamp_rf (project) at every
-       corner: worst PUPEAK mA during the 20 us ramp, PUEND uA after the
-       ramps and CLRF uA with RF in the package.
+       corner: worst 0.00021 mA during the 20 us ramp, 0.041 uA after the
+       ramps and 0.048 uA with RF in the package.
    * - 33
      - During a zap on VCC the driver's collector-base junction sits across
        the clamp.
      - serious
      - The clamp's main device, 1600 um of sg13_hv_nmos, holds about 3 V at
        0.67 A at 105 C, and the zap testbenches print the driver's Vcb.
-     - zap_driver_vcb and rfin_vcc_driver_vcb (project): ZAPVCB V on a zap on
-       VCC and RFINVCB V on RFIN against VCC, both at 105 C.
+     - zap_driver_vcb and rfin_vcc_driver_vcb (project): 2.63 V on a zap on
+       VCC and 3.03 V on RFIN against VCC, both at 105 C.
    * - 34
      - A bias that tracks temperature cannot make the rated-input rule hold,
        because slow_hot and fast_hot differ by process and supply.
@@ -496,7 +496,7 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
        below the clamped plateau with no decoupling (doc/failures.rst,
        case 23).
      - vcc_zap_high and vcc_zap_low (project), which take VCC's highest and
-       lowest value with its first peak: VCCZAPHIGH V and VCCZAPLOW V.
+       lowest value with its first peak: 2.91 V and -1.39 V.
    * - 38
      - In the package K fell below 1 above 10 GHz, where no row looked, and
        |S22| reached 1.13, so a reactive load at RFOUT could oscillate.
@@ -507,10 +507,10 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
        capacitor from the collectors to VCC (case 22). It costs 0.57 dB of
        P1dB at slow_hot.
      - s11_wide_package, s22_wide_package, s11_wide_board and
-       s22_wide_board: the largest |S22| is 0.988 at fast_cold, the DC block's
-       reflection at 0.1 GHz, and 0.94 above 5 GHz. K to 30 GHz is recorded
+       s22_wide_board: with the output tank in place the largest |S22| is
+       0.95, at 14.5 GHz at fast_cold in the package. K to 30 GHz is recorded
        by ``make inductance``: its goal of 1 is reached only at slow_hot, and
-       K is 0.30 at 15.5 GHz at fast_cold in the package.
+       K is 0.26 near 15.5 GHz at fast_cold in the package.
    * - 39
      - The ground pads add 30 to 50 fF each between the grounds, which no
        budget counted.
@@ -530,9 +530,9 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
        which transforms the load upward, gave slightly less P1dB at slow_hot
        (10.15 dBm at 4.5 pF against 10.21 dBm at 8.4 pF), so the DC block is
        kept.
-     - p1db and pae with the tank in place: P1DBHOT dBm and PAEHOT % at
-       slow_hot. rfout_zap_high and rfout_zap_low: RFOUTHIGH V and RFOUTLOW V.
-       The DC block carries up to OUTMAX V during the zap, stated in the
+     - p1db and pae with the tank in place: 10.24 dBm and 14.5 % at
+       slow_hot. rfout_zap_high and rfout_zap_low: 2.88 V and -1.36 V.
+       The DC block carries up to 14.5 V during the zap, stated in the
        datasheet against a MIM rating that was not read.
    * - 41
      - Every finger of the clamp's main device is one extracted device in
@@ -542,5 +542,5 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
      - The main device is eight fingers of 200 um with its substrate tie
        along its side, after 42 fingers of 38 um had nearly doubled the
        function testbench (doc/failures.rst, case 25).
-     - CI on a clean clone: CITIME minutes and CICPU minutes of CPU on
+     - CI on a clean clone: 28.5 minutes and 109 minutes of CPU on
        8 cores, with each testbench's CPU time in the README.

@@ -40,7 +40,7 @@ are the specification's unless a row is the project's own.
      - Four cascode cells of npn13G2 Nx = 10, top bases at RF ground on vcas.
      - npn13G2 has a BVceo near 1.6 V, below the collector swing at P1dB.
      - Top DC Vce 1.33 V and peak Vce 2.54 V at P1dB, tt (``make corners``,
-       doc/corner_runs.rst, extracted core). top_vcb (project) 1.78 V at
+       doc/corner_runs.rst, extracted core). top_vcb (project) 1.90 V at
        worst, bound 2.12 V (signoff, extracted core).
    * - Top base bypass
      - No cascode and no bypass.
@@ -48,7 +48,7 @@ are the specification's unless a row is the project's own.
        a 16.6 ohm rsil feed from vcas and a 78 ohm, 75 fF collector snubber.
      - Inductance in a shared bypass makes the top devices a negative
        resistance.
-     - k_wide (project, to 30 GHz) 415.8 at fast_cold (signoff, extracted
+     - k_wide (project, to 30 GHz) 108.8 at fast_cold (signoff, extracted
        core). Each loop tolerates 0.594 nH and the drawn loops are 0.035 nH
        (``make inductance``, doc/inductance.rst, schematic).
    * - Clamp diodes
@@ -64,22 +64,22 @@ are the specification's unless a row is the project's own.
      - None. The first stage sits behind a blocking capacitor (4.4.1, 5.5.3).
      - 20 ohm rppd in series with 12.3 pF of cap_cmim from the base to vss.
      - Sets the driver input near 20 ohm for the tank and sinks the zap.
-     - hbm_low -0.426 V at -40 C, hbm_high 0.426 V at 105 C, s11 -22.3 dB
+     - hbm_low -0.430 V at -40 C, hbm_high 0.430 V at 105 C, s11 -22.05 dB
        at worst (signoff, extracted core).
    * - Supply, band and gain
      - 1.5 to 3.6 V (3.5). 2.4 to 2.5 GHz, 30 dB gain and 26.5 dBm P1dB
        (Table 3.1).
      - 2.3 to 2.7 V, 2.45 GHz, S21 at least 16 dB, P1dB at least 10 dBm.
      - The specification sets these for the sensor chip's transmitter.
-     - p1db 12.53 dBm at tt and 11.20 dBm at slow_hot, s21 24.64 dB at tt
-       and 19.28 dB at slow_hot (signoff, extracted core).
+     - p1db 12.31 dBm at tt and 10.24 dBm at slow_hot, s21 19.81 dB at tt
+       and 17.28 dB at slow_hot (signoff, extracted core).
    * - Bias and enable
      - Mirror with beta helper (5.3). Control pins at 4 V with a 3.3 V supply
        in measurement (4.4), off current 3 uA (Table 3.1).
      - 200 uA into IREF, npn13G2 mirror with beta helper, and an
        sg13_hv_nmos switch between the helper's emitter and the bias lines.
      - EN is a logic level on the same supply.
-     - iq 32.56 mA at tt, iq_off (project) 0.70 uA and iref_pin (project)
+     - iq 32.50 mA at tt, iq_off (project) 0.70 uA and iref_pin (project)
        1.90 V at worst (signoff, extracted core).
    * - Ground
      - A ground pad per stage and an ESD_Gnd pad, all joined on the paddle
@@ -93,7 +93,7 @@ are the specification's unless a row is the project's own.
        (doc/design_review.rst, findings 25 and 35). With the substrate on
        vss the supply clamp's junctions would couple the grounds (finding
        36). ngspice joins every node named gnd to its global ground.
-     - k_package and k_board met at every corner, worst 1.22 and 1.27 at
+     - k_package and k_board met at every corner, worst 1.20 and 1.25 at
        fast_cold (signoff, extracted core with the pads).
    * - Decoupling
      - A supply pin per stage, guarded by Zeners (4.1, 5.4.1). No on-chip
@@ -108,8 +108,8 @@ are the specification's unless a row is the project's own.
        resonates with the wire groups near 14 GHz, where the snubber damps
        it (cases 21 and 22).
      - s22_wide_package and s22_wide_board met at every corner: largest
-       \|S22\| 0.988 at 0.1 GHz, the DC block's reflection, and 0.94 near
-       15 GHz, both at fast_cold (signoff, extracted core).
+       \|S22\| 0.95 at 14.5 GHz at fast_cold, with the output tank in place
+       (signoff, extracted core).
    * - Input tank
      - 2 nH on-chip L_esd with a 2 pF external capacitor, loss under 1 dB
        (4.2.4).
@@ -117,7 +117,7 @@ are the specification's unless a row is the project's own.
        form the whole input match.
      - Centres the match on the driver's 20 ohm at 2.45 GHz while Cin stays
        small for the zap.
-     - s11 -32.59 dB at tt (signoff, extracted core). Dissipative loss into
+     - s11 -32.51 dB at tt (signoff, extracted core). Dissipative loss into
        the driver's input 0.50 to 0.66 dB over the corners (``make
        datasheet``, doc/datasheet.rst section 6, extracted core).
    * - Supply clamp
@@ -131,8 +131,8 @@ are the specification's unless a row is the project's own.
      - The kit has no Zener, and a forward string of CB diodes that stays
        off at 2.7 V and 105 C clamps near 6 V at the HBM current at -40 C.
        The driver's Vcb sits across the clamp during the zap.
-     - vcc_zap_high (project) VCCZAPHIGH V, vcc_zap_low VCCZAPLOW V,
-       zap_driver_vcb ZAPVCB V, clamp_powerup_peak, clamp_powerup and
+     - vcc_zap_high (project) 2.91 V, vcc_zap_low -1.39 V,
+       zap_driver_vcb 2.63 V, clamp_powerup_peak, clamp_powerup and
        clamp_rf met at every corner (signoff, extracted core).
    * - Output protection
      - A shunt Zener pair at RFout, its capacitance absorbed into the
@@ -143,9 +143,9 @@ are the specification's unless a row is the project's own.
        raised from 4 to 4.7 nH.
      - RFOUT has its own pin. A CB-diode string would see the output's
        swing of about 1.3 V at P1dB in each direction.
-     - rfout_zap_high (project) RFOUTHIGH V, rfout_zap_low RFOUTLOW V, p1db
-       P1DBHOT dBm at slow_hot (signoff, extracted core). The DC block carries
-       up to OUTMAX V during the zap (section 8 of the datasheet).
+     - rfout_zap_high (project) 2.88 V, rfout_zap_low -1.36 V, p1db
+       10.24 dBm at slow_hot (signoff, extracted core). The DC block carries
+       up to 14.5 V during the zap (section 8 of the datasheet).
    * - Rated RFIN
      - Operating drive near -10 dBm (3.4.2). No maximum is given.
      - -10 dBm of available power at most.
@@ -156,7 +156,7 @@ are the specification's unless a row is the project's own.
      - No value is given.
      - 16.6 ohm rsil in each output emitter, dropping 0.11 V.
      - Holds the cells' sharing against self-heating.
-     - cell_sharing (project) 1.048 over 20 mismatch samples at tt (signoff,
+     - cell_sharing (project) 1.070 over 20 mismatch samples at tt (signoff,
        extracted core).
 
 3. Reasons

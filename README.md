@@ -185,7 +185,7 @@ against VCC on through the supply clamp. With the DC block it forms an
 L-match that steps the collector's load down, and a 5 nH coil took P1dB at
 slow_hot below 10 dBm. At 12 nH the loss is mostly the coil's own, and the
 choke is raised to 4.7 nH because the coil loads the DC block inductively.
-The DC block carries the pad's voltage during a zap, up to OUTMAX V.
+The DC block carries the pad's voltage during a zap, up to 14.5 V.
 
 The core carries no decoupling array on VCC. The bond wire of VCC is damped
 by the output stage's feedback, and the package and board rows hold with it.
@@ -304,40 +304,52 @@ its section 5.
 
 | Row | Figure | Limit | tt | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| s21 | sparams.s21_db | ≥ 16 dB | 19.88 | 17.38 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| s11 | sparams.s11_max_db | ≤ -8 dB | -32.45 | -22.05 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k | sparams.k_min | ≥ 1 | 123.1 | 108.5 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| delta | sparams.delta_max | ≤ 1 | 0.839 | 0.8419 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| p1db | compression.p1db_dbm | ≥ 10 dBm | 12.42 | 10.44 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| pae | compression.pae_pct | ≥ 10 % | 19.63 | 15.17 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| hbm_high | hbm.vbase_max_v | ≤ 1.2 V | – | 0.4193 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
-| hbm_low | hbm.vbase_min_v | ≥ -0.8 V | – | -0.4187 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
-| iq | iq.iq_ma | ≤ 60 mA | 32.48 | 32.48 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
-| iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 33.54 | tt sample 4 | extracted core | signoff run signoff/ribtankdriver.toml |
-| function_tt | function.gain_db | ≥ 16 dB | 19.83 | 19.83 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
-| function | function.gain_db | ≥ 16 dB | 19.83 | 17.31 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| model | model.p1db_error_db | ≤ 0.5 dB | 0.05515 | 0.05515 | tt | model against the extracted core | signoff run signoff/ribtankdriver.toml |
-| p1db_model | model.p1db_dbm | ≥ 10 dBm | 12.47 | 10.41 | slow_hot | model fitted to the extracted core | signoff run signoff/ribtankdriver.toml |
+| s21 | sparams.s21_db | ≥ 16 dB | 19.81 | 17.28 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11 | sparams.s11_max_db | ≤ -8 dB | -32.51 | -22.05 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k | sparams.k_min | ≥ 1 | 124 | 108.8 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| delta | sparams.delta_max | ≤ 1 | 0.4652 | 0.4947 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| p1db | compression.p1db_dbm | ≥ 10 dBm | 12.31 | 10.24 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| pae | compression.pae_pct | ≥ 10 % | 19.1 | 14.51 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| hbm_high | hbm.vbase_max_v | ≤ 1.2 V | – | 0.4302 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| hbm_low | hbm.vbase_min_v | ≥ -0.8 V | – | -0.4297 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq | iq.iq_ma | ≤ 60 mA | 32.5 | 32.5 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 34.07 | tt sample 19 | extracted core | signoff run signoff/ribtankdriver.toml |
+| function_tt | function.gain_db | ≥ 16 dB | 19.76 | 19.76 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| function | function.gain_db | ≥ 16 dB | 19.76 | 17.22 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| model | model.p1db_error_db | ≤ 0.5 dB | 0.1956 | 0.2501 | slow_hot | model against the extracted core | signoff run signoff/ribtankdriver.toml |
+| p1db_model | model.p1db_dbm | ≥ 10 dBm | 12.51 | 10.5 | slow_hot | model fitted to the extracted core | signoff run signoff/ribtankdriver.toml |
 | en_leak | enleak.leak_ua | ≤ 1 uA (stretch) | – | 2.207e-05 | fast_cold temp=105 vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
-| oip3 | twotone.oip3_dbm | ≥ 19 dBm (stretch) | 24.65 | 24.65 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
-| iq_off (project) | offstate.iq_off_ua | ≤ 10 uA | 0.2506 | 0.6956 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| bias_vce (project) | iq.bias_vce_max_v | ≤ 1.6 V | 1.052 | 1.443 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| iref_pin (project) | iq.iref_pin_v | ≤ 2 V | 1.785 | 1.903 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k_wide (project) | sparams.k_wide_min | ≥ 1 | 123.1 | 108.5 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k_package (project) | sparams_package.k_min | ≥ 1 | 1.519 | 1.221 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| oip3 | twotone.oip3_dbm | ≥ 19 dBm (stretch) | 24.43 | 24.43 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq_off (project) | offstate.iq_off_ua | ≤ 10 uA | 0.2507 | 0.6981 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| bias_vce (project) | iq.bias_vce_max_v | ≤ 1.6 V | 1.053 | 1.443 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| iref_pin (project) | iq.iref_pin_v | ≤ 2 V | 1.785 | 1.902 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_wide (project) | sparams.k_wide_min | ≥ 1 | 124 | 108.8 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_package (project) | sparams_package.k_min | ≥ 1 | 1.493 | 1.201 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | s21_package (project) | sparams_package.s21_db | ≥ 16 dB | 19.95 | 17.12 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| s11_package (project) | sparams_package.s11_max_db | ≤ -8 dB | -24.14 | -19.29 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k_board (project) | sparams_board.k_min | ≥ 1 | 1.614 | 1.274 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s21_board (project) | sparams_board.s21_db | ≥ 16 dB | 19.92 | 17.13 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| s11_board (project) | sparams_board.s11_max_db | ≤ -8 dB | -26.87 | -20.44 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11_package (project) | sparams_package.s11_max_db | ≤ -8 dB | -23.93 | -19.16 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_board (project) | sparams_board.k_min | ≥ 1 | 1.58 | 1.25 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s21_board (project) | sparams_board.s21_db | ≥ 16 dB | 19.91 | 17.11 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11_board (project) | sparams_board.s11_max_db | ≤ -8 dB | -26.63 | -20.42 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | s11_wide_package (project) | sparams_package.s11_wide_max | ≤ 1 | 0.8507 | 0.8508 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s22_wide_package (project) | sparams_package.s22_wide_max | ≤ 1 | 0.9851 | 0.9884 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s22_wide_package (project) | sparams_package.s22_wide_max | ≤ 1 | 0.7577 | 0.9517 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | s11_wide_board (project) | sparams_board.s11_wide_max | ≤ 1 | 0.8507 | 0.8508 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s22_wide_board (project) | sparams_board.s22_wide_max | ≤ 1 | 0.9851 | 0.9884 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| cell_sharing (project) | iq.cell_share_max | ≤ 1.1 | – | 1.056 | tt sample 15 | extracted core | signoff run signoff/ribtankdriver.toml |
-| top_vcb (project) | compression.top_vcb_pk_v | ≤ 2.12 V | 1.889 | 2.001 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| vcas_ripple (project) | compression.vcas_pp_v | ≤ 0.1 V | 0.03927 | 0.09077 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s21 | sparams.s21_db | ≥ 16 dB | 19.88 | 17.38 | slow_hot | extracted core | signoff run signoff/core.toml |
+| s22_wide_board (project) | sparams_board.s22_wide_max | ≤ 1 | 0.7404 | 0.9373 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| cell_sharing (project) | iq.cell_share_max | ≤ 1.1 | – | 1.07 | tt sample 5 | extracted core | signoff run signoff/ribtankdriver.toml |
+| top_vcb (project) | compression.top_vcb_pk_v | ≤ 2.12 V | 1.792 | 1.897 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| vcas_ripple (project) | compression.vcas_pp_v | ≤ 0.1 V | 0.03597 | 0.08476 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| vcc_zap_high (project) | hbm_vcc.vcc_max_v | ≤ 3.6 V | – | 2.909 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| vcc_zap_low (project) | hbm_vcc.vcc_min_v | ≥ -2 V | – | -1.39 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
+| zap_driver_vcb (project) | hbm_vcc.driver_vcb_max_v | ≤ 3.6 V | – | 2.627 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| rfin_vcc_driver_vcb (project) | hbm_rfin_vcc.driver_vcb_max_v | ≤ 3.6 V | – | 3.03 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| rfin_vcc_high (project) | hbm_rfin_vcc.vbase_max_v | ≤ 1.2 V | – | 0.3478 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| rfin_vcc_low (project) | hbm_rfin_vcc.vbase_min_v | ≥ -0.8 V | – | -0.3395 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
+| clamp_powerup_peak (project) | powerup.clamp_peak_ma | ≤ 1 mA | – | 0.0002136 | fast_hot vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
+| clamp_powerup (project) | powerup.clamp_end_ua | ≤ 1 uA | – | 0.04114 | fast_hot vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
+| clamp_powerup_fast (project) | powerup_fast.clamp_end_ua | ≤ 1 uA | – | 0.04114 | fast_hot vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
+| clamp_rf (project) | rf_package.clamp_ua | ≤ 10 uA | 7.798e-05 | 0.04817 | fast_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| rfout_zap_high (project) | hbm_rfout.coll_max_v | ≤ 3.6 V | – | 2.88 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| rfout_zap_low (project) | hbm_rfout.coll_min_v | ≥ -2 V | – | -1.362 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
+| s21 | sparams.s21_db | ≥ 16 dB | 19.81 | 17.28 | slow_hot | extracted core | signoff run signoff/core.toml |
 
 The project's own rows hold what the specification leaves open. iq_off holds
 the supply current with EN low to 10 uA, so that an amplifier that never turns
@@ -346,26 +358,21 @@ iref_pin holds the IREF pin to the 2.0 V of section 2. k_wide carries K to
 30 GHz, where the bypass loops would make the output active. The package and
 board rows are judged under the two conditions of section 2, with every pad's
 capacitance, and the four wide rows hold the largest |S11| and |S22| from 0.1
-to 30 GHz at or below 1 there. The largest |S22| is the DC block's passive
-reflection at 0.1 GHz (0.988 at fast_cold), and above 5 GHz it is 0.94 at
-14.8 GHz. cell_sharing holds
+to 30 GHz at or below 1 there. With the output tank in place the largest
+|S22| is 0.95, at 14.5 GHz at fast_cold in the package. cell_sharing holds
 the highest output cell's current to 1.1 times the mean over 20 fixed
 mismatch seeds. top_vcb holds the top devices' peak Vcb at P1dB under
 2.12 V, the avalanche bound at 105 C, and vcas_ripple holds the cascode bias
-still at P1dB.
+still at P1dB. The zap rows hold VCC, the driver's base and collector-base
+and the top collectors during +/-1 kV on VCC, on RFIN against VCC and on
+RFOUT, at tt at -40 and 105 C like the specification's HBM rows, with the
+two ground pins joined on the paddle through their wires. The clamp rows
+hold the supply clamp below 1 mA during the rated 20 us ramp, below 1 uA
+20 us after that ramp and after a 1 us ramp, which fires it, and below
+10 uA with RF in the package, where VCC has its bond wire.
 
-The compression of the extracted core at tt is compared with the schematic's
-in doc/core_compression.rst (`make core-compression`). The extracted core
-loses 0.85 dB of gain and 0.25 dB of output P1dB. The runs outside CI are
-recorded as follows: the core extracted with resistance in doc/core_rc.rst,
-where every row of the table above that it runs is met, the crossing corners
-in doc/crossings.rst, where P1dB is lowest (10.35 dBm) with fast resistors
-and slow HBTs at 105 C and 2.3 V and the misses of section 8 are listed, K to
-30 GHz at every corner, the capacitance between the pins, the bypass-loop
-inductance, the paddle inductance and the ground-wire coupling in
-doc/inductance.rst, and the current density of every DC path in
-doc/layout.rst. doc/corner_runs.rst and doc/rated_input.rst are from the
-circuit before the two ground pins (section 8).
+The runs outside CI and their records are listed in section 8, with the
+drawing and circuit that each was made on.
 
 ![Compression at the five corners](doc/img/compression.png)
 
@@ -401,13 +408,31 @@ run outside CI, and each writes its record into doc/.
 
 CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
 missing and calls `make test`. On a fresh clone with an empty HOME it took
-CITIME minutes (CISECONDS s) on this machine's 8 cores and CICPU minutes of CPU
-time (user and system), so a machine with 2 cores needs about CITWO minutes.
+28.5 minutes (1,709 s) on this machine's 8 cores and 109 minutes of CPU
+time (user and system), so a machine with 2 cores needs about 60 minutes.
 The CPU time of each testbench at one corner in that run is given in the
 following table, from the run folders' file times, which on a loaded
 machine count the run's wall time on its one thread.
 
-CPUTABLE
+| Testbench | Run | Seconds | Runs in CI | Seconds, all runs |
+|---|---|---|---|---|
+| compression | tt | 338 | 5 | 1759 |
+| enleak | tt temp=105 vdd=2.7 | 2 | 5 | 8 |
+| function | tt | 76 | 5 | 374 |
+| hbm | tt temp=-40 | 23 | 2 | 46 |
+| hbm_rfin_vcc | tt temp=-40 | 5 | 2 | 12 |
+| hbm_rfout | tt temp=-40 | 33 | 2 | 67 |
+| hbm_vcc | tt temp=-40 | 8 | 2 | 20 |
+| iq | tt | 34 | 25 | 863 |
+| model | tt | 247 | 5 | 1287 |
+| offstate | tt | 3 | 5 | 13 |
+| powerup | tt vdd=2.7 | 5 | 5 | 25 |
+| powerup_fast | tt vdd=2.7 | 3 | 5 | 15 |
+| rf_package | tt | 44 | 5 | 293 |
+| sparams | tt | 2 | 5 | 9 |
+| sparams_board | tt | 2 | 5 | 11 |
+| sparams_package | tt | 2 | 5 | 11 |
+| twotone | tt | 573 | 1 | 573 |
 
 ## 8. Status
 
@@ -426,12 +451,31 @@ The three planted circuit faults are caught: the tank's series cap_cmim
 entered 4.6 um wide in place of 46 um fails S11, the output cells' ballast
 entered 3 um wide in place of 12 um, in the layout and the schematic alike,
 drops the fitted model's P1dB below 10 dBm, and the supply clamp's timer
-capacitor entered 7.5 um square in place of 75 um lets VCC rise to FAULTVCC V
+capacitor entered 7.5 um square in place of 75 um lets VCC rise to 8.48 V
 during +1 kV on VCC, failing vcc_zap_high. The closest margins are P1dB at
-slow_hot (P1DBHOT dBm), the model's P1dB at slow_hot (MODELP1DB dBm) and
-vcas_ripple at fast_cold (RIPPLE V against 0.1 V).
+slow_hot (10.24 dBm), the model's P1dB at slow_hot (10.50 dBm) and
+vcas_ripple at fast_cold (0.085 V against 0.1 V).
 
-RECORDS
+The clean-clone CI run of section 7 ran while `make inductance` and `make
+core-rc` ran beside it at the lowest priority. Those two records, and the
+current-density table of doc/layout.rst (`make layout-doc`), the model's
+fitted cards and AM-AM plot (`make model-curves`) and the datasheet (`make
+datasheet`), were made on the final drawing, with the supply clamp and the
+output tank. In doc/inductance.rst, K from 0.1 to 30 GHz reaches its goal of
+1 only at slow_hot and falls to 0.26 near 15.5 GHz at fast_cold in the
+package, as before the clamp. K in the package tolerates 0.2 pF added between
+the grounds or from VCC to vss at tt and 0.1 pF at fast_cold, short of the
+goal of 0.3 pF, and at least 10 pF from VCC to vss_out (goal 5 pF), where the
+clamp's junctions sit. On the board it tolerates 54 pH from the paddle to the
+board and a coupling of 0.5 between the ground groups at fast_cold (goals
+20 pH and 0.2). RCRECORD
+
+doc/crossings.rst (`make crossings`) and doc/core_compression.rst (`make
+core-compression`) were made on the drawing before the supply clamp and the
+output tank and were not rerun. There, top_vcb missed by 25 mV at
+rc_slow_hbt_fast_cold (2.145 V at -40 C and 2.7 V against the row's 2.12 V,
+the avalanche bound at 105 C). doc/corner_runs.rst and doc/rated_input.rst
+were made on the circuit before the two ground pins and were not rerun.
 
 The datasheet is doc/datasheet.rst, and doc/port_note.rst records each change
 from the reference design and its reason.
