@@ -410,7 +410,9 @@ CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
 missing and calls `make test`. On a fresh clone with an empty HOME it took
 28.5 minutes (1,709 s) on this machine's 8 cores and 109 minutes of CPU
 time (user and system), so a machine with 2 cores needs about 60 minutes.
-The CPU time of each testbench at one corner in that run is given in the
+The rows took 977 s of it, where the two-tone testbench is the longest run,
+and the three circuit faults 551 s, most of it the model testbench at five
+corners under the ballast fault. The CPU time of each testbench at one corner in that run is given in the
 following table, from the run folders' file times, which on a loaded
 machine count the run's wall time on its one thread.
 
