@@ -224,6 +224,17 @@ their capacitors hold at vss at RF, and they add about 170 fF.
 doc/layout.rst gives each part's share. The output snubber hangs below the
 fourth cell, beside the DC block.
 
+The supply clamp is its own block in the core's lower right corner, beside
+the filter row, whose bottom plate it shares as vss_out. Its main device is
+eight fingers of 200 um upright at the core's right edge, with one substrate
+tie along its side, and Metal3 bars across the fingers end in a source spine
+and a drain spine stacked to TopMetal1. The VCC pad is bonded to the clamp's
+TopMetal1 plate, and a 5 um TopMetal2 line carries vcc from there to the
+enable clamp and the vccf feed. The enable switch is four fingers of 50 um
+beside the bias, because every extracted finger costs CPU time in every
+transient testbench (doc/failures.rst, cases 25 and 29). doc/layout.rst,
+section 6, describes the clamp's discharge path.
+
 The four output cells stand in a row at a 50 um pitch, and the bias
 reference device stands beside the first cell at the height of the bottom
 transistors. Each cell carries its current in a straight column from the
