@@ -211,15 +211,15 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s21
      - sparams.s21_db
      - ≥ 16 dB
-     - 19.88
-     - 17.38
+     - 19.81
+     - 17.28
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s11
      - sparams.s11_max_db
      - ≤ -8 dB
-     - -32.45
+     - -32.51
      - -22.05
      - slow_cold
      - extracted core
@@ -227,32 +227,32 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - k
      - sparams.k_min
      - ≥ 1
-     - 123.1
-     - 108.5
+     - 124
+     - 108.8
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - delta
      - sparams.delta_max
      - ≤ 1
-     - 0.839
-     - 0.8419
-     - fast_cold
+     - 0.4652
+     - 0.4947
+     - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - p1db
      - compression.p1db_dbm
      - ≥ 10 dBm
-     - 12.42
-     - 10.44
+     - 12.31
+     - 10.24
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - pae
      - compression.pae_pct
      - ≥ 10 %
-     - 19.63
-     - 15.17
+     - 19.1
+     - 14.51
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -260,7 +260,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm.vbase_max_v
      - ≤ 1.2 V
      - –
-     - 0.4193
+     - 0.4302
      - tt temp=105
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -268,15 +268,15 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm.vbase_min_v
      - ≥ -0.8 V
      - –
-     - -0.4187
+     - -0.4297
      - tt temp=-40
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - iq
      - iq.iq_ma
      - ≤ 60 mA
-     - 32.48
-     - 32.48
+     - 32.5
+     - 32.5
      - tt
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -284,39 +284,39 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - iq.iq_ma
      - ≤ 60 mA
      - –
-     - 33.54
-     - tt sample 4
+     - 34.07
+     - tt sample 19
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - function_tt
      - function.gain_db
      - ≥ 16 dB
-     - 19.83
-     - 19.83
+     - 19.76
+     - 19.76
      - tt
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - function
      - function.gain_db
      - ≥ 16 dB
-     - 19.83
-     - 17.31
+     - 19.76
+     - 17.22
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - model
      - model.p1db_error_db
      - ≤ 0.5 dB
-     - 0.05515
-     - 0.05515
-     - tt
+     - 0.1956
+     - 0.2501
+     - slow_hot
      - model against the extracted core
      - signoff run signoff/ribtankdriver.toml
    * - p1db_model
      - model.p1db_dbm
      - ≥ 10 dBm
-     - 12.47
-     - 10.41
+     - 12.51
+     - 10.5
      - slow_hot
      - model fitted to the extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -331,23 +331,23 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - oip3
      - twotone.oip3_dbm
      - ≥ 19 dBm (stretch)
-     - 24.65
-     - 24.65
+     - 24.43
+     - 24.43
      - tt
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - iq_off (project)
      - offstate.iq_off_ua
      - ≤ 10 uA
-     - 0.2506
-     - 0.6956
+     - 0.2507
+     - 0.6981
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - bias_vce (project)
      - iq.bias_vce_max_v
      - ≤ 1.6 V
-     - 1.052
+     - 1.053
      - 1.443
      - fast_cold
      - extracted core
@@ -356,23 +356,23 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - iq.iref_pin_v
      - ≤ 2 V
      - 1.785
-     - 1.903
+     - 1.902
      - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - k_wide (project)
      - sparams.k_wide_min
      - ≥ 1
-     - 123.1
-     - 108.5
+     - 124
+     - 108.8
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - k_package (project)
      - sparams_package.k_min
      - ≥ 1
-     - 1.519
-     - 1.221
+     - 1.493
+     - 1.201
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -387,32 +387,32 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s11_package (project)
      - sparams_package.s11_max_db
      - ≤ -8 dB
-     - -24.14
-     - -19.29
+     - -23.93
+     - -19.16
      - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - k_board (project)
      - sparams_board.k_min
      - ≥ 1
-     - 1.614
-     - 1.274
+     - 1.58
+     - 1.25
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s21_board (project)
      - sparams_board.s21_db
      - ≥ 16 dB
-     - 19.92
-     - 17.13
+     - 19.91
+     - 17.11
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s11_board (project)
      - sparams_board.s11_max_db
      - ≤ -8 dB
-     - -26.87
-     - -20.44
+     - -26.63
+     - -20.42
      - slow_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -427,8 +427,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s22_wide_package (project)
      - sparams_package.s22_wide_max
      - ≤ 1
-     - 0.9851
-     - 0.9884
+     - 0.7577
+     - 0.9517
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -443,8 +443,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s22_wide_board (project)
      - sparams_board.s22_wide_max
      - ≤ 1
-     - 0.9851
-     - 0.9884
+     - 0.7404
+     - 0.9373
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -452,31 +452,127 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - iq.cell_share_max
      - ≤ 1.1
      - –
-     - 1.056
-     - tt sample 15
+     - 1.07
+     - tt sample 5
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - top_vcb (project)
      - compression.top_vcb_pk_v
      - ≤ 2.12 V
-     - 1.889
-     - 2.001
+     - 1.792
+     - 1.897
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - vcas_ripple (project)
      - compression.vcas_pp_v
      - ≤ 0.1 V
-     - 0.03927
-     - 0.09077
+     - 0.03597
+     - 0.08476
      - fast_cold
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - vcc_zap_high (project)
+     - hbm_vcc.vcc_max_v
+     - ≤ 3.6 V
+     - –
+     - 2.909
+     - tt temp=105
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - vcc_zap_low (project)
+     - hbm_vcc.vcc_min_v
+     - ≥ -2 V
+     - –
+     - -1.39
+     - tt temp=-40
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - zap_driver_vcb (project)
+     - hbm_vcc.driver_vcb_max_v
+     - ≤ 3.6 V
+     - –
+     - 2.627
+     - tt temp=105
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - rfin_vcc_driver_vcb (project)
+     - hbm_rfin_vcc.driver_vcb_max_v
+     - ≤ 3.6 V
+     - –
+     - 3.03
+     - tt temp=105
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - rfin_vcc_high (project)
+     - hbm_rfin_vcc.vbase_max_v
+     - ≤ 1.2 V
+     - –
+     - 0.3478
+     - tt temp=105
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - rfin_vcc_low (project)
+     - hbm_rfin_vcc.vbase_min_v
+     - ≥ -0.8 V
+     - –
+     - -0.3395
+     - tt temp=-40
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - clamp_powerup_peak (project)
+     - powerup.clamp_peak_ma
+     - ≤ 1 mA
+     - –
+     - 0.0002136
+     - fast_hot vdd=2.7
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - clamp_powerup (project)
+     - powerup.clamp_end_ua
+     - ≤ 1 uA
+     - –
+     - 0.04114
+     - fast_hot vdd=2.7
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - clamp_powerup_fast (project)
+     - powerup_fast.clamp_end_ua
+     - ≤ 1 uA
+     - –
+     - 0.04114
+     - fast_hot vdd=2.7
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - clamp_rf (project)
+     - rf_package.clamp_ua
+     - ≤ 10 uA
+     - 7.798e-05
+     - 0.04817
+     - fast_hot
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - rfout_zap_high (project)
+     - hbm_rfout.coll_max_v
+     - ≤ 3.6 V
+     - –
+     - 2.88
+     - tt temp=105
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - rfout_zap_low (project)
+     - hbm_rfout.coll_min_v
+     - ≥ -2 V
+     - –
+     - -1.362
+     - tt temp=-40
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - s21
      - sparams.s21_db
      - ≥ 16 dB
-     - 19.88
-     - 17.38
+     - 19.81
+     - 17.28
      - slow_hot
      - extracted core
      - signoff run signoff/core.toml
@@ -507,139 +603,139 @@ on the extracted core.
      - \|S22\| largest
    * - ideal grounds
      - tt
-     - 123.1
+     - 124
      - 4.22
-     - 0.839
-     - 123.1
+     - 0.465
+     - 124
      - 4.22
      - 0.851
-     - 0.986
+     - 0.790
    * - ideal grounds
      - slow_cold
-     - 111.6
+     - 112.6
      - 3.98
-     - 0.837
-     - 111.6
+     - 0.473
+     - 112.6
      - 3.98
      - 0.851
-     - 0.983
+     - 0.802
    * - ideal grounds
      - slow_hot
-     - 141.4
-     - 3.35
-     - 0.836
-     - 141.4
-     - 3.35
+     - 143.3
+     - 3.55
+     - 0.495
+     - 143.3
+     - 3.55
      - 0.851
-     - 0.982
+     - 0.754
    * - ideal grounds
      - fast_cold
-     - 108.5
+     - 108.8
      - 5.62
-     - 0.842
-     - 108.5
+     - 0.442
+     - 108.8
      - 5.62
      - 0.851
-     - 0.989
+     - 0.829
    * - ideal grounds
      - fast_hot
-     - 140.6
+     - 141.6
      - 4.47
-     - 0.841
-     - 140.6
+     - 0.459
+     - 141.6
      - 4.47
      - 0.851
-     - 0.988
+     - 0.782
    * - package
      - tt
-     - 1.519
+     - 1.493
      - 10
-     - 0.838
-     - 0.9034
+     - 0.479
+     - 0.8691
      - 15.1
      - 0.851
-     - 0.985
+     - 0.758
    * - package
      - slow_cold
-     - 1.518
+     - 1.492
      - 10
-     - 0.836
-     - 0.9744
+     - 0.489
+     - 0.9511
      - 14.8
      - 0.851
-     - 0.983
+     - 0.745
    * - package
      - slow_hot
-     - 2.021
+     - 1.981
      - 10
-     - 0.835
-     - 1.34
+     - 0.485
+     - 1.335
      - 13.5
      - 0.851
-     - 0.981
+     - 0.645
    * - package
      - fast_cold
-     - 1.221
+     - 1.201
      - 10
-     - 0.841
-     - 0.3012
+     - 0.510
+     - 0.2608
      - 15.5
      - 0.851
-     - 0.988
+     - 0.952
    * - package
      - fast_hot
-     - 1.545
+     - 1.523
      - 10
-     - 0.840
-     - 0.8426
+     - 0.470
+     - 0.8017
      - 15.5
      - 0.851
-     - 0.988
+     - 0.769
    * - board
      - tt
-     - 1.614
+     - 1.58
      - 10
-     - 0.838
-     - 0.9099
+     - 0.478
+     - 0.8777
      - 15.5
      - 0.851
-     - 0.985
+     - 0.740
    * - board
      - slow_cold
-     - 1.614
+     - 1.581
      - 10
-     - 0.836
-     - 0.9771
+     - 0.488
+     - 0.955
      - 15.1
      - 0.851
-     - 0.983
+     - 0.727
    * - board
      - slow_hot
-     - 2.185
+     - 2.135
      - 10
-     - 0.835
-     - 1.324
+     - 0.484
+     - 1.318
      - 13.8
      - 0.851
-     - 0.981
+     - 0.626
    * - board
      - fast_cold
-     - 1.274
+     - 1.25
      - 10
-     - 0.841
-     - 0.3354
-     - 15.8
+     - 0.508
+     - 0.2951
+     - 15.5
      - 0.851
-     - 0.988
+     - 0.937
    * - board
      - fast_hot
-     - 1.647
+     - 1.617
      - 10
-     - 0.840
-     - 0.8545
-     - 15.8
+     - 0.469
+     - 0.8154
+     - 15.5
      - 0.851
-     - 0.988
+     - 0.752
 
 .. end generated: stability
 
@@ -712,31 +808,31 @@ extracted core.
      - 2.5
      - 27
      - 0.564
-     - 19.53
+     - 19.52
      - -5.75
    * - slow_cold
      - 2.3
      - -40
      - 0.503
-     - 21.07
+     - 21.05
      - -5.40
    * - slow_hot
      - 2.3
      - 105
-     - 0.507
-     - 20.37
+     - 0.506
+     - 20.36
      - -5.43
    * - fast_cold
      - 2.7
      - -40
      - 0.646
-     - 18.66
+     - 18.65
      - -6.18
    * - fast_hot
      - 2.7
      - 105
      - 0.656
-     - 17.98
+     - 17.97
      - -6.21
 
 .. end generated: tank_loss
@@ -756,7 +852,7 @@ Vcb under 2.12 V at every corner, the avalanche bound at 105 C
 .. generated by tools/datasheet.py from the runs in build/datasheet, do not edit by hand
 
 The following table gives the collector voltages of every HBT at the power step nearest
-the output P1dB (13.3 dBm at fast_cold and 12.4 dBm at fast_hot), at 2.7 V. Vce DC is
+the output P1dB (13.2 dBm at fast_cold and 12.3 dBm at fast_hot), at 2.7 V. Vce DC is
 the mean over the step, and the peaks are the highest instantaneous values within it.
 The figures were made by ``signoff run signoff/ribtankdriver.toml`` (``make test``) at
 fast_cold and fast_hot, on the extracted core.
@@ -773,67 +869,67 @@ fast_cold and fast_hot, on the extracted core.
      - fast_hot Vcb peak (V)
    * - drv
      - 1.541
-     - 1.859
-     - 0.999
+     - 1.865
+     - 1.005
      - 1.286
-     - 1.636
-     - 0.898
+     - 1.642
+     - 0.905
    * - bottom1
-     - 1.122
-     - 1.341
-     - 0.550
-     - 1.165
-     - 1.415
-     - 0.758
+     - 1.125
+     - 1.345
+     - 0.559
+     - 1.173
+     - 1.424
+     - 0.772
    * - bottom2
-     - 1.122
-     - 1.341
-     - 0.550
-     - 1.165
-     - 1.415
-     - 0.758
+     - 1.125
+     - 1.345
+     - 0.559
+     - 1.173
+     - 1.424
+     - 0.772
    * - bottom3
-     - 1.122
-     - 1.341
-     - 0.550
-     - 1.165
-     - 1.415
-     - 0.758
+     - 1.125
+     - 1.345
+     - 0.559
+     - 1.173
+     - 1.424
+     - 0.772
    * - bottom4
-     - 1.122
-     - 1.341
-     - 0.550
-     - 1.165
-     - 1.415
-     - 0.758
+     - 1.125
+     - 1.345
+     - 0.559
+     - 1.173
+     - 1.424
+     - 0.772
    * - top1
-     - 1.301
-     - 2.802
-     - 2.001
-     - 1.231
-     - 2.461
-     - 1.798
+     - 1.262
+     - 2.700
+     - 1.897
+     - 1.191
+     - 2.353
+     - 1.689
    * - top2
-     - 1.301
-     - 2.802
-     - 2.001
-     - 1.231
-     - 2.461
-     - 1.798
+     - 1.262
+     - 2.700
+     - 1.897
+     - 1.191
+     - 2.353
+     - 1.689
    * - top3
-     - 1.301
-     - 2.802
-     - 2.001
-     - 1.231
-     - 2.461
-     - 1.798
+     - 1.262
+     - 2.700
+     - 1.897
+     - 1.191
+     - 2.353
+     - 1.689
    * - top4
-     - 1.301
-     - 2.802
-     - 2.001
-     - 1.231
-     - 2.461
-     - 1.798
+     - 1.262
+     - 2.700
+     - 1.897
+     - 1.191
+     - 2.353
+     - 1.689
 
 .. end generated: hbt_stress
 
@@ -869,14 +965,14 @@ and 105 C at typical process, on the extracted core.
      - Rise time (ns)
      - Decay time (ns)
    * - -40
-     - 0.419
-     - -0.419
+     - 0.430
+     - -0.430
      - 0.636
      - 6.35
      - 148.1
    * - 105
-     - 0.419
-     - -0.416
+     - 0.430
+     - -0.427
      - 0.636
      - 6.35
      - 148.1
@@ -904,6 +1000,63 @@ and against VCC on through the clamp, while the DC block carries the pad's
 voltage.
 
 .. begin generated: zaps
+
+.. generated by tools/datasheet.py from the runs in build/datasheet, do not edit by hand
+
+The following table gives every zap of the part, unpowered and from a zero state, each
+at +1 kV and -1 kV through the standard network, with the two ground pins joined on the
+paddle through their bond wires. The collectors are taken against GND_OUT. The last
+three columns are the same network into a short, which checks the waveform against the
+standard. The figures were made by ``signoff run signoff/ribtankdriver.toml``
+(``make test``), whose zap rows run at -40 and 105 C at typical process, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zap
+     - Temperature (C)
+     - Figures, both polarities
+     - Peak current (A)
+     - Rise time (ns)
+     - Decay time (ns)
+   * - VCC against the ground pins
+     - -40
+     - VCC highest 2.59 V, VCC lowest -1.39 V, driver Vcb highest 2.32 V
+     - 0.636
+     - 6.35
+     - 148.1
+   * - VCC against the ground pins
+     - 105
+     - VCC highest 2.91 V, VCC lowest -1.36 V, driver Vcb highest 2.63 V
+     - 0.636
+     - 6.35
+     - 148.1
+   * - RFIN against VCC, ground pins open
+     - -40
+     - base highest 0.34 V, base lowest -0.34 V, driver Vcb highest 2.73 V
+     - 0.636
+     - 6.35
+     - 148.1
+   * - RFIN against VCC, ground pins open
+     - 105
+     - base highest 0.35 V, base lowest -0.31 V, driver Vcb highest 3.03 V
+     - 0.636
+     - 6.35
+     - 148.1
+   * - RFOUT against the ground pins and against VCC
+     - -40
+     - collectors highest 2.57 V, collectors lowest -1.36 V, DC block highest 14.16 V
+     - 0.636
+     - 6.35
+     - 148.1
+   * - RFOUT against the ground pins and against VCC
+     - 105
+     - collectors highest 2.88 V, collectors lowest -1.32 V, DC block highest 14.47 V
+     - 0.636
+     - 6.35
+     - 148.1
+
 .. end generated: zaps
 
 .. image:: img/zaps.png
@@ -913,6 +1066,68 @@ The clamp must stay off in operation and after power-up, and it never holds
 itself on, because a single inverter has no feedback.
 
 .. begin generated: clamp
+
+.. generated by tools/datasheet.py from the runs in build/datasheet, do not edit by hand
+
+The following table gives the supply clamp's current while VCC ramps from 0 to 2.7 V in
+20 us with EN high, its current 20 us after that ramp and after a 1 us ramp, which fires
+it, the supply current after the 20 us ramp, and the clamp's mean current and the
+peak-to-peak voltage on the VCC pad with 2.45 GHz at -10 dBm available under the package
+condition. The figures were made by ``signoff run signoff/ribtankdriver.toml``
+(``make test``) at each corner, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Clamp peak, 20 us ramp (uA)
+     - Clamp after 20 us ramp (nA)
+     - Clamp after 1 us ramp (nA)
+     - Supply current (mA)
+     - Clamp with RF (nA)
+     - VCC ripple (V)
+   * - tt
+     - 27
+     - 0.00132
+     - 0.0633
+     - 0.0633
+     - 32.8
+     - 0.078
+     - 0.286
+   * - slow_cold
+     - -40
+     - 3.68e-06
+     - 9.65e-05
+     - 9.65e-05
+     - 31.8
+     - 9.38e-05
+     - 0.278
+   * - slow_hot
+     - 105
+     - 0.0345
+     - 2.34
+     - 2.34
+     - 30.1
+     - 2.43
+     - 0.238
+   * - fast_cold
+     - -40
+     - 5.96e-05
+     - 0.00623
+     - 0.00623
+     - 34.1
+     - 0.00686
+     - 0.329
+   * - fast_hot
+     - 105
+     - 0.214
+     - 41.1
+     - 41.1
+     - 33.9
+     - 48.2
+     - 0.279
+
 .. end generated: clamp
 
 9. Enable and off state
@@ -945,33 +1160,33 @@ extracted core.
    * - tt
      - 2.5
      - 27
-     - 19.83
-     - -65.46
-     - 65.1
+     - 19.76
+     - -65.71
+     - 65.4
    * - slow_cold
      - 2.3
      - -40
-     - 20.24
-     - -64.48
-     - 82.6
+     - 20.19
+     - -64.67
+     - 83.2
    * - slow_hot
      - 2.3
      - 105
-     - 17.31
-     - -64.90
-     - 78.3
+     - 17.22
+     - -65.10
+     - 78.6
    * - fast_cold
      - 2.7
      - -40
-     - 21.63
-     - -66.24
-     - 54.6
+     - 21.60
+     - -66.56
+     - 54.8
    * - fast_hot
      - 2.7
      - 105
-     - 19.06
-     - -66.58
-     - 49.1
+     - 18.97
+     - -66.89
+     - 49.3
 
 .. end generated: enable
 
@@ -1007,15 +1222,15 @@ from 80 to 100 ns. The figures were made by ``signoff run signoff/ribtankdriver.
    * - slow_hot
      - 2.3
      - 105
-     - 0.696
+     - 0.698
    * - fast_cold
      - 2.7
      - -40
-     - 0.0718
+     - 0.0719
    * - fast_hot
      - 2.7
      - 105
-     - 0.216
+     - 0.257
 
 .. end generated: off_state
 
@@ -1147,67 +1362,68 @@ of each other.
 
 .. generated by tools/model_curves.py
 
-The following table was made by ``make model-curves``. Every fit and the transistor
-P1dB are from the extracted core, and the model's P1dB is from the compiled
-model in the same stepped-power testbench.
+The following table was made by ``make model-curves``. Each model was composed from
+the driver and cascode block runs at its corner, and its P1dB is from the
+compiled model in a stepped-power testbench. The transistor P1dB is from the
+extracted core in the same testbench.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - gain_db
-     - input_resistance (ohm)
-     - output_resistance (ohm)
-     - saturation_voltage (V)
-     - knee
+     - Gain (dB)
+     - Driver gain (dB)
+     - Cascode gain (dB)
+     - Driver output (ohm)
+     - Cascode input (ohm)
      - P1dB, model (dBm)
      - P1dB, transistors (dBm)
      - Error (dB)
    * - tt
-     - 19.88
-     - 48.1
-     - 44
-     - 2.967
-     - 1.783
-     - 12.47
-     - 12.42
-     - 0.055
-   * - slow_cold
-     - 20.30
-     - 42.8
-     - 42
-     - 2.527
-     - 2.382
-     - 12.35
+     - 19.80
+     - 1.96
+     - 17.85
+     - 256
+     - 61
+     - 12.51
      - 12.31
-     - 0.039
+     - 0.196
+   * - slow_cold
+     - 20.25
+     - 2.30
+     - 17.95
+     - 275
+     - 56
+     - 12.37
+     - 12.18
+     - 0.190
    * - slow_hot
-     - 17.38
-     - 43.4
-     - 57
-     - 2.598
-     - 1.849
-     - 10.41
-     - 10.44
-     - 0.025
+     - 17.28
+     - 1.92
+     - 15.36
+     - 278
+     - 64
+     - 10.50
+     - 10.25
+     - 0.250
    * - fast_cold
-     - 21.67
-     - 54.9
-     - 33
-     - 2.886
-     - 1.750
-     - 13.26
-     - 13.26
-     - 0.003
+     - 21.63
+     - 1.89
+     - 19.74
+     - 232
+     - 53
+     - 13.36
+     - 13.23
+     - 0.128
    * - fast_hot
-     - 19.09
-     - 55.6
-     - 44
-     - 3.305
-     - 1.482
-     - 12.43
-     - 12.41
-     - 0.017
+     - 18.99
+     - 1.33
+     - 17.66
+     - 237
+     - 66
+     - 12.50
+     - 12.33
+     - 0.164
 
 .. end generated: model_fit
 

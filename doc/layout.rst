@@ -187,7 +187,7 @@ fails when a path is over its limit. The limits are the kit's
 
 The following table sets each DC path of the core against the kit's limit at 1.5 times
 its current. The currents are the means over the step at -6 dBm of available power, the
-step that the compression testbench takes as P1dB (input P1dB -5.67 dBm), of ``signoff
+step that the compression testbench takes as P1dB (input P1dB -5.66 dBm), of ``signoff
 sim signoff/ribtankdriver.toml compression --corner fast_hot --samples 0 -j 1 --out
 build/current-density``, read from its raw file by tools/current_density.py. A path
 whose current the testbench cannot give is marked so and carries the value of
@@ -209,266 +209,266 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 80 cuts
      - emitter current of the busiest output cell
-     - 7.26
-     - 10.9
+     - 7.3
+     - 11
      - 32
      - 34 %
    * - output cell: emitter bar into the emitter plate
      - Metal2
      - 18.5 um
      - emitter current of the busiest output cell
-     - 7.26
-     - 10.9
+     - 7.3
+     - 11
      - 37
-     - 29 %
+     - 30 %
    * - output cell: emitter plate to the ballast's head
      - Via1
      - 150 cuts
      - emitter current of the busiest output cell
-     - 7.26
-     - 10.9
+     - 7.3
+     - 11
      - 60
      - 18 %
    * - output cell: ballast heads
      - Metal1
      - 12 um
      - emitter current of the busiest output cell
-     - 7.26
-     - 10.9
+     - 7.3
+     - 11
      - 12
      - 91 %
    * - output cell: ballast ground end up to Metal2
      - Via1
      - 300 cuts
      - emitter current of the busiest output cell
-     - 7.26
-     - 10.9
+     - 7.3
+     - 11
      - 120
      - 9 %
    * - output cell: ballast ground end up to Metal3
      - Via2
      - 300 cuts
      - emitter current of the busiest output cell
-     - 7.26
-     - 10.9
+     - 7.3
+     - 11
      - 120
      - 9 %
    * - output cell: ballast ground end up to Metal4
      - Via3
      - 300 cuts
      - emitter current of the busiest output cell
-     - 7.26
-     - 10.9
+     - 7.3
+     - 11
      - 120
      - 9 %
    * - output cell: ballast ground end up into the vss_out plane
      - Via4
      - 300 cuts
      - emitter current of the busiest output cell
-     - 7.26
-     - 10.9
+     - 7.3
+     - 11
      - 120
      - 9 %
    * - vss_out plane (the bypass capacitors' bottom plates joined)
      - Metal5
      - 46.2 um
      - the four cells' emitter current
-     - 29.1
-     - 43.6
+     - 29.2
+     - 43.8
      - 92.4
      - 47 %
    * - output cell: top emitter fingers to the emitter bar (device's own cuts)
      - Via1
      - 80 cuts
      - top emitter current of the busiest output cell
-     - 7.27
-     - 10.9
+     - 7.3
+     - 11
      - 32
      - 34 %
    * - output cell: m plate from the top emitter down to the bottom collector
      - Metal2
      - 18.5 um
      - top emitter current of the busiest output cell
-     - 7.27
-     - 10.9
+     - 7.3
+     - 11
      - 37
-     - 29 %
+     - 30 %
    * - output cell: m plate onto the bottom collector plate
      - Via1
      - 266 cuts
      - top emitter current of the busiest output cell
-     - 7.27
-     - 10.9
+     - 7.3
+     - 11
      - 106
      - 10 %
    * - output cell: bottom collector strip into its plate
      - Metal1
      - 18.5 um
      - top emitter current of the busiest output cell
-     - 7.27
-     - 10.9
+     - 7.3
+     - 11
      - 18.5
      - 59 %
    * - output cell: top collector strip into its plate
      - Metal1
      - 18.5 um
      - collector current of the busiest output cell
-     - 7.21
-     - 10.8
+     - 7.25
+     - 10.9
      - 18.5
-     - 58 %
+     - 59 %
    * - output cell: top collector plate up to Metal2
      - Via1
      - 228 cuts
      - collector current of the busiest output cell
-     - 7.21
-     - 10.8
+     - 7.25
+     - 10.9
      - 91.2
      - 12 %
    * - output cell: collector column Metal2 to Metal3
      - Via2
      - 836 cuts
      - collector current of the busiest output cell
-     - 7.21
-     - 10.8
+     - 7.25
+     - 10.9
      - 334
      - 3 %
    * - output cell: collector column Metal3 to Metal4
      - Via3
      - 836 cuts
      - collector current of the busiest output cell
-     - 7.21
-     - 10.8
+     - 7.25
+     - 10.9
      - 334
      - 3 %
    * - output cell: collector column (Metal2 to Metal4 in parallel; one counted)
      - Metal4
      - 18.5 um
      - collector current of the busiest output cell
-     - 7.21
-     - 10.8
+     - 7.25
+     - 10.9
      - 37
      - 29 %
    * - output cell: collector column onto Metal5
      - Via4
      - 798 cuts
      - collector current of the busiest output cell
-     - 7.21
-     - 10.8
+     - 7.25
+     - 10.9
      - 319
      - 3 %
    * - output cell: collector column onto the collector bus
      - TopVia1
      - 210 cuts
      - collector current of the busiest output cell
-     - 7.21
-     - 10.8
+     - 7.25
+     - 10.9
      - 294
      - 4 %
    * - collector bus
      - TopMetal1
      - 10 um
      - the four cells' collector current
-     - 28.9
-     - 43.3
+     - 29
+     - 43.5
      - 150
      - 29 %
    * - output cell: top base resistor heads
      - Metal1
      - 2 um
      - base current of the busiest top device
-     - 0.0576
-     - 0.0863
+     - 0.0493
+     - 0.074
      - 2
      - 4 %
    * - output cell: top base resistor down to the vcas bus
      - Via1
      - 16 cuts
      - base current of the busiest top device
-     - 0.0576
-     - 0.0863
+     - 0.0493
+     - 0.074
      - 6.4
      - 1 %
    * - output cell: vcas bus
      - Metal4
      - 2 um
      - the four top bases' current from vcas
-     - 0.23
-     - 0.345
+     - 0.197
+     - 0.296
      - 4
-     - 9 %
+     - 7 %
    * - vcas from the bias up to the cells
      - Metal4
      - 1.5 um
      - the four top bases' current from vcas
-     - 0.23
-     - 0.345
+     - 0.197
+     - 0.296
      - 3
-     - 12 %
+     - 10 %
    * - bias: vcas plate up to Metal4
      - Via1
      - 40 cuts
      - the four top bases' current from vcas
-     - 0.23
-     - 0.345
+     - 0.197
+     - 0.296
      - 16
      - 2 %
    * - output cell: vb plate to the vb bus
      - Via1
      - 24 cuts
      - the four bottom bases' current
-     - 0.0231
-     - 0.0346
+     - 0.0137
+     - 0.0206
      - 9.6
      - 0 %
    * - vb bus
      - Metal3
      - 2 um
      - the four bottom bases' current
-     - 0.0231
-     - 0.0346
+     - 0.0137
+     - 0.0206
      - 4
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal4
      - 0.96 um
      - the four bottom bases' current
-     - 0.0231
-     - 0.0346
+     - 0.0137
+     - 0.0206
      - 1.92
-     - 2 %
+     - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal2
      - 0.96 um
      - the four bottom bases' current
-     - 0.0231
-     - 0.0346
+     - 0.0137
+     - 0.0206
      - 1.92
-     - 2 %
+     - 1 %
    * - vb_out from Metal4 to Metal2 and onto the vb bus
      - Via2
      - 10 cuts
      - the four bottom bases' current
-     - 0.0231
-     - 0.0346
+     - 0.0137
+     - 0.0206
      - 4
      - 1 %
    * - bias: vb_out up to Metal4
      - Via1
      - 6 cuts
      - the four bottom bases' current
-     - 0.0231
-     - 0.0346
+     - 0.0137
+     - 0.0206
      - 2.4
      - 1 %
    * - bias: vb_out base feed resistor heads
      - Metal1
      - 1 um
      - the four bottom bases' current
-     - 0.0231
-     - 0.0346
+     - 0.0137
+     - 0.0206
      - 1
-     - 3 %
+     - 2 %
    * - driver: emitter fingers to the emitter bar (device's own cuts)
      - Via1
      - 64 cuts
@@ -570,7 +570,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 14.8 um
      - driver's collector current
      - 4.94
-     - 7.4
+     - 7.41
      - 14.8
      - 50 %
    * - driver: load resistor heads
@@ -578,7 +578,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 10 um
      - driver's collector current
      - 4.94
-     - 7.4
+     - 7.41
      - 10
      - 74 %
    * - driver: load resistor up to vccf on Metal4 (Via1 to Via3 alike)
@@ -586,30 +586,30 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 147 cuts
      - driver's collector current
      - 4.94
-     - 7.4
+     - 7.41
      - 58.8
      - 13 %
    * - driver: base feed resistor heads
      - Metal1
      - 1 um
      - driver's base current
-     - 0.00515
-     - 0.00772
+     - 0.0051
+     - 0.00765
      - 1
      - 1 %
    * - driver: vb_drv route
      - Metal4
      - 1 um
      - driver's base current
-     - 0.00515
-     - 0.00772
+     - 0.0051
+     - 0.00765
      - 2
      - 0 %
    * - VCC bus at the vccf resistor
      - Metal3
      - 14 um
      - VCC pin current (driver and bias)
-     - 7.41
+     - 7.38
      - 11.1
      - 28
      - 40 %
@@ -617,7 +617,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 14 um
      - VCC pin current (driver and bias)
-     - 7.41
+     - 7.38
      - 11.1
      - 14
      - 79 %
@@ -625,7 +625,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 319 cuts
      - VCC pin current (driver and bias)
-     - 7.41
+     - 7.38
      - 11.1
      - 128
      - 9 %
@@ -633,7 +633,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 406 cuts
      - VCC pin current (driver and bias)
-     - 7.41
+     - 7.38
      - 11.1
      - 162
      - 7 %
@@ -641,7 +641,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal4
      - 14.5 um
      - VCC pin current (driver and bias)
-     - 7.41
+     - 7.38
      - 11.1
      - 29
      - 38 %
@@ -649,34 +649,34 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal4
      - 3 um
      - vccf current into the bias
-     - 2.47
-     - 3.71
+     - 2.45
+     - 3.67
      - 6
-     - 62 %
+     - 61 %
    * - bias: vccf down from Metal4 (Via1 to Via3 alike)
      - Via1
      - 84 cuts
      - vccf current into the bias
-     - 2.47
-     - 3.71
+     - 2.45
+     - 3.67
      - 33.6
      - 11 %
    * - bias: vccf plate under the vcas divider
      - Metal1
      - 6 um
      - vcas divider's top resistor current
-     - 2.35
-     - 3.52
+     - 2.32
+     - 3.47
      - 6
-     - 59 %
+     - 58 %
    * - bias: vcas divider's top resistor heads
      - Metal1
      - 6 um
      - vcas divider's top resistor current
-     - 2.35
-     - 3.52
+     - 2.32
+     - 3.47
      - 6
-     - 59 %
+     - 58 %
    * - bias: vcas plate between the divider's resistors
      - Metal1
      - 4.61 um
@@ -754,39 +754,39 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 7.5 um
      - bias return into vss
      - 2.46
-     - 3.69
+     - 3.68
      - 112
      - 3 %
    * - bias: other returns on Metal3
      - Metal3
      - 1.03 um
      - bias returns other than the sink's
-     - 0.34
-     - 0.509
+     - 0.334
+     - 0.501
      - 2.06
-     - 25 %
+     - 24 %
    * - bias: vccf strip to the helper's resistor
      - Metal1
      - 1.37 um
      - beta helper's collector current
-     - 0.149
-     - 0.224
+     - 0.15
+     - 0.225
      - 1.37
      - 16 %
    * - bias: helper's resistor heads
      - Metal1
      - 1 um
      - beta helper's collector current
-     - 0.149
-     - 0.224
+     - 0.15
+     - 0.225
      - 1
      - 22 %
    * - bias: helper's collector line
      - Metal2
      - 0.8 um
      - beta helper's collector current
-     - 0.149
-     - 0.224
+     - 0.15
+     - 0.225
      - 1.6
      - 14 %
    * - bias: helper's emitter line to the switch
@@ -794,7 +794,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 0.8 um
      - beta helper's emitter current
      - 0.15
-     - 0.224
+     - 0.225
      - 0.8
      - 28 %
    * - bias: helper's emitter line down to Metal1
@@ -802,39 +802,87 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 4 cuts
      - beta helper's emitter current
      - 0.15
-     - 0.224
+     - 0.225
      - 1.6
      - 14 %
    * - bias: helper's collector up to Metal2
      - Via1
      - 8 cuts
      - beta helper's collector current
-     - 0.149
-     - 0.224
+     - 0.15
+     - 0.225
      - 3.2
      - 7 %
    * - bias: helper's collector line down to its resistor
      - Via1
      - 4 cuts
      - beta helper's collector current
-     - 0.149
-     - 0.224
+     - 0.15
+     - 0.225
      - 1.6
      - 14 %
-   * - bias: switch's ten drain fingers
-     - Metal1
-     - 1.6 um
+   * - bias: helper's emitter line up to Metal2
+     - Via1
+     - 12 cuts
      - beta helper's emitter current
      - 0.15
-     - 0.224
+     - 0.225
+     - 4.8
+     - 5 %
+   * - bias: helper's emitter line up to Metal3
+     - Via2
+     - 12 cuts
+     - beta helper's emitter current
+     - 0.15
+     - 0.225
+     - 4.8
+     - 5 %
+   * - bias: helper's emitter on Metal3 to the switch
+     - Metal3
+     - 0.8 um
+     - beta helper's emitter current
+     - 0.15
+     - 0.225
      - 1.6
      - 14 %
+   * - bias: switch's drain bus from Metal3 to Metal2
+     - Via2
+     - 8 cuts
+     - beta helper's emitter current
+     - 0.15
+     - 0.225
+     - 3.2
+     - 7 %
+   * - bias: switch's drain bus from Metal2 to Metal1
+     - Via1
+     - 8 cuts
+     - beta helper's emitter current
+     - 0.15
+     - 0.225
+     - 3.2
+     - 7 %
+   * - bias: switch's drain bus
+     - Metal1
+     - 0.8 um
+     - beta helper's emitter current
+     - 0.15
+     - 0.225
+     - 0.8
+     - 28 %
+   * - bias: switch's two drain strips
+     - Metal1
+     - 0.32 um
+     - beta helper's emitter current
+     - 0.15
+     - 0.225
+     - 0.32
+     - 70 %
    * - bias: bias line
      - Metal1
      - 0.8 um
      - beta helper's emitter current
      - 0.15
-     - 0.224
+     - 0.225
      - 0.8
      - 28 %
    * - bias: reference resistor heads
@@ -873,10 +921,10 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 2 cuts
      - bias returns other than the sink's
-     - 0.34
-     - 0.509
+     - 0.334
+     - 0.501
      - 0.8
-     - 64 %
+     - 63 %
    * - IREF line
      - Metal2
      - 0.8 um
@@ -910,7 +958,7 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - 1
      - 0 %
 
-All 88 paths are within their limits.
+All 94 paths are within their limits.
 
 .. current-density table ends
 
