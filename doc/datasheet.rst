@@ -1430,11 +1430,11 @@ extracted core in the same testbench.
 .. image:: img/model_amam.png
    :alt: AM-AM and gain of the fitted model and the transistors at the five corners
 
-Beyond 3 dB of compression the model is not fitted. In the runs of ``make
-model-curves`` its output power lies within 0.6 dB of the transistors' from
--30 to +6 dBm at every corner. It reads high in deep saturation, by up to
-0.58 dB at +6 dBm of available power (slow_hot), which is beyond the rated
-RFIN of section 3.
+Each stage's table is fitted up to 4 dB of that stage's compression and
+continues its last slope beyond its last knot. The comparison with the
+transistors runs to 0 dBm of available power, about 6 dB above the input
+P1dB of every corner, and the composed model reads high at every corner, by
+0.13 to 0.25 dB in P1dB (slow_hot the largest).
 
 12. Layout
 ==========
