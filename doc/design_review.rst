@@ -362,9 +362,10 @@ are still open, with the figures of the review.
        re-centred with its wiring. The wiring beyond the ballast is at most
        0.52 ohm per cell (doc/layout.rst).
      - ``make core-rc`` (sparams, compression and function at every corner
-       on the core extracted with resistance, doc/core_rc.rst): every row
-       met, worst S21 17.75 dB, P1dB 10.92 dBm, PAE 17.0 % and function gain
-       17.69 dB, all at slow_hot.
+       on the core extracted with resistance, doc/core_rc.rst). With the
+       supply clamp and the output tank, P1dB at slow_hot is 9.96 dBm, a miss
+       of 0.04 dB that stands in signoff/pending (doc/failures.rst,
+       case 31), and S21 is at least 17.03 dB.
    * - 27
      - The output stage's vias and straps carried up to four times the kit's
        DC current-density limits.

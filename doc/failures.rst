@@ -346,3 +346,16 @@ unpowered while the other copy's clamp fired, because HBTs with
 self-heating stall at zero current in the cold. The two ramps are now two
 testbenches of one copy each (powerup and powerup_fast), and both run at
 every corner.
+
+31. P1dB at slow_hot falls below 10 dBm once the core's resistance is extracted
+-------------------------------------------------------------------------------
+
+With the output tank in place, the core extracted with resistance (``make
+core-rc``, outside CI) gives P1dB at slow_hot of 9.96 dBm against the
+specification's 10 dBm, where the core extracted with capacitance only gives
+10.24 dBm. Before the tank and the clamp the same run gave 10.35 dBm, so the coil's loss
+(about 0.2 dB at slow_hot) took the last of the wiring's margin. The tank's
+trial runs (case 26) showed P1dB at slow_hot rising by about 0.1 dB from a
+12 nH to a 20 nH coil, while the DC block's voltage during an RFOUT zap
+rises with the coil. No fix was tried yet, and the miss stands in
+signoff/pending.

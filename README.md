@@ -459,7 +459,9 @@ the specification and every project row is met on the extracted core at
 every corner, with the supply clamp drawn and the output tank in place, the
 package and board rows included, with three wires a ground pin and every
 pad's capacitance. The specification's later work, the Zener-free supply
-clamp and the protection of RFOUT, is built, and signoff/pending is empty.
+clamp and the protection of RFOUT, is built. signoff/pending holds one row,
+from a record outside CI: with the core extracted with resistance, P1dB at
+slow_hot is 9.96 dBm against 10 dBm (doc/failures.rst, case 31).
 The three planted circuit faults are caught: the tank's series cap_cmim
 entered 4.6 um wide in place of 46 um fails S11, the output cells' ballast
 entered 3 um wide in place of 12 um, in the layout and the schematic alike,
@@ -481,7 +483,11 @@ the grounds or from VCC to vss at tt and 0.1 pF at fast_cold, short of the
 goal of 0.3 pF, and at least 10 pF from VCC to vss_out (goal 5 pF), where the
 clamp's junctions sit. On the board it tolerates 54 pH from the paddle to the
 board and a coupling of 0.5 between the ground groups at fast_cold (goals
-20 pH and 0.2). RCRECORD
+20 pH and 0.2). With the core extracted with resistance
+(doc/core_rc.rst), P1dB at slow_hot is 9.96 dBm, 0.04 dB short of the
+specification's 10 dBm, and every other row that the record runs is met: S21
+at least 17.03 dB, in the package and on the board K at least 1.31 and S21 at
+least 16.50 dB, all at their worst corners.
 
 doc/crossings.rst (`make crossings`) and doc/core_compression.rst (`make
 core-compression`) were made on the drawing before the supply clamp and the
