@@ -42,9 +42,11 @@ the e2 bypass capacitor's, and the plates reach the vss pad on TopMetal1.
 The bias with the enable clamp has its own TopMetal1 trunk to the pad, and
 the two meet only on the pad.
 
-``signoff extract signoff/ribtankdriver.toml core`` finds 68.7 fF between
-vss and vss_out, against 250 fF when the substrate was vss. The following
-table gives each part's share, measured by extracting the core drawn
+``signoff extract signoff/ribtankdriver.toml core`` finds 69.4 fF between
+vss and vss_out on the final drawing, with the supply clamp and the enable
+switch's own substrate tie strap, against 68.7 fF before them and 250 fF
+when the substrate was vss. The following table gives each part's share on
+the drawing before the clamp, measured by extracting the core drawn
 without the link that joins that part to vss. The driver's capacitors are
 the driver's share less that of its DC return, and the pad with the trunk
 is what remains with the driver, the bias and the enable clamp all cut off.
@@ -1073,6 +1075,9 @@ clamp's metal is sized for a discharge, not for DC: at the HBM peak of
 current rule of the kit was read, so these widths are not checked against
 one.
 
-The clamp adds 11 MOS devices and 6 npn13G2 to the extracted core. In the
+Every junction and bottom plate of the clamp is on vss_out, and the
+extracted core has 590 fF between VCC and vss_out with it, where the package
+tolerates 10 pF or more (doc/inductance.rst). The clamp adds 11 MOS devices
+and 6 npn13G2 to the extracted core. In the
 function testbench at tt they cost about 22 s and 14 s of CPU time
 (doc/failures.rst, case 25).

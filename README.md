@@ -217,7 +217,7 @@ capacitors and the bias line capacitor have vss on the top plate and the
 signal on the bottom plate. The driver returns through the joined top
 plates of its capacitors, the bias with the enable clamp on its own
 TopMetal1 trunk, and the two meet only on the vss pad. The extracted core
-has 68.7 fF between the two grounds, against 250 fF when the substrate was
+has 69.4 fF between the two grounds, against 250 fF when the substrate was
 vss, and the models of the resistors with one end on vss add 25.9 fF. The
 turned capacitors' bottom plates still face the substrate on nodes that
 their capacitors hold at vss at RF, and they add about 170 fF.
