@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.common import MeasureError, Parser, check_time, first_crossing, run, worst
+from measure.common import MeasureError, Parser, check_time, first_crossing, parse_pair, run, worst
 from measure.raw import read_raw
 
 # waveform limits of the standard into a short
@@ -30,13 +30,13 @@ def waveform(time, current):
     return peak, (t90 - t10) * 1e9, (t37 - t_peak) * 1e9
 
 
-def figure_spec(text):
+def figure_spec(text, option):
     """NAME=VEC[,VEC...] as a figure name and its vectors."""
-    name, _, vectors = text.partition("=")
+    name, vectors = parse_pair(text, option)
     names = [vector.strip() for vector in vectors.split(",") if vector.strip()]
-    if not name.strip() or not names:
-        raise MeasureError(f"figure '{text}' is not NAME=VEC[,VEC...]")
-    return name.strip(), names
+    if not names:
+        raise MeasureError(f"{option} expects NAME=VEC[,VEC...], got '{text}'")
+    return name, names
 
 
 def extreme(vectors, names, largest):
@@ -78,8 +78,9 @@ def measure(argv):
     if args.base:
         figures["vbase_max_v"] = extreme(vectors, args.base, largest=True)
         figures["vbase_min_v"] = extreme(vectors, args.base, largest=False)
-    for text, largest in [(text, True) for text in args.max] + [(text, False) for text in args.min]:
-        name, names = figure_spec(text)
+    for text, largest, option in ([(text, True, "--max") for text in args.max]
+                                  + [(text, False, "--min") for text in args.min]):
+        name, names = figure_spec(text, option)
         if name in figures:
             raise MeasureError(f"figure {name} is asked for twice")
         figures[name] = extreme(vectors, names, largest)

@@ -104,5 +104,5 @@ def test_unknown_vector_fails(tmp_path):
 
 def test_malformed_figure_fails(tmp_path):
     raw = bench_raw(tmp_path / "hbm.raw")
-    with pytest.raises(MeasureError, match="NAME=VEC"):
+    with pytest.raises(MeasureError, match="NAME=VAL"):
         hbm.measure([str(raw), "--max", "pin_max_v", "--short", "i(vshort)"])
