@@ -17,6 +17,10 @@ Rload rfout 0 50
 
 Xdut rfin rfout vcc 0 0 en iref ribtankdriver
 
+* Truncation error held tight: with the default trtol, some fast_hot seeds
+* stopped with 'timestep too small' as the stages began to conduct.
+.option trtol=1
+
 .control
 save time i(vvcc)
 tran 10p 3.3u 0 500p
