@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 L 4 -300 -270 1700 -270 {}
-T {bias.sch  reference, enable switch and cascode bias sink} -300 -260 0 0 0.5 0.5 {}
+T {bias.sch  reference, enable switch, line clamp and cascode sink} -300 -260 0 0 0.5 0.5 {}
 L 4 -300 -220 1700 -220 {}
 C {devices/iopin.sym} -280 -160 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} -280 -130 0 0 {name=p2 lab=en_int}
@@ -122,8 +122,9 @@ N 340 190 340 170 {lab=bline}
 C {devices/lab_pin.sym} 340 170 0 0 {name=l21 sig_type=std_logic lab=bline}
 N 340 250 340 270 {lab=vss}
 C {devices/lab_pin.sym} 340 270 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {10 kohm pull-down holds every bias
-line low when EN is low} 300 290 0 0 0.25 0.25 {}
+T {10 kohm pull-down to vss, beside the
+clamp M4, which alone holds the line
+down once the stages have conducted} 300 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 680 220 0 0 {name=R4
 w=1u
 l=2u
@@ -212,3 +213,72 @@ C {devices/lab_pin.sym} 680 910 0 0 {name=l42 sig_type=std_logic lab=bline}
 T {2.4 pF keeps RF from the base feeds
 off the bias line and the IREF pin;
 vss on the top plate, off the substrate} 640 930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 220 0 0 {name=M4
+l=0.45u
+w=4u
+ng=1
+m=1
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1380 190 1380 170 {lab=bline}
+C {devices/lab_pin.sym} 1380 170 0 1 {name=l43 sig_type=std_logic lab=bline}
+N 1340 220 1320 220 {lab=off}
+C {devices/lab_pin.sym} 1320 220 0 0 {name=l44 sig_type=std_logic lab=off}
+N 1380 250 1380 270 {lab=vss_out}
+C {devices/lab_pin.sym} 1380 270 0 1 {name=l45 sig_type=std_logic lab=vss_out}
+N 1380 220 1420 220 {lab=vss_out}
+C {devices/lab_pin.sym} 1420 220 0 1 {name=l46 sig_type=std_logic lab=vss_out}
+T {bias-line clamp, on while EN is low. About
+0.5 kohm at fast_hot, so that the avalanche
+current that flows out of the bases there once
+the stages conduct cannot hold the line up, as
+it can against R3 alone. No wider, because its
+drain loads the bias line, an RF ground of vss,
+toward vss_out. Source on vss_out, its body} 1320 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 540 0 0 {name=M5
+l=0.4u
+w=2u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1380 510 1380 490 {lab=vcc}
+C {devices/lab_pin.sym} 1380 490 0 1 {name=l47 sig_type=std_logic lab=vcc}
+N 1340 540 1320 540 {lab=en_int}
+C {devices/lab_pin.sym} 1320 540 0 0 {name=l48 sig_type=std_logic lab=en_int}
+N 1380 570 1380 590 {lab=off}
+C {devices/lab_pin.sym} 1380 590 0 1 {name=l49 sig_type=std_logic lab=off}
+N 1380 540 1420 540 {lab=vcc}
+C {devices/lab_pin.sym} 1420 540 0 1 {name=l50 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 860 0 0 {name=M6
+l=0.45u
+w=1u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1380 830 1380 810 {lab=off}
+C {devices/lab_pin.sym} 1380 810 0 1 {name=l51 sig_type=std_logic lab=off}
+N 1340 860 1320 860 {lab=en_int}
+C {devices/lab_pin.sym} 1320 860 0 0 {name=l52 sig_type=std_logic lab=en_int}
+N 1380 890 1380 910 {lab=vss_out}
+C {devices/lab_pin.sym} 1380 910 0 1 {name=l53 sig_type=std_logic lab=vss_out}
+N 1380 860 1420 860 {lab=vss_out}
+C {devices/lab_pin.sym} 1420 860 0 1 {name=l54 sig_type=std_logic lab=vss_out}
+T {inverter for the clamp's gate, small: it
+drives one 4 um gate. On vss_out like the clamp} 1320 930 0 0 0.25 0.25 {}

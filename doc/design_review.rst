@@ -545,3 +545,9 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
        function testbench (doc/failures.rst, case 25).
      - CI on a clean clone: 28.5 minutes and 109 minutes of CPU on
        8 cores, with each testbench's CPU time in the README.
+   * - 42
+     - At fast_hot, EN falling after EN high left 8.2 mA: avalanche current
+       out of the bases held the bias line up against 10 kohm.
+     - serious
+     - An inverter-driven nMOS clamps the bias line while EN is low.
+     - iq_disable and iq_disable_mismatch.

@@ -359,3 +359,38 @@ trial runs (case 26) showed P1dB at slow_hot rising by about 0.1 dB from a
 12 nH to a 20 nH coil, while the DC block's voltage during an RFOUT zap
 rises with the coil. No fix was tried yet, and the miss stands in
 signoff/pending.
+
+32. EN low did not turn the amplifier off again at fast_hot
+-----------------------------------------------------------
+
+With EN raised and then lowered through 1 kohm, the supply current at
+fast_hot 3 us after EN fell was 8.17 mA, against 0.26 uA before EN first
+rose, on the extracted core and on the schematic alike. Every other corner
+returned to its off current. With EN low the enable switch cuts the bias
+line off from the mirror, and its only pull-down was the 10 kohm R3. Once
+the stages conduct, the driver (Vcb near 1.5 V) and the bottom output
+devices (near 1.2 V) are in the kit model's weak avalanche at 105 C, and at
+the fast HBT corner's high beta the avalanche current reverses their base
+currents. That current held the line at 0.725 V against R3, a second stable
+state with 7.9 mA of supply current. With the line held by a swept source
+and EN low, the current that the circuit drove into it crossed zero at 0.69
+and 0.72 V and peaked at +2.2 uA near 0.70 V (schematic, fast_hot). The
+offstate testbench starts with EN low and the function testbench never
+lowers it, so neither could show the state. The disable testbench and the
+rows iq_disable and iq_disable_mismatch now do.
+
+The bias line is now clamped to vss_out while EN is low by a 4 um
+sg13_hv_nmos, driven by a small inverter from en_int. In the same sweep the
+circuit draws at least 1.05 mA out of the bias line at 0.70 V, and 0.64 mA
+and 0.44 mA out of vb_out and vb_drv, where R4 and R5 sit between the clamp
+and the bases. The clamp and the inverter return to vss_out, their body. A
+first drawing with their sources on vss added a junction between the grounds
+and took K in the package at fast_cold from 1.20 to 1.16; on vss_out, and at
+4 um in place of 10 um, it is 1.19. During an unpowered zap the bias line
+now follows vss_out, and the driver's peak Vcb during RFIN zaps against VCC
+rose from 3.03 to 3.10 V at 105 C.
+
+The disable testbench first stopped with a time step too small as the
+stages began to conduct, in 4 of 20 fast_hot seeds, with the default
+truncation-error tolerance at every largest step tried from 100 to 500 ps.
+It runs with trtol = 1, which ran every corner and seed.

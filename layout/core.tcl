@@ -294,6 +294,58 @@ pin   vss metal3 50 1.4
 # substrate tie beside the switch, up to Metal5 for the vss_out strap of the core
 stack 1 5    24.08 6.53  24.92 7.47
 
+# ---------------------------------------------------------------- bias-line clamp
+# Inverter (nMOS at xn, pMOS at xp) and the clamp nMOS at xc, between the
+# switch and the sink, within 20 um of the substrate tie above. Both nMOS
+# return to that tie (vss_out), their body, so that they add no junction
+# between the two grounds.
+set xn 10
+set xp 16
+set yi 4
+set xc 27
+set yc 2.5
+place bias_invn $xn $yi
+place bias_invp $xp $yi
+place bias_ntap {$xp + 2.6} $yi
+rect  nwell  {$xp - 0.62} {$yi - 0.62} {$xp + 3.84} {$yi + 2.62}
+place bias_clamp $xc $yc
+
+# en_int: from the switch's gate feed on Metal2 up into the inverter's gates
+rect  poly     {$xn + 0.34} {$yi - 0.9} {$xp + 0.74} {$yi - 0.18}
+rect  polycont {$xn + 2.5} {$yi - 0.8} {$xp - 1} {$yi - 0.28}
+rect  metal1   {$xn + 2.4} 1.0 {$xp - 0.9} {$yi - 0.2}
+stack 1 2      {$xn + 2.4} 1.0 {$xn + 3.4} 2.0
+rect  metal2   {$xn + 2.4} -2.5 {$xn + 3.4} 2.0
+rect  metal2   -9.3 -2.5 {$xn + 3.4} -1.5
+
+# sources: the inverter's nMOS across on Metal3 and the clamp's on Metal1
+# into the tie; the pMOS and its well tie up into the vccf route on Metal4
+rect  metal1 {$xn + 0.07} {$yi + 1} {$xn + 0.23} 7.47
+stack 1 3    {$xn - 0.5} 6.53 {$xn + 0.4} 7.47
+rect  metal3 {$xn - 0.5} 6.53 24.92 7.47
+rect  metal1 24.5 6.6 {$xc + 0.23} 7.4
+rect  metal1 {$xc + 0.07} $yc {$xc + 0.23} 7.4
+rect  metal1 {$xp + 0.07} {$yi + 2} {$xp + 0.23} 12.5
+rect  metal1 {$xp + 2.68} {$yi + 1.9} {$xp + 3.52} 12.5
+rect  metal1 {$xp + 0.07} 11.7 {$xp + 3.52} 12.5
+stack 1 2    {$xp + 0.07} 11.7 {$xp + 3.52} 12.5
+rect  metal2 {$xp + 0.07} 11.7 {$xp + 3.52} 15.0
+stack 2 4    {$xp + 0.07} 14.0 {$xp + 3.52} 15.0
+
+# off: inverter drains on Metal2 across to the clamp's gate contact
+rect  metal1 {$xn + 0.9}  {$yi + 1} {$xn + 1.06} 8.6
+rect  metal1 {$xp + 0.85} {$yi + 2} {$xp + 1.01} 8.6
+stack 1 2    {$xn + 0.7}  8.0 {$xn + 1.26} 8.6
+stack 1 2    {$xp + 0.65} 8.0 {$xp + 1.21} 8.6
+rect  metal2 {$xn + 0.7}  8.0 {$xc + 3} 8.6
+rect  metal2 {$xc + 2.3} {$yc - 0.88} {$xc + 3} 8.6
+rect  poly     {$xc + 0.34} {$yc - 0.9} {$xc + 3} {$yc - 0.18}
+rect  polycont {$xc + 2.42} {$yc - 0.8} {$xc + 2.9} {$yc - 0.28}
+stack 1 2    {$xc + 2.3} {$yc - 0.88} {$xc + 3} {$yc - 0.2}
+
+# clamp drain down into bline
+rect  metal1 {$xc + 0.9} -0.4 {$xc + 1.06} $yc
+
 gds write build/layout/bias.gds
 # ======================================================================== driver
 load driver

@@ -53,6 +53,10 @@ SIZES = {
     "bias_cline":  ("cmim",    {"w": 40,   "l": 40}),
     "bias_switch": ("nmosHV",  {"w": 200,  "l": 0.45, "ng": 4}),
     "bias_swtap":  ("ptap1",   {"w": 1,    "l": 50}),
+    "bias_clamp":  ("nmosHV",  {"w": 4,    "l": 0.45, "ng": 1}),
+    "bias_invp":   ("pmosHV",  {"w": 2,    "l": 0.4,  "ng": 1}),
+    "bias_invn":   ("nmosHV",  {"w": 1,    "l": 0.45, "ng": 1}),
+    "bias_ntap":   ("ntap1",   {"w": 1,    "l": 2}),
     # enable clamp
     "en_r":        ("rsil",    {"w": 1,    "l": 28}),
     "en_q":        ("npn13G2", {"Nx": 1}),
