@@ -79,7 +79,8 @@ and 5 under the package and board conditions assume this pad.
 ===========================
 
 The ratings in the following table are the limits over which the design was
-simulated. No run went beyond them, so no margin above them is claimed.
+simulated. No run went beyond them, except at RFIN, which the compression
+testbench steps to +6 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -89,10 +90,11 @@ simulated. No run went beyond them, so no margin above them is claimed.
      - Rating
      - Basis
    * - RFIN available power
-     - -10 dBm
-     - The top devices' peak Vcb stays below the avalanche bound (M - 1 = 0.1)
-       of its corner's temperature at every corner up to this step, and
-       fast_cold at 2.7 V sets it (``make rated-input``, extracted core).
+     - not stated
+     - Not stated for the current circuit, because doc/rated_input.rst was
+       made before the two ground pins and was not rerun. At P1dB, reached at
+       -7.4 to -5.7 dBm available, the top devices' peak Vcb stays at or below
+       1.90 V (top_vcb), under the 2.12 V bound.
    * - RFIN human-body model
      - +/-1 kV
      - Driver base held within -0.8 to +1.2 V at -40 and 105 C, unpowered,

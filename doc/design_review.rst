@@ -551,3 +551,9 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
      - serious
      - An inverter-driven nMOS clamps the bias line while EN is low.
      - iq_disable and iq_disable_mismatch.
+   * - 43
+     - The README and datasheet rated RFIN at -10 dBm from a record made
+       before the two ground pins, below every corner's input P1dB.
+     - minor
+     - The maximum is withdrawn until that record is rerun.
+     - top_vcb at P1dB: 1.90 V at fast_cold.

@@ -148,10 +148,11 @@ are the specification's unless a row is the project's own.
        up to 14.5 V during the zap (section 8 of the datasheet).
    * - Rated RFIN
      - Operating drive near -10 dBm (3.4.2). No maximum is given.
-     - -10 dBm of available power at most.
-     - Above it the top Vcb leaves the range of the avalanche model.
-     - Peak Vcb 2.46 V at -10 dBm against 2.50 V at fast_cold and 2.7 V
-       (``make rated-input``, doc/rated_input.rst, extracted core).
+     - No maximum is stated for the current circuit.
+     - doc/rated_input.rst was made before the two ground pins and was not
+       rerun.
+     - At P1dB the top devices' peak Vcb stays at or below 1.90 V (top_vcb),
+       under the 2.12 V bound (signoff, extracted core).
    * - Ballast
      - No value is given.
      - 16.6 ohm rsil in each output emitter, dropping 0.11 V.

@@ -64,7 +64,7 @@ level from logic on the same supply.
 
 | Pin     | Kind      | Level                           | Function                                       |
 |---------|-----------|---------------------------------|------------------------------------------------|
-| RFIN    | RF input  | 50 ohm, up to -10 dBm           | signal input and HBM zap pin                   |
+| RFIN    | RF input  | 50 ohm                          | signal input and HBM zap pin                   |
 | RFOUT   | RF output | 50 ohm load                     | amplified signal, DC blocked, output tank      |
 | VCC     | supply    | 2.3 to 2.7 V, ramp ≥ 20 us      | both stages, bias, enable and supply clamps    |
 | GND     | ground    | 0 V, net vss, three pads        | input tank, driver, bias, enable clamp         |
@@ -87,10 +87,12 @@ ramp starts), and the clamp lets go afterwards. RFIN, RFOUT and VCC each
 withstand +/-1 kV HBM against the ground pins, and RFIN and RFOUT also
 against VCC (section 6 and the datasheet, section 8).
 
-The maximum at RFIN is -10 dBm of available power. Above it the cascode top
-devices' peak Vcb leaves the range in which the kit's avalanche model holds
-(M - 1 at most 0.1) at 2.7 V and fast_cold. doc/avalanche.rst derives the
-bound and doc/rated_input.rst gives the runs.
+The maximum at RFIN is not stated for the current circuit, because
+doc/rated_input.rst was made before the two ground pins and was not rerun.
+At P1dB, reached at -7.4 to -5.7 dBm available, the top devices' peak Vcb
+stays at or below 1.90 V (top_vcb), under the 2.12 V bound, where the kit's
+avalanche model holds (M - 1 at most 0.1) at 105 C. doc/avalanche.rst
+derives the bound.
 
 The amplifier is specified in a QFN package with an exposed paddle, under the
 two conditions of the following table. GND and GND_OUT are each a group of
