@@ -13,7 +13,8 @@ bypassed cell by cell and whose gain and output resistance are set by shunt
 feedback. The RF input is protected against a +/-1 kV
 human-body-model discharge by an L-C tank, a shunt coil to ground and a
 series cap_cmim, which is also the input match. A current mirror sets both
-stages from a 200 uA reference, and EN switches the mirror. The EN pin has a
+stages from a 200 uA reference, and EN switches the mirror and, while low,
+clamps its bias line to GND_OUT. The EN pin has a
 clamp of an rsil resistor and collector-base diodes to both rails. The input
 side and the output side return to their own ground pins, GND and GND_OUT,
 each a group of three pads, and an RC snubber at RFOUT keeps the amplifier
@@ -61,7 +62,8 @@ The amplifier has the seven pins given in the following table.
        in every netlist
    * - EN
      - input
-     - static level, high (VCC) enables the amplifier, low (0 V) turns it off
+     - static level, high (VCC) enables the amplifier, low (0 V) turns it
+       off, from the on state too
    * - IREF
      - input
      - 200 uA into the pin from a reference with 2.0 V of compliance
@@ -1195,8 +1197,11 @@ extracted core.
 .. image:: img/enable.png
    :alt: Output envelope after EN rises at tt
 
-The supply current with EN low and the EN pin's leakage are given in the
-following two tables.
+With EN low the enable switch opens the bias line and an nMOS clamps it to
+GND_OUT, so the avalanche current that flows out of the bases at 105 C once
+the stages have conducted cannot hold the amplifier on. The supply current
+with EN low, from the start and after EN has been high, and the EN pin's
+leakage are given in the following two tables.
 
 .. begin generated: off_state
 

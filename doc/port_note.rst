@@ -196,7 +196,10 @@ base by a small part of the pad voltage, and the diode takes the rest.
 
 A switch in the reference's emitter would leave IREF driving the helper with
 EN low, so the switch follows the helper, at about 1.3 V of gate drive, with a
-10 kohm pull-down on the bias line (doc/design_review.rst, case 14). A first
+10 kohm pull-down on the bias line (doc/design_review.rst, case 14). While EN
+is low a 4 um nMOS also clamps the line to vss_out, because at fast_hot the
+bases' avalanche current held it up against the resistor alone once the
+stages had conducted (doc/failures.rst, case 32). A first
 decoupling of 67 pF behind 2.5 ohm held tt but gave K = -21 at fast_cold with
 1 nH in VCC, and less series resistance made it worse (doc/failures.rst, case
 11, schematic). The 100 pF array that followed was removed with the two

@@ -352,11 +352,17 @@ def enable(corners):
 
 def off_state(corners):
     runs = every_corner("offstate")
-    rows = corner_rows(runs, corners, [("iq_off_ua", ".3g")])
+    cycled = every_corner("disable")
+    rows = [row + [format(value(run, only(run)[1], "iq_disable_ua"), ".3g")]
+            for row, run in zip(corner_rows(runs, corners, [("iq_off_ua", ".3g")]), cycled)]
     text = ("The following table gives the supply current with EN held low through 1 kohm, averaged "
-            "from 80 to 100 ns. "
+            "from 80 to 100 ns, and the supply current once EN has fallen from the on state: EN is "
+            "raised at 20 ns and lowered at 220 ns through 1 kohm, each edge 10 ns, and the current "
+            "is averaged from 3.23 to 3.3 us. "
             f"The figures were made by {per_corner(runs[0])}, on the extracted core.")
-    return block(text, ["Corner", "VCC (V)", "Temperature (C)", "Supply current, EN low (uA)"], rows)
+    header = ["Corner", "VCC (V)", "Temperature (C)", "Supply current, EN low (uA)",
+              "Supply current, EN low after EN high (uA)"]
+    return block(text, header, rows)
 
 
 def en_leak(corners):

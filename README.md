@@ -15,7 +15,8 @@ feedback resistor from the collectors to the bottom bases sets the output
 stage's gain and output resistance. The output stage drives the 50 ohm load
 through a choke and a cap_cmim DC block. A current mirror with a beta helper
 sets both stages from a 200 uA reference current, and an sg13_hv_nmos switch
-in the mirror turns the amplifier off when EN is low. The EN pin has a clamp of
+in the mirror turns the amplifier off when EN is low, while a small nMOS
+clamps the bias line to GND_OUT. The EN pin has a clamp of
 an rsil resistor and npn13G2 collector-base diodes. The core feeds the driver
 and the bias from VCC through their own RC filter. An RC timer, one sg13_hv
 inverter and a wide sg13_hv_nmos clamp VCC to GND_OUT during a discharge,
@@ -135,12 +136,21 @@ written beside the device in the schematic.
 | tank    | 2.6 nH shunt coil, 3.2 pF series cap_cmim                                                      |
 | driver  | npn13G2 Nx = 8 at 4.4 mA, 14 ohm rppd degeneration, 14 ohm rsil with 8.4 pF below it, 250 ohm rppd load, 20 ohm rppd base shunt with 12.3 pF, CB diode at the base |
 | output  | four cascode cells of npn13G2 Nx = 10, each with a 16.3 ohm rsil ballast (16.7 ohm with its drawn wiring), a 3 pF base bypass fed from vcas through 16.6 ohm, and a 78 ohm, 75 fF collector snubber; 1.5 kohm rppd shunt feedback with 30 fF across it and a 2 pF DC block; 3 pF vcas bypass, 8.4 pF DC block, a 25 ohm and 0.5 pF snubber from RFOUT to vss_out that also tunes the choke |
-| bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 2.4 pF bias-line bypass, 2 mA vcas sink with 261 ohm rppd |
+| bias    | diode-connected npn13G2, reference with 884 ohm rsil, beta helper, 200 um sg13_hv_nmos switch, 10 kohm pull-down, 4 um sg13_hv_nmos bias-line clamp with its inverter, 2.4 pF bias-line bypass, 2 mA vcas sink with 261 ohm rppd |
 | supply  | 8.4 ohm rsil and 24.6 pF of cap_cmim feeding vccf to the driver and bias, returned to vss_out |
 | enclamp | 200 ohm rsil, CB diodes EN to VCC and GND to EN                                                |
 | clamp   | 174 kohm rppd and 8.4 pF cap_cmim timer (1.5 us), inverter of a 76 um sg13_hv_pmos and a 38 um sg13_hv_nmos, 1600 um sg13_hv_nmos in eight fingers from VCC to vss_out, six npn13G2 Nx = 10 CB diodes from vss_out to VCC |
 | choke   | 4.7 nH coil between VCC and the collectors                                                     |
 | outtank | 12 nH coil from RFOUT to vss_out, with the 8.4 pF DC block as its series element                 |
+
+With EN low the switch cuts the bias line off from the mirror, and a 4 um
+sg13_hv_nmos, driven by an inverter from EN, clamps the line to vss_out.
+At 105 C and the fast HBT corner, the driver and the bottom output devices
+pass avalanche current out of their bases once they conduct, and against
+the 10 kohm pull-down alone that current held the line up and the amplifier
+on after EN fell (doc/failures.rst, case 32). The clamp and its inverter
+return to vss_out, their body, so that they add no junction between the
+grounds.
 
 The driver's gain is set by rppd in its load and in the unbypassed part of its
 emitter resistor, so it holds over temperature and the resistor corners. The
@@ -234,8 +244,10 @@ and a drain spine stacked to TopMetal1. The VCC pad is bonded to the clamp's
 TopMetal1 plate, and a 5 um TopMetal2 line carries vcc from there to the
 enable clamp and the vccf feed. The enable switch is four fingers of 50 um
 beside the bias, because every extracted finger costs CPU time in every
-transient testbench (doc/failures.rst, cases 25 and 29). doc/layout.rst,
-section 6, describes the clamp's discharge path.
+transient testbench (doc/failures.rst, cases 25 and 29). The bias-line
+clamp and its inverter stand between the switch and the vcas sink, within
+20 um of the switch's substrate tie, into which both nMOS return.
+doc/layout.rst, section 6, describes the clamp's discharge path.
 
 The four output cells stand in a row at a 50 um pitch, and the bias
 reference device stands beside the first cell at the height of the bottom
