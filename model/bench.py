@@ -200,7 +200,11 @@ def block_preamble(title, files, core):
 
 
 def staircase(levels):
-    """Stepped available power on node pav, STEP_CYCLES cycles a step."""
+    """Stepped available power on node pav, STEP_CYCLES cycles a step.
+
+    The truncation error is held to trtol = 3, because with the default the
+    cascode block's idle driver stopped with a time step too small at fast_hot.
+    """
     step = STEP_CYCLES / F0
     points = [f"0 {levels[0]:g}"]
     for number, level in enumerate(levels[1:], start=1):
@@ -211,6 +215,7 @@ def staircase(levels):
 .param f0 = {F0:g}
 Vpav pav 0 pwl(
 + {body})
+.option trtol=3
 .tran 8p {len(levels) * step:.6g}
 """
 
