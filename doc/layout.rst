@@ -120,6 +120,14 @@ The package rows hold with this coupling because the output snubber
 corner, K from 0.1 to 10 GHz is 1.22 and the largest |S22| above 5 GHz is
 0.94, against 0.96 and 1.14 without the snubber (doc/attempts/k_package_board.rst).
 
+The bias-line clamp and its inverter, drawn beside the enable switch, add no
+vss metal: both nMOS return to the switch's substrate tie (vss_out). The
+clamp's drain and gate load the bias line toward vss_out, and with them K in
+the package at fast_cold is 1.187 against 1.201 before, in
+``signoff sim signoff/ribtankdriver.toml sparams_package --corner
+fast_cold`` on the extracted core. With their sources on vss the first
+drawing gave 1.164 (doc/failures.rst, case 32).
+
 2. The output cells
 -------------------
 
@@ -379,16 +387,16 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Metal1
      - 2 um
      - base current of the busiest top device
-     - 0.0493
-     - 0.074
+     - 0.0494
+     - 0.0741
      - 2
      - 4 %
    * - output cell: top base resistor down to the vcas bus
      - Via1
      - 16 cuts
      - base current of the busiest top device
-     - 0.0493
-     - 0.074
+     - 0.0494
+     - 0.0741
      - 6.4
      - 1 %
    * - output cell: vcas bus
@@ -419,56 +427,56 @@ width on a metal, per cut on a via. Cut counts are those of build/layout/core.gd
      - Via1
      - 24 cuts
      - the four bottom bases' current
-     - 0.0137
-     - 0.0206
+     - 0.0135
+     - 0.0202
      - 9.6
      - 0 %
    * - vb bus
      - Metal3
      - 2 um
      - the four bottom bases' current
-     - 0.0137
-     - 0.0206
+     - 0.0135
+     - 0.0202
      - 4
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal4
      - 0.96 um
      - the four bottom bases' current
-     - 0.0137
-     - 0.0206
+     - 0.0135
+     - 0.0202
      - 1.92
      - 1 %
    * - vb_out from the bias up to the vb bus
      - Metal2
      - 0.96 um
      - the four bottom bases' current
-     - 0.0137
-     - 0.0206
+     - 0.0135
+     - 0.0202
      - 1.92
      - 1 %
    * - vb_out from Metal4 to Metal2 and onto the vb bus
      - Via2
      - 10 cuts
      - the four bottom bases' current
-     - 0.0137
-     - 0.0206
+     - 0.0135
+     - 0.0202
      - 4
      - 1 %
    * - bias: vb_out up to Metal4
      - Via1
      - 6 cuts
      - the four bottom bases' current
-     - 0.0137
-     - 0.0206
+     - 0.0135
+     - 0.0202
      - 2.4
      - 1 %
    * - bias: vb_out base feed resistor heads
      - Metal1
      - 1 um
      - the four bottom bases' current
-     - 0.0137
-     - 0.0206
+     - 0.0135
+     - 0.0202
      - 1
      - 2 %
    * - driver: emitter fingers to the emitter bar (device's own cuts)
