@@ -394,3 +394,22 @@ The disable testbench first stopped with a time step too small as the
 stages began to conduct, in 4 of 20 fast_hot seeds, with the default
 truncation-error tolerance at every largest step tried from 100 to 500 ps.
 It runs with trtol = 1, which ran every corner and seed.
+
+33. The supply clamp's planted timer fault no longer runs to the end
+--------------------------------------------------------------------
+
+Under the planted fault (the timer capacitor entered 7.5 um square in place
+of 75 um), the clamp lets go within about 15 ns, and the old circuit held
+VCC near 8.5 V during +1 kV on VCC only because its bias line floated up to
+1.9 V and the vcas sink then bled the discharge to ground. With the
+bias-line clamp (case 32) the inverter, fed from VCC during the zap, holds
+the line low, the sink stays off, and VCC passes 11.5 V. There the
+reference HBT's collector follows VCC, and ngspice stops with a time step
+too small: at 267 ns at 105 C in a run of the +1 kV copy alone, and at
+33 ns and 267 ns in the testbench's two-copy runs at -40 and 105 C. Tighter
+truncation error, smaller and larger largest steps, gmin, trap
+integration and a tenfold tighter reltol all stopped as well. The row
+vcc_zap_high would fail, but no figure is printed, so the fault is not
+counted as caught and stands in signoff/pending. A working clamp is not
+affected: VCC peaks at 2.91 V and -1.36 V, and the reference devices'
+junctions stay within 0.3 V of reverse bias during both zaps.
