@@ -407,9 +407,10 @@ the line low, the sink stays off, and VCC passes 11.5 V. There the
 reference HBT's collector follows VCC, and ngspice stops with a time step
 too small: at 267 ns at 105 C in a run of the +1 kV copy alone, and at
 33 ns and 267 ns in the testbench's two-copy runs at -40 and 105 C. Tighter
-truncation error, smaller and larger largest steps, gmin, trap
-integration and a tenfold tighter reltol all stopped as well. The row
+truncation error, smaller and larger largest steps, a larger gmin, trap
+integration and a tenfold tighter reltol stopped as well, or ran past
+20 minutes. The row
 vcc_zap_high would fail, but no figure is printed, so the fault is not
 counted as caught and stands in signoff/pending. A working clamp is not
-affected: VCC peaks at 2.91 V and -1.36 V, and the reference devices'
-junctions stay within 0.3 V of reverse bias during both zaps.
+affected: VCC peaks at 2.91 V and -1.36 V, and at 105 C the reference
+devices' junctions stay within 0.3 V of reverse bias during both zaps.
