@@ -239,7 +239,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - delta
      - sparams.delta_max
      - ≤ 1
-     - 0.4652
+     - 0.4653
      - 0.4947
      - slow_hot
      - extracted core
@@ -255,7 +255,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - pae
      - compression.pae_pct
      - ≥ 10 %
-     - 19.1
+     - 19.09
      - 14.51
      - slow_hot
      - extracted core
@@ -288,8 +288,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - iq.iq_ma
      - ≤ 60 mA
      - –
-     - 34.07
-     - tt sample 19
+     - 33.83
+     - tt sample 9
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - function_tt
@@ -311,8 +311,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - model
      - model.p1db_error_db
      - ≤ 0.5 dB
-     - 0.1956
-     - 0.2501
+     - 0.194
+     - 0.245
      - slow_hot
      - model against the extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -348,6 +348,22 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - slow_hot
      - extracted core
      - signoff run signoff/ribtankdriver.toml
+   * - iq_disable (project)
+     - disable.iq_disable_ua
+     - ≤ 10 uA
+     - 0.2518
+     - 0.6996
+     - slow_hot
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
+   * - iq_disable_mismatch (project)
+     - disable.iq_disable_ua
+     - ≤ 10 uA
+     - –
+     - 0.2612
+     - fast_hot sample 2
+     - extracted core
+     - signoff run signoff/ribtankdriver.toml
    * - bias_vce (project)
      - iq.bias_vce_max_v
      - ≤ 1.6 V
@@ -375,8 +391,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - k_package (project)
      - sparams_package.k_min
      - ≥ 1
-     - 1.493
-     - 1.201
+     - 1.476
+     - 1.187
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -391,7 +407,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s11_package (project)
      - sparams_package.s11_max_db
      - ≤ -8 dB
-     - -23.93
+     - -23.92
      - -19.16
      - slow_cold
      - extracted core
@@ -399,8 +415,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - k_board (project)
      - sparams_board.k_min
      - ≥ 1
-     - 1.58
-     - 1.25
+     - 1.56
+     - 1.233
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -415,7 +431,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s11_board (project)
      - sparams_board.s11_max_db
      - ≤ -8 dB
-     - -26.63
+     - -26.62
      - -20.42
      - slow_cold
      - extracted core
@@ -431,8 +447,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s22_wide_package (project)
      - sparams_package.s22_wide_max
      - ≤ 1
-     - 0.7577
-     - 0.9517
+     - 0.76
+     - 0.9559
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -447,8 +463,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - s22_wide_board (project)
      - sparams_board.s22_wide_max
      - ≤ 1
-     - 0.7404
-     - 0.9373
+     - 0.7428
+     - 0.9413
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -456,8 +472,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - iq.cell_share_max
      - ≤ 1.1
      - –
-     - 1.07
-     - tt sample 5
+     - 1.053
+     - tt sample 18
      - extracted core
      - signoff run signoff/ribtankdriver.toml
    * - top_vcb (project)
@@ -471,8 +487,8 @@ cells. Rows marked (project) are the project's own, not the specification's.
    * - vcas_ripple (project)
      - compression.vcas_pp_v
      - ≤ 0.1 V
-     - 0.03597
-     - 0.08476
+     - 0.03599
+     - 0.08477
      - fast_cold
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -480,7 +496,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm_vcc.vcc_max_v
      - ≤ 3.6 V
      - –
-     - 2.909
+     - 2.91
      - tt temp=105
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -496,7 +512,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm_vcc.driver_vcb_max_v
      - ≤ 3.6 V
      - –
-     - 2.627
+     - 2.752
      - tt temp=105
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -504,7 +520,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm_rfin_vcc.driver_vcb_max_v
      - ≤ 3.6 V
      - –
-     - 3.03
+     - 3.102
      - tt temp=105
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -520,7 +536,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm_rfin_vcc.vbase_min_v
      - ≥ -0.8 V
      - –
-     - -0.3395
+     - -0.3397
      - tt temp=-40
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -560,7 +576,7 @@ cells. Rows marked (project) are the project's own, not the specification's.
      - hbm_rfout.coll_max_v
      - ≤ 3.6 V
      - –
-     - 2.88
+     - 2.883
      - tt temp=105
      - extracted core
      - signoff run signoff/ribtankdriver.toml
@@ -652,94 +668,94 @@ on the extracted core.
      - 0.782
    * - package
      - tt
-     - 1.493
+     - 1.476
      - 10
      - 0.479
-     - 0.8691
+     - 0.8593
      - 15.1
      - 0.851
-     - 0.758
+     - 0.760
    * - package
      - slow_cold
-     - 1.492
+     - 1.476
      - 10
      - 0.489
-     - 0.9511
+     - 0.9439
      - 14.8
      - 0.851
-     - 0.745
+     - 0.747
    * - package
      - slow_hot
-     - 1.981
+     - 1.96
      - 10
      - 0.485
-     - 1.335
-     - 13.5
+     - 1.336
+     - 13.2
      - 0.851
-     - 0.645
+     - 0.646
    * - package
      - fast_cold
-     - 1.201
+     - 1.187
      - 10
      - 0.510
-     - 0.2608
+     - 0.2475
      - 15.5
      - 0.851
-     - 0.952
+     - 0.956
    * - package
      - fast_hot
-     - 1.523
+     - 1.506
      - 10
      - 0.470
-     - 0.8017
+     - 0.7908
      - 15.5
      - 0.851
-     - 0.769
+     - 0.771
    * - board
      - tt
-     - 1.58
+     - 1.56
      - 10
      - 0.478
-     - 0.8777
-     - 15.5
-     - 0.851
-     - 0.740
-   * - board
-     - slow_cold
-     - 1.581
-     - 10
-     - 0.488
-     - 0.955
+     - 0.8681
      - 15.1
      - 0.851
-     - 0.727
+     - 0.743
+   * - board
+     - slow_cold
+     - 1.561
+     - 10
+     - 0.488
+     - 0.9477
+     - 14.8
+     - 0.851
+     - 0.729
    * - board
      - slow_hot
-     - 2.135
+     - 2.107
      - 10
      - 0.484
-     - 1.318
-     - 13.8
+     - 1.32
+     - 13.5
      - 0.851
-     - 0.626
+     - 0.627
    * - board
      - fast_cold
-     - 1.25
+     - 1.233
      - 10
      - 0.508
-     - 0.2951
+     - 0.2806
      - 15.5
      - 0.851
-     - 0.937
+     - 0.941
    * - board
      - fast_hot
-     - 1.617
+     - 1.596
      - 10
      - 0.469
-     - 0.8154
+     - 0.804
      - 15.5
      - 0.851
-     - 0.752
+     - 0.754
 
 .. end generated: stability
 
@@ -819,7 +835,7 @@ extracted core.
      - -40
      - 0.503
      - 21.05
-     - -5.40
+     - -5.39
    * - slow_hot
      - 2.3
      - 105
@@ -1026,25 +1042,25 @@ extracted core.
      - Decay time (ns)
    * - VCC against the ground pins
      - -40
-     - VCC highest 2.59 V, VCC lowest -1.39 V, driver Vcb highest 2.32 V
+     - VCC highest 2.59 V, VCC lowest -1.39 V, driver Vcb highest 2.47 V
      - 0.636
      - 6.35
      - 148.1
    * - VCC against the ground pins
      - 105
-     - VCC highest 2.91 V, VCC lowest -1.36 V, driver Vcb highest 2.63 V
+     - VCC highest 2.91 V, VCC lowest -1.36 V, driver Vcb highest 2.75 V
      - 0.636
      - 6.35
      - 148.1
    * - RFIN against VCC, ground pins open
      - -40
-     - base highest 0.34 V, base lowest -0.34 V, driver Vcb highest 2.73 V
+     - base highest 0.34 V, base lowest -0.34 V, driver Vcb highest 2.82 V
      - 0.636
      - 6.35
      - 148.1
    * - RFIN against VCC, ground pins open
      - 105
-     - base highest 0.35 V, base lowest -0.31 V, driver Vcb highest 3.03 V
+     - base highest 0.35 V, base lowest -0.31 V, driver Vcb highest 3.10 V
      - 0.636
      - 6.35
      - 148.1
@@ -1056,7 +1072,7 @@ extracted core.
      - 148.1
    * - RFOUT against the ground pins and against VCC
      - 105
-     - collectors highest 2.88 V, collectors lowest -1.32 V, DC block highest 14.47 V
+     - collectors highest 2.88 V, collectors lowest -1.32 V, DC block highest 14.48 V
      - 0.636
      - 6.35
      - 148.1
@@ -1165,32 +1181,32 @@ extracted core.
      - 2.5
      - 27
      - 19.76
-     - -65.71
-     - 65.4
+     - -65.73
+     - 65.5
    * - slow_cold
      - 2.3
      - -40
      - 20.19
-     - -64.67
-     - 83.2
+     - -64.68
+     - 83.4
    * - slow_hot
      - 2.3
      - 105
      - 17.22
      - -65.10
-     - 78.6
+     - 78.7
    * - fast_cold
      - 2.7
      - -40
      - 21.60
-     - -66.56
-     - 54.8
+     - -66.62
+     - 55.0
    * - fast_hot
      - 2.7
      - 105
      - 18.97
-     - -66.89
-     - 49.3
+     - -66.93
+     - 49.4
 
 .. end generated: enable
 
@@ -1208,8 +1224,11 @@ leakage are given in the following two tables.
 .. generated by tools/datasheet.py from the runs in build/datasheet, do not edit by hand
 
 The following table gives the supply current with EN held low through 1 kohm, averaged
-from 80 to 100 ns. The figures were made by ``signoff run signoff/ribtankdriver.toml``
-(``make test``) at each corner, on the extracted core.
+from 80 to 100 ns, and the supply current once EN has fallen from the on state: EN is
+raised at 20 ns and lowered at 220 ns through 1 kohm, each edge 10 ns, and the current
+is averaged from 3.23 to 3.3 us. The figures were made by
+``signoff run signoff/ribtankdriver.toml`` (``make test``) at each corner, on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -1218,26 +1237,32 @@ from 80 to 100 ns. The figures were made by ``signoff run signoff/ribtankdriver.
      - VCC (V)
      - Temperature (C)
      - Supply current, EN low (uA)
+     - Supply current, EN low after EN high (uA)
    * - tt
      - 2.5
      - 27
      - 0.251
+     - 0.252
    * - slow_cold
      - 2.3
      - -40
      - 0.235
+     - 0.236
    * - slow_hot
      - 2.3
      - 105
      - 0.698
+     - 0.7
    * - fast_cold
      - 2.7
      - -40
      - 0.0719
+     - 0.0727
    * - fast_hot
      - 2.7
      - 105
      - 0.257
+     - 0.259
 
 .. end generated: off_state
 
@@ -1393,17 +1418,17 @@ extracted core in the same testbench.
      - 256
      - 61
      - 12.51
-     - 12.31
-     - 0.196
+     - 12.32
+     - 0.194
    * - slow_cold
      - 20.25
      - 2.30
      - 17.95
      - 275
      - 56
-     - 12.37
-     - 12.18
-     - 0.190
+     - 12.38
+     - 12.19
+     - 0.186
    * - slow_hot
      - 17.28
      - 1.92
@@ -1411,8 +1436,8 @@ extracted core in the same testbench.
      - 278
      - 64
      - 10.50
-     - 10.25
-     - 0.250
+     - 10.26
+     - 0.245
    * - fast_cold
      - 21.63
      - 1.89
@@ -1421,7 +1446,7 @@ extracted core in the same testbench.
      - 53
      - 13.36
      - 13.23
-     - 0.128
+     - 0.130
    * - fast_hot
      - 18.99
      - 1.33
@@ -1429,8 +1454,8 @@ extracted core in the same testbench.
      - 237
      - 66
      - 12.50
-     - 12.33
-     - 0.164
+     - 12.34
+     - 0.163
 
 .. end generated: model_fit
 

@@ -418,7 +418,7 @@ are still open, with the figures of the review.
        snubber (finding 38). The supply clamp's junctions are all on
        vss_out, and its negative path is CB diodes from vss_out to VCC.
      - k_package and k_board on the extracted core with the clamp drawn, met
-       at every corner: worst 1.20 in the package and 1.25 on the board.
+       at every corner: worst 1.19 in the package and 1.23 on the board.
    * - 32
      - A timer of 0.3 us lets the supply clamp go while the tester still holds
        250 V.
@@ -434,8 +434,8 @@ are still open, with the figures of the review.
      - serious
      - The clamp's main device, 1600 um of sg13_hv_nmos, holds about 3 V at
        0.67 A at 105 C, and the zap testbenches print the driver's Vcb.
-     - zap_driver_vcb and rfin_vcc_driver_vcb (project): 2.63 V on a zap on
-       VCC and 3.03 V on RFIN against VCC, both at 105 C.
+     - zap_driver_vcb and rfin_vcc_driver_vcb (project): 2.75 V on a zap on
+       VCC and 3.10 V on RFIN against VCC, both at 105 C.
    * - 34
      - A bias that tracks temperature cannot make the rated-input rule hold,
        because slow_hot and fast_hot differ by process and supply.
@@ -509,9 +509,9 @@ cover them. K is from 0.1 to 10 GHz unless a range is named.
        P1dB at slow_hot.
      - s11_wide_package, s22_wide_package, s11_wide_board and
        s22_wide_board: with the output tank in place the largest |S22| is
-       0.95, at 14.5 GHz at fast_cold in the package. K to 30 GHz is recorded
+       0.96, at 14.5 GHz at fast_cold in the package. K to 30 GHz is recorded
        by ``make inductance``: its goal of 1 is reached only at slow_hot, and
-       K is 0.26 near 15.5 GHz at fast_cold in the package.
+       K is 0.25 near 15.1 GHz at fast_cold in the package.
    * - 39
      - The ground pads add 30 to 50 fF each between the grounds, which no
        budget counted.

@@ -93,7 +93,7 @@ are the specification's unless a row is the project's own.
        (doc/design_review.rst, findings 25 and 35). With the substrate on
        vss the supply clamp's junctions would couple the grounds (finding
        36). ngspice joins every node named gnd to its global ground.
-     - k_package and k_board met at every corner, worst 1.20 and 1.25 at
+     - k_package and k_board met at every corner, worst 1.19 and 1.23 at
        fast_cold (signoff, extracted core with the pads).
    * - Decoupling
      - A supply pin per stage, guarded by Zeners (4.1, 5.4.1). No on-chip
@@ -108,7 +108,7 @@ are the specification's unless a row is the project's own.
        resonates with the wire groups near 14 GHz, where the snubber damps
        it (cases 21 and 22).
      - s22_wide_package and s22_wide_board met at every corner: largest
-       \|S22\| 0.95 at 14.5 GHz at fast_cold, with the output tank in place
+       \|S22\| 0.96 at 14.5 GHz at fast_cold, with the output tank in place
        (signoff, extracted core).
    * - Input tank
      - 2 nH on-chip L_esd with a 2 pF external capacitor, loss under 1 dB
@@ -132,7 +132,7 @@ are the specification's unless a row is the project's own.
        off at 2.7 V and 105 C clamps near 6 V at the HBM current at -40 C.
        The driver's Vcb sits across the clamp during the zap.
      - vcc_zap_high (project) 2.91 V, vcc_zap_low -1.39 V,
-       zap_driver_vcb 2.63 V, clamp_powerup_peak, clamp_powerup and
+       zap_driver_vcb 2.75 V, clamp_powerup_peak, clamp_powerup and
        clamp_rf met at every corner (signoff, extracted core).
    * - Output protection
      - A shunt Zener pair at RFout, its capacitance absorbed into the
@@ -157,7 +157,7 @@ are the specification's unless a row is the project's own.
      - No value is given.
      - 16.6 ohm rsil in each output emitter, dropping 0.11 V.
      - Holds the cells' sharing against self-heating.
-     - cell_sharing (project) 1.070 over 20 mismatch samples at tt (signoff,
+     - cell_sharing (project) 1.053 over 20 mismatch samples at tt (signoff,
        extracted core).
 
 3. Reasons

@@ -332,59 +332,63 @@ its section 5.
 | s21 | sparams.s21_db | ≥ 16 dB | 19.81 | 17.28 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
 | s11 | sparams.s11_max_db | ≤ -8 dB | -32.51 | -22.05 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | k | sparams.k_min | ≥ 1 | 124 | 108.8 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| delta | sparams.delta_max | ≤ 1 | 0.4652 | 0.4947 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| delta | sparams.delta_max | ≤ 1 | 0.4653 | 0.4947 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
 | p1db | compression.p1db_dbm | ≥ 10 dBm | 12.31 | 10.24 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| pae | compression.pae_pct | ≥ 10 % | 19.1 | 14.51 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| pae | compression.pae_pct | ≥ 10 % | 19.09 | 14.51 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
 | hbm_high | hbm.vbase_max_v | ≤ 1.2 V | – | 0.4302 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
 | hbm_low | hbm.vbase_min_v | ≥ -0.8 V | – | -0.4297 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
 | iq | iq.iq_ma | ≤ 60 mA | 32.5 | 32.5 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
-| iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 34.07 | tt sample 19 | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq_mismatch | iq.iq_ma | ≤ 60 mA | – | 33.83 | tt sample 9 | extracted core | signoff run signoff/ribtankdriver.toml |
 | function_tt | function.gain_db | ≥ 16 dB | 19.76 | 19.76 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
 | function | function.gain_db | ≥ 16 dB | 19.76 | 17.22 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| model | model.p1db_error_db | ≤ 0.5 dB | 0.1956 | 0.2501 | slow_hot | model against the extracted core | signoff run signoff/ribtankdriver.toml |
+| model | model.p1db_error_db | ≤ 0.5 dB | 0.194 | 0.245 | slow_hot | model against the extracted core | signoff run signoff/ribtankdriver.toml |
 | p1db_model | model.p1db_dbm | ≥ 10 dBm | 12.51 | 10.5 | slow_hot | model fitted to the extracted core | signoff run signoff/ribtankdriver.toml |
 | en_leak | enleak.leak_ua | ≤ 1 uA (stretch) | – | 2.207e-05 | fast_cold temp=105 vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
 | oip3 | twotone.oip3_dbm | ≥ 19 dBm (stretch) | 24.43 | 24.43 | tt | extracted core | signoff run signoff/ribtankdriver.toml |
 | iq_off (project) | offstate.iq_off_ua | ≤ 10 uA | 0.2507 | 0.6981 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq_disable (project) | disable.iq_disable_ua | ≤ 10 uA | 0.2518 | 0.6996 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
+| iq_disable_mismatch (project) | disable.iq_disable_ua | ≤ 10 uA | – | 0.2612 | fast_hot sample 2 | extracted core | signoff run signoff/ribtankdriver.toml |
 | bias_vce (project) | iq.bias_vce_max_v | ≤ 1.6 V | 1.053 | 1.443 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | iref_pin (project) | iq.iref_pin_v | ≤ 2 V | 1.785 | 1.902 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | k_wide (project) | sparams.k_wide_min | ≥ 1 | 124 | 108.8 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k_package (project) | sparams_package.k_min | ≥ 1 | 1.493 | 1.201 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_package (project) | sparams_package.k_min | ≥ 1 | 1.476 | 1.187 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | s21_package (project) | sparams_package.s21_db | ≥ 16 dB | 19.95 | 17.12 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| s11_package (project) | sparams_package.s11_max_db | ≤ -8 dB | -23.93 | -19.16 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| k_board (project) | sparams_board.k_min | ≥ 1 | 1.58 | 1.25 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11_package (project) | sparams_package.s11_max_db | ≤ -8 dB | -23.92 | -19.16 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| k_board (project) | sparams_board.k_min | ≥ 1 | 1.56 | 1.233 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | s21_board (project) | sparams_board.s21_db | ≥ 16 dB | 19.91 | 17.11 | slow_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| s11_board (project) | sparams_board.s11_max_db | ≤ -8 dB | -26.63 | -20.42 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s11_board (project) | sparams_board.s11_max_db | ≤ -8 dB | -26.62 | -20.42 | slow_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | s11_wide_package (project) | sparams_package.s11_wide_max | ≤ 1 | 0.8507 | 0.8508 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s22_wide_package (project) | sparams_package.s22_wide_max | ≤ 1 | 0.7577 | 0.9517 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| s22_wide_package (project) | sparams_package.s22_wide_max | ≤ 1 | 0.76 | 0.9559 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
 | s11_wide_board (project) | sparams_board.s11_wide_max | ≤ 1 | 0.8507 | 0.8508 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| s22_wide_board (project) | sparams_board.s22_wide_max | ≤ 1 | 0.7404 | 0.9373 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| cell_sharing (project) | iq.cell_share_max | ≤ 1.1 | – | 1.07 | tt sample 5 | extracted core | signoff run signoff/ribtankdriver.toml |
+| s22_wide_board (project) | sparams_board.s22_wide_max | ≤ 1 | 0.7428 | 0.9413 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| cell_sharing (project) | iq.cell_share_max | ≤ 1.1 | – | 1.053 | tt sample 18 | extracted core | signoff run signoff/ribtankdriver.toml |
 | top_vcb (project) | compression.top_vcb_pk_v | ≤ 2.12 V | 1.792 | 1.897 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| vcas_ripple (project) | compression.vcas_pp_v | ≤ 0.1 V | 0.03597 | 0.08476 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
-| vcc_zap_high (project) | hbm_vcc.vcc_max_v | ≤ 3.6 V | – | 2.909 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| vcas_ripple (project) | compression.vcas_pp_v | ≤ 0.1 V | 0.03599 | 0.08477 | fast_cold | extracted core | signoff run signoff/ribtankdriver.toml |
+| vcc_zap_high (project) | hbm_vcc.vcc_max_v | ≤ 3.6 V | – | 2.91 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
 | vcc_zap_low (project) | hbm_vcc.vcc_min_v | ≥ -2 V | – | -1.39 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
-| zap_driver_vcb (project) | hbm_vcc.driver_vcb_max_v | ≤ 3.6 V | – | 2.627 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
-| rfin_vcc_driver_vcb (project) | hbm_rfin_vcc.driver_vcb_max_v | ≤ 3.6 V | – | 3.03 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| zap_driver_vcb (project) | hbm_vcc.driver_vcb_max_v | ≤ 3.6 V | – | 2.752 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| rfin_vcc_driver_vcb (project) | hbm_rfin_vcc.driver_vcb_max_v | ≤ 3.6 V | – | 3.102 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
 | rfin_vcc_high (project) | hbm_rfin_vcc.vbase_max_v | ≤ 1.2 V | – | 0.3478 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
-| rfin_vcc_low (project) | hbm_rfin_vcc.vbase_min_v | ≥ -0.8 V | – | -0.3395 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
+| rfin_vcc_low (project) | hbm_rfin_vcc.vbase_min_v | ≥ -0.8 V | – | -0.3397 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
 | clamp_powerup_peak (project) | powerup.clamp_peak_ma | ≤ 1 mA | – | 0.0002136 | fast_hot vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
 | clamp_powerup (project) | powerup.clamp_end_ua | ≤ 1 uA | – | 0.04114 | fast_hot vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
 | clamp_powerup_fast (project) | powerup_fast.clamp_end_ua | ≤ 1 uA | – | 0.04114 | fast_hot vdd=2.7 | extracted core | signoff run signoff/ribtankdriver.toml |
 | clamp_rf (project) | rf_package.clamp_ua | ≤ 10 uA | 7.798e-05 | 0.04817 | fast_hot | extracted core | signoff run signoff/ribtankdriver.toml |
-| rfout_zap_high (project) | hbm_rfout.coll_max_v | ≤ 3.6 V | – | 2.88 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
+| rfout_zap_high (project) | hbm_rfout.coll_max_v | ≤ 3.6 V | – | 2.883 | tt temp=105 | extracted core | signoff run signoff/ribtankdriver.toml |
 | rfout_zap_low (project) | hbm_rfout.coll_min_v | ≥ -2 V | – | -1.362 | tt temp=-40 | extracted core | signoff run signoff/ribtankdriver.toml |
 | s21 | sparams.s21_db | ≥ 16 dB | 19.81 | 17.28 | slow_hot | extracted core | signoff run signoff/core.toml |
 
 The project's own rows hold what the specification leaves open. iq_off holds
 the supply current with EN low to 10 uA, so that an amplifier that never turns
-off cannot pass. bias_vce holds every bias HBT to its 1.6 V rating, and
+off cannot pass, and iq_disable holds it to the same 10 uA 3 us after EN falls
+from the on state, at every corner and over 20 fixed seeds at fast_hot
+(iq_disable_mismatch). bias_vce holds every bias HBT to its 1.6 V rating, and
 iref_pin holds the IREF pin to the 2.0 V of section 2. k_wide carries K to
 30 GHz, where the bypass loops would make the output active. The package and
 board rows are judged under the two conditions of section 2, with every pad's
 capacitance, and the four wide rows hold the largest |S11| and |S22| from 0.1
 to 30 GHz at or below 1 there. With the output tank in place the largest
-|S22| is 0.95, at 14.5 GHz at fast_cold in the package. cell_sharing holds
+|S22| is 0.96, at 14.5 GHz at fast_cold in the package. cell_sharing holds
 the highest output cell's current to 1.1 times the mean over 20 fixed
 mismatch seeds. top_vcb holds the top devices' peak Vcb at P1dB under
 2.12 V, the avalanche bound at 105 C, and vcas_ripple holds the cascode bias
@@ -433,33 +437,34 @@ run outside CI, and each writes its record into doc/.
 
 CI runs `.ci/run`, which checks the tools, installs python3-venv where it is
 missing and calls `make test`. On a fresh clone with an empty HOME it took
-28.5 minutes (1,709 s) on this machine's 8 cores and 109 minutes of CPU
+27.7 minutes (1,662 s) on this machine's 8 cores and 115 minutes of CPU
 time (user and system), so a machine with 2 cores needs about 60 minutes.
-The rows took 977 s of it, where the two-tone testbench is the longest run,
-and the three circuit faults 551 s, most of it the model testbench at five
+The rows took 840 s of it, where the two-tone testbench is the longest run,
+and the three circuit faults 707 s, most of it the model testbench at five
 corners under the ballast fault. The CPU time of each testbench at one corner in that run is given in the
 following table, from the run folders' file times, which on a loaded
 machine count the run's wall time on its one thread.
 
 | Testbench | Run | Seconds | Runs in CI | Seconds, all runs |
 |---|---|---|---|---|
-| compression | tt | 338 | 5 | 1759 |
-| enleak | tt temp=105 vdd=2.7 | 2 | 5 | 8 |
-| function | tt | 76 | 5 | 374 |
-| hbm | tt temp=-40 | 23 | 2 | 46 |
-| hbm_rfin_vcc | tt temp=-40 | 5 | 2 | 12 |
-| hbm_rfout | tt temp=-40 | 33 | 2 | 67 |
-| hbm_vcc | tt temp=-40 | 8 | 2 | 20 |
-| iq | tt | 34 | 25 | 863 |
-| model | tt | 247 | 5 | 1287 |
-| offstate | tt | 3 | 5 | 13 |
-| powerup | tt vdd=2.7 | 5 | 5 | 25 |
-| powerup_fast | tt vdd=2.7 | 3 | 5 | 15 |
-| rf_package | tt | 44 | 5 | 293 |
-| sparams | tt | 2 | 5 | 9 |
-| sparams_board | tt | 2 | 5 | 11 |
-| sparams_package | tt | 2 | 5 | 11 |
-| twotone | tt | 573 | 1 | 573 |
+| compression | tt | 309 | 5 | 1566 |
+| disable | tt | 13 | 25 | 575 |
+| enleak | tt temp=105 vdd=2.7 | 1 | 5 | 7 |
+| function | tt | 62 | 5 | 276 |
+| hbm | tt temp=-40 | 23 | 2 | 45 |
+| hbm_rfin_vcc | tt temp=-40 | 4 | 2 | 10 |
+| hbm_rfout | tt temp=-40 | 24 | 2 | 47 |
+| hbm_vcc | tt temp=-40 | 8 | 2 | 16 |
+| iq | tt | 33 | 25 | 763 |
+| model | tt | 270 | 5 | 1396 |
+| offstate | tt | 2 | 5 | 9 |
+| powerup | tt vdd=2.7 | 3 | 5 | 16 |
+| powerup_fast | tt vdd=2.7 | 2 | 5 | 11 |
+| rf_package | tt | 31 | 5 | 212 |
+| sparams | tt | 2 | 5 | 10 |
+| sparams_board | tt | 1 | 5 | 6 |
+| sparams_package | tt | 1 | 5 | 7 |
+| twotone | tt | 492 | 1 | 492 |
 
 ## 8. Status
 
@@ -468,40 +473,42 @@ supply clamp included, is DRC-clean, matches its schematic with both ground
 pins, meets S21 at every corner on its extracted netlist, and its planted
 layout fault (the third cell's ballast via array dropped) is caught by LVS.
 
-`signoff run signoff/ribtankdriver.toml` ends in SIGNOFF PASS. Every row of
+`signoff run signoff/ribtankdriver.toml` ends in SIGNOFF OPEN. Every row of
 the specification and every project row is met on the extracted core at
 every corner, with the supply clamp drawn and the output tank in place, the
 package and board rows included, with three wires a ground pin and every
-pad's capacitance. The specification's later work, the Zener-free supply
-clamp and the protection of RFOUT, is built. signoff/pending holds one row,
-from a record outside CI: with the core extracted with resistance, P1dB at
-slow_hot is 9.96 dBm against 10 dBm (doc/failures.rst, case 31).
-The three planted circuit faults are caught: the tank's series cap_cmim
-entered 4.6 um wide in place of 46 um fails S11, the output cells' ballast
-entered 3 um wide in place of 12 um, in the layout and the schematic alike,
-drops the fitted model's P1dB below 10 dBm, and the supply clamp's timer
-capacitor entered 7.5 um square in place of 75 um lets VCC rise to 8.48 V
-during +1 kV on VCC, failing vcc_zap_high. The closest margins are P1dB at
-slow_hot (10.24 dBm), the model's P1dB at slow_hot (10.50 dBm) and
-vcas_ripple at fast_cold (0.085 V against 0.1 V).
+pad's capacitance. The amplifier turns off again when EN falls from the on
+state (iq_disable, at most 0.70 uA). The specification's later work, the
+Zener-free supply clamp and the protection of RFOUT, is built. The planted
+faults of the tank's series cap_cmim (entered 4.6 um wide in place of
+46 um, which fails S11) and of the output cells' ballast (3 um wide in place
+of 12 um, in the layout and the schematic alike, which drops the fitted
+model's P1dB below 10 dBm) are caught. The supply clamp's timer capacitor
+entered 7.5 um square in place of 75 um is not counted as caught: under it
+VCC passes 11.5 V during +1 kV on VCC, beyond the range of the models, and
+both zap runs stop with a time step too small before they print a figure
+(doc/failures.rst, case 33). It stands in signoff/pending, which also holds
+one row from a record outside CI: with the core extracted with resistance,
+P1dB at slow_hot is 9.96 dBm against 10 dBm (doc/failures.rst, case 31).
+The closest margins are P1dB at slow_hot (10.24 dBm), the model's P1dB at
+slow_hot (10.50 dBm) and vcas_ripple at fast_cold (0.085 V against 0.1 V).
 
-The clean-clone CI run of section 7 ran while `make inductance` and `make
-core-rc` ran beside it at the lowest priority. Those two records, and the
-current-density table of doc/layout.rst (`make layout-doc`), the model's
-fitted cards and AM-AM plot (`make model-curves`) and the datasheet (`make
-datasheet`), were made on the final drawing, with the supply clamp and the
-output tank. In doc/inductance.rst, K from 0.1 to 30 GHz reaches its goal of
-1 only at slow_hot and falls to 0.26 near 15.5 GHz at fast_cold in the
-package, as before the clamp. K in the package tolerates 0.2 pF added between
-the grounds or from VCC to vss at tt and 0.1 pF at fast_cold, short of the
-goal of 0.3 pF, and at least 10 pF from VCC to vss_out (goal 5 pF), where the
-clamp's junctions sit. On the board it tolerates 54 pH from the paddle to the
-board and a coupling of 0.5 between the ground groups at fast_cold (goals
-20 pH and 0.2). With the core extracted with resistance
-(doc/core_rc.rst), P1dB at slow_hot is 9.96 dBm, 0.04 dB short of the
-specification's 10 dBm, and every other row that the record runs is met: S21
-at least 17.03 dB, in the package and on the board K at least 1.31 and S21 at
-least 16.50 dB, all at their worst corners.
+`make inductance`, `make core-rc`, the current-density table of
+doc/layout.rst (`make layout-doc`), the model's fitted cards and AM-AM plot
+(`make model-curves`) and the datasheet (`make datasheet`, from the sign-off
+values of the clean-clone CI run of section 7) were made on the final
+drawing, with the bias-line clamp. In doc/inductance.rst, K from 0.1 to
+30 GHz reaches its goal of 1 only at slow_hot and falls to 0.25 near
+15.1 GHz at fast_cold in the package. K in the package tolerates 0.2 pF
+added between the grounds or from VCC to vss at tt and 0.1 pF at fast_cold,
+short of the goal of 0.3 pF, and at least 10 pF from VCC to vss_out (goal
+5 pF), where the clamp's junctions sit. On the board it tolerates 54 pH
+from the paddle to the board and a coupling of 0.5 between the ground
+groups at fast_cold (goals 20 pH and 0.2). With the core extracted with
+resistance (doc/core_rc.rst), P1dB at slow_hot is 9.96 dBm, 0.04 dB short of
+the specification's 10 dBm, and every other row that the record runs is
+met: S21 at least 17.03 dB, in the package and on the board K at least 1.29
+and S21 at least 16.50 dB, all at their worst corners.
 
 doc/crossings.rst (`make crossings`) and doc/core_compression.rst (`make
 core-compression`) were made on the drawing before the supply clamp and the
