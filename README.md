@@ -441,7 +441,9 @@ missing and calls `make test`. On a fresh clone with an empty HOME it took
 time (user and system), so a machine with 2 cores needs about 60 minutes.
 The rows took 840 s of it, where the two-tone testbench is the longest run,
 and the three circuit faults 707 s, most of it the model testbench at five
-corners under the ballast fault. The CPU time of each testbench at one corner in that run is given in the
+corners under the ballast fault. A second clean-clone run, of the commit
+that carries these figures, took 29.5 minutes and 121 minutes of CPU while
+`make` ran in another clone beside it, and printed the same values. The CPU time of each testbench at one corner in that run is given in the
 following table, from the run folders' file times, which on a loaded
 machine count the run's wall time on its one thread.
 
