@@ -296,7 +296,7 @@ stack 1 5    24.08 6.53  24.92 7.47
 
 # ---------------------------------------------------------------- bias-line clamp
 # Inverter (nMOS at xn, pMOS at xp) and the clamp nMOS at xc, between the
-# switch and the sink, within 20 um of the substrate tie above. Both nMOS
+# switch and the sink, within 20 um of the substrate tie beside the switch. Both nMOS
 # return to that tie (vss_out), their body, so that they add no junction
 # between the two grounds.
 set xn 10
