@@ -393,7 +393,14 @@ rose from 3.03 to 3.10 V at 105 C.
 The disable testbench first stopped with a time step too small as the
 stages began to conduct, in 4 of 20 fast_hot seeds, with the default
 truncation-error tolerance at every largest step tried from 100 to 500 ps.
-It runs with trtol = 1, which ran every corner and seed.
+It runs with trtol = 1, which ran every corner and seed. With the clamp in
+the schematic core, the model testbench's cascode block also stopped at
+fast_hot, in its idle driver, and its stepped-power decks now run with
+trtol = 3.
+
+In the four zap testbenches (tt, -40 and 105 C, both polarities, every
+copy) no pair of terminals of the clamp or its inverter sees more than
+2.89 V, within the sg13_hv devices' 3.3 V class and their 5.3 V BVDSS.
 
 33. The supply clamp's planted timer fault no longer runs to the end
 --------------------------------------------------------------------
