@@ -34,7 +34,7 @@ INTERSTAGE  = "int"
 
 # Available-power staircases in dBm, each step STEP_CYCLES long. The first
 # three steps set the small-signal gain. The transistor run has 1 dB steps
-# from well below P1dB (input P1dB lies between -7.4 and -5.8 dBm over the
+# from well below P1dB (input P1dB lies between -7.4 and -5.7 dBm over the
 # corners, -6.5 dBm under the ballast fault) to past it. The block runs reach
 # past FIT_LIMIT_DB of compression, the cascode's referred to the input.
 AMPLIFIER_STEPS = [-30.0, -27.0, -24.0] + [float(level) for level in range(-12, 1)]
